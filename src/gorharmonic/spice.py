@@ -1,0 +1,64 @@
+# ngspice runs on the kit
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TIMEOUT = 600
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not kit.is_dir():
+        raise SpiceError(f"{KIT} is not under {root}")
+    return kit
+
+
+def corner_header(process="tt", res="typ", cap="typ", temp=27.0, vdd=1.2, params=None):
+    """Model lines for one corner, in the form that signoff writes."""
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    lines = [
+        f"* {process} {res} {cap} {temp} C",
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{res}",
+        f".lib {models / 'cornerCAP.lib'} cap_{cap}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+    ]
+    for name, value in (params or {}).items():
+        lines.append(f".param {name}={value}")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, timeout=TIMEOUT):
+    """Run one deck in batch mode with one thread; return its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", Path(deck).name], cwd=folder, env=env,
+            capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran past {timeout} s on {deck}") from error
+    output = result.stdout + result.stderr
+    (folder / (Path(deck).stem + ".out")).write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck}:\n{output[-2000:]}")
+    for marker in ("Error:", "error:", "fatal", "could not find", "singular matrix", "Timestep too small"):
+        if marker in output:
+            raise SpiceError(f"ngspice reported '{marker}' on {deck}:\n{output[-2000:]}")
+    return output
