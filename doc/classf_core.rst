@@ -1,0 +1,123 @@
+Active core
+===========
+
+``classf_core`` holds the active part of the class-F driver: the main
+``sg13_lv_nmos``, its class-B bias, the gate feed and stabiliser, the input
+coupling capacitor and the drain padding capacitor C_pad. The spirals, the
+harmonic network and the L-section are placed around it in ``classf_driver``.
+
+The main device is biased by a diode-connected replica, one finger of the main
+device (1:20), which is fed from VDD through ``r_bias`` and the EN switch. The
+replica node is decoupled by ``c_bias`` and reaches the main gate through
+``r_feed``. RF_IN is coupled to the gate through ``c_couple`` and the series
+stabiliser ``r_stab``. With EN low the switch opens and ``r_pulldown`` pulls the
+replica node, and so the gate, to VSS.
+
+Ports
+-----
+
+======  =========  ==============================================
+Port    Direction  Description
+======  =========  ==============================================
+RF_IN   input      RF drive, coupled to the gate through c_couple
+DRAIN   inout      drain of the main device, with C_pad to VSS
+VDD     supply     1.2 V supply of the bias network
+EN      input      bias enable, high to operate
+VSS     ground     ground and substrate
+======  =========  ==============================================
+
+Devices
+-------
+
+Every value is a parameter of ``generators/classf_core.py`` and is written
+nowhere else. The generator turns each resistance and capacitance into kit
+geometry, and writes the netlist and ``build/classf_core/devices.json``, which
+the layout script reads. The resistances below are at the typical corner.
+
+============  ===========================  ====================================
+Instance      Device                       Value
+============  ===========================  ====================================
+main          sg13_lv_nmos                 W = 40 um, L = 0.13 um, 20 fingers
+replica       sg13_lv_nmos                 W = 2 um, L = 0.13 um, 1 finger
+switch        sg13_lv_nmos                 W = 4 um, L = 0.13 um
+r_bias        rppd, 8 segments of 0.5 um   130 kohm
+r_pulldown    rppd, 30 segments of 0.5 um  600 kohm
+r_feed        rppd, 2 segments of 0.5 um   20 kohm
+r_stab        rppd, 2 um wide              150 ohm
+c_couple      cap_cmim                     1.0 pF
+c_bias        cap_cmim                     0.5 pF
+c_pad         cap_cmim                     120 fF
+============  ===========================  ====================================
+
+The resistors are split into straight segments of at most 40 um, so that the
+bank is a row of equal bars joined in series on Metal1.
+
+Bias
+----
+
+The replica current is set by ``r_bias`` and the replica's gate-source voltage,
+less the share that ``r_pulldown`` takes. ``r_pulldown`` is 600 kohm because a
+lower value steals replica current at the cold slow corner, where the gate
+voltage is highest. With 300 kohm, 120 kohm for ``r_bias`` and a 1 um switch,
+a schematic run gave 60.6 uA at ss, high R, -40 C, against the 60 uA lower
+limit.
+The EN switch is 4 um wide for the same reason, because its drop grows at the
+cold slow corner.
+
+``c_bias`` is not in the first list of the core's parts. It is added so that
+the RF that leaks from the gate through ``r_feed`` does not modulate the
+replica, which would move the mirror's current under drive.
+
+Gate feed
+---------
+
+``r_feed`` loads the gate at RF and sets the time constant of the gate's DC
+level, R_feed (C_c + C_gg). The gate capacitance C_gg is 41.6 fF at the bias
+point (an ngspice AC run of the main device at V_GS = 0.453 V and V_DS = 0.6 V).
+
+With ``r_feed`` = 20 kohm, the feed takes 0.4^2/(2 x 20 kohm) = 4 uW from the
+input at the 0.4 V starting drive. By hand, the gate current at that drive is
+0.4 V x omega x 41.6 fF = 0.26 mA, so the 150 ohm stabiliser dissipates about
+5 uW. The time constant is 20 kohm x 1.04 pF = 21 ns, or 51
+cycles at 2.44 GHz, so the transient bench needs about 360 cycles to settle the
+gate to 0.1 %. A 50 kohm feed would halve the input power it takes but raise the
+settling to about 900 cycles, more than doubling every transient run.
+
+Operating point
+---------------
+
+The ``dc`` bench (``benches/dc.py``) runs an operating point with EN high and
+DRAIN at 0.6 V, and one with EN low. It prints the quiescent drain current, the
+gate bias, the bias power from VDD and the idle power from VDD and DRAIN. It
+reads C_dev as the sum of the PSP operating-point values ``cdd``, ``cjd`` and
+``cgdol`` over every finger on DRAIN, and compares it with Im(Y22)/omega at
+2.44 GHz from an AC run of the same fingers at the same gate bias. The bench
+fails when the two differ by more than 5 %.
+
+The project's own rows for the core are held by ``signoff`` at every locked
+corner on the extracted netlist:
+
+============  =============  ========================================
+Row           Limit          Extracted range over the 13 corners
+============  =============  ========================================
+core_iq       60 to 240 uA   81.2 uA (ss_wcs_cold) to 162.7 uA (ff_bcs_hot)
+core_pbias    at most 10 uW  5.53 uW (ss_wcs_cold) to 8.34 uW (ff_bcs_hot)
+core_pidle    at most 1 uW   at most 0.044 uW (ff_bcs_hot)
+============  =============  ========================================
+
+The range comes from ``signoff run signoff/classf_driver.toml`` on the layout
+of this revision (``build/signoff/classf_driver/spec/values.csv``). At tt the
+extracted core reads C_dev = 26.4 fF from the operating point and 26.5 fF from
+Y22. The schematic reads 23.7 fF and 23.8 fF (``make op``), because the
+extracted fingers carry the drain diffusion areas as drawn.
+
+Layout
+------
+
+``layout/classf_core.py`` places the kit's PCells (``nmos``, ``rppd``,
+``cmim`` and ``via_stack``) and draws the wiring. The resistor bank is on top,
+and its ends drop on Metal1 to a channel of Metal2 tracks, one a net. The
+transistors sit below the channel with their gate straps facing it, and a
+substrate tie runs under them. The capacitors form the bottom row. Their plates
+reach the channel on Metal3 and the tie on Metal1. RF_IN and DRAIN are labelled
+on TopMetal1, VDD on Metal2, EN and VSS on Metal1.

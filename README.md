@@ -1,0 +1,48 @@
+# gorharmonic-sizer
+
+gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. The Python package `gorharmonic` turns the resistive-harmonic class-F analysis of "Novel Integrated Class F Power Amplifier Design for RF Power Infrastructure Applications" into a device width, a bias point and a lumped output network. The tool is proved on one block, `classf_driver`, a sub-milliwatt 2.44 GHz class-F driver with on-chip spirals.
+
+The first cell of that block, `classf_core` (main device, replica bias, EN switch, gate feed and stabiliser, input coupling and drain padding), is built today. It is written by an hdl21 generator, drawn by a KLayout script with the kit's PCells and judged by `signoff`. Everything else of the specification is listed in `signoff/pending` with its reason.
+
+## Set-up
+
+On a fresh machine with the tools below, run from the repository root:
+
+```
+make
+make test
+```
+
+`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | sign-off: the kit's DRC and LVS, extraction, the benches over the locked corners, the planted faults |
+| ngspice 45 | every simulation, with the kit's `.spiceinit` and one thread |
+| KLayout | the layout scripts, with the SG13_dev PCell library |
+| Python 3.11 | the tool, the generator and the tests |
+| IHP SG13G2 under `PDK_ROOT` | models, PCells and rule decks |
+
+`signoff` is a tool that the project needs and does not ship. Run it as
+
+```
+signoff run signoff/classf_driver.toml
+```
+
+and read its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is the state of the project until the driver is complete.
+
+Every Python package named in the requirements (numpy, scipy, sympy, scikit-rf, matplotlib, pytest, hdl21 7.0.0 and ihp-hdl21 7.0.0) is installed from PyPI as named.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `src/gorharmonic/` | the sizing tool |
+| `generators/` | hdl21 generators and their requirements |
+| `layout/` | KLayout scripts |
+| `benches/` | ngspice benches and their scripts |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | user guide |
+| `tests/` | pytest suites, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
