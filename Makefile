@@ -15,7 +15,7 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs netlist layout op test signoff clean
+.PHONY: all venvs netlist layout op test signoff crossings clean
 
 all: venvs netlist layout op
 
@@ -54,6 +54,10 @@ test: $(VENV)/.done netlist layout
 
 signoff: netlist layout
 	signoff run signoff/classf_driver.toml
+
+# Full crossing grid of the dc bench on the last extracted core, outside CI
+crossings:
+	python3 benches/crossings.py --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf $(BUILD)

@@ -111,6 +111,26 @@ extracted core reads C_dev = 26.4 fF from the operating point and 26.5 fF from
 Y22. The schematic reads 23.7 fF and 23.8 fF (``make op``), because the
 extracted fingers carry the drain diffusion areas as drawn.
 
+Crossings
+---------
+
+``make crossings`` runs the ``dc`` bench on the last extracted core over the
+full grid of MOS, resistor and capacitor corners, -40, 27 and 85 C, and VDD and
+DRAIN together at 95 %, 100 % and 105 % (405 points). It is run outside CI,
+before the corners count as closed. The run on the layout of this revision held
+every row:
+
+============  ==========================================================
+Row           Range over the grid
+============  ==========================================================
+core_iq       69.2 uA (ss, high R, -40 C, 95 %) to 178.2 uA (ff, low R, 85 C, 105 %)
+core_pbias    4.70 uW (ss, high R, -40 C, 95 %) to 9.36 uW (ff, low R, 85 C, 105 %)
+core_pidle    at most 0.048 uW (ff, high R, 85 C, 105 %)
+============  ==========================================================
+
+The bias power keeps 6 % of margin at the fast, hot, high-supply crossing, which
+no locked corner reaches.
+
 Layout
 ------
 
