@@ -1,0 +1,12 @@
+gorharmonic-sizer
+=================
+
+gorharmonic-sizer sizes class-F PA driver stages on IHP SG13G2 and is proved on
+one 2.44 GHz driver. This guide describes the blocks that are built and the
+design review of the plan.
+
+.. toctree::
+   :maxdepth: 1
+
+   classf_core
+   design_review
