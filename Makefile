@@ -35,7 +35,7 @@ $(GEN)/.done: generators/requirements.txt
 
 netlist: $(CORE)/classf_core.spice
 
-$(CORE)/classf_core.spice $(CORE)/devices.json: generators/classf_core.py $(GEN)/.done
+$(CORE)/classf_core.spice $(CORE)/devices.json: generators/classf_core.py generators/kit_geometry.py $(GEN)/.done
 	$(GEN)/bin/python generators/classf_core.py --out $(CORE)
 
 layout: $(GDS)/classf_core.gds

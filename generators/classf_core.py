@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import math
 import sys
 from pathlib import Path
 
@@ -11,17 +10,7 @@ from hdl21.prefix import µ
 from ihp_hdl21.pdk_data import IhpCapParams, IhpMosParams, IhpResParams
 from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, RPPD
 
-# Kit figures for rppd and cap_cmim at the typical corner, read from the
-# kit's resistor and capacitor model files and fitted to a 10 mV ngspice
-# run (0.5 x 10 um gives 5218 ohm, 0.5 x 40 um gives 20453 ohm).
-RPPD_SHEET = 260.0
-RPPD_WIDTH_GROWTH = 0.012e-6
-RPPD_HEAD = 35e-6
-CMIM_AREA = 1.5e-3
-CMIM_FRINGE = 40e-12
-
-GRID = 0.005e-6
-RPPD_SEGMENT_MAX = 40e-6
+from kit_geometry import cmim_side, rppd_segments, snap
 
 
 @h.paramclass
@@ -42,39 +31,8 @@ class CoreParams:
     stab_width = h.Param(dtype=float, desc="rppd width of the stabiliser (m)", default=2e-6)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
 def um(value):
     return round(value * 1e6, 4)
-
-
-def rppd_segments(resistance, width, step=1):
-    """Split a resistance into equal straight rppd segments."""
-    head = 2 * RPPD_HEAD / width
-    effective = width + RPPD_WIDTH_GROWTH
-    count = step
-    while True:
-        length = (resistance / count - head) * effective / RPPD_SHEET
-        if length <= RPPD_SEGMENT_MAX:
-            break
-        count += step
-    length = snap(length)
-    if length < 0.5e-6:
-        raise ValueError(f"rppd of {resistance} ohm at w = {width} is below the kit's 0.5 um length")
-    actual = count * (RPPD_SHEET * length / effective + head)
-    return count, length, actual
-
-
-def cmim_side(capacitance):
-    """Side of the square cap_cmim for a capacitance."""
-    side = (-4 * CMIM_FRINGE + math.sqrt(16 * CMIM_FRINGE**2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
-    side = snap(side)
-    if side < 6e-6:
-        raise ValueError(f"cap_cmim of {capacitance} F is below the kit's 6 um side")
-    actual = CMIM_AREA * side * side + 4 * CMIM_FRINGE * side
-    return side, actual
 
 
 def plan(params: CoreParams):
