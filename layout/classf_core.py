@@ -46,16 +46,15 @@ class Drawing:
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2))))
 
-    def place(self, name, params, x, y, rotation=0):
+    def place(self, name, params, x, y):
         pcell = self.layout.create_cell(name, "SG13_dev", params)
         if pcell is None:
             raise RuntimeError(f"SG13_dev has no PCell {name}")
-        trans = pya.Trans(rotation, False, dbu(x), dbu(y))
+        trans = pya.Trans(dbu(x), dbu(y))
         self.cell.insert(pya.CellInstArray(pcell.cell_index(), trans))
         return pcell
 
     def stack(self, bottom, top, x, y):
-        x, y = dbu(x) / 1000, dbu(y) / 1000
         return self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 2, "vn_rows": 2}, x, y)
 
     def via1(self, x, y):
