@@ -104,8 +104,10 @@ and the part stands in ``signoff/pending`` under the key given.
      - DC power is budgeted at 710 uW at that point, and the replica is fixed
        at 1:20 with bias power at most 10 uW.
      - The 1:20 replica and the 10 uW bias row are built: ``core_pbias`` is at
-       most 8.34 uW over the locked corners. The crossing grid is not run yet
-       (``gorharmonic:crossings``).
+       most 8.34 uW over the locked corners (``signoff run``, spec) and at most
+       9.36 uW over the core's crossing grid with both supplies 5 % high
+       (``make crossings``). The driver's total DC power at that point is not
+       run yet (``gorharmonic:crossings``).
    * - 10
      - R_feed (C_c + C_gg) = 50 kohm x 1.07 pF = 53 ns, about 130 cycles, and
        the gate's DC level drifts under drive. From 150 to 1200 cycles drain
