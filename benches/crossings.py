@@ -38,6 +38,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the dc bench over the full crossing grid")
     parser.add_argument("--netlist", default="build/signoff/classf_driver/netlists/classf_core.spice")
     parser.add_argument("--config", default="signoff/classf_driver.toml")
+    parser.add_argument("--limits", default="signoff/classf_driver.limits.toml")
     parser.add_argument("--out", default="build/crossings/classf_core")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
@@ -47,7 +48,7 @@ def main(argv=None):
         parser.error(f"{netlist} is missing; run signoff first")
     rows = crossings.rows_from_config(Path(args.config).read_text(), "dc")
     out = Path(args.out).resolve()
-    points = crossings.grid()
+    points = crossings.grid(crossings.params_by_resistor_corner(Path(args.limits).read_text()))
     print(f"crossings: {len(points)} points on {netlist.name}, {args.jobs} at once", flush=True)
 
     # Run every point

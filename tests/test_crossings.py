@@ -14,12 +14,48 @@ def results(*pairs):
     return [(f"p{index}", {"iq_ua": iq, "pbias_uw": pbias}) for index, (iq, pbias) in enumerate(pairs)]
 
 
+LIMITS = """
+[[corner]]
+name = "tt"
+params = {rsh_tm2 = 0.011, rsh_tm1 = 0.018}
+
+[[corner]]
+name = "ff_cold"
+res = "bcs"
+params = {rsh_tm2 = 0.0075, rsh_tm1 = 0.015}
+
+[[corner]]
+name = "ss_hot"
+res = "wcs"
+params = {rsh_tm2 = 0.0145, rsh_tm1 = 0.021}
+"""
+
+
 def test_grid_covers_every_crossing():
-    points = crossings.grid()
+    points = crossings.grid(crossings.params_by_resistor_corner(LIMITS))
     assert len(points) == 5 * 3 * 3 * 3 * 3
     assert len({point.name for point in points}) == len(points)
     low_r = next(point for point in points if point.res == "bcs")
     assert low_r.params == {"rsh_tm2": 0.0075, "rsh_tm1": 0.015}
+
+
+def test_resistor_corner_missing_from_the_limits_fails():
+    with pytest.raises(crossings.CrossingError, match="wcs"):
+        crossings.params_by_resistor_corner(LIMITS.split('[[corner]]\nname = "ss_hot"')[0])
+
+
+def test_conflicting_resistor_corner_parameters_fail():
+    clash = LIMITS + '\n[[corner]]\nname = "ff_hot"\nres = "bcs"\nparams = {rsh_tm2 = 0.008, rsh_tm1 = 0.015}\n'
+    with pytest.raises(crossings.CrossingError, match="ff_hot"):
+        crossings.params_by_resistor_corner(clash)
+
+
+def test_locked_limits_give_every_resistor_corner():
+    from pathlib import Path
+
+    text = (Path(__file__).resolve().parent.parent / "signoff" / "classf_driver.limits.toml").read_text()
+    params = crossings.params_by_resistor_corner(text)
+    assert set(params) == {"typ", "bcs", "wcs"}
 
 
 def test_inside_every_limit_holds():

@@ -11,9 +11,6 @@ CAPACITORS = ("typ", "bcs", "wcs")
 TEMPERATURES = (-40, 27, 85)
 SUPPLY_SCALES = (0.95, 1.0, 1.05)
 
-# TopMetal2 and TopMetal1 sheet resistance (ohm/sq) that each resistor corner
-# carries, as the locked corners set them
-SHEETS = {"typ": (0.011, 0.018), "bcs": (0.0075, 0.015), "wcs": (0.0145, 0.021)}
 
 
 class CrossingError(Exception):
@@ -27,15 +24,11 @@ class Point:
     cap: str
     temp: float
     supply: float
+    params: dict = field(default_factory=dict)
 
     @property
     def name(self):
         return f"{self.process}_{self.res}_{self.cap}_{self.temp:g}C_{self.supply:g}"
-
-    @property
-    def params(self):
-        tm2, tm1 = SHEETS[self.res]
-        return {"rsh_tm2": tm2, "rsh_tm1": tm1}
 
 
 @dataclass
@@ -46,8 +39,27 @@ class Verdict:
     misses: list = field(default_factory=list)
 
 
-def grid():
-    return [Point(*combination) for combination in itertools.product(PROCESSES, RESISTORS, CAPACITORS, TEMPERATURES, SUPPLY_SCALES)]
+def params_by_resistor_corner(text):
+    """Corner parameters that each resistor corner carries in the limits."""
+    config = tomllib.loads(text)
+    found = {}
+    for corner in config.get("corner", []):
+        res = corner.get("res", "typ")
+        params = corner.get("params", {})
+        if found.setdefault(res, params) != params:
+            raise CrossingError(f"corner {corner['name']} gives {res} other parameters than an earlier corner")
+    missing = [res for res in RESISTORS if res not in found]
+    if missing:
+        raise CrossingError(f"no locked corner carries the resistor corner {', '.join(missing)}")
+    return found
+
+
+def grid(params=None):
+    params = params or {}
+    return [
+        Point(process, res, cap, temp, supply, params.get(res, {}))
+        for process, res, cap, temp, supply in itertools.product(PROCESSES, RESISTORS, CAPACITORS, TEMPERATURES, SUPPLY_SCALES)
+    ]
 
 
 def rows_from_config(text, bench):
