@@ -15,9 +15,9 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs netlist layout op test signoff crossings clean
+.PHONY: all venvs theory netlist layout op test bench signoff crossings clean
 
-all: venvs netlist layout op
+all: venvs theory netlist layout op
 
 venvs: $(VENV)/.done $(GEN)/.done
 
@@ -32,6 +32,11 @@ $(GEN)/.done: generators/requirements.txt
 	$(PYTHON) -m venv $(GEN)
 	$(GEN)/bin/pip install --quiet -r generators/requirements.txt
 	touch $@
+
+# Theory tables, acceptance values and plots
+theory: $(VENV)/.done
+	mkdir -p $(BUILD)/theory
+	$(VENV)/bin/gorharmonic theory --plot $(BUILD)/theory | tee $(BUILD)/theory/theory.txt
 
 netlist: $(CORE)/classf_core.spice
 
@@ -51,6 +56,10 @@ op: $(CORE)/classf_core.spice
 
 test: $(VENV)/.done netlist layout
 	$(VENV)/bin/python -m pytest -v tests
+
+# Timing of the theory sweeps, outside CI
+bench: $(VENV)/.done
+	$(VENV)/bin/python benchmarks/theory_sweeps.py
 
 signoff: netlist layout
 	signoff run signoff/classf_driver.toml

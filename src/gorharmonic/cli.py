@@ -1,0 +1,219 @@
+# gorharmonic command line
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gorharmonic import theory
+
+
+def real(text):
+    """argparse type: a finite real number."""
+    try:
+        return theory.number(text, "value")
+    except theory.TheoryError as error:
+        raise argparse.ArgumentTypeError(f"expected a finite number, got {text!r}") from error
+
+
+def whole(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}") from None
+    if value < 2:
+        raise argparse.ArgumentTypeError(f"expected at least 2, got {value}")
+    return value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="gorharmonic", description="Class-F driver sizing on IHP SG13G2.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("theory", help="resistive-harmonic class-F theory and its acceptance values")
+    command.add_argument("--beta", type=real, default=180.0, help="conduction angle in degrees, in (0, 360] (180)")
+    command.add_argument("--k2", type=real, default=theory.CLASS_F_K2, help="second-harmonic voltage coefficient (0)")
+    command.add_argument("--k3", type=real, default=theory.CLASS_F_K3, help="third-harmonic voltage coefficient (-1/6)")
+    command.add_argument("--i3", type=real, default=0.0, help="third-harmonic current over I_m, 0 for an open (0)")
+    command.add_argument("--vk-ratio", type=real, default=0.0, help="knee voltage over V_dc, below 1 (0)")
+    command.add_argument("--r-opt", type=real, default=theory.DEFAULT_R_OPT,
+                         help="class-B optimum load of the sweeps in ohm (100)")
+    command.add_argument("--z0", type=real, default=theory.REFERENCE_IMPEDANCE,
+                         help="reference impedance of equation (20) in ohm (50)")
+    command.add_argument("--points", type=whole, default=21, help="sweep points along each reflection axis (21)")
+    command.add_argument("--plot", type=Path, metavar="DIR", help="write the maps and the harmonics as PNG files")
+    return top
+
+
+def shown(value):
+    """Value for printing, with rounding residue below 1e-12 shown as zero."""
+    return 0.0 if abs(value) < 1e-12 else value
+
+
+def print_acceptance(rows):
+    print("Acceptance (class F: beta = 180 deg, k2 = 0, k3 = -1/6, I_F3 = 0, V_k = 0)")
+    print(f"  {'quantity':<20} {'tool':>12} {'expected':>12} {'error':>10}")
+    for row in rows:
+        verdict = "pass" if row.passed else "FAIL"
+        print(f"  {row.name:<20} {shown(row.value):>12.6f} {row.expected:>12.6f} {row.error:>10.1e}  {verdict}")
+    print(f"  limit {theory.ACCEPTANCE_LIMIT:g} relative (I_3 in units of I_m)")
+
+
+def print_point(options, selected):
+    harmonics = selected.harmonics
+    print()
+    print(f"Selected point (beta = {options.beta:g} deg, k2 = {options.k2:g}, k3 = {options.k3:g}, "
+          f"I_F3/I_m = {options.i3:g}, V_k/V_dc = {options.vk_ratio:g})")
+    rows = [
+        ("delta", selected.delta),
+        ("rho", harmonics.rho),
+        ("I_dc / I_m", harmonics.dc),
+        ("I_1 / I_m", harmonics.first),
+        ("I_2 / I_m", harmonics.second),
+        ("I_3 / I_m", harmonics.third),
+        ("drain efficiency", selected.efficiency),
+        ("Z_F1 / R_opt", selected.load),
+    ]
+    for name, value in rows:
+        print(f"  {name:<20} {shown(value):>12.6f}")
+
+
+def print_cross_check(tables):
+    found = theory.cross_check(tables.k2_axis, tables.k3_axis)
+    total = tables.k2_axis.size * tables.k3_axis.size
+    print()
+    print(f"Closed-form angles of (5) to (9) against the numerical maximum: "
+          f"{total - len(found)} of {total} points agree within {theory.CROSS_CHECK_LIMIT:g}")
+    for miss in found[:10]:
+        print(f"  disagree at k2 = {miss.k2:g}, k3 = {miss.k3:g}: "
+              f"numerical {miss.numerical:.9f}, closed form {miss.closed:.9f}")
+    return not found
+
+
+def print_comparison(options, compared):
+    print()
+    print(f"Resistive harmonics at beta = 180 deg, k3 = {options.k3:g}, R_opt = {options.r_opt:g} ohm, "
+          f"Z_o = {options.z0:g} ohm")
+    print("  comparison with the reference paper only, gating nothing")
+    print(f"  {'case':<36} {'figure':<18} {'tool':>8} {'paper':>8} {'difference':>11}")
+    for name, figure, value, paper in compared:
+        if figure == "efficiency":
+            label, tool, quoted, unit = "drain efficiency %", 100 * value, 100 * paper, " points"
+        else:
+            label, tool, quoted, unit = "Z_F1 / R_opt", value, paper, ""
+        if math.isnan(tool):
+            print(f"  {name:<36} {label:<18} {'-':>8} {quoted:>8.3f}  out of reach at this k3")
+            continue
+        print(f"  {name:<36} {label:<18} {tool:>8.3f} {quoted:>8.3f} {tool - quoted:>+9.3f}{unit}")
+
+
+def print_sweep(tables):
+    sweep = tables.sweep
+    print()
+    print(f"Sweep at beta = {math.degrees(sweep.beta):g} deg, k3 = {sweep.k3:g} "
+          f"({sweep.gamma2.shape[0]} x {sweep.gamma2.shape[1]} points), corners and centre")
+    print(f"  {'gamma2':>7} {'gamma3':>7} {'k2':>9} {'I_F3/I_m':>9} {'efficiency':>11} {'Z_F1/R_opt':>11}")
+    missing = int(np.count_nonzero(np.isnan(sweep.efficiency)))
+    if missing:
+        print(f"  {missing} points out of reach (see the user guide), left blank in the maps")
+    last = sweep.gamma2.shape[0] - 1
+    middle = last // 2
+    for i, j in ((0, 0), (0, last), (last, 0), (last, last), (middle, middle)):
+        print(f"  {sweep.gamma2[i, j]:>7.3f} {sweep.gamma3[i, j]:>7.3f} {sweep.k2[i, j]:>9.5f} "
+              f"{shown(sweep.third[i, j]):>9.5f} {100 * sweep.efficiency[i, j]:>9.2f} % {sweep.load[i, j]:>11.4f}")
+
+
+def plot(tables, folder):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+
+    def save(figure, name):
+        path = folder / name
+        figure.tight_layout()
+        figure.savefig(path, dpi=110)
+        pyplot.close(figure)
+        written.append(path)
+
+    # Voltage gain function
+    figure, axes = pyplot.subplots(figsize=(6, 4.5))
+    shape = axes.contourf(tables.k3_axis, tables.k2_axis, tables.delta_map, levels=24, cmap="viridis")
+    figure.colorbar(shape, label="delta")
+    axes.set_xlabel("k3")
+    axes.set_ylabel("k2")
+    axes.set_title("Voltage gain function")
+    save(figure, "delta_map.png")
+
+    # Current harmonics against conduction angle
+    figure, panels = pyplot.subplots(2, 2, figsize=(8, 6), sharex=True)
+    names = ("I_dc", "I_1", "I_2", "I_3")
+    degrees = np.degrees(tables.beta_axis)
+    for order, axes in enumerate(panels.flat):
+        for level, values in zip(tables.third_levels, tables.harmonics):
+            axes.plot(degrees, values[:, order], label=f"I_F3 = {level:.3f} I_m")
+        axes.set_title(f"{names[order]} / I_m")
+        axes.grid(True, alpha=0.3)
+    for axes in panels[1]:
+        axes.set_xlabel("conduction angle (deg)")
+    panels[0, 0].legend(fontsize=7)
+    save(figure, "harmonics_beta.png")
+
+    # Efficiency and fundamental load over the harmonic reflections
+    sweep = tables.sweep
+    for field, label, name, scale in (("efficiency", "drain efficiency (%)", "efficiency_map.png", 100.0),
+                                      ("load", "Z_F1 / R_opt", "load_map.png", 1.0)):
+        figure, axes = pyplot.subplots(figsize=(6, 4.5))
+        shape = axes.contourf(sweep.gamma3[0], sweep.gamma2[:, 0], scale * getattr(sweep, field),
+                              levels=20, cmap="viridis")
+        figure.colorbar(shape, label=label)
+        axes.set_xlabel("gamma3 (1 open, 0 centre)")
+        axes.set_ylabel("gamma2 (-1 short, 0 centre)")
+        axes.set_title(f"{label} at beta = {math.degrees(sweep.beta):g} deg")
+        save(figure, name)
+    return written
+
+
+def run_theory(options):
+    # Settle every input before anything is printed
+    beta = theory.check_beta(math.radians(options.beta))
+    selected = theory.point(beta, options.k2, options.k3, options.i3, options.vk_ratio, options.r_opt, options.z0)
+    tables = theory.sweep_tables(options.points, beta, options.k3, options.vk_ratio, options.r_opt, options.z0)
+    compared = theory.comparison(k3=options.k3, r_opt=options.r_opt, z0=options.z0)
+    rows = theory.acceptance()
+
+    print("Normalised drain voltage cos(theta) + k2 cos(2 theta) + k3 cos(3 theta), delta = 1 / max over theta")
+    print()
+    print_acceptance(rows)
+    print_point(options, selected)
+    agreed = print_cross_check(tables)
+    print_comparison(options, compared)
+    print_sweep(tables)
+
+    if options.plot:
+        print()
+        for path in plot(tables, options.plot):
+            print(f"wrote {path}")
+
+    passed = all(row.passed for row in rows) and agreed
+    print()
+    print("theory: acceptance " + ("passed" if passed else "FAILED"))
+    return 0 if passed else 1
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        return run_theory(options)
+    except theory.TheoryError as error:
+        print(f"gorharmonic {options.command}: error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

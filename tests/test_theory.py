@@ -1,0 +1,396 @@
+# Theory layer tests
+
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from gorharmonic import cli, theory
+
+ROOT3 = math.sqrt(3.0)
+BETAS = (0.6 * math.pi, math.pi, 1.3 * math.pi)
+PEAK = 2.0
+RHO = 0.3
+
+
+def run_cli(*arguments):
+    return subprocess.run([sys.executable, "-m", "gorharmonic.cli", "theory", *arguments],
+                          capture_output=True, text=True)
+
+
+# Acceptance values
+
+def test_delta_of_class_f():
+    assert theory.gain_function(0.0, -1.0 / 6.0) == pytest.approx(2 / ROOT3, rel=1e-4)
+
+
+def test_class_b_harmonics():
+    values = theory.current_harmonics(math.pi, third=0.0, peak=1.0)
+    assert values.dc == pytest.approx(1 / math.pi, rel=1e-4)
+    assert values.first == pytest.approx(1 / 2, rel=1e-4)
+    assert values.second == pytest.approx(2 / (3 * math.pi), rel=1e-4)
+    assert values.third == pytest.approx(0.0, abs=1e-4)
+
+
+def test_class_b_harmonics_scale_with_peak():
+    values = theory.current_harmonics(math.pi, third=0.0, peak=PEAK)
+    assert values.dc == pytest.approx(PEAK / math.pi, rel=1e-4)
+    assert values.first == pytest.approx(PEAK / 2, rel=1e-4)
+    assert values.second == pytest.approx(2 * PEAK / (3 * math.pi), rel=1e-4)
+
+
+def test_class_f_efficiency_and_load():
+    class_f = theory.point()
+    assert class_f.efficiency == pytest.approx(math.pi / (2 * ROOT3), rel=1e-4)
+    assert 100 * class_f.efficiency == pytest.approx(90.69, abs=0.005)
+    assert class_f.load == pytest.approx(2 / ROOT3, rel=1e-4)
+
+
+def test_acceptance_rows_pass():
+    rows = theory.acceptance()
+    assert [row.name for row in rows][0] == "delta(0, -1/6)"
+    assert all(row.passed for row in rows)
+
+
+def test_acceptance_row_just_past_limit_fails():
+    assert theory.Row("x", 1.0 + 0.99e-4, 1.0, 1.0).passed
+    assert not theory.Row("x", 1.0 + 1.01e-4, 1.0, 1.0).passed
+    assert not theory.Row("x", 1.0 - 1.01e-4, 1.0, 1.0).passed
+    assert not theory.Row("x", math.nan, 1.0, 1.0).passed
+
+
+def test_knee_scales_efficiency():
+    assert theory.point(knee_ratio=0.25).efficiency == pytest.approx(0.75 * math.pi / (2 * ROOT3), rel=1e-9)
+
+
+# Voltage gain function
+
+def test_delta_with_resistive_second_harmonic():
+    assert theory.gain_function(1.0, -0.16) == pytest.approx(0.55, abs=1e-2)
+    assert theory.gain_function(0.0, -0.16) == pytest.approx(1.15, abs=1e-2)
+
+
+def test_delta_falls_over_the_second_harmonic_range():
+    deltas = theory.gain_function(np.linspace(0.0, 1.0, 51), -0.16)
+    assert np.all(np.diff(deltas) < 0)
+
+
+def test_printed_signs_give_a_peaked_waveform():
+    theta = np.linspace(0.0, math.pi, 100001)
+    printed = 1.0 / theory.printed_voltage(theta, 0.0, -1.0 / 6.0).max()
+    assert printed == pytest.approx(6 / 7, rel=1e-9)
+    assert abs(printed - theory.gain_function(0.0, -1.0 / 6.0)) > 0.2
+
+
+def test_slope_matches_equation_four_and_vanishes_at_the_peak():
+    theta = np.linspace(0.1, 3.0, 7)
+    step = 1e-6
+    numerical = (theory.normalised_voltage(theta + step, 0.3, -0.1)
+                 - theory.normalised_voltage(theta - step, 0.3, -0.1)) / (2 * step)
+    assert theory.voltage_slope(theta, 0.3, -0.1) == pytest.approx(numerical, abs=1e-8)
+    peak_theta, _ = theory.waveform_peak(0.3, -0.1)
+    assert abs(theory.voltage_slope(peak_theta, 0.3, -0.1)) < 1e-10
+
+
+def test_class_f_peak_is_at_thirty_degrees():
+    angle, value = theory.waveform_peak(0.0, -1.0 / 6.0)
+    assert math.degrees(angle) == pytest.approx(30.0, abs=1e-6)
+    assert value == pytest.approx(ROOT3 / 2, rel=1e-12)
+
+
+def test_drain_voltage_touches_the_knee():
+    theta = np.linspace(-math.pi, math.pi, 200001)
+    for k2, k3 in ((0.0, -1.0 / 6.0), (0.4, -0.1)):
+        voltage = theory.drain_voltage(theta, k2, k3, vdc=1.2, knee=0.15)
+        assert voltage.min() == pytest.approx(0.15, abs=1e-8)
+
+
+# Greatest values, unequal candidates in both orders
+
+def test_greatest_in_both_orders():
+    assert theory.greatest([0.0, math.pi], [1.0, 2.0]) == (math.pi, 2.0)
+    assert theory.greatest([math.pi, 0.0], [2.0, 1.0]) == (math.pi, 2.0)
+    assert theory.greatest([0.0, math.pi], [2.0, 1.0]) == (0.0, 2.0)
+    assert theory.greatest([math.pi, 0.0], [1.0, 2.0]) == (0.0, 2.0)
+
+
+def test_greatest_rejects_bad_samples():
+    with pytest.raises(theory.TheoryError):
+        theory.greatest([], [])
+    with pytest.raises(theory.TheoryError):
+        theory.greatest([0.0, 1.0], [1.0])
+    with pytest.raises(theory.TheoryError):
+        theory.greatest([0.0, 1.0], [1.0, math.nan])
+
+
+def test_waveform_peak_at_either_end_in_both_orders():
+    # (3, -1.5) peaks at pi with 3.5 over a local peak of 2.5 near 0; (3, 1.5) peaks at 0
+    k2 = np.array([3.0, 3.0])
+    for k3 in (np.array([-1.5, 1.5]), np.array([1.5, -1.5])):
+        angles, values = theory.waveform_peak(k2, k3)
+        for angle, value, coefficient in zip(angles, values, k3):
+            if coefficient < 0:
+                assert (angle, value) == pytest.approx((math.pi, 3.5))
+            else:
+                assert (angle, value) == pytest.approx((0.0, 5.5))
+
+
+def test_closed_form_picks_the_greatest_candidate():
+    assert theory.closed_form_gain(3.0, -1.5) == pytest.approx(1 / 3.5)
+    assert theory.closed_form_gain(3.0, 1.5) == pytest.approx(1 / 5.5)
+
+
+def test_closed_form_angles_of_class_f():
+    angles = theory.closed_form_angles(0.0, -1.0 / 6.0)
+    assert any(abs(math.degrees(angle) - 30.0) < 1e-9 for angle in angles)
+
+
+# Cross-check of the closed-form minima
+
+def test_cross_check_agrees_on_the_map():
+    assert theory.cross_check(np.linspace(-1, 1, 41), np.linspace(-0.5, 0.5, 41)) == []
+
+
+def test_cross_check_along_the_special_axes():
+    axis = np.linspace(-1, 1, 81)
+    assert theory.cross_check(axis, [0.0]) == []
+    assert theory.cross_check([0.0], axis) == []
+
+
+def test_disagreement_just_past_the_limit():
+    assert not theory.disagrees(1.0 + 0.99e-9, 1.0)
+    assert theory.disagrees(1.0 + 1.01e-9, 1.0)
+    assert theory.disagrees(1.0 - 1.01e-9, 1.0)
+    assert theory.disagrees(math.nan, 1.0)
+
+
+# Current harmonics against the printed closed forms
+
+@pytest.mark.parametrize("beta", BETAS)
+def test_printed_12_14_15_16_agree_with_the_integrals(beta):
+    values = theory.harmonics_at_rho(beta, RHO, PEAK)
+    assert theory.printed_12(beta, PEAK, RHO * PEAK) == pytest.approx(values.third, rel=1e-9, abs=1e-12)
+    assert theory.printed_14(beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9)
+    assert theory.printed_15(beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9)
+    assert theory.printed_16(beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9)
+
+
+@pytest.mark.parametrize("beta", BETAS)
+def test_printed_13_carries_a_stray_peak_current(beta):
+    values = theory.harmonics_at_rho(beta, RHO, PEAK)
+    assert abs(theory.printed_13(beta, PEAK, RHO) / values.dc - 1) > 0.1
+    assert theory.corrected_13(beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9)
+
+
+def test_printed_13_at_the_class_b_point():
+    assert theory.harmonics_at_rho(math.pi, RHO, PEAK).dc == pytest.approx(0.8913, abs=1e-4)
+    assert theory.printed_13(math.pi, PEAK, RHO) == pytest.approx(1.1459, abs=1e-4)
+
+
+@pytest.mark.parametrize("beta", BETAS)
+def test_sympy_forms_agree_with_the_integrals(beta):
+    functions, _ = theory.derived_forms()
+    values = theory.harmonics_at_rho(beta, RHO, PEAK)
+    assert functions["dc"](beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9)
+    assert functions["first"](beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9)
+    assert functions["second"](beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9)
+    assert functions["third"](beta, PEAK, RHO) == pytest.approx(values.third, rel=1e-9, abs=1e-12)
+    assert functions["rho"](beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9)
+
+
+def test_integrals_match_a_sampled_waveform():
+    beta = 1.3 * math.pi
+    theta = np.linspace(-math.pi, math.pi, 1 << 16, endpoint=False)
+    current = theory.drain_current(theta, beta, RHO, PEAK)
+    sampled = [current.mean()] + [2 * (current * np.cos(order * theta)).mean() for order in (1, 2, 3)]
+    values = theory.harmonics_at_rho(beta, RHO, PEAK)
+    assert sampled == pytest.approx([values.dc, values.first, values.second, values.third], abs=1e-4)
+
+
+def test_requested_third_harmonic_is_met():
+    for beta in BETAS:
+        assert theory.current_harmonics(beta, third=-0.1, peak=PEAK).third == pytest.approx(-0.1, rel=1e-9)
+
+
+def test_class_a_end_of_the_range():
+    values = theory.current_harmonics(2 * math.pi, third=0.0)
+    assert (values.dc, values.first, values.second) == pytest.approx((0.5, 0.5, 0.0), abs=1e-12)
+
+
+# Resistive sweeps
+
+def test_sweep_corner_is_class_f():
+    sweep = theory.resistive_sweep(-1.0, 1.0)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3), rel=1e-9)
+    assert float(sweep.load) == pytest.approx(2 / ROOT3, rel=1e-9)
+
+
+def test_resistive_third_against_a_hand_calculation():
+    # At beta = pi, rho = -2 I_F3 / I_m, and Z_F3 = Z_o with R_opt = 2 Z_o gives I_F3 = delta k3 I_m
+    rho = 2 * (2 / ROOT3) / 6
+    sweep = theory.resistive_sweep(-1.0, 0.0)
+    assert float(sweep.third) == pytest.approx(-rho / 2, rel=1e-9)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3) * (1 + rho) / (1 + 4 * rho / 3), rel=1e-9)
+    assert float(sweep.load) == pytest.approx((2 / ROOT3) / (1 + rho), rel=1e-9)
+
+
+def test_resistive_second_meets_its_load():
+    sweep = theory.resistive_sweep(0.0, 1.0)
+    k2, delta = float(sweep.k2), float(sweep.delta)
+    assert delta == pytest.approx(float(theory.gain_function(k2, -1.0 / 6.0)))
+    second = 2 / (3 * math.pi)
+    assert delta * 50.0 * k2 / second == pytest.approx(50.0, rel=1e-9)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / 4 * float(sweep.load), rel=1e-9)
+
+
+def test_paper_combined_load_follows_from_an_open_third_current():
+    # Holding I_F2 at its open-third value while I_F3 is resistive gives the paper's 0.72
+    delta = float(theory.resistive_sweep(0.0, 1.0).delta)
+    rho = 2 * delta / 6
+    assert delta / (1 + rho) == pytest.approx(0.72, abs=0.005)
+    assert abs(float(theory.resistive_sweep(0.0, 0.0).load) - 0.72) > 0.03
+
+
+def test_sweep_scale_follows_r_opt():
+    low = float(theory.resistive_sweep(-1.0, 0.0, r_opt=50.0).efficiency)
+    high = float(theory.resistive_sweep(-1.0, 0.0, r_opt=200.0).efficiency)
+    assert high < low < math.pi / (2 * ROOT3)
+
+
+def test_sweep_out_of_reach_fails_or_is_blank():
+    with pytest.raises(theory.TheoryError, match="out of reach"):
+        theory.resistive_sweep(0.0, 0.0, beta=math.radians(330))
+    sweep = theory.resistive_sweep([-1.0, 0.0], 0.0, beta=math.radians(330), strict=False)
+    assert math.isfinite(sweep.efficiency[0]) and math.isnan(sweep.efficiency[1])
+
+
+def test_sweep_rejects_reflections_off_the_paths():
+    for gamma2, gamma3 in ((0.01, 1.0), (-1.01, 1.0), (-1.0, 1.01), (-1.0, -0.01), (math.nan, 1.0)):
+        with pytest.raises(theory.TheoryError):
+            theory.resistive_sweep(gamma2, gamma3)
+
+
+def test_sweep_tables():
+    tables = theory.sweep_tables(points=5)
+    assert tables.delta_map.shape == (9, 9)
+    assert tables.harmonics.shape == (3, 20, 4)
+    assert tables.sweep.efficiency.shape == (5, 5)
+    assert not np.any(np.isnan(tables.sweep.efficiency))
+
+
+def test_comparison_rows():
+    rows = theory.comparison()
+    assert [paper for _, _, _, paper in rows] == [0.83, 0.73, 0.94, 0.84, 0.72]
+    assert rows[0][2] == pytest.approx(0.83, abs=0.005)
+
+
+# Bad input
+
+@pytest.mark.parametrize("beta", [0.0, -1.0, 2 * math.pi * (1 + 1e-9), math.nan, math.inf, "pi", None])
+def test_beta_outside_the_range_fails(beta):
+    with pytest.raises(theory.TheoryError):
+        theory.current_harmonics(beta)
+
+
+def test_beta_at_both_ends():
+    theory.current_harmonics(2 * math.pi)
+    theory.current_harmonics(1e-3)
+
+
+def test_beta_where_no_rho_sets_the_third_harmonic_fails():
+    from scipy.optimize import brentq
+
+    singular = brentq(lambda beta: theory.window_coefficients(beta)[1][3], 0.42 * math.pi, 0.49 * math.pi, xtol=1e-15)
+    with pytest.raises(theory.TheoryError, match="cannot be set"):
+        theory.current_harmonics(singular)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 1.5, -0.01, math.nan, "high", True])
+def test_knee_at_or_above_supply_fails(ratio):
+    with pytest.raises(theory.TheoryError):
+        theory.point(knee_ratio=ratio)
+
+
+def test_knee_just_below_supply_passes():
+    assert theory.point(knee_ratio=0.9999).efficiency > 0
+
+
+@pytest.mark.parametrize("name", ["k2", "k3", "third"])
+@pytest.mark.parametrize("value", [math.nan, "text", [1.0]])
+def test_bad_numbers_fail(name, value):
+    with pytest.raises(theory.TheoryError):
+        theory.point(**{name: value})
+
+
+def test_third_harmonic_region_edges():
+    edge = theory.third_region(2 / ROOT3, -1.0 / 6.0)
+    assert edge == pytest.approx(-1 / (3 * ROOT3))
+    theory.point(third=edge * (1 - 1e-6))
+    with pytest.raises(theory.TheoryError, match="region of equation"):
+        theory.point(third=edge * (1 + 1e-6))
+    with pytest.raises(theory.TheoryError, match="region of equation"):
+        theory.point(third=1e-6)
+
+
+def test_third_harmonic_needs_a_negative_k3():
+    with pytest.raises(theory.TheoryError, match="region of equation"):
+        theory.point(k3=0.1, third=-0.01)
+
+
+def test_sweep_points_must_be_whole():
+    for points in (1, 2.5, "21", True):
+        with pytest.raises(theory.TheoryError):
+            theory.sweep_tables(points)
+
+
+# Command
+
+def test_command_prints_the_tables(tmp_path):
+    result = run_cli("--points", "5", "--plot", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert "acceptance passed" in result.stdout
+    assert "gating nothing" in result.stdout
+    for name in ("delta_map.png", "harmonics_beta.png", "efficiency_map.png", "load_map.png"):
+        assert (tmp_path / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_command_options_move_the_selected_point():
+    result = run_cli("--beta", "234", "--k2", "0.2", "--k3", "-0.1", "--i3", "-0.05", "--vk-ratio", "0.1",
+                     "--points", "3")
+    assert result.returncode == 0, result.stderr
+    selected = theory.point(math.radians(234), 0.2, -0.1, -0.05, 0.1)
+    assert f"{selected.efficiency:12.6f}" in result.stdout
+
+
+def test_command_with_a_positive_k3_blanks_the_resistive_third():
+    result = run_cli("--k3", "0.1", "--points", "3")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.count("out of reach at this k3") == 3
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("--beta", "0"), "(0, 360] degrees"),
+    (("--beta", "400"), "(0, 360] degrees"),
+    (("--vk-ratio", "1"), "V_k must lie below V_dc"),
+    (("--k2", "nan"), "finite number"),
+    (("--k3", "minus"), "finite number"),
+    (("--i3", "-0.3"), "region of equation (20)"),
+    (("--i3", "0.01"), "region of equation (20)"),
+    (("--points", "1"), "at least 2"),
+    (("--points", "many"), "whole number"),
+])
+def test_command_rejects_bad_input(arguments, message):
+    result = run_cli(*arguments)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "Acceptance" not in result.stdout
+
+
+def test_command_fails_on_an_acceptance_miss(monkeypatch, capsys):
+    rows = theory.acceptance()
+    rows[0] = theory.Row(rows[0].name, rows[0].value * (1 + 2e-4), rows[0].expected, rows[0].scale)
+    monkeypatch.setattr(theory, "acceptance", lambda: rows)
+    assert cli.main(["theory", "--points", "3"]) == 1
+    assert "FAIL" in capsys.readouterr().out
