@@ -87,7 +87,10 @@ and the part stands in ``signoff/pending`` under the key given.
      - medium
      - (13) is listed as the erratum, and the printed forms are tested at
        I_m = 2 and rho = 0.3.
-     - Not built yet (``gorharmonic:theory``).
+     - ``tests/test_theory.py`` compares the printed (12) to (16) with the
+       integrals at beta = 0.6 pi, pi and 1.3 pi: (13) as printed is off by
+       more than 10 % at each, its corrected form and the others agree within
+       1e-9. The errata are in the theory page of the user guide.
    * - 8
      - The PCell's ``d`` is the inner diameter. Handing d_out as ``d`` draws
        375 um instead of 282 um, 9.9 nH instead of 6.3 nH, and every bench and
@@ -140,7 +143,9 @@ and the part stands in ``signoff/pending`` under the key given.
      - high
      - The tool uses cos(theta) + k2 cos(2 theta) + k3 cos(3 theta) and lists
        the printed signs as an erratum.
-     - Not built yet (``gorharmonic:theory``).
+     - ``tests/test_theory.py``: delta at (0, -1/6) equals 2/sqrt(3) within
+       1e-4, delta at (1, -0.16) is 0.543 (0.55 within 1e-2), and the printed
+       signs give 6/7.
    * - 14
      - TopMetal2 sheet resistance spans 7.5 to 14.5 mohm/sq with 3800 ppm/K,
        so at 85 C and the high limit a spiral's series resistance is 1.61

@@ -2,6 +2,8 @@
 
 gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. The Python package `gorharmonic` turns the resistive-harmonic class-F analysis of "Novel Integrated Class F Power Amplifier Design for RF Power Infrastructure Applications" into a device width, a bias point and a lumped output network. The tool is proved on one block, `classf_driver`, a sub-milliwatt 2.44 GHz class-F driver with on-chip spirals.
 
+The theory layer is built: `gorharmonic theory` reproduces the voltage gain function, the current harmonics against conduction angle, the drain efficiency and the resistive-harmonic sweeps of the paper's sections II and III, prints the acceptance values beside the paper's figures, and lists the printed equations it finds wrong (see `doc/theory.rst`).
+
 The first cell of that block, `classf_core` (main device, replica bias, EN switch, gate feed and stabiliser, input coupling and drain padding), is built today. It is written by an hdl21 generator, drawn by a KLayout script with the kit's PCells and judged by `signoff`. Everything else of the specification is listed in `signoff/pending` with its reason.
 
 ## Set-up
@@ -13,7 +15,7 @@ make
 make test
 ```
 
-`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites.
+`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
 
 ## Tools
 
@@ -43,6 +45,7 @@ Every Python package named in the requirements (numpy, scipy, sympy, scikit-rf, 
 | `generators/` | hdl21 generators and their requirements |
 | `layout/` | KLayout scripts |
 | `benches/` | ngspice benches and their scripts |
+| `benchmarks/` | timing of the tool's own computations |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | user guide |
 | `tests/` | pytest suites, own inputs in `tests/cases/`, fault patches in `tests/faults/` |
