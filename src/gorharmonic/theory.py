@@ -12,8 +12,8 @@ CLASS_F_K3 = -1.0 / 6.0
 CLASS_B_BETA = math.pi
 REFERENCE_IMPEDANCE = 50.0
 
-# The reference paper gives no R_opt for its sweeps. At R_opt = 2 Z_o, that is
-# (V_dc - V_k)/I_m = Z_o, its figures at the centre of the chart come out.
+# The reference paper gives no R_opt for its sweeps. R_opt = 2 Z_o, that is
+# (V_dc - V_k)/I_m = Z_o, gives its 83 % with the third harmonic at the centre.
 DEFAULT_R_OPT = 2 * REFERENCE_IMPEDANCE
 
 THETA_POINTS = 1025
