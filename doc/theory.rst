@@ -92,7 +92,8 @@ Option             Meaning                                     Default
 ``--vk-ratio``     V_k / V_dc, at least 0 and below 1          0
 ``--r-opt``        R_opt of the sweeps in ohms                 100
 ``--z0``           Z_o of equation (20) in ohms                50
-``--points``       sweep points along each reflection axis     21
+``--points``       sweep points along each reflection axis,    21
+                   2 to 101
 ``--plot DIR``     write the four plots as PNG files
 =================  ==========================================  =========
 
@@ -191,6 +192,6 @@ Timing
 
 ``make bench`` times the full sweep tables (the delta map, the harmonics
 against beta, the efficiency and load maps and the cross-check) at the default
-21 points. On the 8-core build machine it gave a median of 0.227 s over 7 runs
-(0.220 s to 0.232 s) with 26.5 MiB of traced memory. The goal is under one
+21 points. On the 8-core build machine it gave a median of 0.193 s over 7 runs
+(0.192 s to 0.196 s) with 26.5 MiB of traced memory. The goal is under one
 second.

@@ -125,6 +125,14 @@ def test_greatest_rejects_bad_samples():
         theory.greatest([0.0, 1.0], [1.0, math.nan])
 
 
+def test_waveform_peak_is_the_same_across_blocks():
+    k2 = np.linspace(-1.0, 1.0, theory.PEAK_BLOCK + 7)
+    angles, values = theory.waveform_peak(k2, -0.1)
+    single = [float(theory.waveform_peak(value, -0.1)[1]) for value in k2[[0, theory.PEAK_BLOCK - 1, theory.PEAK_BLOCK, -1]]]
+    assert values[[0, theory.PEAK_BLOCK - 1, theory.PEAK_BLOCK, -1]] == pytest.approx(single, rel=1e-15)
+    assert angles.shape == k2.shape
+
+
 def test_waveform_peak_at_either_end_in_both_orders():
     # (3, -1.5) peaks at pi with 3.5 over a local peak of 2.5 near 0; (3, 1.5) peaks at 0
     k2 = np.array([3.0, 3.0])
@@ -340,7 +348,7 @@ def test_third_harmonic_needs_a_negative_k3():
 
 
 def test_sweep_points_must_be_whole():
-    for points in (1, 2.5, "21", True):
+    for points in (1, theory.MAX_SWEEP_POINTS + 1, 2.5, "21", True):
         with pytest.raises(theory.TheoryError):
             theory.sweep_tables(points)
 
@@ -378,7 +386,8 @@ def test_command_with_a_positive_k3_blanks_the_resistive_third():
     (("--k3", "minus"), "finite number"),
     (("--i3", "-0.3"), "region of equation (20)"),
     (("--i3", "0.01"), "region of equation (20)"),
-    (("--points", "1"), "at least 2"),
+    (("--points", "1"), "expected 2 to 101"),
+    (("--points", "102"), "expected 2 to 101"),
     (("--points", "many"), "whole number"),
 ])
 def test_command_rejects_bad_input(arguments, message):

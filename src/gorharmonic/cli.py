@@ -23,8 +23,8 @@ def whole(text):
         value = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}") from None
-    if value < 2:
-        raise argparse.ArgumentTypeError(f"expected at least 2, got {value}")
+    if not 2 <= value <= theory.MAX_SWEEP_POINTS:
+        raise argparse.ArgumentTypeError(f"expected 2 to {theory.MAX_SWEEP_POINTS}, got {value}")
     return value
 
 

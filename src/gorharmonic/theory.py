@@ -20,6 +20,8 @@ THETA_POINTS = 1025
 REFINE_STEPS = 48
 SOLVE_STEPS = 52
 CROSS_CHECK_LIMIT = 1e-9
+PEAK_BLOCK = 4096
+MAX_SWEEP_POINTS = 101
 
 # Tables start above 84.5 degrees, the last angle at which no rho sets I_F3
 BETA_TABLE_START = 0.6 * math.pi
@@ -117,12 +119,23 @@ def waveform_peak(k2, k3, points=THETA_POINTS):
     k2, k3 = np.broadcast_arrays(np.asarray(k2, dtype=float), np.asarray(k3, dtype=float))
     if not (np.all(np.isfinite(k2)) and np.all(np.isfinite(k3))):
         raise TheoryError("k2 and k3 must be finite numbers")
+    flat2, flat3 = k2.ravel(), k3.ravel()
+    angles, values = np.empty(flat2.size), np.empty(flat2.size)
+
+    # Search in blocks so that a large map does not hold every sample at once
+    for start in range(0, flat2.size, PEAK_BLOCK):
+        block = slice(start, start + PEAK_BLOCK)
+        angles[block], values[block] = _block_peak(flat2[block], flat3[block], points)
+    return angles.reshape(k2.shape), values.reshape(k2.shape)
+
+
+def _block_peak(k2, k3, points):
     theta, first, second, third = _theta_grid(points)
-    samples = first + k2[..., None] * second + k3[..., None] * third
+    samples = first + k2[:, None] * second + k3[:, None] * third
     index = np.argmax(samples, axis=-1)
     step = theta[1] - theta[0]
     best = theta[index]
-    value = np.take_along_axis(samples, index[..., None], axis=-1)[..., 0]
+    value = samples[np.arange(index.size), index]
 
     # Refine where the slope changes sign across the best grid point
     low = np.clip(best - step, 0.0, math.pi)
@@ -284,6 +297,7 @@ def current_harmonics(beta, third=0.0, peak=1.0):
 
 
 def harmonics_at_rho(beta, rho, peak=1.0):
+    rho = number(rho, "rho")
     p_part, q_part = window_coefficients(beta)
     values = [peak * (p + rho * q) for p, q in zip(p_part, q_part)]
     return Harmonics(beta, peak, rho, *values)
@@ -401,19 +415,6 @@ def check_third(third_ratio, delta, k3, r_opt=DEFAULT_R_OPT, z0=REFERENCE_IMPEDA
             f"Z_F3 must run from open to Z_o = {z0:g} ohm, so I_F3/I_m must lie in "
             f"[{least:.6g}, 0] at k3 = {k3:g} and R_opt = {r_opt:g} ohm")
     return third_ratio
-
-
-def reflection(impedance, z0=REFERENCE_IMPEDANCE):
-    if math.isinf(impedance):
-        return 1.0
-    return (impedance - z0) / (impedance + z0)
-
-
-def load_of(gamma, z0=REFERENCE_IMPEDANCE):
-    """Real impedance for a real reflection coefficient, open at gamma = 1."""
-    gamma = np.asarray(gamma, dtype=float)
-    with np.errstate(divide="ignore"):
-        return np.where(gamma >= 1.0, np.inf, z0 * (1 + gamma) / np.maximum(1 - gamma, 1e-300))
 
 
 @dataclass
@@ -540,8 +541,8 @@ class Tables:
 def sweep_tables(points=21, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
                  r_opt=DEFAULT_R_OPT, z0=REFERENCE_IMPEDANCE):
     """delta map, harmonics against beta, and the efficiency and Z_F1 maps."""
-    if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or points < 2:
-        raise TheoryError(f"sweep points must be a whole number of at least 2, got {points!r}")
+    if isinstance(points, bool) or not isinstance(points, (int, np.integer)) or not 2 <= points <= MAX_SWEEP_POINTS:
+        raise TheoryError(f"sweep points must be a whole number from 2 to {MAX_SWEEP_POINTS}, got {points!r}")
     k2_axis = np.linspace(-1.0, 1.0, 2 * points - 1)
     k3_axis = np.linspace(-0.5, 0.5, 2 * points - 1)
     delta_map = gain_function(*np.meshgrid(k2_axis, k3_axis, indexing="ij"))
