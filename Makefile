@@ -1,5 +1,9 @@
 # gorharmonic-sizer build
 
+# Fail a piped recipe when its first command fails
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3.11
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
@@ -15,9 +19,9 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory netlist layout op test bench signoff crossings clean
+.PHONY: all venvs theory sizing netlist layout op test bench signoff crossings clean
 
-all: venvs theory netlist layout op
+all: venvs theory sizing netlist layout op
 
 venvs: $(VENV)/.done $(GEN)/.done
 
@@ -37,6 +41,14 @@ $(GEN)/.done: generators/requirements.txt
 theory: $(VENV)/.done
 	mkdir -p $(BUILD)/theory
 	$(VENV)/bin/gorharmonic theory --plot $(BUILD)/theory | tee $(BUILD)/theory/theory.txt
+
+# Sizing record of the driver, with its AC check
+SIZING := $(BUILD)/sizing
+sizing: $(SIZING)/classf_driver.json
+
+$(SIZING)/classf_driver.json: designs/classf_driver.toml signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) $(VENV)/.done
+	mkdir -p $(SIZING)
+	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
 netlist: $(CORE)/classf_core.spice
 

@@ -6,7 +6,12 @@ had only the requirements and the plan, and who worked concrete cases through
 it. Findings 1 to 12 come from that round. Findings 13 and 14 were found after
 it, by recomputing the voltage gain function and by reading the SG13G2 Process
 Specification (section 2.13). Findings 15 to 17 come from a second reading of
-the plan and the specification, in which nothing was simulated.
+the plan and the specification, in which nothing was simulated. Findings 18
+to 21 come from a feasibility run and a stability probe on the extracted
+``classf_core``, with the drain-fed network built of cap_cmim devices and
+spirals of Q = 15, after the core was signed off. Findings 22 to 26 come from
+one review of findings 18 to 21 and of the plan changes that follow from them,
+held with only the requirements, the plan and the feasibility benches in hand.
 
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose covering part is not built yet says so,
@@ -30,8 +35,17 @@ and the part stands in ``signoff/pending`` under the key given.
      - C_ds = C_dev + C_spiral + C_wire + C_pad, with C_pad solved last and a
        failure when it would be negative. The re-solve runs with the spiral
        model in the loop. C_wire comes from a committed back-annotation file.
-     - Not built yet (``gorharmonic:network``, ``gorharmonic:spiral``,
-       ``gorharmonic:bench:net``).
+     - ``tests/test_network.py`` checks that the re-solve with spiral-end and
+       wiring capacitance at every node gives the same Z(f0), Z(2f0) and
+       Z(3f0) as the ideal drain-fed form within 1 % for both L-section forms
+       (``test_resolve_matches_the_ideal_form``), and that the same
+       capacitances left unabsorbed move the f0 load by more than 45 degrees
+       (``test_unabsorbed_nodes_detune``). ``gorharmonic size`` runs the same
+       comparison in ngspice on every sizing. The spiral ends are a budget of
+       50 fF per end in the design file until the spiral model is built
+       (``gorharmonic:spiral``), and C_wire is an estimate in the design file
+       until the back-annotation file exists (``gorharmonic:size``). The
+       ``net`` bench is not built yet (``gorharmonic:bench:net``).
    * - 2
      - Every cap_cmim moves by 10 % together while the spirals and the device
        do not. Drain efficiency at ss, high R, high C, 85 C came to 43 % to
@@ -41,8 +55,14 @@ and the part stands in ``signoff/pending`` under the key given.
        between them, bound the real part of the f0 load, size the L-section
        with the spiral's series resistance, aim for spiral Q of 15. The locked
        corners hold tt with the passives at both extremes.
-     - Not built yet (``gorharmonic:network``, ``gorharmonic:size``). The
-       corners are in the locked limits.
+     - ``tests/test_network.py`` moves every MIM by plus and minus 10 % and
+       compares the real part of the f0 load and the 2f0 path ratio with
+       series and parallel sums worked out separately
+       (``test_mim_corner_by_hand``). ``gorharmonic size`` centres L3 between
+       the two MIM corners and writes the real part of the f0 load at each
+       corner into the sizing record. The corners are in the locked limits.
+       The sizing test with the shortest bench at ss, high R, high C, 85 C
+       waits for the ``tran`` bench (``gorharmonic:bench:tran``).
    * - 3
      - With an inductive drain load just below the 3f0 open, C_gd gives
        -64 ohm at the gate near 7.1 GHz. A 200 ohm gate resistor passes at
@@ -61,9 +81,14 @@ and the part stands in ``signoff/pending`` under the key given.
      - The record names C_dev (device, per corner) and C_ds (equations only),
        and the ``drain`` and ``net`` benches use C_dev.
      - C_dev is read per corner by the ``dc`` bench on the extracted core, and
-       ``tests/test_device.py`` tests its reader. The record and the two
-       benches are not built yet (``gorharmonic:size``,
-       ``gorharmonic:bench:drain``, ``gorharmonic:bench:net``).
+       ``tests/test_device.py`` tests its reader. The sizing record keeps
+       C_dev by corner apart from C_ds. ``tests/test_sizing.py`` checks that
+       the reader the benches use returns C_dev and not C_ds
+       (``test_bench_reads_c_dev_not_c_ds``), and a planted patch that reads
+       C_ds in its place (``tests/faults/c_dev_read_as_c_ds.patch``) makes
+       that test fail (``test_fault_c_dev_read_as_c_ds``). The ``drain`` and
+       ``net`` benches are not built yet (``gorharmonic:bench:drain``,
+       ``gorharmonic:bench:net``).
    * - 5
      - C2 is an input from which L2 and C3 are derived, so a 30 % higher C2 at
        the tool's input re-tunes the tank and no row moves.
@@ -130,7 +155,13 @@ and the part stands in ``signoff/pending`` under the key given.
      - medium
      - The tool keeps the 2f0 path to the load at least three times Block 1's
        impedance over the MIM corners.
-     - Not built yet (``gorharmonic:network``, ``gorharmonic:bench:net``).
+     - ``gorharmonic size`` keeps the 2f0 path at least three times Block 1's
+       impedance over the MIM corners and refuses a record when no R_load
+       candidate does. ``tests/test_network.py``
+       (``test_c2_150_breaks_the_bound_at_the_low_corner``) and
+       ``tests/test_sizing.py`` (``test_c2_of_150_ff_is_refused``) test the
+       bound. The ``net`` bench at cap_bcs is not built yet
+       (``gorharmonic:bench:net``).
    * - 12
      - ``.four`` analyses only the last period before the end of the run, and
        the planned run ends after the RF burst.
@@ -199,3 +230,126 @@ and the part stands in ``signoff/pending`` under the key given.
      - The core's extraction holds 263 wiring resistors (``signoff run``,
        pex). The driver's extraction is not built yet
        (``gorharmonic:extraction``).
+   * - 18
+     - With a 0.43 V EMF behind 50 ohm, the gate of the extracted core sees
+       0.36 V to 0.38 V at ss_wcs_hot. Drain efficiency there is 43.6 %, under
+       the 45 % row, while tt gives 62.5 %.
+     - high
+     - One source EMF of 0.50 V peak for every corner, row and sample, given
+       as the RF_IN level. Drain efficiency at ss_wcs_hot is then 51.7 %.
+     - Not built yet (``gorharmonic:bench:tran``). The EMF is not in the
+       sizing record yet.
+   * - 19
+     - At R_load = 550 ohm and the low MIM corner, the 2f0 path through
+       Block 2 and the L-section is only 1.2 times Block 1's impedance against
+       a bound of 3. H2 at ss_bcs_hot is -26.8 dBc, close to the -25 dBc row.
+     - high
+     - C2 = 100 fF, which gives a ratio of 4.9 and -33.5 dBc at ss_bcs_hot.
+       ``gorharmonic size`` writes the ratio into the record and refuses a
+       record when no R_load meets the bound for the given C2.
+     - As for finding 11, the tool test at C2 = 150 fF and R_load = 550 ohm
+       finds the least ratio under 3 at the low MIM corner
+       (``test_c2_150_breaks_the_bound_at_the_low_corner``), and
+       ``gorharmonic size --c2 150e-15`` refuses and names the largest C2
+       that meets the bound (``test_c2_of_150_ff_is_refused``). The default
+       design is at C2 = 100 fF. The ``net`` bench at cap_bcs is not built
+       yet (``gorharmonic:bench:net``).
+   * - 20
+     - On the extracted core alone, 420 cycles at a 2 ps maximum step took
+       115 s to 150 s per run. The 13 corners and 10 samples then need about
+       25 to 30 minutes of 2 cores, and the extracted spirals and wiring will
+       lengthen each run, so the whole CI run would come near its 60 minutes.
+     - medium
+     - A short form of ``tran`` for CI, fixed by cycle count and step, whose
+       runs in one ``signoff run`` take at most 25 minutes on 2 cores. The
+       long form runs outside CI. At 200 cycles the DC power agreed with
+       400 cycles within 0.1 %.
+     - Not built yet (``gorharmonic:bench:tran``). The CI time on 2 cores
+       will be written in the closing note of the issue that adds ``tran``.
+   * - 21
+     - The core's 150 ohm series stabiliser outweighs the -64 ohm at 7.1 GHz,
+       but below f0 the drain is inductive through L3. The least mu is 0.61
+       at 2.35 GHz at the bias point at ff_bcs_cold, and -0.83 at 0.72 GHz
+       with the gate at 0.85 V. With 50 ohm at both ports, abs(S11) exceeds 1
+       at gate levels of 0.65 V and 0.85 V.
+     - high
+     - A shunt of 1.5 kohm rppd and 0.25 pF cap_cmim from the gate to VSS
+       beside the 150 ohm series resistor, which gives a least mu of 1.0003
+       (1.6 kohm fails). The source EMF then becomes 0.57 V to keep 0.43 V at
+       the gate at tt. A series resistor alone would need 800 ohm and cost
+       19 points of drain efficiency at tt.
+     - Not built yet (``gorharmonic:bench:stability``).
+   * - 22
+     - The locked corners tie the TopMetal sheet resistance to the rppd
+       corner, but the two layers vary apart. At ff, -40 C, low C and a gate
+       level of 0.70 V, mu is 1.0003 at the locked corner, 0.986 with the
+       shunt 10 % high, and 0.978 at 2.08 GHz with the rppd at its high
+       limit, TopMetal2 at 7.5 mohm/sq and VDD_PA at 0.63 V. Gate steps of
+       0.45 V, 0.65 V and 0.85 V miss the minimum near 0.70 V.
+     - high
+     - The tool sizes the stabiliser for mu above 1 and K of at least 1.05 at
+       its worst point. A 1.2 kohm shunt held K at 1.117 there with a 0.58 V
+       EMF. Mu cannot carry the margin, because it equals 1/abs(S22) wherever
+       abs(S12 S21) is tiny. The ``stability`` bench steps the gate by
+       0.05 V, and the crossing grid adds the rppd corner against the metal
+       corner and VDD_PA at plus and minus 5 %.
+     - Not built yet (``gorharmonic:bench:stability``, and
+       ``gorharmonic:crossings`` for the crossing grid).
+   * - 23
+     - The CI budget of the transient leaves out the fault trials. Each
+       ``[[fault]]`` on a ``tran`` row is simulated again in a copy, which
+       adds up to 26 runs and two rebuilds to the 23. A 200-cycle run took
+       67 s to 87 s, so 49 runs need 27 to 36 minutes of 2 cores. The
+       settling check can also pass an unsettled run. At 200 cycles the DC
+       power at ss_wcs_hot is 0.106 % below the 420-cycle value, while the
+       two-window check reads 0.024 %.
+     - high
+     - The CI budget counts the fault trials. The transient starts from
+       settled voltages on the coupling and stabiliser capacitors, and a test
+       compares the short form with a 420-cycle run at one corner within
+       0.1 % in DC power.
+     - Not built yet (``gorharmonic:bench:tran``). The CI time on 2 cores
+       will be written in the closing note of the issue that adds ``tran``.
+   * - 24
+     - With EN low the gate sits at 0 V but still swings 0.445 V at the
+       0.57 V EMF, and the device conducts on the peaks. It takes 8.6 uW at
+       tt and 41.3 uW at ff_bcs_hot and puts -26.6 dBm and -23.9 dBm on
+       RF_OUT, mostly through C_gd. Nothing is overstressed (drain peak
+       0.68 V).
+     - medium
+     - A gate clamp to VSS switched by the inverse of EN, and the off state
+       measured with RF present. The project's own rows ask for DC power of
+       at most 1 uW and RF_OUT of at most -40 dBm with EN low and the fixed
+       EMF at RF_IN.
+     - Not built yet (``gorharmonic:bench:tran``). The core's ``dc`` bench
+       holds the idle power with EN low and no RF (row ``core_pidle`` in
+       ``signoff/classf_driver.toml``).
+   * - 25
+     - At ss_wcs_hot with the shunt stabiliser, a 0.57 V EMF and C_pad cut to
+       hold C_ds, drain efficiency is 49.8 % at 50 fF per spiral end and
+       48.8 % at 60 fF. Both are under the 50 % budget held for the 45 % row.
+       C_pad runs out near 65 fF per end, before the driver's drain wiring is
+       counted.
+     - medium
+     - Budget the sizing at 50 fF per end plus a wiring estimate, and move
+       the drain resonance toward the high-C corner (L3 x 0.95 gained
+       3.2 points). The tool fails when C_pad would be negative, as planned.
+     - The design file budgets 50 fF per spiral end and 40 fF of drain
+       wiring, and ``gorharmonic size`` solves C_pad last and fails when it
+       would be negative (``tests/test_network.py``
+       ``test_c_pad_at_zero_passes_and_just_below_fails``,
+       ``tests/test_sizing.py`` ``test_bad_input_fails``). Moving the drain
+       resonance toward the high-C corner waits for the ``tran`` bench that
+       judges it (``gorharmonic:bench:tran``).
+   * - 26
+     - The shunt stabiliser dissipates 60 uW at tt (56 uW at ss_wcs_hot), so
+       the power gain cannot exceed 5.2 dB at tt even with an otherwise
+       lossless input. The measured gain was 0.4 dB to 3.7 dB, and the
+       available input power (-0.9 dBm) exceeds the output at every corner.
+     - low
+     - The gate shunt stays, because drain-side dampers and gate traps open
+       at f0 lost to it (the one pairing that passed cost 10 points of drain
+       efficiency at tt). The gain row is measured and printed as a stretch
+       row, with the gain of the chosen stabiliser beside it.
+     - Not built yet (``gorharmonic:stretch:gain``,
+       ``gorharmonic:bench:stability``).

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gorharmonic import theory
+from gorharmonic import ac, device, network, sizing, spice, theory
 
 
 def real(text):
@@ -44,6 +44,20 @@ def parser():
                          help="reference impedance of equation (20) in ohm (50)")
     command.add_argument("--points", type=whole, default=21, help="sweep points along each reflection axis (21)")
     command.add_argument("--plot", type=Path, metavar="DIR", help="write the maps and the harmonics as PNG files")
+
+    command = commands.add_parser("size", help="size the harmonic network and the L-section, checked in AC")
+    command.add_argument("--design", type=Path, help="design file (the embedded 2.44 GHz driver when left out)")
+    command.add_argument("--f0", type=real, help="fundamental frequency in Hz")
+    command.add_argument("--c2", type=real, help="tank capacitor C2 in F")
+    command.add_argument("--c-ds", type=real, help="total capacitance at the current-generator plane in F")
+    command.add_argument("--r-load", type=real, help="fundamental load at the drain in ohm")
+    command.add_argument("--section", choices=network.SECTIONS, help="L-section form")
+    command.add_argument("--corners", type=Path, default=Path("signoff/classf_driver.limits.toml"),
+                         help="locked limits file that lists the corners (signoff/classf_driver.limits.toml)")
+    command.add_argument("--out", type=Path, default=Path("build/sizing/classf_driver.json"),
+                         help="sizing record to write (build/sizing/classf_driver.json)")
+    command.add_argument("--runs", type=Path, help="folder for the ngspice runs (beside the record)")
+    command.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (1)")
     return top
 
 
@@ -206,12 +220,119 @@ def run_theory(options):
     return 0 if passed else 1
 
 
+def femto(value):
+    return f"{value * 1e15:9.2f} fF"
+
+
+def nano(value):
+    return f"{value * 1e9:9.3f} nH"
+
+
+def print_record(record):
+    dev = record["device"]
+    net, closed = record["network"], record["closed_form"]
+    print(f"Sizing of {record['name']} at f0 = {record['f0_hz'] / 1e9:g} GHz, C2 = {record['c2_f'] * 1e15:g} fF, "
+          f"R_load = {record['r_load_ohm']:g} ohm, drain-fed form, {net['section']} L-section")
+    print()
+    print("Device (sg13_lv_nmos)")
+    print(f"  W, L, fingers        {dev['width_m'] * 1e6:.2f} um, {dev['length_m'] * 1e6:.2f} um, {dev['fingers']}")
+    print(f"  peak current I_m     {dev['peak_current_a'] * 1e3:.3f} mA needed, {dev['capability_a'] * 1e3:.3f} mA "
+          f"at V_GS = {dev['gate_peak_v']:g} V, V_DS = {dev['knee_v']:g} V ({dev['sizing_corner']})")
+    print(f"  C_dev at tt          {femto(record['c_dev_f']['tt'])} (Im(Y22)/omega {femto(record['c_dev_ac_f']['tt'])})")
+    spread = record["c_dev_f"].values()
+    print(f"  C_dev over corners   {femto(min(spread))} to {femto(max(spread))}")
+    print()
+    print("Current-generator plane")
+    for name, key, note in (("C_ds", "c_ds_f", "equations only"), ("C_dev", None, "device at tt"),
+                            ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3"), ("C_wire", "c_wire_f", "estimate"),
+                            ("C_pad", "c_pad_f", "cap_cmim, solved last")):
+        value = record["c_dev_f"]["tt"] if key is None else record[key]
+        print(f"  {name:<10} {femto(value)}  {note}")
+    print()
+    print(f"  {'element':<8} {'closed form':>12} {'sized':>12}")
+    rows = (("L1", nano(closed["l1_h"]), nano(net["l1_h"])), ("C1", femto(closed["c1_f"]), femto(net["c1_f"])),
+            ("L2", nano(closed["l2_h"]), nano(net["l2_h"])), ("C2", femto(closed["c2_f"]), femto(net["c2_f"])),
+            ("C3", femto(closed["c3_f"]), femto(net["c3_f"])), ("L3", nano(closed["l3_h"]), nano(net["l3_h"])),
+            ("LM", "", nano(net["lm_h"])), ("CL", "", femto(net["cl_f"])))
+    for name, first, second in rows:
+        print(f"  {name:<8} {first:>12} {second:>12}")
+    print(f"  L3 scale for the MIM corners {net['l3_scale']:.4f}, spiral Q {record['spirals']['q']:g}")
+    print()
+    print("Sized network at the current-generator plane (ngspice, scikit-rf)")
+    for label in ("f0", "2f0", "3f0"):
+        first = complex(*record["terminations"]["ngspice"][label])
+        second = complex(*record["terminations"]["skrf"][label])
+        print(f"  Z({label:<3}) {abs(first):10.2f} ohm {network.phase(first):8.2f} deg   "
+              f"{abs(second):10.2f} ohm {network.phase(second):8.2f} deg")
+    print(f"  f0 power reaching the 50 ohm output {100 * record['delivered']:.1f} %")
+    print()
+    print(f"MIM corners (2f0 path over Block 1, bound {record['ratio_bound']:g})")
+    for corner in record["mim_corners"]:
+        print(f"  C x {corner['scale']:.2f}  Re Z(f0) {corner['z_f0_real_ohm']:8.2f} ohm  "
+              f"phase {corner['z_f0_phase_deg']:7.2f} deg  ratio {corner['ratio_2f0']:7.2f}  "
+              f"to the output {100 * corner['delivered']:5.1f} %")
+    print("  candidates: " + ", ".join(
+        f"{row['r_load_ohm']:g} ohm {'-' if row['ratio_2f0_least'] is None else format(row['ratio_2f0_least'], '.2f')}"
+        for row in record["candidates"]))
+
+
+def print_rows(rows):
+    print()
+    print("Acceptance")
+    for row in rows:
+        verdict = "pass" if row.passed else "FAIL"
+        relation = "<" if row.sense == "below" else ">"
+        print(f"  {row.name:<44} {row.value:>11.3e} {relation} {row.limit:<8g} {verdict}")
+
+
+def run_size(options):
+    import json
+
+    overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "drain.r_load": options.r_load,
+                 "section": options.section}
+    design = sizing.load_design(options.design, overrides)
+    if options.jobs < 1:
+        raise sizing.SizingError(f"--jobs must be 1 or more, got {options.jobs}")
+    corners = device.locked_corners(options.corners)
+    runs = options.runs or options.out.parent / "runs"
+
+    # Refuse before writing, and leave no stale record behind
+    if options.out.exists():
+        options.out.unlink()
+    result = sizing.size(design, corners, runs, options.jobs)
+    if result.refused:
+        print(f"gorharmonic size: refused: {result.refused}")
+        for row in result.record.get("candidates", []):
+            ratio = row["ratio_2f0_least"]
+            print(f"  R_load {row['r_load_ohm']:g} ohm: least 2f0 ratio "
+                  f"{'-' if ratio is None else format(ratio, '.2f')}")
+        return 1
+
+    print_record(result.record)
+    print_rows(result.rows)
+    passed = all(row.passed for row in result.rows)
+    if not passed:
+        print()
+        print("size: acceptance FAILED, no record written")
+        return 1
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(json.dumps(result.record, indent=2) + "\n")
+    print()
+    print(f"size: wrote {options.out}")
+    return 0
+
+
 def main(argv=None):
     options = parser().parse_args(argv)
     try:
+        if options.command == "size":
+            return run_size(options)
         return run_theory(options)
-    except theory.TheoryError as error:
+    except (theory.TheoryError, sizing.SizingError, network.NetworkError, device.DeviceError, ac.CheckError) as error:
         print(f"gorharmonic {options.command}: error: {error}", file=sys.stderr)
+        return 2
+    except spice.SpiceError as error:
+        print(f"gorharmonic {options.command}: ngspice: {error}", file=sys.stderr)
         return 2
 
 

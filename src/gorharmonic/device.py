@@ -1,8 +1,15 @@
 # Device capacitance from ngspice
 
+import bisect
 import math
+import numbers
 import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
 
 MODEL = "sg13_lv_nmos"
 PSP_INSTANCE = "nsg13_lv_nmos"
@@ -17,6 +24,13 @@ DRAIN_TERMS = ("cdd", "cjd", "cgdol")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+
+FREQUENCY = 2.44e9
+INSTANCE = "xm1"
+MIN_FINGER_WIDTH = 0.15e-6
+WIDTH_GRID = 0.01e-6
+CORNER_KEYS = ("name", "process", "res", "cap", "temp", "vdd", "params")
+SAFE_NAME = re.compile(r"[A-Za-z0-9_.+-]+")
 
 
 class DeviceError(Exception):
@@ -166,3 +180,377 @@ def check_agreement(from_op, from_ac, limit=AGREEMENT_LIMIT):
             f"({from_ac * 1e15:.3f} fF) differ by {100 * error:.2f} %, over {100 * limit:.0f} %"
         )
     return error
+
+
+OP_DECK = """* C_dev operating point
+{header}
+Vdrain d 0 dc {vds}
+Vgate g 0 dc {vgs}
+Vsource s 0 dc 0
+{instance}
+.control
+set num_threads=1
+op
+{queries}
+.endc
+.end
+"""
+
+AC_DECK = """* C_dev from Y22
+{header}
+Vdrain d 0 dc {vds} ac 1
+Vgate g 0 dc {vgs}
+Vsource s 0 dc 0
+{instance}
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let iimag = -imag(i(Vdrain))
+print iimag
+.endc
+.end
+"""
+
+SWEEP_DECK = """* Drain current against gate voltage
+{header}
+Vdrain d 0 dc {vds}
+Vgate g 0 dc {start}
+Vsource s 0 dc 0
+{instance}
+.control
+set num_threads=1
+dc Vgate {start} {stop} {step}
+let current = -i(Vdrain)
+set wr_singlescale
+set wr_vecnames
+wrdata {table} current
+.endc
+.end
+"""
+
+SWEEP_TABLE = "sweep.dat"
+
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def spice_number(value):
+    return f"{value:.12g}"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str = "tt"
+    res: str = "typ"
+    cap: str = "typ"
+    temp: float = 27.0
+    vdd: float = 1.2
+    params: tuple = ()
+
+    def __post_init__(self):
+        # Check the name, which also names the run folder
+        if not isinstance(self.name, str) or not SAFE_NAME.fullmatch(self.name) or self.name in (".", ".."):
+            raise DeviceError(f"corner name {self.name!r} is not a plain word")
+        for field in ("process", "res", "cap"):
+            value = getattr(self, field)
+            if not isinstance(value, str) or not SAFE_NAME.fullmatch(value):
+                raise DeviceError(f"corner {self.name}: {field} {value!r} is not a plain word")
+        for field in ("temp", "vdd"):
+            value = getattr(self, field)
+            if not is_number(value):
+                raise DeviceError(f"corner {self.name}: {field} {value!r} is not a number")
+            object.__setattr__(self, field, float(value))
+
+        # Keep the parameters as pairs, so the corner stays hashable
+        params = self.params.items() if isinstance(self.params, dict) else self.params
+        pairs = []
+        for pair in params:
+            if len(pair) != 2 or not isinstance(pair[0], str) or not is_number(pair[1]):
+                raise DeviceError(f"corner {self.name}: parameter {pair!r} is not a name and a number")
+            pairs.append((pair[0], pair[1]))
+        object.__setattr__(self, "params", tuple(pairs))
+
+    def header(self, kit=spice.KIT):
+        return spice.corner_header(self.process, self.res, self.cap, self.temp, self.vdd, dict(self.params), kit=kit)
+
+
+TYPICAL = Corner("tt")
+
+
+def locked_corners(path):
+    """Every [[corner]] table of a limits file, in file order."""
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            tables = tomllib.load(handle).get("corner", [])
+    except FileNotFoundError as error:
+        raise DeviceError(f"no limits file at {path}") from error
+    except OSError as error:
+        raise DeviceError(f"cannot read {path}: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise DeviceError(f"{path} is not valid TOML: {error}") from error
+    if not isinstance(tables, list) or not tables:
+        raise DeviceError(f"{path} holds no [[corner]] tables")
+
+    corners = []
+    for index, table in enumerate(tables, 1):
+        if not isinstance(table, dict):
+            raise DeviceError(f"{path}: corner number {index} is not a table")
+        label = table.get("name", f"number {index}")
+        for key in ("name", "process", "temp"):
+            if key not in table:
+                raise DeviceError(f"{path}: corner {label} lacks {key}")
+        unknown = sorted(set(table) - set(CORNER_KEYS))
+        if unknown:
+            raise DeviceError(f"{path}: corner {label} has unknown keys {', '.join(unknown)}")
+        if not isinstance(table.get("params", {}), dict):
+            raise DeviceError(f"{path}: corner {label} params is not a table")
+        corners.append(Corner(**table))
+
+    # Refuse repeated names, because each corner runs in a folder of its name
+    names = [corner.name for corner in corners]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise DeviceError(f"{path}: corner names repeat ({', '.join(repeated)})")
+    return corners
+
+
+@dataclass(frozen=True)
+class Geometry:
+    width: float
+    length: float
+    fingers: int
+
+    def __post_init__(self):
+        for field in ("width", "length"):
+            value = getattr(self, field)
+            if not is_number(value) or value <= 0:
+                raise DeviceError(f"{field} {value!r} is not a positive length")
+            object.__setattr__(self, field, float(value))
+        if not is_number(self.fingers) or self.fingers != int(self.fingers) or self.fingers < 1:
+            raise DeviceError(f"{self.fingers!r} fingers is not a whole number of at least one")
+        object.__setattr__(self, "fingers", int(self.fingers))
+
+        # Allow for rounding noise in the width per finger
+        finger = self.width / self.fingers
+        if finger < MIN_FINGER_WIDTH * (1 - 1e-9):
+            raise DeviceError(
+                f"{finger * 1e6:.4g} um per finger is narrower than the kit minimum of {MIN_FINGER_WIDTH * 1e6:.2f} um"
+            )
+
+    def instance(self, name=INSTANCE):
+        return (
+            f"{name.upper()} d g s 0 {MODEL} w={spice_number(self.width * 1e6)}u "
+            f"l={spice_number(self.length * 1e6)}u ng={self.fingers}"
+        )
+
+
+@dataclass(frozen=True)
+class Reading:
+    corner: str
+    vds: float
+    vgs: float
+    cdd: float
+    cjd: float
+    cgdol: float
+    c_dev: float
+    c_dev_ac: float
+    error: float
+    drain_current: float
+
+
+def check_bias(vds, vgs):
+    if not is_number(vds) or vds <= 0:
+        raise DeviceError(f"V_DS {vds!r} V must be a finite voltage above zero")
+    if not is_number(vgs):
+        raise DeviceError(f"V_GS {vgs!r} V is not a finite voltage")
+
+
+def op_key(term, instance=INSTANCE):
+    return f"@n.{instance}.{PSP_INSTANCE}[{term}]"
+
+
+def operating_point(text, instance=INSTANCE):
+    """Drain capacitances and ids of one instance from ngspice output."""
+    values = parse_printed(text)
+    lowered = text.lower()
+    point = {}
+    for term in (*DRAIN_TERMS, "ids"):
+        key = op_key(term, instance)
+        if key not in values:
+            if key in lowered:
+                raise DeviceError(f"cannot read a number for {key} from the ngspice output")
+            raise DeviceError(f"operating point lacks {key}")
+        point[term] = values[key]
+        if not math.isfinite(point[term]):
+            raise DeviceError(f"{key} = {point[term]} is not finite")
+
+    # Check signs, with the drain held above the source
+    for term in DRAIN_TERMS:
+        if point[term] < 0:
+            raise DeviceError(f"{op_key(term, instance)} = {point[term]} is not a capacitance")
+    if point["ids"] < 0:
+        raise DeviceError(f"{op_key('ids', instance)} = {point['ids']} flows out of the drain")
+    return point
+
+
+def read(geometry, vds, vgs, corner, folder, frequency=FREQUENCY, kit=spice.KIT):
+    """C_dev of one device at one bias and corner, from the operating point and from Y22."""
+    check_bias(vds, vgs)
+    if not is_number(frequency) or frequency <= 0:
+        raise DeviceError(f"{frequency!r} Hz is not a frequency")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = dict(
+        header=corner.header(kit), vds=spice_number(vds), vgs=spice_number(vgs), instance=geometry.instance(),
+    )
+
+    # Read the PSP operating point
+    queries = "\n".join(f"print {op_key(term)}" for term in (*DRAIN_TERMS, "ids"))
+    (folder / "op.sp").write_text(OP_DECK.format(queries=queries, **fields))
+    point = operating_point(spice.run(folder / "op.sp", folder, kit=kit))
+    c_dev = sum(point[term] for term in DRAIN_TERMS)
+
+    # Read Im(Y22) at the same bias
+    (folder / "ac.sp").write_text(AC_DECK.format(frequency=spice_number(frequency), **fields))
+    values = parse_printed(spice.run(folder / "ac.sp", folder, kit=kit))
+    if "iimag" not in values:
+        raise DeviceError(f"ngspice printed no iimag in {folder / 'ac.out'}")
+    c_dev_ac = cdev_from_ac(values["iimag"], frequency)
+
+    error = check_agreement(c_dev, c_dev_ac)
+    return Reading(
+        corner=corner.name, vds=float(vds), vgs=float(vgs), cdd=point["cdd"], cjd=point["cjd"],
+        cgdol=point["cgdol"], c_dev=c_dev, c_dev_ac=c_dev_ac, error=error, drain_current=point["ids"],
+    )
+
+
+def read_corners(geometry, vds, vgs, corners, folder, frequency=FREQUENCY, jobs=1, kit=spice.KIT):
+    """One reading per corner, in the corners' order, each in its own folder."""
+    corners = list(corners)
+    if not corners:
+        raise DeviceError("no corners to read")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise DeviceError(f"corner names repeat in {', '.join(names)}")
+    if not is_number(jobs) or jobs != int(jobs) or jobs < 1:
+        raise DeviceError(f"{jobs!r} jobs is not a whole number of at least one")
+    folder = Path(folder)
+
+    def one(corner):
+        return read(geometry, vds, vgs, corner, folder / corner.name, frequency, kit)
+
+    if jobs == 1:
+        return [one(corner) for corner in corners]
+
+    # Run in threads, since each ngspice is its own single-threaded process
+    with ThreadPoolExecutor(max_workers=min(int(jobs), len(corners))) as pool:
+        return list(pool.map(one, corners))
+
+
+@dataclass(frozen=True)
+class Sweep:
+    corner: str
+    vds: float
+    vgs: tuple
+    current: tuple
+
+    def __post_init__(self):
+        vgs, current = tuple(self.vgs), tuple(self.current)
+        if len(vgs) != len(current) or len(vgs) < 2:
+            raise DeviceError(
+                f"a sweep needs two or more points with one current each, not {len(vgs)} and {len(current)}"
+            )
+        if not all(is_number(value) for value in (*vgs, *current)):
+            raise DeviceError("a sweep holds a value that is not a finite number")
+        if any(later <= earlier for earlier, later in zip(vgs, vgs[1:])):
+            raise DeviceError("the swept gate voltages do not rise")
+        object.__setattr__(self, "vgs", tuple(float(value) for value in vgs))
+        object.__setattr__(self, "current", tuple(float(value) for value in current))
+
+    def current_at(self, vgs):
+        """Drain current at a gate voltage inside the sweep, interpolated linearly (A)."""
+        if not is_number(vgs) or not self.vgs[0] <= vgs <= self.vgs[-1]:
+            raise DeviceError(f"V_GS {vgs!r} V is outside the sweep from {self.vgs[0]} to {self.vgs[-1]} V")
+        index = min(bisect.bisect_right(self.vgs, vgs), len(self.vgs) - 1)
+        low, high = self.vgs[index - 1], self.vgs[index]
+        share = (vgs - low) / (high - low)
+        return self.current[index - 1] + share * (self.current[index] - self.current[index - 1])
+
+
+def sweep_points(start, stop, step):
+    """Gate voltages of the sweep, counted by rounding."""
+    if not all(is_number(value) for value in (start, stop, step)) or step <= 0 or stop <= start:
+        raise DeviceError(f"cannot sweep from {start!r} to {stop!r} V in steps of {step!r} V")
+    count = round((stop - start) / step)
+    if count < 1 or abs(start + count * step - stop) > 1e-9 * max(1.0, abs(stop)):
+        raise DeviceError(f"a step of {step} V does not divide {start} to {stop} V")
+    return [round(start + index * step, 12) for index in range(count + 1)]
+
+
+def sweep_table(text, points, vector="current"):
+    """Currents from a wrdata table written with vector names, checked against the swept points."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise DeviceError("the sweep table is empty")
+    head, *rows = rows
+    if len(head) != 2 or head[1].lower() != vector:
+        raise DeviceError(f"the sweep table starts with {' '.join(head)!r}, not a scale and {vector}")
+    if len(rows) != len(points):
+        raise DeviceError(f"the sweep table holds {len(rows)} points, not {len(points)}")
+
+    current = []
+    for number, (row, expected) in enumerate(zip(rows, points), 2):
+        if len(row) != 2:
+            raise DeviceError(f"sweep table line {number} has {len(row)} columns, not 2")
+        try:
+            vgs, value = (float(word) for word in row)
+        except ValueError as error:
+            raise DeviceError(f"sweep table line {number} is not numeric: {' '.join(row)}") from error
+        if not (math.isfinite(vgs) and math.isfinite(value)):
+            raise DeviceError(f"sweep table line {number} is not finite: {' '.join(row)}")
+        if abs(vgs - expected) > 1e-6:
+            raise DeviceError(f"sweep table line {number} has V_GS {vgs} V where {expected} V was swept")
+        current.append(value)
+    return current
+
+
+def sweep(geometry, vds, corner, folder, start=0.0, stop=1.2, step=0.05, kit=spice.KIT):
+    """Drain current against V_GS at a fixed V_DS, from an ngspice DC sweep."""
+    check_bias(vds, 0.0)
+    points = sweep_points(start, stop, step)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Remove an old table first, so a failed run cannot reuse it
+    table = folder / SWEEP_TABLE
+    table.unlink(missing_ok=True)
+    (folder / "sweep.sp").write_text(SWEEP_DECK.format(
+        header=corner.header(kit), vds=spice_number(vds), start=spice_number(start), stop=spice_number(stop),
+        step=spice_number(step), instance=geometry.instance(), table=SWEEP_TABLE,
+    ))
+    spice.run(folder / "sweep.sp", folder, kit=kit)
+    if not table.exists():
+        raise DeviceError(f"ngspice wrote no {table}")
+    current = sweep_table(table.read_text(), points)
+    return Sweep(corner.name, float(vds), tuple(points), tuple(current))
+
+
+def width_for(peak_current, sweep, vgs, geometry):
+    """Total width that carries the peak current at V_GS, rounded up on the finger grid (m)."""
+    if not is_number(peak_current) or peak_current <= 0:
+        raise DeviceError(f"peak current {peak_current!r} A is not a positive current")
+    current = sweep.current_at(vgs)
+    if not current > 0:
+        raise DeviceError(f"the sweep carries {current} A at V_GS {vgs} V, so no width can carry {peak_current} A")
+    width = peak_current * geometry.width / current
+
+    # Take a hair off before rounding up, so a width on the grid stays put
+    steps = math.ceil(width / geometry.fingers / WIDTH_GRID - 1e-9)
+    width = steps * geometry.fingers * WIDTH_GRID
+
+    # Check the fingers against the kit minimum
+    Geometry(width, geometry.length, geometry.fingers)
+    return width

@@ -13,19 +13,23 @@ class SpiceError(Exception):
     pass
 
 
-def kit_root():
+def kit_root(kit=KIT):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set")
-    kit = Path(root) / KIT
-    if not kit.is_dir():
-        raise SpiceError(f"{KIT} is not under {root}")
-    return kit
+
+    # Refuse a path in place of a name, so the kit stays under PDK_ROOT
+    if not isinstance(kit, str) or kit in ("", ".", "..") or Path(kit).name != kit:
+        raise SpiceError(f"{kit!r} is not a kit name under {root}")
+    folder = Path(root) / kit
+    if not folder.is_dir():
+        raise SpiceError(f"{kit} is not under {root}")
+    return folder
 
 
-def corner_header(process="tt", res="typ", cap="typ", temp=27.0, vdd=1.2, params=None):
+def corner_header(process="tt", res="typ", cap="typ", temp=27.0, vdd=1.2, params=None, kit=KIT):
     """Model lines for one corner, in the form that signoff writes."""
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    models = kit_root(kit) / "libs.tech" / "ngspice" / "models"
     lines = [
         f"* {process} {res} {cap} {temp} C",
         f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
@@ -39,14 +43,14 @@ def corner_header(process="tt", res="typ", cap="typ", temp=27.0, vdd=1.2, params
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, timeout=TIMEOUT):
+def run(deck, folder, timeout=TIMEOUT, kit=KIT):
     """Run one deck in batch mode with one thread; return its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(
             ["ngspice", "-b", Path(deck).name], cwd=folder, env=env,

@@ -1,0 +1,128 @@
+# AC check of the harmonic network
+
+import math
+
+from gorharmonic import network, spice
+from gorharmonic.device import parse_printed
+
+AGREEMENT_LIMIT = 1e-3
+HARMONICS = (1, 2, 3)
+
+DECK = """* {title}
+{elements}
+Igen 0 {port} dc 0 ac 1
+.option rshunt=1e15
+.control
+set num_threads=1
+set numdgt=12
+{analyses}
+.endc
+.end
+"""
+
+ANALYSIS = """ac lin 1 {frequency:.12e} {frequency:.12e}
+let z{n}_re = real(v({port}))
+let z{n}_im = imag(v({port}))
+print z{n}_re
+print z{n}_im"""
+
+
+class CheckError(Exception):
+    pass
+
+
+def element_line(item):
+    if item.kind not in ("R", "L", "C"):
+        raise CheckError(f"{item.name} is of unknown kind {item.kind!r}")
+    if not item.name.upper().startswith(item.kind):
+        raise CheckError(f"{item.name} must start with {item.kind} to be read as one by ngspice")
+    if not (math.isfinite(item.value) and item.value > 0.0):
+        raise CheckError(f"{item.name} has no usable value ({item.value!r})")
+    return f"{item.name} {item.first} {item.second} {item.value:.12e}"
+
+
+def deck(elements, f0, title="harmonic network, current source at the current-generator plane",
+         port=network.DRAIN):
+    """ngspice deck that drives the port with 1 A and prints Z at f0, 2f0 and 3f0."""
+    f0 = network.positive(f0, "f0")
+    lines = "\n".join(element_line(item) for item in elements)
+    analyses = "\n".join(ANALYSIS.format(frequency=n * f0, n=n, port=port) for n in HARMONICS)
+    return DECK.format(title=title, elements=lines, port=port, analyses=analyses)
+
+
+def parse(text):
+    """Terminations from the deck's printout; every value must be there."""
+    values = parse_printed(text)
+    found = []
+    for n in HARMONICS:
+        parts = []
+        for part in ("re", "im"):
+            name = f"z{n}_{part}"
+            if name not in values:
+                raise CheckError(f"ngspice printed no {name}")
+            parts.append(values[name])
+        found.append(complex(*parts))
+    return network.Terminations(*found)
+
+
+def ngspice_terminations(elements, f0, folder, kit=spice.KIT, name="network"):
+    """Run the deck in its own folder and read Z(f0), Z(2f0) and Z(3f0)."""
+    path = folder / f"{name}.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(deck(elements, f0))
+    return parse(spice.run(path, folder, kit=kit))
+
+
+def skrf_terminations(elements, f0, port=network.DRAIN):
+    """Second computation of the same impedances with scikit-rf."""
+    import skrf
+    from skrf.circuit import Circuit
+    from skrf.media import DefinedGammaZ0
+
+    f0 = network.positive(f0, "f0")
+    frequency = skrf.Frequency.from_f([n * f0 for n in HARMONICS], unit="hz")
+    media = DefinedGammaZ0(frequency=frequency, z0=50.0)
+    makers = {"R": media.resistor, "L": media.inductor, "C": media.capacitor}
+    nodes = {port: [(Circuit.Port(frequency, "port", z0=50.0), 0)], network.GROUND: [(Circuit.Ground(frequency, "ground"), 0)]}
+    for item in elements:
+        if item.kind not in makers:
+            raise CheckError(f"{item.name} is of unknown kind {item.kind!r}")
+        two_port = makers[item.kind](item.value, name=item.name)
+        nodes.setdefault(item.first, []).append((two_port, 0))
+        nodes.setdefault(item.second, []).append((two_port, 1))
+    impedances = Circuit(list(nodes.values())).network.z[:, 0, 0]
+    return network.Terminations(*(complex(value) for value in impedances))
+
+
+def distance(first, second, scale):
+    """Difference of two impedances, relative to the larger and to a floor.
+
+    Shorts are compared as impedances and opens as admittances, each with
+    the scale (R_load) as the floor, so an exact zero or pole compares too.
+    An infinite impedance is an admittance of zero.
+    """
+    first, second = complex(first), complex(second)
+    for value in (first, second):
+        if math.isnan(value.real) or math.isnan(value.imag):
+            raise CheckError(f"{value} is not an impedance")
+    scale = network.positive(scale, "scale")
+    admittances = [0j if math.isinf(abs(value)) else (math.inf if value == 0.0 else 1.0 / value)
+                   for value in (first, second)]
+    if math.inf in admittances:
+        return abs(first - second) / max(abs(first), abs(second), scale)
+    by_admittance = abs(admittances[0] - admittances[1]) / max(abs(admittances[0]), abs(admittances[1]), 1.0 / scale)
+    if math.isinf(abs(first)) or math.isinf(abs(second)):
+        return by_admittance
+    by_impedance = abs(first - second) / max(abs(first), abs(second), scale)
+    return min(by_impedance, by_admittance)
+
+
+def compare(first, second, scale, limit=AGREEMENT_LIMIT):
+    """Greatest distance over the three harmonics, failing past the limit."""
+    distances = [distance(a, b, scale) for a, b in zip(
+        (first.fundamental, first.second, first.third), (second.fundamental, second.second, second.third))]
+    worst = max(distances)
+    if not worst <= limit:
+        harmonic = distances.index(worst) + 1
+        raise CheckError(f"the two computations differ by {worst:.3e} at {harmonic} f0, over {limit:g}")
+    return worst

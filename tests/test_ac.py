@@ -1,0 +1,127 @@
+# AC check tests
+
+import math
+
+import pytest
+
+from gorharmonic import ac, network, spice
+
+F0 = 2.44e9
+R_LOAD = 550.0
+NODES = network.Nodes(drain=190e-15, block1=50e-15, tank=50e-15, overlap=3e-15, load=50e-15, output=50e-15)
+PRINTED = """No. of Data Rows : 1
+z1_re = 5.500000000000e+02
+z1_im = -3.47736885583e-10
+z2_re = 2.165308309164e-26
+z2_im = 8.226571307247e-12
+z3_re = 1.849747107451e-01
+z3_im = -4.05258612925e+14
+"""
+
+
+def terminations(first, second, third):
+    return network.Terminations(complex(first), complex(second), complex(third))
+
+
+@pytest.mark.parametrize("form", network.FORMS)
+def test_ideal_forms_in_ngspice_and_scikit_rf(form, tmp_path):
+    _, elements = network.ideal_network(form, F0, 300e-15, 100e-15, R_LOAD)
+    print(f"ngspice: {form} form on ideal elements")
+    found = ac.ngspice_terminations(elements, F0, tmp_path, name=form)
+    second = ac.skrf_terminations(elements, F0)
+    print(f"{form}: Z(f0) {found.fundamental:.6g}, |Z(2f0)| {abs(found.second):.3g}, |Z(3f0)| {abs(found.third):.3g}")
+
+    # Short, open and real load at the current-generator plane
+    assert abs(found.second) < 0.01 * R_LOAD
+    assert abs(found.third) > 100 * R_LOAD
+    assert abs(found.fundamental - R_LOAD) < 0.01 * R_LOAD
+    assert abs(network.phase(found.fundamental)) < 1.0
+    assert ac.compare(found, second, R_LOAD) < ac.AGREEMENT_LIMIT
+
+
+def test_resolved_network_in_ngspice(tmp_path):
+    sized = network.resolve(F0, 300e-15, 100e-15, R_LOAD, 24e-15, NODES, q=15.0)
+    print("ngspice: re-solved network with Q = 15 spirals")
+    found = ac.ngspice_terminations(sized.elements, F0, tmp_path)
+    own = network.terminations(sized.elements, F0)
+    print(f"sized: Z(f0) {found.fundamental:.6g}, Z(2f0) {found.second:.4g}, Z(3f0) {found.third:.5g}")
+    assert ac.compare(found, own, R_LOAD) < 1e-6
+    assert ac.compare(found, ac.skrf_terminations(sized.elements, F0), R_LOAD) < ac.AGREEMENT_LIMIT
+
+
+def test_deck_lines():
+    _, elements = network.ideal_network("drain-fed", F0, 300e-15, 100e-15, R_LOAD)
+    deck = ac.deck(elements, F0)
+    assert deck.startswith("* ")
+    assert "L3 drain 0 6.303138321684e-09" in deck
+    assert "Igen 0 drain dc 0 ac 1" in deck
+    assert "ac lin 1 7.320000000000e+09 7.320000000000e+09" in deck
+
+
+@pytest.mark.parametrize("element", [
+    network.Element("X1", "C", "drain", "0", 1e-15, "drain"),
+    network.Element("Cbad", "C", "drain", "0", 0.0, "drain"),
+    network.Element("Qbad", "Q", "drain", "0", 1e-15, "drain"),
+])
+def test_deck_refuses_an_element(element):
+    with pytest.raises(ac.CheckError):
+        ac.deck((element,), F0)
+
+
+def test_parse_printed_impedances():
+    found = ac.parse(PRINTED)
+    assert found.fundamental == pytest.approx(550.0)
+    assert found.third.imag == pytest.approx(-4.05258612925e14)
+
+
+def test_missing_impedance_fails():
+    with pytest.raises(ac.CheckError, match="z3_im"):
+        ac.parse(PRINTED.replace("z3_im", "z3_xx"))
+
+
+def test_garbled_impedance_fails():
+    with pytest.raises(ac.CheckError, match="z2_re"):
+        ac.parse(PRINTED.replace("2.165308309164e-26", "2.16.5e-26"))
+
+
+def test_unknown_kit_fails(tmp_path):
+    _, elements = network.ideal_network("paper", F0, 300e-15, 100e-15, R_LOAD)
+    with pytest.raises(spice.SpiceError, match="nokit"):
+        ac.ngspice_terminations(elements, F0, tmp_path, kit="nokit")
+
+
+# Distance between two computations
+
+def test_distance_relative_near_the_load():
+    assert ac.distance(550.0, 550.55, R_LOAD) == pytest.approx(0.55 / 550.55)
+
+
+def test_distance_of_shorts_and_opens():
+    # A short compares against R_load, an open as an admittance against 1/R_load
+    assert ac.distance(0.0, 0.55, R_LOAD) == pytest.approx(1e-3)
+    assert ac.distance(1e14j, complex(math.inf, 0.0), R_LOAD) == pytest.approx(550.0 / 1e14)
+    assert ac.distance(1e14j, -7e12j, R_LOAD) < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(550.0, 1100.0), (1100.0, 550.0), (0.0, 5.5), (5.5, 0.0)])
+def test_distance_catches_a_factor_of_two(first, second):
+    assert ac.distance(first, second, R_LOAD) > 5e-3
+
+
+def test_distance_refuses_nan():
+    with pytest.raises(ac.CheckError):
+        ac.distance(complex(math.nan, 0.0), 550.0, R_LOAD)
+
+
+def test_compare_just_inside_and_just_past():
+    base = terminations(550.0, 0.0, 1e15j)
+    assert ac.compare(base, terminations(550.0, 0.5499, 1e15j), R_LOAD) < ac.AGREEMENT_LIMIT
+    with pytest.raises(ac.CheckError, match="at 2 f0"):
+        ac.compare(base, terminations(550.0, 0.5501, 1e15j), R_LOAD)
+
+
+@pytest.mark.parametrize("second, third, harmonic", [(0.6, 0.7, 3), (0.7, 0.6, 2)])
+def test_compare_names_the_worst_harmonic(second, third, harmonic):
+    base = terminations(550.0, 0.0, 0.0)
+    with pytest.raises(ac.CheckError, match=f"at {harmonic} f0"):
+        ac.compare(base, terminations(550.0, second, third), R_LOAD)

@@ -1,0 +1,291 @@
+# Harmonic network tests
+
+import math
+
+import pytest
+
+from gorharmonic import ac, network
+
+F0 = 2.44e9
+W0 = 2 * math.pi * F0
+C_DS = 300e-15
+C_DEV = 24e-15
+NODES = network.Nodes(drain=190e-15, block1=50e-15, tank=50e-15, overlap=3e-15, load=50e-15, output=50e-15)
+
+
+def series(*impedances):
+    return sum(impedances)
+
+
+def parallel(*impedances):
+    return 1 / sum(1 / value for value in impedances)
+
+
+def inductor(value, frequency, q=math.inf):
+    w = 2 * math.pi * frequency
+    return w * value * (0 if q == math.inf else W0 / w / q) + 1j * w * value
+
+
+def capacitor(value, frequency):
+    return 1 / (1j * 2 * math.pi * frequency * value)
+
+
+# Closed forms
+
+def test_drain_fed_by_hand():
+    values = network.drain_fed_form(F0, C_DS, 150e-15)
+    print(f"drain-fed: L1 {values.l1 * 1e9:.3f} nH, L3 {values.l3 * 1e9:.3f} nH")
+
+    # Starting point of the plan: 3.8 nH, 281 fF, 6.3 nH, 3.2 nH, 1.2 pF
+    assert values.l1 == pytest.approx(3.78e-9, rel=2e-3)
+    assert values.c1 == pytest.approx(281.25e-15)
+    assert values.l3 == pytest.approx(6.30e-9, rel=2e-3)
+    assert values.l2 == pytest.approx(3.15e-9, rel=2e-3)
+    assert values.c3 == pytest.approx(1.2e-12)
+
+
+@pytest.mark.parametrize("form", network.FORMS)
+def test_resonances_of_each_form(form):
+    values = network.closed_form(form, F0, C_DS, 150e-15)
+
+    # Block 1 is a series short at 2f0, the tank an open at 3f0
+    assert 1 / math.sqrt(values.l1 * values.c1) == pytest.approx(2 * W0)
+    assert 1 / math.sqrt(values.l2 * values.c2) == pytest.approx(3 * W0)
+
+
+@pytest.mark.parametrize("form", network.FORMS)
+def test_ideal_terminations(form):
+    _, elements = network.ideal_network(form, F0, C_DS, 150e-15, 550.0)
+    found = network.terminations(elements, F0)
+    print(f"{form}: Z(f0) {found.fundamental:.4g}, |Z(2f0)| {abs(found.second):.3g}, |Z(3f0)| {abs(found.third):.3g}")
+    assert found.fundamental == pytest.approx(550.0, rel=1e-9)
+    assert abs(found.second) < 1e-6
+    assert abs(found.third) > 1e6
+
+
+@pytest.mark.parametrize("f0, c_ds, c2", [(0.0, C_DS, 1e-13), (F0, -1e-15, 1e-13), (F0, C_DS, 0.0),
+                                          (float("nan"), C_DS, 1e-13), (F0, C_DS, "100f"), (F0, True, 1e-13)])
+def test_bad_closed_form_input_fails(f0, c_ds, c2):
+    with pytest.raises(network.NetworkError):
+        network.drain_fed_form(f0, c_ds, c2)
+
+
+def test_unknown_form_fails():
+    with pytest.raises(network.NetworkError, match="form"):
+        network.closed_form("nokit", F0, C_DS, 1e-13)
+
+
+# L-section
+
+@pytest.mark.parametrize("form", network.SECTIONS)
+@pytest.mark.parametrize("q", [math.inf, 15.0])
+def test_lsection_shows_the_target(form, q):
+    section = network.lsection(F0, 550.0, q=q, c_out=50e-15, form=form)
+    out = parallel(50.0, capacitor(50e-15, F0))
+    if form == "lowpass":
+        shown = parallel(capacitor(section.capacitance, F0), series(inductor(section.inductance, F0, q), out))
+    else:
+        shown = parallel(inductor(section.inductance, F0, q), series(capacitor(section.capacitance, F0), out))
+    print(f"{form} Q {q}: {section.inductance * 1e9:.3f} nH, {section.capacitance * 1e15:.2f} fF, shows {shown:.6g}")
+    assert shown == pytest.approx(550.0, rel=1e-9)
+
+
+def test_lossless_lowpass_by_hand():
+    # Q = sqrt(550/50 - 1), C = Q/(w R), L = Q 50/w: 375 fF and 10.3 nH
+    section = network.lsection(F0, 550.0)
+    quality = math.sqrt(10.0)
+    assert section.capacitance == pytest.approx(quality / (W0 * 550.0))
+    assert section.inductance == pytest.approx(quality * 50.0 / W0)
+    assert section.series_resistance == 0.0
+
+
+def test_lsection_cannot_lower_the_load():
+    with pytest.raises(network.NetworkError, match="above the output"):
+        network.lsection(F0, 45.0)
+
+
+@pytest.mark.parametrize("target", [complex(-1.0, 0.0), complex(math.nan, 0.0)])
+def test_lsection_needs_a_real_target(target):
+    with pytest.raises(network.NetworkError):
+        network.lsection(F0, target)
+
+
+def test_unknown_section_fails():
+    with pytest.raises(network.NetworkError, match="L-section form"):
+        network.lsection(F0, 550.0, form="bandpass")
+
+
+# Re-solve with node capacitances
+
+@pytest.mark.parametrize("section", network.SECTIONS)
+def test_resolve_matches_the_ideal_form(section):
+    _, ideal = network.ideal_network("drain-fed", F0, C_DS, 100e-15, 550.0)
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, section=section)
+    first, second = network.terminations(ideal, F0), network.terminations(sized.elements, F0)
+    print(f"re-solve {section}: Z(f0) {second.fundamental:.6g}, C_pad {sized.c_pad * 1e15:.2f} fF")
+    assert ac.compare(first, second, 550.0, limit=0.01) < 1e-9
+    assert sized.c_pad == pytest.approx(C_DS - C_DEV - NODES.drain)
+    assert sized.values.c1 == pytest.approx(15 / 16 * C_DS - NODES.block1)
+
+
+def test_unabsorbed_nodes_detune():
+    # The same node capacitances hung on the closed form move Z(f0) far off
+    _, ideal = network.ideal_network("drain-fed", F0, C_DS, 100e-15, 550.0)
+    loaded = ideal + (network.Element("Cx", "C", network.DRAIN, network.GROUND, 150e-15, "drain"),
+                      network.Element("Cy", "C", "b1", network.GROUND, 50e-15, "block1"))
+    found = network.terminations(loaded, F0)
+    print(f"unabsorbed: Z(f0) {abs(found.fundamental):.1f} ohm at {network.phase(found.fundamental):.1f} deg")
+    assert abs(network.phase(found.fundamental)) > 45
+
+
+def test_c_pad_at_zero_passes_and_just_below_fails():
+    exact = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(drain=C_DS - C_DEV))
+    assert exact.c_pad == pytest.approx(0.0, abs=1e-24)
+    with pytest.raises(network.NetworkError, match="C_pad would be negative"):
+        network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(drain=C_DS - C_DEV + 1e-18))
+
+
+def test_c_ds_below_c_dev_fails():
+    with pytest.raises(network.NetworkError, match="below C_dev"):
+        network.resolve(F0, 20e-15, 100e-15, 550.0, 24e-15)
+
+
+def test_c1_used_up_fails():
+    with pytest.raises(network.NetworkError, match="C1 would be"):
+        network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(block1=15 / 16 * C_DS))
+
+
+def test_shunt_c_used_up_fails():
+    with pytest.raises(network.NetworkError, match="shunt C would be negative"):
+        network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(load=400e-15))
+
+
+@pytest.mark.parametrize("name, value", [("drain", -1e-15), ("load", math.nan)])
+def test_negative_node_capacitance_fails(name, value):
+    with pytest.raises(network.NetworkError):
+        network.Nodes(**{name: value})
+
+
+@pytest.mark.parametrize("c2", [0.0, -1e-13])
+def test_resolve_refuses_c2(c2):
+    with pytest.raises(network.NetworkError, match="C2"):
+        network.resolve(F0, C_DS, c2, 550.0, C_DEV)
+
+
+# MIM corners
+
+def hand_corner(sized, scale):
+    """Drain impedances of the sized network with every MIM moved, by series and parallel sums."""
+    values, section, nodes, q = sized.values, sized.section, sized.nodes, sized.q
+
+    def block1(frequency):
+        return series(inductor(values.l1, frequency, q),
+                      parallel(capacitor(values.c1 * scale, frequency), capacitor(nodes.block1, frequency)))
+
+    def path(frequency):
+        tank = parallel(inductor(values.l2, frequency, q), capacitor(values.c2 * scale, frequency),
+                        capacitor(nodes.overlap, frequency))
+        out = parallel(sized.r_out, capacitor(nodes.output, frequency))
+        load = parallel(capacitor(section.capacitance * scale, frequency), capacitor(nodes.load, frequency),
+                        series(inductor(section.inductance, frequency, q), out))
+        return series(tank, parallel(capacitor(nodes.tank, frequency),
+                                     series(capacitor(values.c3 * scale, frequency), load)))
+
+    drain = parallel(capacitor(sized.c_dev, F0), capacitor(sized.c_pad * scale, F0), capacitor(nodes.drain, F0),
+                     inductor(values.l3, F0, q), block1(F0), path(F0))
+    return drain, abs(path(2 * F0)) / abs(block1(2 * F0))
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.1])
+def test_mim_corner_by_hand(scale):
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
+    corner = network.corner_load(sized.elements, F0, scale)
+    drain, ratio = hand_corner(sized, scale)
+    print(f"C x {scale}: Re Z(f0) {corner.fundamental.real:.3f} ohm (hand {drain.real:.3f}), "
+          f"ratio {corner.ratio:.3f} (hand {ratio:.3f})")
+    assert corner.fundamental.real == pytest.approx(drain.real, rel=1e-9)
+    assert corner.ratio == pytest.approx(ratio, rel=1e-9)
+
+    # Moving the MIMs detunes the f0 load by about 20 degrees
+    assert 10 < abs(network.phase(corner.fundamental)) < 35
+
+
+def test_typical_corner_is_the_sized_network():
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
+    corner = network.corner_load(sized.elements, F0, 1.0)
+    assert corner.fundamental == pytest.approx(network.impedance(sized.elements, F0))
+    assert abs(network.phase(corner.fundamental)) < 1e-6
+
+
+def test_scaled_moves_only_mims():
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
+    moved = {item.name: item.value for item in network.scaled(sized.elements, 1.1)}
+    for item in sized.elements:
+        expected = item.value * 1.1 if item.name in ("Cpad", "C1", "C2", "C3", "CL") else item.value
+        assert moved[item.name] == pytest.approx(expected)
+
+
+def test_c2_150_breaks_the_bound_at_the_low_corner():
+    # The plan's C2 = 150 fF at R_load = 550 ohm puts the 2f0 path near Block 1
+    sized = network.resolve(F0, C_DS, 150e-15, 550.0, C_DEV, NODES, q=15.0)
+    corners = network.mim_corners(sized.elements, F0)
+    least = network.least_ratio(corners)
+    print(f"C2 150 fF: least ratio {least.ratio:.2f} at C x {least.scale}")
+    assert least.scale == 0.9
+    assert least.ratio < network.RATIO_BOUND
+
+    # C2 = 100 fF holds it
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
+    assert network.least_ratio(network.mim_corners(sized.elements, F0)).ratio >= network.RATIO_BOUND
+
+
+def corner(scale, path):
+    return network.CornerLoad(scale, 550.0, 10.0, path)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_least_ratio_in_both_orders(order):
+    corners = [corner(0.9, 29.0), corner(1.1, 31.0)]
+    chosen = network.least_ratio([corners[index] for index in order])
+    assert chosen.scale == 0.9
+
+
+def test_least_ratio_of_nothing_fails():
+    with pytest.raises(network.NetworkError):
+        network.least_ratio([])
+
+
+def test_shorted_block1_gives_an_endless_ratio():
+    assert corner(1.0, 5.0).ratio == pytest.approx(0.5)
+    assert network.CornerLoad(1.0, 550.0, 0.0, 5.0).ratio == math.inf
+
+
+def test_centring_balances_the_corners():
+    scale = network.centred_scale(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass")
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass", l3_scale=scale)
+    low, high = (network.corner_load(sized.elements, F0, value).fundamental for value in (0.9, 1.1))
+    print(f"centred L3 scale {scale:.5f}: phases {network.phase(low):.3f} and {network.phase(high):.3f} deg")
+    assert network.phase(low) == pytest.approx(-network.phase(high), abs=1e-6)
+    assert 0.95 < scale < 1.05
+
+
+def test_delivered_power_by_hand():
+    # The L-section alone: C_L is lossless, so R_M and 50 ohm share one current
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(), q=15.0)
+    section = [item for item in sized.elements if item.block in ("lsection", "output")]
+    by_hand = 50.0 / (50.0 + sized.section.series_resistance)
+    shown = network.impedance(section, F0, port="load")
+    print(f"L-section: {100 * network.delivered(section, F0, port='load'):.3f} % (hand {100 * by_hand:.3f} %)")
+    assert network.delivered(section, F0, port="load") == pytest.approx(by_hand, rel=1e-9)
+    assert shown.real > 0
+
+
+def test_lossless_network_delivers_everything():
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES)
+    assert network.delivered(sized.elements, F0) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_delivered_needs_its_resistor():
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES)
+    with pytest.raises(network.NetworkError, match="Rnone"):
+        network.delivered(sized.elements, F0, resistor="Rnone")

@@ -4,6 +4,8 @@ gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. T
 
 The theory layer is built: `gorharmonic theory` reproduces the voltage gain function, the current harmonics against conduction angle, the drain efficiency and the resistive-harmonic sweeps of the paper's sections II and III, prints the acceptance values beside the paper's figures, and lists the printed equations it finds wrong (see `doc/theory.rst`).
 
+The device and network layers are built too. `gorharmonic size` reads the drain capacitance of `sg13_lv_nmos` from ngspice at every locked corner, sizes the width from a DC sweep, sizes the drain-fed harmonic network and the L-section to 50 ohm with the capacitance at every node absorbed, checks both in an ngspice AC run and with scikit-rf, scores the MIM corners and writes the sizing record `build/sizing/classf_driver.json` (see `doc/sizing.rst`). The driver it sizes by default is `designs/classf_driver.toml`.
+
 The first cell of that block, `classf_core` (main device, replica bias, EN switch, gate feed and stabiliser, input coupling and drain padding), is built today. It is written by an hdl21 generator, drawn by a KLayout script with the kit's PCells and judged by `signoff`. Everything else of the specification is listed in `signoff/pending` with its reason.
 
 ## Set-up
@@ -15,7 +17,7 @@ make
 make test
 ```
 
-`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
+`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver's network into `build/sizing/`, writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
 
 ## Tools
 
@@ -42,6 +44,7 @@ Every Python package named in the requirements (numpy, scipy, sympy, scikit-rf, 
 | Path | Contents |
 |---|---|
 | `src/gorharmonic/` | the sizing tool |
+| `designs/` | design files that `gorharmonic size` reads |
 | `generators/` | hdl21 generators and their requirements |
 | `layout/` | KLayout scripts |
 | `benches/` | ngspice benches and their scripts |
