@@ -146,7 +146,7 @@ LOCKED = [
 ]
 DRIVER = device.Geometry(40e-6, 0.13e-6, 20)
 OP_TEXT = (CASES / "device_op_tt.out").read_text()
-SWEEP_TEXT = (CASES / "device_sweep_tt.dat").read_text()
+SWEEP_TEXT = (CASES / "device_sweep_tt.dat").read_text().split("\n", 1)[1]
 SYNTHETIC = device.Sweep("tt", 0.6, (0.5, 0.75, 1.0), (1e-3, 2.8e-3, 6e-3))
 
 
