@@ -201,8 +201,10 @@ The design file
      - 40 fF, 0
      - wiring estimate at each node
 
-The drain wiring estimate is the extracted core's drain wiring (about 21 fF)
-plus 20 fF of routing in the driver.
+The drain wiring estimate is the extracted core's drain wiring plus 20 fF of
+routing in the driver. The core's share, about 21 fF, comes from the plan's
+feasibility run on the signed-off core, whose drain port held 165 fF at tt with
+C_pad at 120 fF and C_dev at 24 fF.
 
 The default design
 ------------------
