@@ -46,7 +46,7 @@ theory: $(VENV)/.done
 SIZING := $(BUILD)/sizing
 sizing: $(SIZING)/classf_driver.json
 
-$(SIZING)/classf_driver.json: designs/classf_driver.toml signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) $(VENV)/.done
+$(SIZING)/classf_driver.json: designs/classf_driver.toml signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) src/gorharmonic/models/inductor.spice $(VENV)/.done
 	mkdir -p $(SIZING)
 	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 

@@ -41,11 +41,12 @@ and the part stands in ``signoff/pending`` under the key given.
        (``test_resolve_matches_the_ideal_form``), and that the same
        capacitances left unabsorbed move the f0 load by more than 45 degrees
        (``test_unabsorbed_nodes_detune``). ``gorharmonic size`` runs the same
-       comparison in ngspice on every sizing. The spiral ends are a budget of
-       50 fF per end in the design file until the spiral model is built
-       (``gorharmonic:spiral``), and C_wire is an estimate in the design file
-       until the back-annotation file exists (``gorharmonic:size``). The
-       ``net`` bench is not built yet (``gorharmonic:bench:net``).
+       comparison in ngspice on every sizing, with the spiral model's own
+       end and overlap capacitances, and then runs the sized network with
+       the spiral subcircuits in the loop. C_wire is an estimate in the
+       design file until the back-annotation file exists
+       (``gorharmonic:size``). The ``net`` bench is not built yet
+       (``gorharmonic:bench:net``).
    * - 2
      - Every cap_cmim moves by 10 % together while the spirals and the device
        do not. Drain efficiency at ss, high R, high C, 85 C came to 43 % to
@@ -123,8 +124,12 @@ and the part stands in ``signoff/pending`` under the key given.
      - medium
      - The model derives d_out from ``d`` as the PCell draws it, and a KLayout
        test measures each built spiral against the model.
-     - Not built yet (``gorharmonic:spiral``, ``gorharmonic:cell:spiral_l1``
-       to ``spiral_lm``).
+     - The spiral model derives d_out from ``d`` as the PCell draws it and
+       refuses a ``d`` that the PCell would enlarge
+       (``tests/test_spiral.py``, ``test_hand_geometry`` and
+       ``test_least_inner_diameter_passes_and_just_below_fails``). The
+       KLayout test of the built spirals is not built yet
+       (``gorharmonic:cell:spiral_l1`` to ``spiral_lm``).
    * - 9
      - At ff, low R, high C, -40 C the total DC power is 680 uW at nominal
        supplies and 748 uW to 776 uW with both supplies 5 % high.
@@ -159,7 +164,7 @@ and the part stands in ``signoff/pending`` under the key given.
        impedance over the MIM corners and refuses a record when no R_load
        candidate does. ``tests/test_network.py``
        (``test_c2_150_breaks_the_bound_at_the_low_corner``) and
-       ``tests/test_sizing.py`` (``test_c2_of_150_ff_is_refused``) test the
+       ``tests/test_sizing.py`` (``test_refusal_names_the_largest_c2``) test the
        bound. The ``net`` bench at cap_bcs is not built yet
        (``gorharmonic:bench:net``).
    * - 12
@@ -184,8 +189,13 @@ and the part stands in ``signoff/pending`` under the key given.
      - high
      - The locked corners carry ``rsh_tm2`` and ``rsh_tm1`` at the limits,
        and the spiral model applies the temperature coefficients.
-     - The corners are in the locked limits. The model is not built yet
-       (``gorharmonic:spiral``).
+     - The corners are in the locked limits, and the spiral subcircuit reads
+       them with ngspice's temperature. ``tests/test_spiral.py`` checks the
+       model's resistance at 85 C and the high limit against the hand figure
+       of 1.61 (``test_resistance_at_the_high_corner_by_hand``) and the
+       subcircuit against the Python model at ss_wcs_hot. No bench runs the
+       spirals at every sign-off corner yet (``gorharmonic:bench:tran``,
+       ``gorharmonic:bench:net``).
    * - 15
      - The drive level is never fixed. The starting point needs 0.4 V at the
        gate, and with no input inductor a 50 ohm source needs an EMF of about
@@ -248,12 +258,15 @@ and the part stands in ``signoff/pending`` under the key given.
        ``gorharmonic size`` writes the ratio into the record and refuses a
        record when no R_load meets the bound for the given C2.
      - As for finding 11, the tool test at C2 = 150 fF and R_load = 550 ohm
-       finds the least ratio under 3 at the low MIM corner
-       (``test_c2_150_breaks_the_bound_at_the_low_corner``), and
-       ``gorharmonic size --c2 150e-15`` refuses and names the largest C2
-       that meets the bound (``test_c2_of_150_ff_is_refused``). The default
-       design is at C2 = 100 fF. The ``net`` bench at cap_bcs is not built
-       yet (``gorharmonic:bench:net``).
+       with Q = 15 inductors finds the least ratio under 3 at the low MIM
+       corner (``test_c2_150_breaks_the_bound_at_the_low_corner``), and
+       ``gorharmonic size`` refuses when no candidate meets the bound and
+       names the largest C2 that would (``test_refusal_names_the_largest_c2``).
+       With the spiral model in the loop the ratio no longer falls steadily
+       with C2. At 100 fF it is 3.27 at 500 ohm and 2.78 at 550 ohm, and at
+       150 fF it is 3.26 at 500 ohm, so the default design runs at 500 ohm
+       (``make sizing``). The ``net`` bench at cap_bcs is not built yet
+       (``gorharmonic:bench:net``).
    * - 20
      - On the extracted core alone, 420 cycles at a 2 ps maximum step took
        115 s to 150 s per run. The 13 corners and 10 samples then need about
@@ -334,7 +347,8 @@ and the part stands in ``signoff/pending`` under the key given.
      - Budget the sizing at 50 fF per end plus a wiring estimate, and move
        the drain resonance toward the high-C corner (L3 x 0.95 gained
        3.2 points). The tool fails when C_pad would be negative, as planned.
-     - The design file budgets 50 fF per spiral end and 40 fF of drain
+     - The spiral model now gives each end its own capacitance (21 fF to
+       62 fF on the default design), the design file holds 40 fF of drain
        wiring, and ``gorharmonic size`` solves C_pad last and fails when it
        would be negative (``tests/test_network.py``
        ``test_c_pad_at_zero_passes_and_just_below_fails``,

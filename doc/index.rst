@@ -11,5 +11,6 @@ and the design review of the plan.
 
    theory
    sizing
+   spiral
    classf_core
    design_review

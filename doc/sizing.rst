@@ -63,18 +63,27 @@ used up C_ds. The ``drain`` and ``net`` benches read C_dev of their own corner
 from the record, because the probe at the finger terminals carries only the
 device.
 
-The same bookkeeping holds at every other node. The capacitance at the L1-C1
-node is taken out of C1, and the overlap of L2's underpass is added to the
-tank's C2, so L2 and C3 are re-solved for C2 plus the overlap. The capacitance
-at the node between the tank and C3 cannot be absorbed by one element, so the
-tool works out the impedance that the load node must show for the drain to see
-exactly R_load, and solves the L-section for it. The load-node capacitance is
-then taken out of the L-section's shunt C, and the capacitance at the output
-end of its inductor is part of the output it transforms. Finally, L3 is solved
-to cancel the susceptance left at the drain at f0.
+The spirals come from the spiral model (see the spiral page), so every spiral
+brings its own series resistance, the capacitance across its ends and the
+capacitance of each end to the shield. The re-solve takes them all in:
 
-Until the spiral model exists, the spiral ends and the spiral Q are budgets in
-the design file, and C_wire is an estimate there too.
+#. L1 and L3 start from the closed form of C_ds, and each is synthesised as
+   a spiral.
+#. L2 is synthesised for C2 plus its own overlap, so the tank still opens at
+   3f0.
+#. C1 is solved so that L1, with its own capacitance, and C1 are a series
+   short at 2f0. The capacitance at the L1-C1 node is taken out of C1.
+#. The tool works out the impedance that the load node must show for the
+   drain to see exactly R_load through the tank, the tank node and C3. LM is
+   synthesised for the lossy L-section, and the L-section's MIM and C3 are
+   then solved for the LM that was made. C3 is started 10 % below 8 C2, so
+   that the solution lies on the inductive side of the L-section's peak.
+#. L3 and C_pad are solved together, so that C_pad resonates the drain at f0
+   and the drain is open at 3f0 with the spirals' own capacitance. C_pad is
+   then moved so that the two MIM corners sit at equal and opposite phases.
+
+A spiral is drawn on the PCell grid, so its inductance is not exactly the one
+asked for. The MIMs, which take any value, absorb the difference.
 
 The device
 ----------
@@ -111,7 +120,7 @@ MIM corners and the 2f0 bound
 Every cap_cmim moves by 10 % together at the capacitor corners, while the
 spirals, the wiring and the device do not. The tool moves C_pad, C1, C2, C3 and
 the L-section capacitor to 0.9 and 1.1 times their values and reports the real
-part and the phase of Z(f0) at each. It then sets L3 so that the two corners
+part and the phase of Z(f0) at each. C_pad is centred so that the two corners
 sit at equal and opposite phases.
 
 At the low corner Block 1 is no longer an exact short at 2f0, and Block 2 with
@@ -121,12 +130,15 @@ at least three times that of Block 1 at every MIM corner. It checks every
 R_load candidate of the design with your C2, takes the design's R_load when it
 meets the bound and the nearest candidate that does otherwise, and refuses to
 write a record when none does. The refusal names the largest C2 on a 1 fF grid
-that would meet the bound, for example::
+below yours that would meet the bound. It walks down in 5 fF steps and refines
+the last one, because with the spirals in the loop the ratio does not fall
+steadily with C2. For example, with 550 ohm and 600 ohm as the only
+candidates::
 
-   $ gorharmonic size --c2 150e-15
+   $ gorharmonic size --design narrow.toml --c2 150e-15
    gorharmonic size: refused: no R_load candidate keeps the 2f0 path at 3 times
    Block 1 over the MIM corners with C2 = 150.0 fF; the largest C2 that meets
-   it is 127 fF
+   it is 148 fF
 
 Running the tool
 ----------------
@@ -194,9 +206,15 @@ The design file
    * - ``device.swept_width``, ``device.sizing_corner``
      - 40 um, ss_wcs_hot
      - width of the DC sweep and its corner
-   * - ``spirals.q``, ``spirals.ends``, ``spirals.overlap``
-     - 15, 50 fF, 3 fF
-     - spiral budget per end, until the spiral model exists
+   * - ``spirals.q_target``
+     - 15
+     - Q at f0 that each spiral is held against
+   * - ``spirals.largest_outer``
+     - 300 um
+     - outer diameter of each spiral at most
+   * - ``spirals.resonance_margin``
+     - 1.2
+     - self-resonance at least this times 3f0
    * - ``wiring.drain`` and the other nodes
      - 40 fF, 0
      - wiring estimate at each node
@@ -209,58 +227,118 @@ C_pad at 120 fF and C_dev at 24 fF.
 The default design
 ------------------
 
-The table below comes from ``make sizing``, which runs ``gorharmonic size
+The tables below come from ``make sizing``, which runs ``gorharmonic size
 --design designs/classf_driver.toml``, on the tree of the commit that added
-this page.
+the spiral model to the sizing.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Value
+   * - R_load (550 ohm misses the 2f0 bound, so the nearest candidate)
+     - 500 ohm
    * - W, L, fingers
-     - 30.40 um, 0.13 um, 20
+     - 33.40 um, 0.13 um, 20
    * - I_m needed, carried at 0.85 V and 0.15 V (ss_wcs_hot)
-     - 1.890 mA, 1.893 mA
+     - 2.078 mA, 2.080 mA
    * - C_dev at tt (Im(Y22)/omega), over the corners
-     - 18.07 fF (18.13 fF), 18.05 fF to 18.16 fF
-   * - C_ds, C_spiral, C_wire, C_pad
-     - 300 fF, 150 fF, 40 fF, 91.93 fF
+     - 19.83 fF (19.90 fF), 19.80 fF to 19.93 fF
+   * - C_ds in the equations, as built
+     - 300 fF, 256.08 fF
+   * - C_spiral, C_wire, C_pad
+     - 156.14 fF, 40 fF, 32.49 fF
    * - L1, C1
-     - 3.782 nH, 231.25 fF
+     - 3.782 nH, 205.49 fF
    * - L2, C2, C3
-     - 4.590 nH, 100 fF, 824 fF
-   * - L3 (scale for the MIM corners)
-     - 6.271 nH (0.9990)
+     - 4.286 nH, 100 fF, 746.15 fF
+   * - L3
+     - 6.923 nH
    * - LM, CL
-     - 12.206 nH, 220.01 fF
-   * - Z(f0), Z(2f0), Z(3f0) with Q = 15 spirals
-     - 379.3 ohm at 0.23 deg, 3.82 ohm, 1679 ohm at -0.36 deg
+     - 12.879 nH, 208.75 fF
+   * - Z(f0), Z(2f0), Z(3f0) with the spiral subcircuits
+     - 325.8 ohm at 0.27 deg, 4.88 ohm, 1453 ohm at 3.67 deg
    * - f0 power reaching the 50 ohm output
-     - 54.6 %
+     - 40.0 %
    * - Re Z(f0) and phase at C x 0.9 and 1.1
-     - 321.3 ohm at 22.9 deg, 318.4 ohm at -22.9 deg
+     - 295.9 ohm at 16.7 deg, 298.4 ohm at -16.7 deg
    * - least 2f0 path ratio (at C x 0.9)
-     - 5.56
+     - 3.27
 
-The closed form at the same C_ds and C2 gives 3.782 nH, 281.25 fF, 4.727 nH,
-800 fF and 6.303 nH. C1 lost the 50 fF of L1's far end, and L2 and C3 follow
-the 3 fF overlap.
+.. list-table::
+   :header-rows: 1
 
-Z(f0) is 379 ohm and not 550 ohm because the spirals' series resistance loads
-the drain. L3 alone, at Q = 15, is about 1.4 kohm in parallel with R_load.
-Only 54.6 % of the f0 power at the drain reaches the 50 ohm output, and the
-L-section's inductor takes most of the rest (its loaded Q is 3.2 against a
-spiral Q of 15). The chosen W is 30.4 um, against the 40 um of the core that
-is built today. The core's generator does not read the record yet.
+   * - Spiral
+     - w, s, d (um), turns
+     - Outer (um)
+     - L (nH)
+     - R (ohm)
+     - End, across (fF)
+     - Q at f0
+     - Self-resonance (GHz)
+     - Best Q in 707 um
+   * - L1
+     - 13.5, 2.1, 201.35, 3
+     - 290.8
+     - 3.782
+     - 4.565
+     - 61.6, 14.2
+     - 11.84
+     - 9.40
+     - 12.10
+   * - L2
+     - 11.5, 2.1, 220.41, 3
+     - 297.9
+     - 4.286
+     - 5.545
+     - 55.3, 10.3
+     - 11.06
+     - 9.49
+     - 11.64
+   * - L3
+     - 7.0, 2.1, 138.07, 5
+     - 224.9
+     - 6.923
+     - 10.620
+     - 39.3, 7.6
+     - 9.22
+     - 8.83
+     - 9.22
+   * - LM
+     - 3.0, 2.1, 101.72, 8
+     - 179.3
+     - 12.879
+     - 29.883
+     - 20.8, 2.5
+     - 6.13
+     - 9.18
+     - 6.13
+
+No spiral reaches the Q of 15 that the plan aims for. The record states the
+shortfall of each (3.2, 3.9, 5.8 and 8.9). The last column shows that area is
+not what holds them back. Even a spiral given the whole 0.5 mm2 block gains
+at most 0.6 in Q, because the wider traces that lower the loss raise the
+capacitance to the shield, and the self-resonance must stay above 8.8 GHz.
+The spirals together take 0.256 mm2.
+
+Only 40 % of the f0 power at the drain reaches the 50 ohm output. LM, at a
+Q of 6.1 against the section's loaded Q of 3, takes most of the loss, and L3
+at a Q of 9.2 loads the drain. With the spiral model in the loop the 2f0 bound
+is met only narrowly at C2 = 100 fF: the least ratio is 3.92 at 450 ohm, 3.27
+at 500 ohm and under 3 from 550 ohm up. At C2 = 75 fF the same candidates
+give 5.0 to 8.5. The width, 33.4 um, differs from the 40 um of the core that
+is built today, because the core's generator does not read the record yet.
 
 Acceptance
 ----------
 
 Every sizing run checks both forms on ideal elements, with R_load at the load
-node, in ngspice, and computes the same impedances with scikit-rf. It also
-checks the re-solve with the node capacitances against the ideal form, without
-spiral loss, and the sized network in both computations.
+node, in ngspice, and computes the same impedances with scikit-rf. It checks
+the re-solve with the spirals' capacitances at every node against the ideal
+form, without spiral loss. It then runs the sized network in ngspice with
+every spiral as an instance of the spiral subcircuit, compares it with the
+Python model of the same network in scikit-rf, and holds it to the project's
+termination rows at the typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -268,24 +346,37 @@ spiral loss, and the sized network in both computations.
    * - Check
      - Limit
      - Default design
-   * - |Z(2f0)| / R_load, both forms
+   * - ``|Z(2f0)|`` / R_load, both forms
      - below 0.01
-     - 3.0e-14, 2.0e-14
-   * - |Z(3f0)| / R_load, both forms
+     - 3.3e-14, 2.2e-14
+   * - ``|Z(3f0)|`` / R_load, both forms
      - above 100
-     - 8.6e11, 6.1e11
-   * - |Z(f0) - R_load| / R_load, both forms
+     - 9.5e11, 6.8e11
+   * - ``|Z(f0) - R_load|`` / R_load, both forms
      - below 0.01
-     - 2.5e-12, 2.1e-12
+     - 2.4e-12, 1.9e-12
    * - phase of Z(f0), both forms
      - under 1 degree
-     - 6.7e-12, 3.6e-11 degrees
-   * - scikit-rf against ngspice, both forms and the sized network
+     - 7.0e-12, 3.3e-11 degrees
+   * - scikit-rf against ngspice, both forms
      - 0.1 %
-     - 7.7e-11, 7.7e-11, 2.2e-12
-   * - re-solve against the ideal drain-fed form
+     - 7.0e-11, 7.0e-11
+   * - re-solve with the spirals' capacitance, lossless, against the ideal
+       drain-fed form
      - 1 %
-     - 9.7e-13
+     - 1.5e-12
+   * - Python model against the spiral subcircuits in ngspice, sized network
+     - 0.1 %
+     - 1.5e-12
+   * - phase of Z(f0), sized network
+     - within 10 degrees
+     - 0.27 degrees
+   * - ``|Z(2f0)|`` / R_load, sized network
+     - below 0.05
+     - 0.0098
+   * - phase of Z(3f0), sized network
+     - within 30 degrees
+     - 3.67 degrees
 
 The two computations are compared at each harmonic, relative to the larger of
 the two impedances and R_load. Where both are nearer an open, their
@@ -300,6 +391,6 @@ power per DC power, scored at both MIM corners with the ``tran`` bench. That
 bench is not built, so the tool keeps the design's R_load while it meets the
 2f0 bound. The plan also places the drain resonance toward the high-C corner
 (L3 x 0.95 gained 3.2 points of drain efficiency in a feasibility run), which
-waits for the same bench. The spiral geometries, C_wire from a back-annotation
-file and the core's values from the record are not built either. Each stands
-in ``signoff/pending`` under ``gorharmonic:spiral`` or ``gorharmonic:size``.
+waits for the same bench. C_wire from a back-annotation file and the core's
+values from the record are not built either. Each stands in
+``signoff/pending`` under ``gorharmonic:size``.

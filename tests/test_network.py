@@ -152,11 +152,11 @@ def test_c_ds_below_c_dev_fails():
 
 def test_c1_used_up_fails():
     with pytest.raises(network.NetworkError, match="C1 would be"):
-        network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(block1=15 / 16 * C_DS))
+        network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(block1=15 / 16 * C_DS + 1e-18))
 
 
-def test_shunt_c_used_up_fails():
-    with pytest.raises(network.NetworkError, match="shunt C would be negative"):
+def test_load_node_too_heavy_fails():
+    with pytest.raises(network.NetworkError, match="no lowpass L-section"):
         network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, network.Nodes(load=400e-15))
 
 
@@ -176,23 +176,27 @@ def test_resolve_refuses_c2(c2):
 
 def hand_corner(sized, scale):
     """Drain impedances of the sized network with every MIM moved, by series and parallel sums."""
-    values, section, nodes, q = sized.values, sized.section, sized.nodes, sized.q
+    values, section, nodes, coils = sized.values, sized.section, sized.nodes, sized.coils
+
+    def coil(name, frequency):
+        made = coils[name][2]
+        return series(made.resistance, 1j * 2 * math.pi * frequency * made.inductance)
 
     def block1(frequency):
-        return series(inductor(values.l1, frequency, q),
+        return series(coil("L1", frequency),
                       parallel(capacitor(values.c1 * scale, frequency), capacitor(nodes.block1, frequency)))
 
     def path(frequency):
-        tank = parallel(inductor(values.l2, frequency, q), capacitor(values.c2 * scale, frequency),
+        tank = parallel(coil("L2", frequency), capacitor(values.c2 * scale, frequency),
                         capacitor(nodes.overlap, frequency))
         out = parallel(sized.r_out, capacitor(nodes.output, frequency))
         load = parallel(capacitor(section.capacitance * scale, frequency), capacitor(nodes.load, frequency),
-                        series(inductor(section.inductance, frequency, q), out))
+                        series(coil("LM", frequency), out))
         return series(tank, parallel(capacitor(nodes.tank, frequency),
                                      series(capacitor(values.c3 * scale, frequency), load)))
 
     drain = parallel(capacitor(sized.c_dev, F0), capacitor(sized.c_pad * scale, F0), capacitor(nodes.drain, F0),
-                     inductor(values.l3, F0, q), block1(F0), path(F0))
+                     coil("L3", F0), block1(F0), path(F0))
     return drain, abs(path(2 * F0)) / abs(block1(2 * F0))
 
 
@@ -261,12 +265,13 @@ def test_shorted_block1_gives_an_endless_ratio():
 
 
 def test_centring_balances_the_corners():
-    scale = network.centred_scale(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass")
-    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass", l3_scale=scale)
+    plain = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass")
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass", centre=True)
     low, high = (network.corner_load(sized.elements, F0, value).fundamental for value in (0.9, 1.1))
-    print(f"centred L3 scale {scale:.5f}: phases {network.phase(low):.3f} and {network.phase(high):.3f} deg")
+    print(f"centred C_pad {sized.c_pad * 1e15:.3f} fF against {plain.c_pad * 1e15:.3f} fF: "
+          f"phases {network.phase(low):.3f} and {network.phase(high):.3f} deg")
     assert network.phase(low) == pytest.approx(-network.phase(high), abs=1e-6)
-    assert 0.95 < scale < 1.05
+    assert abs(sized.c_pad - plain.c_pad) < 10e-15
 
 
 def test_delivered_power_by_hand():

@@ -49,10 +49,10 @@ def test_overrides_reach_the_design():
 
 
 def test_nodes_of_the_design():
+    # The spirals bring their own end capacitance, so the design gives wiring alone
     nodes = sizing.load_design().nodes()
-    assert nodes.drain == pytest.approx(3 * 50e-15 + 40e-15)
-    assert nodes.block1 == nodes.tank == nodes.load == nodes.output == pytest.approx(50e-15)
-    assert nodes.overlap == pytest.approx(3e-15)
+    assert nodes.drain == pytest.approx(40e-15)
+    assert nodes.block1 == nodes.tank == nodes.load == nodes.output == nodes.overlap == 0.0
 
 
 @pytest.mark.parametrize("overrides, message", [
@@ -62,7 +62,8 @@ def test_nodes_of_the_design():
     ({"c2": math.nan}, "c2 must be a finite number"),
     ({"drain.knee": 0.6}, "knee"),
     ({"section": "bandpass"}, "section"),
-    ({"spirals.ends": -1e-15}, "spirals.ends must not be negative"),
+    ({"spirals.largest_outer": -1e-6}, "spirals.largest_outer must be above zero"),
+    ({"wiring.drain": -1e-15}, "wiring.drain must not be negative"),
     ({"drain.r_load_candidates": []}, "candidates"),
     ({"device.fingers": 20.5}, "whole number"),
     ({"drain.extra": 1.0}, "unknown design key drain.extra"),
@@ -174,24 +175,44 @@ def test_default_sizing(default_run):
 
 
 def test_default_peak_current_by_hand(default_run):
-    # I_m = 2 I_1 = 2 (2/sqrt 3)(0.6 V - 0.15 V)/550 ohm = 1.890 mA
+    # I_m = 2 I_1 = 2 (2/sqrt 3)(0.6 V - 0.15 V)/R_load, 2.078 mA at 500 ohm
     record = json.loads(default_run[1].read_text())
-    assert record["device"]["peak_current_a"] == pytest.approx(2 * (2 / math.sqrt(3)) * 0.45 / 550, rel=1e-9)
+    by_hand = 2 * (2 / math.sqrt(3)) * 0.45 / record["r_load_ohm"]
+    assert record["device"]["peak_current_a"] == pytest.approx(by_hand, rel=1e-9)
     assert record["device"]["capability_a"] >= record["device"]["peak_current_a"]
 
 
 def test_default_sizing_prints_the_table(default_run):
     output = default_run[0].stdout
-    for text in ("C_pad", "L3 scale", "Z(2f0)", "C x 0.90", "re-solve against the ideal drain-fed form"):
+    for text in ("C_pad centred", "Spirals", "Z(2f0)", "C x 0.90", "re-solve against the ideal drain-fed form"):
         assert text in output
     assert "FAIL" not in output
 
 
-def test_c2_of_150_ff_is_refused(tmp_path):
+def test_default_spirals_against_the_q_target(default_run):
+    record = json.loads(default_run[1].read_text())
+    spirals = record["spirals"]
+    assert sorted(spirals) == ["L1", "L2", "L3", "LM"]
+    for name, entry in spirals.items():
+        print(f"{name}: Q {entry['q_f0']:.2f}, short by {entry['q_shortfall']:.2f}, outer {entry['outer_m'] * 1e6:.1f} um")
+        assert entry["q_shortfall"] == pytest.approx(max(0.0, 15.0 - entry["q_f0"]))
+        assert entry["outer_m"] <= 300e-6
+        assert entry["self_resonance_hz"] >= 1.2 * 3 * 2.44e9
+
+    # Every spiral the record names as short is short of 15
+    assert all((entry["q_shortfall"] > 0) == (entry["q_f0"] < 15) for entry in spirals.values())
+
+
+def test_refusal_names_the_largest_c2(tmp_path):
+    # At 550 and 600 ohm alone, C2 = 150 fF keeps the 2f0 path under 3 times Block 1
+    design = tmp_path / "narrow.toml"
+    design.write_text(DESIGN.read_text().replace("r_load_candidates = [450.0, 500.0, 550.0, 600.0, 650.0]",
+                                                 "r_load_candidates = [550.0, 600.0]"))
+
     # A stale record must not survive a refusal
     out = tmp_path / "classf_driver.json"
     out.write_text("{}")
-    result = size("--c2", "150e-15", "--out", out, "--jobs", 2, "--corners", LIMITS)
+    result = size("--design", design, "--c2", "150e-15", "--out", out, "--jobs", 2, "--corners", LIMITS)
     print(result.stdout)
     assert result.returncode == 1
     assert "refused" in result.stdout and "the largest C2 that meets it is" in result.stdout

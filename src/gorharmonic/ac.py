@@ -2,14 +2,14 @@
 
 import math
 
-from gorharmonic import network, spice
+from gorharmonic import network, spice, spiral
 from gorharmonic.device import parse_printed
 
 AGREEMENT_LIMIT = 1e-3
 HARMONICS = (1, 2, 3)
 
 DECK = """* {title}
-{elements}
+{header}{elements}
 Igen 0 {port} dc 0 ac 1
 .option rshunt=1e15
 .control
@@ -41,13 +41,32 @@ def element_line(item):
     return f"{item.name} {item.first} {item.second} {item.value:.12e}"
 
 
+def coil_line(name, first, second, coil, f0):
+    """Instance of the spiral subcircuit with the PCell's parameters."""
+    if coil.shape is None:
+        raise CheckError(f"{name} has no spiral geometry to instantiate")
+    values = coil.shape.parameters()
+    return (f"X{name} {first} {second} 0 inductor w={values['w']:.6e} s={values['s']:.6e} "
+            f"d={values['d']:.6e} nr_r={values['nr_r']} freq={f0:.6e}")
+
+
 def deck(elements, f0, title="harmonic network, current source at the current-generator plane",
-         port=network.DRAIN):
-    """ngspice deck that drives the port with 1 A and prints Z at f0, 2f0 and 3f0."""
+         port=network.DRAIN, coils=None, corner=(("rsh_tm2", 0.011), ("rsh_tm1", 0.018))):
+    """ngspice deck that drives the port with 1 A and prints Z at f0, 2f0 and 3f0.
+
+    Coils given by name are written as instances of the spiral subcircuit in
+    place of their primitive elements, with the corner's sheet resistances.
+    """
     f0 = network.positive(f0, "f0")
-    lines = "\n".join(element_line(item) for item in elements)
+    coils = coils or {}
+    lines = [element_line(item) for item in elements if item.group not in coils]
+    lines += [coil_line(name, first, second, coil, f0) for name, (first, second, coil) in coils.items()]
+    header = ""
+    if coils:
+        params = " ".join(f"{name}={value:g}" for name, value in corner)
+        header = f".param {params}\n.include {spiral.MODEL_FILE}\n"
     analyses = "\n".join(ANALYSIS.format(frequency=n * f0, n=n, port=port) for n in HARMONICS)
-    return DECK.format(title=title, elements=lines, port=port, analyses=analyses)
+    return DECK.format(title=title, header=header, elements="\n".join(lines), port=port, analyses=analyses)
 
 
 def parse(text):
@@ -65,11 +84,11 @@ def parse(text):
     return network.Terminations(*found)
 
 
-def ngspice_terminations(elements, f0, folder, kit=spice.KIT, name="network"):
+def ngspice_terminations(elements, f0, folder, kit=spice.KIT, name="network", coils=None):
     """Run the deck in its own folder and read Z(f0), Z(2f0) and Z(3f0)."""
     path = folder / f"{name}.sp"
     folder.mkdir(parents=True, exist_ok=True)
-    path.write_text(deck(elements, f0))
+    path.write_text(deck(elements, f0, coils=coils))
     return parse(spice.run(path, folder, kit=kit))
 
 

@@ -243,9 +243,9 @@ def print_record(record):
     print(f"  C_dev over corners   {femto(min(spread))} to {femto(max(spread))}")
     print()
     print("Current-generator plane")
-    for name, key, note in (("C_ds", "c_ds_f", "equations only"), ("C_dev", None, "device at tt"),
-                            ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3"), ("C_wire", "c_wire_f", "estimate"),
-                            ("C_pad", "c_pad_f", "cap_cmim, solved last")):
+    for name, key, note in (("C_ds", "c_ds_f", "equations"), ("C_ds built", "c_ds_built_f", "with C_pad as solved"),
+                            ("C_dev", None, "device at tt"), ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3"),
+                            ("C_wire", "c_wire_f", "estimate"), ("C_pad", "c_pad_f", "cap_cmim, solved last")):
         value = record["c_dev_f"]["tt"] if key is None else record[key]
         print(f"  {name:<10} {femto(value)}  {note}")
     print()
@@ -256,7 +256,20 @@ def print_record(record):
             ("LM", "", nano(net["lm_h"])), ("CL", "", femto(net["cl_f"])))
     for name, first, second in rows:
         print(f"  {name:<8} {first:>12} {second:>12}")
-    print(f"  L3 scale for the MIM corners {net['l3_scale']:.4f}, spiral Q {record['spirals']['q']:g}")
+    if net["centred"]:
+        print("  C_pad centred between the MIM corners")
+    print()
+    print("Spirals (inductor2 over its shield, model at f0, typical sheet resistance, 27 C)")
+    print(f"  {'':<4} {'w':>6} {'s':>5} {'d':>7} {'nr_r':>4} {'outer':>7} {'L':>8} {'R':>7} {'end':>7} "
+          f"{'across':>7} {'Q':>6} {'SRF':>6} {'short':>6} {'Q 707um':>7}")
+    for name, entry in record["spirals"].items():
+        whole = "-" if entry["q_block_side"] is None else f"{entry['q_block_side']:.2f}"
+        print(f"  {name:<4} {entry['w_m'] * 1e6:6.2f} {entry['s_m'] * 1e6:5.2f} {entry['d_m'] * 1e6:7.2f} "
+              f"{entry['nr_r']:>4} {entry['outer_m'] * 1e6:7.1f} {entry['inductance_h'] * 1e9:8.3f} "
+              f"{entry['resistance_ohm']:7.3f} {entry['end_f'] * 1e15:7.2f} {entry['across_f'] * 1e15:7.2f} "
+              f"{entry['q_f0']:6.2f} {entry['self_resonance_hz'] / 1e9:6.2f} {entry['q_shortfall']:6.2f} {whole:>7}")
+    print(f"  um, nH, ohm, fF, GHz; 'short' is the Q missing to {entry['q_target']:g}, 'Q 707um' the best Q "
+          f"of a spiral given the whole 0.5 mm2; spirals take {record['spirals_area_m2'] * 1e6:.3f} mm2")
     print()
     print("Sized network at the current-generator plane (ngspice, scikit-rf)")
     for label in ("f0", "2f0", "3f0"):
@@ -271,9 +284,15 @@ def print_record(record):
         print(f"  C x {corner['scale']:.2f}  Re Z(f0) {corner['z_f0_real_ohm']:8.2f} ohm  "
               f"phase {corner['z_f0_phase_deg']:7.2f} deg  ratio {corner['ratio_2f0']:7.2f}  "
               f"to the output {100 * corner['delivered']:5.1f} %")
-    print("  candidates: " + ", ".join(
-        f"{row['r_load_ohm']:g} ohm {'-' if row['ratio_2f0_least'] is None else format(row['ratio_2f0_least'], '.2f')}"
-        for row in record["candidates"]))
+    print()
+    print("R_load candidates (least 2f0 ratio over the MIM corners, f0 power reaching the output)")
+    for row in record["candidates"]:
+        if row["ratio_2f0_least"] is None:
+            print(f"  {row['r_load_ohm']:6g} ohm  no network: {row.get('reason', '')}")
+            continue
+        verdict = "meets the bound" if row["meets"] else "under the bound"
+        print(f"  {row['r_load_ohm']:6g} ohm  ratio {row['ratio_2f0_least']:6.2f}  "
+              f"to the output {100 * row['delivered']:5.1f} %  {verdict}")
 
 
 def print_rows(rows):

@@ -10,6 +10,8 @@ GROUND = "0"
 DRAIN = "drain"
 OUTPUT_RESISTANCE = 50.0
 RATIO_BOUND = 3.0
+C3_START = 0.9
+COILS = ("L1", "L2", "L3", "LM")
 MIM_SCALES = (0.9, 1.0, 1.1)
 FORMS = ("drain-fed", "paper")
 SECTIONS = ("lowpass", "highpass")
@@ -113,6 +115,7 @@ class Element:
     value: float
     block: str
     mim: bool = False
+    group: str = ""
 
     def admittance(self, frequency):
         w = 2.0 * math.pi * frequency
@@ -274,17 +277,6 @@ def lsection(f0, target, r_out=OUTPUT_RESISTANCE, q=math.inf, c_out=0.0, form="l
     raise NetworkError(f"L-section form must be one of {', '.join(SECTIONS)}, got {form!r}")
 
 
-def spiral(name, first, second, inductance, block, w0, q):
-    """An inductor and its series resistance at f0 as two elements."""
-    if q == math.inf:
-        return [Element(name, "L", first, second, inductance, block)]
-    middle = f"{name.lower()}_r"
-    return [
-        Element(name, "L", first, middle, inductance, block),
-        Element(f"R{name}", "R", middle, second, w0 * inductance / q, block),
-    ]
-
-
 def ideal_network(form, f0, c_ds, c2, r_load):
     """The closed form on ideal elements with R_load at the load node."""
     values = closed_form(form, f0, c_ds, c2)
@@ -320,6 +312,55 @@ def pad_capacitance(c_ds, c_dev, nodes):
 
 
 @dataclass(frozen=True)
+class Coil:
+    """An inductor as the network sees it: series L and R, the C across it and at each end."""
+    inductance: float
+    resistance: float = 0.0
+    across: float = 0.0
+    end: float = 0.0
+    shape: object = None
+
+    def branch(self, frequency):
+        """Impedance between its terminals, the end capacitances apart."""
+        w = 2.0 * math.pi * frequency
+        series = self.resistance + 1j * w * self.inductance
+        if self.across == 0.0:
+            return series
+        return 1.0 / (1.0 / series + 1j * w * self.across)
+
+
+def ideal_coils(f0, q=math.inf):
+    """Coil maker for inductors with a fixed Q at f0 and no capacitance of their own."""
+    w0 = angular(f0)
+    q = quality(q, "spiral Q")
+
+    def make(role, inductance):
+        return Coil(inductance, 0.0 if q == math.inf else w0 * inductance / q)
+
+    make.ideal = True
+
+    return make
+
+
+def coil_elements(name, first, second, coil, block, first_block, second_block):
+    """Primitive elements of one coil, grouped under its name."""
+    middle = f"{name.lower()}_r"
+    elements = []
+    if coil.resistance > 0.0:
+        elements.append(Element(name, "L", first, middle, coil.inductance, block, group=name))
+        elements.append(Element(f"R{name}", "R", middle, second, coil.resistance, block, group=name))
+    else:
+        elements.append(Element(name, "L", first, second, coil.inductance, block, group=name))
+    if coil.across > 0.0:
+        elements.append(Element(f"C{name}_across", "C", first, second, coil.across, block, group=name))
+    if coil.end > 0.0:
+        for node, part, suffix in ((first, first_block, "a"), (second, second_block, "b")):
+            if node != GROUND:
+                elements.append(Element(f"C{name}_{suffix}", "C", node, GROUND, coil.end, part, group=name))
+    return elements
+
+
+@dataclass(frozen=True)
 class Sized:
     f0: float
     c_ds: float
@@ -328,109 +369,221 @@ class Sized:
     c2: float
     r_load: float
     r_out: float
-    q: float
     nodes: Nodes
     closed: Values
     values: Values
     section: Section
-    target: complex
+    coils: dict
     elements: tuple
+
+    @property
+    def c_ds_built(self):
+        """Fixed capacitance at the current-generator plane as built, C_pad included."""
+        return sum(item.value for item in self.elements
+                   if item.kind == "C" and item.second == GROUND and item.first == DRAIN)
+
+
+def _tank(w0, coil, c2):
+    return 1.0 / (1.0 / coil.branch(w0 / (2 * math.pi)) + 1j * w0 * c2)
+
+
+def _converged_coil(make, role, target_of, start, rounds=8):
+    """Coil whose own capacitance is taken into its target, found by repeated making."""
+    coil = make(role, start)
+    for _ in range(rounds):
+        target = target_of(coil)
+        if abs(target - coil.inductance) <= 1e-5 * target:
+            break
+        coil = make(role, target)
+    return coil
+
+
+def _load_solution(f0, needed, lm, nodes, section, r_out, c3_start):
+    """The L-section MIM and C3 that make the load node show what the path needs."""
+    w0 = angular(f0)
+    z_out = _output_impedance(w0, r_out, nodes.output + (lm.end if section == "lowpass" else 0.0))
+    load_end = nodes.load + lm.end
+
+    def shown(value):
+        if section == "lowpass":
+            arm = lm.branch(f0) + z_out
+            return 1.0 / (1j * w0 * (value + load_end) + 1.0 / arm)
+        arm = z_out + 1.0 / (1j * w0 * value)
+        return 1.0 / (1.0 / lm.branch(f0) + 1j * w0 * load_end + 1.0 / arm)
+
+    # Scan the MIM for the real part, then take C3 from the imaginary part
+    grid = np.geomspace(1e-16, 1e-10, 1201)
+    excess = [shown(value).real - needed.real for value in grid]
+    found = []
+    for index in range(len(grid) - 1):
+        if excess[index] == 0.0 or excess[index] * excess[index + 1] < 0.0:
+            value = brentq(lambda x: shown(x).real - needed.real, grid[index], grid[index + 1], xtol=1e-24, rtol=1e-14)
+            reactance = shown(value).imag - needed.imag
+            if reactance > 0.0:
+                found.append((value, 1.0 / (w0 * reactance)))
+    if not found:
+        raise NetworkError(f"no {section} L-section with LM = {lm.inductance * 1e9:.3f} nH shows "
+                           f"{needed.real:.1f} ohm at the load node")
+    return min(found, key=lambda pair: abs(math.log(pair[1] / c3_start)))
 
 
 def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="lowpass",
-            r_out=OUTPUT_RESISTANCE, l3_scale=1.0):
-    """Drain-fed network re-solved with the fixed capacitance at each node.
+            r_out=OUTPUT_RESISTANCE, centre=False, make=None):
+    """Drain-fed network re-solved with the coils and the fixed capacitance at each node.
 
-    C_pad takes what C_dev and the drain's node capacitance leave of C_ds.
-    The node capacitance at the L1-C1 node comes out of C1, the overlap of L2
-    adds to the tank's C2, the load node's comes out of the L-section, and the
-    L-section is solved so that the drain sees R_load through the tank, the
-    tank node and C3. L3 then cancels what susceptance is left at f0.
+    The coils come from `make(role, inductance)`, which gives ideal inductors
+    of the given Q unless a spiral model is in the loop. L1 and L3 follow the
+    closed form of C_ds, L2 is made for C2 with its own overlap, and LM for the
+    lossy L-section. The MIMs then absorb the rest. C1 sets the 2f0 short of
+    Block 1, the L-section MIM and C3 make the drain see R_load through the tank
+    and the tank node, and C_pad is solved last for the f0 resonance, or to
+    centre it between the MIM corners.
     """
     w0 = angular(f0)
     c_ds, c2 = positive(c_ds, "C_ds"), positive(c2, "C2")
     r_load, c_dev = positive(r_load, "R_load"), positive(c_dev, "C_dev")
     r_out = positive(r_out, "output resistance")
-    l3_scale = positive(l3_scale, "L3 scale")
-    q = quality(q, "spiral Q")
     if not isinstance(nodes, Nodes):
         raise NetworkError("node capacitances must be given as Nodes")
-    c_pad = pad_capacitance(c_ds, c_dev, nodes)
-
-    # Absorb the L1-C1 node and the L2 overlap
+    if section not in SECTIONS:
+        raise NetworkError(f"L-section form must be one of {', '.join(SECTIONS)}, got {section!r}")
+    make = make or ideal_coils(f0, q)
+    pad_capacitance(c_ds, c_dev, nodes)
     closed = drain_fed_form(f0, c_ds, c2)
-    tank_c = c2 + nodes.overlap
-    l2 = 1.0 / (9.0 * tank_c * w0**2)
-    c3 = 8.0 * tank_c
-    c1 = closed.c1 - nodes.block1
+
+    # Make the coils
+    l1 = make("L1", closed.l1)
+    l3 = make("L3", closed.l3)
+    l2 = _converged_coil(make, "L2", lambda coil: 1.0 / (9.0 * w0**2 * (c2 + nodes.overlap + coil.across)), closed.l2)
+    pad_capacitance(c_ds, c_dev, replace(nodes, drain=nodes.drain + l1.end + l2.end + l3.end))
+
+    # Find what the load node must show through the tank, the tank node and C3
+    remainder = r_load - _tank(w0, l2, c2 + nodes.overlap)
+    needed = 1.0 / (1.0 / remainder - 1j * w0 * (nodes.tank + l2.end))
+    # Start C3 below 8 C2, so the load node is solved on the inductive side of the L-section's peak
+    c3_start = C3_START * 8.0 * (c2 + nodes.overlap + l2.across)
+    target = needed - 1.0 / (1j * w0 * c3_start)
+
+    def lm_target(coil):
+        loss = coil.resistance / (w0 * coil.inductance) if coil.resistance > 0.0 else 0.0
+        shown = target if section == "lowpass" else 1.0 / (1.0 / target - 1j * w0 * (nodes.load + coil.end))
+        output = nodes.output + (coil.end if section == "lowpass" else 0.0)
+        return lsection(f0, shown, r_out, math.inf if loss == 0.0 else 1.0 / loss, output, section).inductance
+
+    lm = _converged_coil(make, "LM", lm_target, lm_target(Coil(1e-9)), rounds=4)
+
+    # Set Block 1's 2f0 short with C1
+    block1 = l1.branch(2.0 * f0).imag
+    if block1 <= 0.0:
+        raise NetworkError("L1 is not inductive at 2f0, so no C1 gives the short")
+    c1 = 1.0 / (2.0 * w0 * block1) - nodes.block1 - l1.end
     if c1 <= 0.0:
-        raise NetworkError(f"C1 would be {c1 * 1e15:.2f} fF after the L1-C1 node's {nodes.block1 * 1e15:.2f} fF")
-    loss = 0.0 if q == math.inf else 1.0 / q
+        raise NetworkError(f"C1 would be {c1 * 1e15:.2f} fF after the L1-C1 node's "
+                           f"{(nodes.block1 + l1.end) * 1e15:.2f} fF")
 
-    # Find the load that makes the path show R_load at the drain
-    z_l2 = w0 * l2 * (loss + 1j)
-    z_tank = 1.0 / (1.0 / z_l2 + 1j * w0 * c2 + 1j * w0 * nodes.overlap)
-    remainder = r_load - z_tank
-    across = 1.0 / (1.0 / remainder - 1j * w0 * nodes.tank)
-    target = across - 1.0 / (1j * w0 * c3)
-    if section == "highpass":
-        found = lsection(f0, 1.0 / (1.0 / target - 1j * w0 * nodes.load), r_out, q, nodes.output, section)
-    else:
-        found = lsection(f0, target, r_out, q, nodes.output, section)
-        shunt = found.capacitance - nodes.load
-        if shunt < 0.0:
-            raise NetworkError(
-                f"the L-section's shunt C would be negative ({shunt * 1e15:.2f} fF) after the load node's "
-                f"{nodes.load * 1e15:.2f} fF"
-            )
-        found = replace(found, capacitance=shunt)
+    # Solve the L-section MIM and C3 for the coil that was made
+    shunt, c3 = _load_solution(f0, needed, lm, nodes, section, r_out, c3_start)
+    found = Section(section, lm.inductance, shunt, lm.resistance)
 
-    # Cancel the rest of the drain susceptance with L3
-    values = Values(l1=closed.l1, c1=c1, l2=l2, c2=c2, c3=c3, l3=math.nan)
-    partial = _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_load, r_out, w0, q, with_l3=False)
-    rest = 1.0 / impedance(partial, f0)
-    if rest.imag <= 0.0:
-        raise NetworkError("the drain is inductive at f0 without L3, so no L3 can resonate it")
-    l3 = l3_scale / (w0 * rest.imag * (1.0 + loss**2))
-    values = replace(values, l3=l3)
-    elements = _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_load, r_out, w0, q)
-    return Sized(f0, c_ds, c_dev, c_pad, c2, r_load, r_out, q, nodes, closed, values, found, target, elements)
+    # Solve L3 with C_pad, so the f0 resonance and the 3f0 open both hold with the coils' own capacitance
+    sides = {"L1": (DRAIN, "b1", l1), "L2": (DRAIN, "tank", l2),
+             "LM": ("load", "out" if section == "lowpass" else GROUND, lm)}
+
+    def build(coil, c_pad):
+        values = Values(l1=l1.inductance, c1=c1, l2=l2.inductance, c2=c2, c3=c3, l3=coil.inductance)
+        coils = {name: (DRAIN, GROUND, coil) if name == "L3" else sides[name] for name in COILS}
+        return _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_load, r_out, coils)
+
+    def resonant_pad(coil):
+        return -(1.0 / impedance(build(coil, 0.0), f0)).imag / w0
+
+    l3 = _open_coil(make, l3, build, resonant_pad, f0)
+    c_pad = resonant_pad(l3)
+    values = Values(l1=l1.inductance, c1=c1, l2=l2.inductance, c2=c2, c3=c3, l3=l3.inductance)
+    coils = {name: (DRAIN, GROUND, l3) if name == "L3" else sides[name] for name in COILS}
+
+    # Take rounding residue of an exact zero as zero
+    if -1e-21 < c_pad < 0.0:
+        c_pad = 0.0
+    if c_pad < 0.0:
+        raise NetworkError(
+            f"C_pad would be negative ({c_pad * 1e15:.2f} fF): the coils and the "
+            f"{(c_dev + nodes.drain) * 1e15:.2f} fF of C_dev and wiring leave nothing for it at f0"
+        )
+    if centre:
+        c_pad = _centred_pad(lambda value: build(l3, value), f0, c_pad)
+        if c_pad < 0.0:
+            raise NetworkError(f"C_pad would be negative ({c_pad * 1e15:.2f} fF) once centred on the MIM corners")
+    return Sized(f0, c_ds, c_dev, c_pad, c2, r_load, r_out, nodes, closed, values, found, coils, build(l3, c_pad))
 
 
-def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_load, r_out, w0, q, with_l3=True):
+def _open_coil(make, coil, build, resonant_pad, f0, rounds=4):
+    """L3 for which the drain is open at 3f0 once C_pad resonates it at f0.
+
+    The inductance is solved with the made coil's capacitance and Q held, then
+    made again, until the made coil stops moving.
+    """
+    for _ in range(rounds):
+        def trial(inductance, base=coil):
+            return Coil(inductance, base.resistance * inductance / base.inductance, base.across, base.end)
+
+        def susceptance(inductance):
+            shape = trial(inductance)
+            return (1.0 / impedance(build(shape, resonant_pad(shape)), 3.0 * f0)).imag
+
+        low, high = 0.5 * coil.inductance, 2.0 * coil.inductance
+        if susceptance(low) * susceptance(high) > 0.0:
+            raise NetworkError("no L3 within a factor of 2 of the closed form opens the drain at 3f0")
+        wanted = brentq(susceptance, low, high, xtol=1e-18, rtol=1e-12)
+        made = make("L3", wanted)
+        if abs(made.inductance - coil.inductance) <= 1e-5 * coil.inductance and made.shape == coil.shape:
+            return made
+        coil = made
+    return coil
+
+
+def _centred_pad(build, f0, start, spread=0.1):
+    """C_pad that puts the f0 phases of the two MIM corners opposite each other."""
+    def imbalance(c_pad):
+        elements = build(c_pad)
+        low = impedance(scaled(elements, 1.0 - spread), f0)
+        high = impedance(scaled(elements, 1.0 + spread), f0)
+        return phase(low) + phase(high)
+
+    low, high = start - 100e-15, start + 100e-15
+    if imbalance(low) * imbalance(high) > 0.0:
+        raise NetworkError("no C_pad within 100 fF of the resonant value centres the MIM corners")
+    return brentq(imbalance, low, high, xtol=1e-20)
+
+
+def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_load, r_out, coils):
     elements = [
         Element("Cdev", "C", DRAIN, GROUND, c_dev, "device"),
         Element("Cpad", "C", DRAIN, GROUND, c_pad, "drain", mim=True),
-        *spiral("L1", DRAIN, "b1", values.l1, "block1", w0, q),
         Element("C1", "C", "b1", GROUND, values.c1, "block1", mim=True),
-        *spiral("L2", DRAIN, "tank", values.l2, "block2", w0, q),
         Element("C2", "C", DRAIN, "tank", values.c2, "block2", mim=True),
         Element("C3", "C", "tank", "load", values.c3, "block2", mim=True),
     ]
-    if with_l3:
-        elements += spiral("L3", DRAIN, GROUND, values.l3, "block3", w0, q)
+    ends = {"L1": ("drain", "block1"), "L2": ("drain", "tank"), "L3": ("drain", "block3"),
+            "LM": ("lsection", "output")}
+    blocks = {"L1": "block1", "L2": "block2", "L3": "block3", "LM": "lsection"}
+    for name, (first, second, coil) in coils.items():
+        elements += coil_elements(name, first, second, coil, blocks[name], *ends[name])
     if section.form == "lowpass":
-        elements += [
-            Element("CL", "C", "load", GROUND, section.capacitance, "lsection", mim=True),
-            *spiral("LM", "load", "out", section.inductance, "lsection", w0, q),
-        ]
+        elements.append(Element("CL", "C", "load", GROUND, section.capacitance, "lsection", mim=True))
     else:
-        elements += [
-            *spiral("LM", "load", GROUND, section.inductance, "lsection", w0, q),
-            Element("CL", "C", "load", "out", section.capacitance, "lsection", mim=True),
-        ]
+        elements.append(Element("CL", "C", "load", "out", section.capacitance, "lsection", mim=True))
     parasitic = (
-        ("Cn_drain", DRAIN, nodes.drain, "drain"),
-        ("Cn_block1", "b1", nodes.block1, "block1"),
-        ("Cn_overlap", DRAIN, nodes.overlap, "block2"),
-        ("Cn_tank", "tank", nodes.tank, "tank"),
-        ("Cn_load", "load", nodes.load, "lsection"),
-        ("Cn_output", "out", nodes.output, "output"),
+        ("Cn_drain", DRAIN, GROUND, nodes.drain, "drain"),
+        ("Cn_block1", "b1", GROUND, nodes.block1, "block1"),
+        ("Cn_overlap", DRAIN, "tank", nodes.overlap, "block2"),
+        ("Cn_tank", "tank", GROUND, nodes.tank, "tank"),
+        ("Cn_load", "load", GROUND, nodes.load, "lsection"),
+        ("Cn_output", "out", GROUND, nodes.output, "output"),
     )
-    for name, node, value, block in parasitic:
+    for name, first, second, value, block in parasitic:
         if value > 0.0:
-            second = "tank" if name == "Cn_overlap" else GROUND
-            elements.append(Element(name, "C", node, second, value, block))
+            elements.append(Element(name, "C", first, second, value, block))
     elements.append(Element("Rout", "R", "out", GROUND, r_out, "output"))
     return tuple(elements)
 
@@ -484,17 +637,3 @@ def least_ratio(corners):
     if not corners:
         raise NetworkError("no MIM corner to judge")
     return min(corners, key=lambda corner: corner.ratio)
-
-
-def centred_scale(f0, c_ds, c2, r_load, c_dev, nodes, q, section, r_out=OUTPUT_RESISTANCE, spread=0.1):
-    """L3 scale that puts the f0 phases of the two MIM corners opposite each other."""
-    def imbalance(l3_scale):
-        sized = resolve(f0, c_ds, c2, r_load, c_dev, nodes, q, section, r_out, l3_scale)
-        low = impedance(scaled(sized.elements, 1.0 - spread), f0)
-        high = impedance(scaled(sized.elements, 1.0 + spread), f0)
-        return phase(low) + phase(high)
-
-    low, high = 0.7, 1.3
-    if imbalance(low) * imbalance(high) > 0.0:
-        raise NetworkError("no L3 between 0.7 and 1.3 of its value centres the MIM corners")
-    return brentq(imbalance, low, high, xtol=1e-9)

@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from gorharmonic import ac, device, network, spice, theory
+from gorharmonic import ac, device, network, spice, spiral, theory
 
 RECORD_VERSION = 1
 ACCEPTANCE_SHORT = 0.01
@@ -16,7 +16,14 @@ ACCEPTANCE_LOAD = 0.01
 ACCEPTANCE_PHASE = 1.0
 RESOLVE_LIMIT = 0.01
 C2_STEP = 1e-15
+C2_COARSE = 5e-15
 C2_FLOOR = 10e-15
+TERMINATION_PHASE_F0 = 10.0
+TERMINATION_SHORT = 0.05
+TERMINATION_PHASE_3F0 = 30.0
+
+# A spiral given the whole of the 0.5 mm2 block
+BLOCK_SIDE = 707e-6
 
 # The 2.44 GHz driver of the plan, as designs/classf_driver.toml writes it
 DEFAULT_DESIGN = {
@@ -41,7 +48,7 @@ DEFAULT_DESIGN = {
         "swept_width": 40e-6,
         "sizing_corner": "ss_wcs_hot",
     },
-    "spirals": {"q": 15.0, "ends": 50e-15, "overlap": 3e-15},
+    "spirals": {"q_target": 15.0, "largest_outer": 300e-6, "resonance_margin": 1.2},
     "wiring": {"drain": 40e-15, "block1": 0.0, "tank": 0.0, "load": 0.0, "output": 0.0},
 }
 
@@ -51,7 +58,7 @@ SCHEMA = {
               "r_load_candidates": list, "centre": bool},
     "device": {"length": float, "fingers": int, "gate_bias": float, "gate_amplitude": float,
                "swept_width": float, "sizing_corner": str},
-    "spirals": {"q": float, "ends": float, "overlap": float},
+    "spirals": {"q_target": float, "largest_outer": float, "resonance_margin": float},
     "wiring": {"drain": float, "block1": float, "tank": float, "load": float, "output": float},
 }
 
@@ -106,16 +113,10 @@ class Design:
         return tuple(float(value) for value in self.values["drain"]["r_load_candidates"])
 
     def nodes(self):
-        """Spiral ends and wiring at each node of the drain-fed network."""
-        ends, wiring = self["spirals"]["ends"], self["wiring"]
-        return network.Nodes(
-            drain=3 * ends + wiring["drain"],
-            block1=ends + wiring["block1"],
-            tank=ends + wiring["tank"],
-            overlap=self["spirals"]["overlap"],
-            load=ends + wiring["load"],
-            output=ends + wiring["output"],
-        )
+        """Wiring at each node of the drain-fed network; the spirals bring their own."""
+        wiring = self["wiring"]
+        return network.Nodes(drain=wiring["drain"], block1=wiring["block1"], tank=wiring["tank"],
+                             load=wiring["load"], output=wiring["output"])
 
     def geometry(self, width):
         return device.Geometry(width, self["device"]["length"], self["device"]["fingers"])
@@ -127,7 +128,10 @@ def make_design(values):
     for name, value in (("f0", values["f0"]), ("c2", values["c2"]), ("drain.supply", drain["supply"]),
                         ("drain.c_ds", drain["c_ds"]), ("drain.r_load", drain["r_load"]),
                         ("device.length", dev["length"]), ("device.swept_width", dev["swept_width"]),
-                        ("device.gate_amplitude", dev["gate_amplitude"]), ("spirals.q", values["spirals"]["q"])):
+                        ("device.gate_amplitude", dev["gate_amplitude"]),
+                        ("spirals.q_target", values["spirals"]["q_target"]),
+                        ("spirals.largest_outer", values["spirals"]["largest_outer"]),
+                        ("spirals.resonance_margin", values["spirals"]["resonance_margin"])):
         if value <= 0.0:
             raise SizingError(f"{name} must be above zero, got {value:g}")
     if not 0.0 <= drain["knee"] < drain["supply"]:
@@ -138,7 +142,7 @@ def make_design(values):
     if not candidates or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
                              for value in candidates):
         raise SizingError("drain.r_load_candidates must list resistances above zero")
-    for group in ("spirals", "wiring"):
+    for group in ("wiring",):
         for key, value in values[group].items():
             if value < 0.0:
                 raise SizingError(f"{group}.{key} must not be negative, got {value:g}")
@@ -283,47 +287,126 @@ def read_capacitance(design, corners, folder, width, jobs):
                                corners, folder / "cdev", design["f0"], jobs=jobs, kit=design["kit"])
 
 
-def solve(design, c_dev, r_load, c2=None):
-    """Re-solved network at one R_load, centred on the MIM corners when asked."""
+def coil_maker(design, process, largest=None):
+    """Coils synthesised from the spiral model, one geometry per inductance asked for."""
+    f0 = design["f0"]
+    largest = design["spirals"]["largest_outer"] if largest is None else largest
+    least = design["spirals"]["resonance_margin"] * 3.0 * f0
+    made = {}
+
+    def make(role, inductance):
+        key = round(inductance * 1e16)
+        if key not in made:
+            made[key] = spiral.synthesise(inductance, f0, process, largest, least)
+        choice = made[key]
+        lumped = choice.model
+        return network.Coil(lumped.inductance, lumped.resistance, lumped.across, lumped.end, choice.shape)
+
+    return make
+
+
+def solve(design, c_dev, r_load, make, c2=None):
+    """Re-solved network at one R_load with the spirals in the loop, and its MIM corners."""
     c2 = design["c2"] if c2 is None else c2
-    arguments = (design["f0"], design["drain"]["c_ds"], c2, r_load, c_dev, design.nodes(),
-                 design["spirals"]["q"], design["section"])
-    scale = network.centred_scale(*arguments) if design["drain"]["centre"] else 1.0
-    sized = network.resolve(*arguments, l3_scale=scale)
-    return sized, scale, network.mim_corners(sized.elements, design["f0"])
+    sized = network.resolve(design["f0"], design["drain"]["c_ds"], c2, r_load, c_dev, design.nodes(),
+                            section=design["section"], centre=design["drain"]["centre"], make=make)
+    return sized, network.mim_corners(sized.elements, design["f0"])
 
 
-def largest_c2(design, c_dev):
-    """Largest C2 on a 1 fF grid below the design's for which some candidate meets the bound."""
+def least_ratio_at(design, c_dev, r_load, make, c2=None):
+    """Least 2f0 path ratio over the MIM corners, or None with the reason when no network is found."""
+    return judged(design, c_dev, r_load, make, c2)[:2]
+
+
+def judged(design, c_dev, r_load, make, c2=None):
+    """Least 2f0 ratio, the reason when there is no network, and the share of f0 power at the output."""
+    try:
+        sized, corners = solve(design, c_dev, r_load, make, c2)
+    except (network.NetworkError, spiral.SpiralError) as error:
+        return None, str(error), None
+    return network.least_ratio(corners).ratio, "", network.delivered(sized.elements, design["f0"])
+
+
+def meets(design, c_dev, make, c2):
+    for r_load in design.candidates:
+        ratio = least_ratio_at(design, c_dev, r_load, make, c2)[0]
+        if ratio is not None and ratio >= network.RATIO_BOUND:
+            return True
+    return False
+
+
+def largest_c2(design, c_dev, make):
+    """Largest C2 on a 1 fF grid below the design's for which some candidate meets the bound.
+
+    The ratio does not fall steadily with C2 once the spirals are made, so the
+    grid is walked down in 5 fF steps and the last step is refined by 1 fF.
+    """
     c2 = design["c2"]
-    while c2 - C2_STEP >= C2_FLOOR:
-        c2 = round((c2 - C2_STEP) / C2_STEP) * C2_STEP
-        for r_load in design.candidates:
-            try:
-                corners = solve(design, c_dev, r_load, c2)[2]
-            except network.NetworkError:
-                continue
-            if network.least_ratio(corners).ratio >= network.RATIO_BOUND:
-                return c2
+    upper = c2
+    while c2 - C2_COARSE >= C2_FLOOR:
+        c2 = round((c2 - C2_COARSE) / C2_STEP) * C2_STEP
+        if meets(design, c_dev, make, c2):
+            for finer in range(1, round(C2_COARSE / C2_STEP)):
+                trial = c2 + finer * C2_STEP
+                if trial >= upper or not meets(design, c_dev, make, trial):
+                    break
+                c2 = trial
+            return c2
+        upper = c2
     return None
 
 
-def choose_load(design, c_dev):
+def choose_load(design, c_dev, make):
     """Every candidate's least 2f0 ratio, and the one nearest the design's R_load that meets the bound."""
     table = []
     for r_load in design.candidates:
-        try:
-            corners = solve(design, c_dev, r_load)[2]
-            ratio = network.least_ratio(corners).ratio
-        except network.NetworkError as error:
-            table.append({"r_load_ohm": r_load, "ratio_2f0_least": None, "meets": False, "reason": str(error)})
-            continue
-        table.append({"r_load_ohm": r_load, "ratio_2f0_least": ratio, "meets": ratio >= network.RATIO_BOUND})
+        ratio, reason, delivered = judged(design, c_dev, r_load, make)
+        row = {"r_load_ohm": r_load, "ratio_2f0_least": ratio, "delivered": delivered,
+               "meets": ratio is not None and ratio >= network.RATIO_BOUND}
+        if reason:
+            row["reason"] = reason
+        table.append(row)
+    if all("reason" in row for row in table):
+        raise network.NetworkError(f"no candidate R_load gives a network: {table[0]['reason']}")
     meeting = [row["r_load_ohm"] for row in table if row["meets"]]
     if not meeting:
         return None, table
     nominal = design["drain"]["r_load"]
     return min(meeting, key=lambda value: (abs(value - nominal), value)), table
+
+
+def termination_rows(found, r_load):
+    return [
+        Row("sized: |phase Z(f0)| (deg)", abs(network.phase(found.fundamental)), TERMINATION_PHASE_F0, "below"),
+        Row("sized: |Z(2f0)| / R_load", abs(found.second) / r_load, TERMINATION_SHORT, "below"),
+        Row("sized: |phase Z(3f0)| (deg)", abs(network.phase(found.third)), TERMINATION_PHASE_3F0, "below"),
+    ]
+
+
+def spiral_entry(coil, design, process):
+    """Geometry and figures of one synthesised spiral, with its Q against the target."""
+    f0 = design["f0"]
+    lumped = spiral.model(coil.shape, process, f0)
+    quality = lumped.quality(f0)
+    target = design["spirals"]["q_target"]
+    least = design["spirals"]["resonance_margin"] * 3.0 * f0
+    try:
+        whole = spiral.synthesise(lumped.inductance, f0, process, BLOCK_SIDE, least).quality
+    except spiral.SpiralError:
+        whole = None
+    return {
+        **{f"{key}_m" if key != "nr_r" else key: value for key, value in coil.shape.parameters().items()},
+        "outer_m": coil.shape.outer * 1e-6,
+        "inductance_h": lumped.inductance,
+        "resistance_ohm": lumped.resistance,
+        "across_f": lumped.across,
+        "end_f": lumped.end,
+        "q_f0": quality,
+        "self_resonance_hz": lumped.self_resonance(),
+        "q_target": target,
+        "q_shortfall": max(0.0, target - quality),
+        "q_block_side": whole,
+    }
 
 
 @dataclass(frozen=True)
@@ -337,6 +420,8 @@ def size(design, corners, folder, jobs=1):
     """Size the driver's network; returns the record, the acceptance rows and any refusal."""
     folder = Path(folder)
     spice.kit_root(design["kit"])
+    process = spiral.kit_process(design["kit"])
+    make = coil_maker(design, process)
     f0, c2 = design["f0"], design["c2"]
     c_ds, nominal = design["drain"]["c_ds"], design["drain"]["r_load"]
 
@@ -349,10 +434,11 @@ def size(design, corners, folder, jobs=1):
     network.pad_capacitance(c_ds, c_dev, design.nodes())
 
     # Pick R_load against the 2f0 bound
-    say("size: candidates against the 2f0 bound")
-    r_load, candidates = choose_load(design, c_dev)
+    say("size: spirals and candidates against the 2f0 bound")
+    r_load, candidates = choose_load(design, c_dev, make)
     if r_load is None:
-        largest = largest_c2(design, c_dev)
+        say("size: searching the largest C2 that meets the bound")
+        largest = largest_c2(design, c_dev, make)
         named = (f"the largest C2 that meets it is {largest * 1e15:.0f} fF" if largest
                  else f"no C2 down to {C2_FLOOR * 1e15:.0f} fF meets it")
         refusal = (f"no R_load candidate keeps the 2f0 path at {network.RATIO_BOUND:g} times Block 1 over the "
@@ -363,7 +449,7 @@ def size(design, corners, folder, jobs=1):
         readings = read_capacitance(design, corners, folder, width, jobs)
         c_dev = next(reading.c_dev for reading in readings if reading.corner == "tt")
 
-    sized, l3_scale, mim = solve(design, c_dev, r_load)
+    sized, mim = solve(design, c_dev, r_load, make)
     least = network.least_ratio(mim)
     if least.ratio < network.RATIO_BOUND:
         return Result({"candidates": candidates}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
@@ -381,31 +467,41 @@ def size(design, corners, folder, jobs=1):
         rows.append(agreement_row(f"{form}: scikit-rf against ngspice", found, second, r_load, ac.AGREEMENT_LIMIT))
         ideal[form] = found
 
-    # Check the re-solve with node capacitances against the ideal form
+    # Check the re-solve with the spirals' capacitances, lossless, against the ideal form
     say("size: AC check of the re-solve with node capacitances, lossless")
-    lossless = network.resolve(f0, c_ds, c2, r_load, c_dev, design.nodes(), math.inf, design["section"])
+    coils = sized.coils
+    ends = {name: coil.end for name, (_, _, coil) in coils.items()}
+    wiring = design.nodes()
+    held = network.Nodes(
+        drain=wiring.drain + ends["L1"] + ends["L2"] + ends["L3"], block1=wiring.block1 + ends["L1"],
+        tank=wiring.tank + ends["L2"], overlap=coils["L2"][2].across, load=wiring.load + ends["LM"],
+        output=wiring.output + (ends["LM"] if design["section"] == "lowpass" else 0.0),
+    )
+    lossless = network.resolve(f0, c_ds, c2, r_load, c_dev, held, math.inf, design["section"])
     found = ac.ngspice_terminations(lossless.elements, f0, folder / "ac_resolve", kit=design["kit"], name="resolve")
     rows.append(agreement_row("re-solve against the ideal drain-fed form", found, ideal["drain-fed"], r_load,
                               RESOLVE_LIMIT))
 
-    # Run the sized network with lossy spirals
-    say("size: AC check of the sized network")
-    final = ac.ngspice_terminations(sized.elements, f0, folder / "ac_sized", kit=design["kit"], name="sized")
+    # Run the sized network with the spiral subcircuits
+    say("size: AC check of the sized network with the spiral subcircuits")
+    final = ac.ngspice_terminations(sized.elements, f0, folder / "ac_sized", kit=design["kit"], name="sized",
+                                    coils=coils)
     second = ac.skrf_terminations(sized.elements, f0)
-    rows.append(agreement_row("sized: scikit-rf against ngspice", final, second, r_load, ac.AGREEMENT_LIMIT))
+    rows.append(agreement_row("sized: scikit-rf model against ngspice subcircuits", final, second, r_load,
+                              ac.AGREEMENT_LIMIT))
+    rows += termination_rows(final, r_load)
 
-    record = make_record(design, corners, readings, width, current, capability, gate_peak, sized, l3_scale, mim,
+    record = make_record(design, process, readings, width, current, capability, gate_peak, sized, mim,
                          candidates, final, second, rows)
     return Result(record, rows, "")
 
 
-def make_record(design, corners, readings, width, current, capability, gate_peak, sized, l3_scale, mim,
+def make_record(design, process, readings, width, current, capability, gate_peak, sized, mim,
                 candidates, final, second, rows):
     nodes = design.nodes()
     values, section = sized.values, sized.section
-    series = {name: item.value for item in sized.elements if item.kind == "R" and item.name.startswith("RL")
-              for name in [item.name[1:]]}
-    ends = design["spirals"]["ends"]
+    spirals = {name: spiral_entry(coil, design, process) for name, (_, _, coil) in sized.coils.items()}
+    drain_ends = sum(sized.coils[name][2].end for name in ("L1", "L2", "L3"))
     return {
         "about": "sizing record written by gorharmonic size; make rebuilds it, never edit it by hand",
         "version": RECORD_VERSION,
@@ -429,7 +525,8 @@ def make_record(design, corners, readings, width, current, capability, gate_peak
         "c_dev_f": {reading.corner: reading.c_dev for reading in readings},
         "c_dev_ac_f": {reading.corner: reading.c_dev_ac for reading in readings},
         "c_ds_f": sized.c_ds,
-        "c_spiral_f": 3 * ends,
+        "c_ds_built_f": sized.c_ds_built,
+        "c_spiral_f": drain_ends,
         "c_wire_f": design["wiring"]["drain"],
         "c_pad_f": sized.c_pad,
         "c2_f": sized.c2,
@@ -439,11 +536,12 @@ def make_record(design, corners, readings, width, current, capability, gate_peak
                         "c2_f": sized.closed.c2, "c3_f": sized.closed.c3, "l3_h": sized.closed.l3},
         "network": {
             "l1_h": values.l1, "c1_f": values.c1, "l2_h": values.l2, "c2_f": values.c2, "c3_f": values.c3,
-            "l3_h": values.l3, "l3_scale": l3_scale, "section": section.form, "lm_h": section.inductance,
+            "l3_h": values.l3, "centred": design["drain"]["centre"], "section": section.form,
+            "lm_h": section.inductance,
             "cl_f": section.capacitance,
         },
-        "spirals": {"q": design["spirals"]["q"], "ends_f": ends, "overlap_f": design["spirals"]["overlap"],
-                    "series_ohm": series},
+        "spirals": spirals,
+        "spirals_area_m2": sum(entry["outer_m"] ** 2 for entry in spirals.values()),
         "terminations": {"ngspice": terminations_table(final), "skrf": terminations_table(second)},
         "delivered": network.delivered(sized.elements, sized.f0),
         "mim_corners": [
