@@ -294,3 +294,8 @@ def test_delivered_needs_its_resistor():
     sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES)
     with pytest.raises(network.NetworkError, match="Rnone"):
         network.delivered(sized.elements, F0, resistor="Rnone")
+
+
+@pytest.mark.parametrize("ratio, inside", [(3.0, True), (3.0001, True), (2.9999, False), (None, False)])
+def test_ratio_bound_edge(ratio, inside):
+    assert network.within_bound(ratio) is inside

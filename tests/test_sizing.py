@@ -1,5 +1,6 @@
 # Sizing record and gorharmonic size tests
 
+import cmath
 import json
 import math
 import os
@@ -254,3 +255,44 @@ def test_bad_input_fails(arguments, message, tmp_path):
     assert result.returncode == 2
     assert message in result.stderr
     assert not (tmp_path / "record.json").exists()
+
+
+# Acceptance rows at their limits
+
+@pytest.mark.parametrize("index, inside, past", [(0, 0.0099, 0.0101), (2, 0.0099, 0.0101), (3, 0.99, 1.01)])
+def test_ideal_rows_just_inside_and_past(index, inside, past):
+    chosen = sizing.ideal_rows("drain-fed", network_terminations(), 500.0)[index]
+    assert sizing.Row(chosen.name, inside, chosen.limit, chosen.sense).passed
+    assert not sizing.Row(chosen.name, past, chosen.limit, chosen.sense).passed
+
+
+def test_open_row_just_inside_and_past():
+    rows = sizing.ideal_rows("paper", network_terminations(), 500.0)
+    opened = next(item for item in rows if "Z(3f0)" in item.name)
+    assert sizing.Row(opened.name, 100.01, opened.limit, opened.sense).passed
+    assert not sizing.Row(opened.name, 99.99, opened.limit, opened.sense).passed
+
+
+@pytest.mark.parametrize("index, inside, past", [(0, 9.99, 10.01), (1, 0.0499, 0.0501), (2, 29.99, 30.01)])
+def test_termination_rows_just_inside_and_past(index, inside, past):
+    chosen = sizing.termination_rows(network_terminations(), 500.0)[index]
+    assert sizing.Row(chosen.name, inside, chosen.limit, chosen.sense).passed
+    assert not sizing.Row(chosen.name, past, chosen.limit, chosen.sense).passed
+
+
+def test_termination_rows_by_hand():
+    # 500 ohm at 5 deg, 20 ohm, 1000 ohm at -25 deg
+    found = network_terminations(500 * cmath.exp(1j * math.radians(5)), 20.0,
+                                 1000 * cmath.exp(-1j * math.radians(25)))
+    values = [row.value for row in sizing.termination_rows(found, 500.0)]
+    assert values == pytest.approx([5.0, 0.04, 25.0])
+    assert all(row.passed for row in sizing.termination_rows(found, 500.0))
+
+
+def test_undecided_row_fails():
+    assert not sizing.Row("nan", math.nan, 1.0, "below").passed
+
+
+def network_terminations(first=500.0, second=0.0, third=1e9):
+    from gorharmonic import network
+    return network.Terminations(complex(first), complex(second), complex(third))

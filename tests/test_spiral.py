@@ -267,3 +267,18 @@ def test_synthesis_keeps_the_resonance_and_the_area():
     choice = spiral.synthesise(6.3e-9, F0, PROCESS, 250e-6, 1.2 * 3 * F0)
     assert choice.shape.outer <= 250.0
     assert choice.resonance >= 1.2 * 3 * F0
+
+
+def test_outer_limit_just_below_the_choice_moves_it():
+    least = 1.2 * 3 * F0
+    choice = spiral.synthesise(4e-9, F0, PROCESS, 300e-6, least)
+    tighter = spiral.synthesise(4e-9, F0, PROCESS, (choice.shape.outer - 0.01) * 1e-6, least)
+    assert tighter.shape.outer < choice.shape.outer
+    assert tighter.quality <= choice.quality
+
+
+def test_resonance_limit_just_above_the_choice_moves_it():
+    choice = spiral.synthesise(4e-9, F0, PROCESS, 300e-6, 1.2 * 3 * F0)
+    stricter = spiral.synthesise(4e-9, F0, PROCESS, 300e-6, choice.resonance * 1.0001)
+    assert stricter.resonance > choice.resonance
+    assert stricter.quality <= choice.quality

@@ -632,6 +632,11 @@ def mim_corners(elements, f0, scales=MIM_SCALES):
     return tuple(corner_load(elements, f0, scale) for scale in scales)
 
 
+def within_bound(ratio):
+    """The 2f0 path holds at least RATIO_BOUND times Block 1's impedance."""
+    return ratio is not None and ratio >= RATIO_BOUND
+
+
 def least_ratio(corners):
     """The corner with the least 2f0 path ratio."""
     if not corners:

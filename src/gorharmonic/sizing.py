@@ -330,7 +330,7 @@ def judged(design, c_dev, r_load, make, c2=None):
 def meets(design, c_dev, make, c2):
     for r_load in design.candidates:
         ratio = least_ratio_at(design, c_dev, r_load, make, c2)[0]
-        if ratio is not None and ratio >= network.RATIO_BOUND:
+        if network.within_bound(ratio):
             return True
     return False
 
@@ -362,7 +362,7 @@ def choose_load(design, c_dev, make):
     for r_load in design.candidates:
         ratio, reason, delivered = judged(design, c_dev, r_load, make)
         row = {"r_load_ohm": r_load, "ratio_2f0_least": ratio, "delivered": delivered,
-               "meets": ratio is not None and ratio >= network.RATIO_BOUND}
+               "meets": network.within_bound(ratio)}
         if reason:
             row["reason"] = reason
         table.append(row)
@@ -451,7 +451,7 @@ def size(design, corners, folder, jobs=1):
 
     sized, mim = solve(design, c_dev, r_load, make)
     least = network.least_ratio(mim)
-    if least.ratio < network.RATIO_BOUND:
+    if not network.within_bound(least.ratio):
         return Result({"candidates": candidates}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
                       f"least 2f0 ratio is {least.ratio:.2f}, under {network.RATIO_BOUND:g}")
 

@@ -327,29 +327,21 @@ class Choice:
 def inner_for(target, width, space, turns, largest):
     """Inner diameter on the PCell grid whose inductance comes nearest the target, or None."""
     least = minimum_inner(width, space, turns)
+    most = largest - (Geometry(width, space, 0.0, turns).outer)
 
     def shape(inner):
         return Geometry(width, space, grid_fix(inner / 2) * 2, turns)
 
-    if inductance(shape(least)) > target:
+    if most < least or inductance(shape(least)) > target or inductance(shape(most)) < target:
         return None
-    high = least
-    while inductance(shape(high)) < target:
-        high = 2 * high + 10.0
-        if Geometry(width, space, high, turns).outer > largest:
-            high = largest
-            break
-    if inductance(shape(high)) < target:
-        return None
-    low = least
+    low, high = least, most
     for _ in range(60):
         middle = (low + high) / 2
         if inductance(shape(middle)) < target:
             low = middle
         else:
             high = middle
-    candidates = [shape(low), shape(high)]
-    best = min(candidates, key=lambda item: abs(inductance(item) - target))
+    best = min((shape(low), shape(high)), key=lambda item: abs(inductance(item) - target))
     return best.inner
 
 
