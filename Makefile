@@ -19,9 +19,9 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory sizing netlist layout op test bench signoff crossings clean
+.PHONY: all venvs theory sizing netlist layout extract shield op test bench signoff crossings clean
 
-all: venvs theory sizing netlist layout op
+all: venvs theory sizing netlist layout extract shield op
 
 venvs: $(VENV)/.done $(GEN)/.done
 
@@ -50,12 +50,31 @@ $(SIZING)/classf_driver.json: designs/classf_driver.toml signoff/classf_driver.l
 	mkdir -p $(SIZING)
 	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
-netlist: $(CORE)/classf_core.spice
+SPIRALS := spiral_l1 spiral_l2 spiral_l3 spiral_lm
+SPIRAL_GDS := $(SPIRALS:%=$(GDS)/%.gds)
+
+netlist: $(CORE)/classf_core.spice $(SPIRALS:%=$(BUILD)/spirals/%.spice)
+
+$(SPIRALS:%=$(BUILD)/spirals/%.spice) &: generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
+	$(GEN)/bin/python generators/spirals.py --record $(SIZING)/classf_driver.json --out $(BUILD)/spirals
 
 $(CORE)/classf_core.spice $(CORE)/devices.json: generators/classf_core.py generators/kit_geometry.py $(GEN)/.done
 	$(GEN)/bin/python generators/classf_core.py --out $(CORE)
 
-layout: $(GDS)/classf_core.gds
+layout: $(GDS)/classf_core.gds $(SPIRAL_GDS)
+
+$(SPIRAL_GDS) &: layout/spirals.py $(SIZING)/classf_driver.json
+	$(KLAYOUT) -r layout/spirals.py -rd record=$(SIZING)/classf_driver.json -rd out=$(GDS)
+
+# Own extraction of the spiral cells, which Magic cannot extract whole
+extract: $(SPIRALS:%=$(BUILD)/extracted/%.spice)
+
+$(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) src/gorharmonic/extraction.py $(VENV)/.done
+	$(VENV)/bin/python -m gorharmonic.extraction --gds $(SPIRAL_GDS) --out $(BUILD)/extracted
+
+# Ground shield under every spiral
+shield: $(SPIRAL_GDS)
+	for gds in $(SPIRAL_GDS); do $(KLAYOUT) -r layout/shield_check.py -rd gds=$$gds || exit 1; done
 
 $(GDS)/classf_core.gds: layout/classf_core.py $(CORE)/devices.json
 	$(KLAYOUT) -r layout/classf_core.py -rd plan=$(CORE)/devices.json -rd gds=$@
@@ -66,7 +85,7 @@ op: $(CORE)/classf_core.spice
 	$(VENV)/bin/python -c "from gorharmonic import spice; open('$(BUILD)/op/header.spice', 'w').write(spice.corner_header())"
 	$(VENV)/bin/python benches/dc.py --header $(BUILD)/op/header.spice --netlist $(CORE)/classf_core.spice --dir $(BUILD)/op | tee $(BUILD)/op/dc.txt
 
-test: $(VENV)/.done netlist layout
+test: $(VENV)/.done netlist layout extract
 	$(VENV)/bin/python -m pytest -v tests
 
 # Timing of the theory sweeps, outside CI

@@ -127,9 +127,10 @@ and the part stands in ``signoff/pending`` under the key given.
      - The spiral model derives d_out from ``d`` as the PCell draws it and
        refuses a ``d`` that the PCell would enlarge
        (``tests/test_spiral.py``, ``test_hand_geometry`` and
-       ``test_least_inner_diameter_passes_and_just_below_fails``). The
-       KLayout test of the built spirals is not built yet
-       (``gorharmonic:cell:spiral_l1`` to ``spiral_lm``).
+       ``test_least_inner_diameter_passes_and_just_below_fails``).
+       ``tests/test_spiral_cells.py`` measures each built spiral's outer
+       extent and inner opening on TopMetal2 and finds the model's d_out and
+       d_in within one grid step (``test_drawn_spiral_matches_the_model``).
    * - 9
      - At ff, low R, high C, -40 C the total DC power is 680 uW at nominal
        supplies and 748 uW to 776 uW with both supplies 5 % high.

@@ -176,6 +176,73 @@ every printed digit (five significant figures) of effective inductance and Q,
 against the 2 % that the tests allow. They also agreed at ss_wcs_hot, where
 the subcircuit reads the corner's sheet resistances and 85 C.
 
+The spiral cells
+----------------
+
+``make layout`` draws one cell for each spiral of the sizing record
+(``spiral_l1``, ``spiral_l2``, ``spiral_l3`` and ``spiral_lm``) with
+``layout/spirals.py``. Each cell holds the ``inductor2`` PCell with the
+record's w, s, d and turn count, and the ground shield under it.
+
+The shield covers the PCell's IND marker. It is cut along both diagonals
+into four sectors, and in each sector 4 um Metal1 strips with 0.5 um slots run
+across the spiral's edges, so the shield carries no current around the
+spiral. The strips end on a 3 um Metal1 frame around the marker. The frame is
+open at its bottom-left corner, so no closed loop forms. A substrate tie under
+the left side of the frame holds the substrate under the spiral at VSS as
+well, which is the third terminal that the kit's LVS deck gives the inductor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Description
+   * - LA, LB
+     - TopMetal1 (TopMetal2 for one turn)
+     - the spiral's ends, at the PCell's leads
+   * - VSS
+     - Metal1
+     - shield and substrate
+
+``make shield`` runs ``layout/shield_check.py`` on every cell. For every IND
+marker it requires Metal1 under at least 80 % of the marker, every piece of
+it tied to a VSS label, and no hole in any of them, because a hole means a
+ring around it. It fails on a missing marker, an unreadable layout and a
+spiral with no shield.
+
+Extraction
+~~~~~~~~~~
+
+Magic cannot extract ``inductor2``, so ``make extract`` writes each cell's
+netlist with ``gorharmonic.extraction``, and ``signoff`` names it as the
+cell's ``extracted``:
+
+#. The kit's KLayout LVS deck extracts the inductor device with w, s, d and
+   turns as drawn (for example s = 2.093 um for 2.1 um).
+#. Magic extracts the flattened cell for capacitance. It reads the spiral's
+   turns as one wire, so it gives the capacitance of the whole spiral to the
+   shield.
+#. The netlist holds the device with ``ends=0``, so the subcircuit drops its
+   own end capacitance, and Magic's capacitance split in half between LA and
+   LB, as Yue and Wong split the oxide capacitance.
+
+The plan reduced each spiral to its pins before Magic ran. That would have
+left out the spiral's own capacitance, which ``signoff`` counts when it asks
+an own extraction to hold at least half of Magic's, so the turns stay in.
+Magic's figure is also a second computation of the model's oxide
+capacitance. On the default design (``make extract``) the model gives 123.2,
+110.5, 78.5 and 41.7 fF for L1, L2, L3 and LM against Magic's 136.3, 121.2,
+86.5 and 45.7 fF. The model lies 9 % to 10 % low because it leaves out the
+fringe, and ``tests/test_spiral_cells.py`` holds it within 20 % below
+Magic's figure. The same tests measure each built spiral's outer extent and
+inner opening on TopMetal2, which equal the model's d_out and d_in within
+one 5 nm grid step (they agreed exactly).
+
+With the frame and the PCell's 30 um keep-out around the turns, the four
+cells take 0.405 mm2 (``signoff run``, figures), against the 0.5 mm2 that
+the specification allows the whole driver.
+
 Limits of the model
 -------------------
 

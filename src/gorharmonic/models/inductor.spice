@@ -6,8 +6,10 @@
 * corner's sheet resistance at 27 C (rsh_tm2, rsh_tm1 from the corner), the
 * typical skin correction at freq and the temperature coefficients of the
 * SG13G2 Process Specification (section 2.13). The stack values come from
-* the kit's process description. No field solver has checked this model.
-.subckt inductor p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 freq=2.44e9 rsh2=rsh_tm2 rsh1=rsh_tm1
+* the kit's process description. An extracted netlist that carries the
+* spiral's own capacitance to the shield sets ends=0. No field solver has
+* checked this model.
+.subckt inductor p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 freq=2.44e9 rsh2=rsh_tm2 rsh1=rsh_tm1 ends=1
 
 * Stack of the kit's process description
 .param pi_ = 3.141592653589793
@@ -45,8 +47,8 @@
 .param r1 = {rsh1*len1/wd*t1/(depth1*(1 - exp(-t1/depth1)))}
 .param tcr = {(r2*3800e-6 + r1*3700e-6)/(r2 + r1)}
 
-* Oxide to the shield and underpass overlap
-.param cend = {eps0_*len2*wd*1e-12/shield_gap/2}
+* Oxide to the shield, left to an extracted netlist when ends=0, and underpass overlap
+.param cend = {max(ends*eps0_*len2*wd*1e-12/shield_gap/2, 1e-21)}
 .param cacross = {max(eps0_*3*(nr_r - 1)*wd*wd*1e-12/overlap_gap, 1e-21)}
 
 Lseries p mid {lsheet}

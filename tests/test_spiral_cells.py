@@ -1,0 +1,141 @@
+# Spiral cell tests
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gorharmonic import extraction
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
+RECORD = BUILD / "sizing" / "classf_driver.json"
+CELLS = {"L1": "spiral_l1", "L2": "spiral_l2", "L3": "spiral_l3", "LM": "spiral_lm"}
+GRID = 0.005
+LVS_TEXT = (CASES / "extraction_spiral_l3.cir").read_text()
+MAGIC_TEXT = (CASES / "extraction_spiral_l3.magic.spice").read_text()
+
+
+def built(path):
+    assert path.exists(), f"{path} is missing: run make layout extract"
+    return path
+
+
+@pytest.fixture(scope="module")
+def spirals():
+    return json.loads(built(RECORD).read_text())["spirals"]
+
+
+# Drawn geometry against the model
+
+@pytest.mark.parametrize("role", sorted(CELLS))
+def test_drawn_spiral_matches_the_model(role, spirals):
+    gds = built(BUILD / "gds" / f"{CELLS[role]}.gds")
+    print(f"measure: {gds.name}")
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "measure_spiral.py"), "-rd", f"gds={gds}"],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    measured = json.loads(result.stdout.strip().splitlines()[-1])
+    model = spirals[role]
+    print(f"{role}: outer {measured['outer_um']:.3f} um (model {model['outer_m'] * 1e6:.3f}), "
+          f"inner {measured['inner_um']:.3f} um (model {model['d_m'] * 1e6:.3f})")
+    assert abs(measured["outer_um"] - model["outer_m"] * 1e6) <= GRID
+    assert abs(measured["inner_um"] - model["d_m"] * 1e6) <= GRID
+
+
+@pytest.mark.parametrize("role", sorted(CELLS))
+def test_schematic_carries_the_record(role, spirals):
+    text = built(BUILD / "spirals" / f"{CELLS[role]}.spice").read_text()
+    model = spirals[role]
+    assert f".SUBCKT {CELLS[role]}" in text
+    assert re.search(r"\+ LA LB VSS\s*\n\+ inductor", text)
+    assert f"w='{model['w_m'] * 1e6:g}u'" in text and f"d='{model['d_m'] * 1e6:g}u'" in text
+    assert f"nr_r='{model['nr_r']}'" in text
+    assert " m=" not in text
+
+
+# Own extraction
+
+def test_device_from_the_kit_deck():
+    device = extraction.lvs_device(LVS_TEXT)
+    assert device.nets == ("LA", "LB", "VSS")
+    assert device.space == pytest.approx(2.093e-6)
+    assert device.inner == pytest.approx(138.206e-6)
+    assert device.turns == 5
+
+
+def test_labelled_pins_keep_their_names():
+    text = LVS_TEXT.replace("1$1 LA LB VSS", "1$1 LA|label4x LB|label5x VSS")
+    assert extraction.lvs_device(text).nets == ("LA", "LB", "VSS")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("nr_r=5", ""), "lacks nr_r"),
+    (lambda text: text.replace("s=2.093u", "s=2.0.93u"), "s is not a number"),
+    (lambda text: text.replace("nr_r=5", "nr_r=4.5"), "not a turn count"),
+    (lambda text: text.replace("1$1 LA LB VSS inductor", "1$1 LA LB inductor"), "three nets"),
+    (lambda text: text + "2$1 LA LB VSS inductor w=7u s=2.093u d=138.206u nr_r=5\n", "2 inductors"),
+    (lambda text: "", "0 inductors"),
+])
+def test_damaged_deck_netlist_fails(damage, message):
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.lvs_device(damage(LVS_TEXT))
+
+
+def test_capacitance_from_magic():
+    capacitors = extraction.magic_capacitors(MAGIC_TEXT)
+    assert extraction.spiral_capacitance(capacitors, ("LA", "LB")) == pytest.approx(86.45621e-15)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("C0 LB VSS 86.4x5f\n", "not a number"),
+    ("C0 LB VSS\n", "not understood"),
+    ("* nothing\n", "no capacitance"),
+])
+def test_damaged_magic_netlist_fails(text, message):
+    with pytest.raises(extraction.ExtractionError, match=message):
+        extraction.magic_capacitors(text)
+
+
+def test_capacitance_elsewhere_fails():
+    capacitors = [("LB", "VSS", 80e-15), ("LB", "n1", 2e-15)]
+    with pytest.raises(extraction.ExtractionError, match="outside the spiral"):
+        extraction.spiral_capacitance(capacitors, ("LA", "LB"))
+
+
+def test_no_capacitance_to_the_shield_fails():
+    with pytest.raises(extraction.ExtractionError, match="no capacitance"):
+        extraction.spiral_capacitance([("n1", "n2", 1e-15)], ("LA", "LB"))
+
+
+def test_netlist_splits_the_capacitance():
+    text = extraction.netlist("spiral_l3", extraction.lvs_device(LVS_TEXT), 86e-15, "spiral_l3.gds")
+    assert text.startswith("* spiral_l3 extracted by gorharmonic.extraction")
+    assert "XL LA LB VSS inductor w=7.0000u s=2.0930u d=138.2060u nr_r=5 ends=0" in text
+    assert "Cla LA VSS 43.0000f" in text and "Clb LB VSS 43.0000f" in text
+
+
+def test_netlist_refuses_other_ends():
+    device = extraction.Device(("LA", "n1", "VSS"), 7e-6, 2.1e-6, 138e-6, 5)
+    with pytest.raises(extraction.ExtractionError, match="not LA and LB"):
+        extraction.netlist("spiral_l3", device, 86e-15, "spiral_l3.gds")
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(extraction.ExtractionError, match="no layout"):
+        extraction.extract(tmp_path / "absent.gds", "spiral_l3", tmp_path)
+
+
+@pytest.mark.parametrize("role", sorted(CELLS))
+def test_model_oxide_capacitance_against_magic(role, spirals):
+    # Magic's capacitance of the drawn spiral to its shield is the second computation of the
+    # model's parallel-plate oxide capacitance, which leaves out the fringe
+    magic = extraction.magic_capacitors(built(BUILD / "extracted" / f"{CELLS[role]}.magic.spice").read_text())
+    extracted = extraction.spiral_capacitance(magic, ("LA", "LB"))
+    model = 2 * spirals[role]["end_f"]
+    print(f"{role}: model {model * 1e15:.2f} fF, Magic {extracted * 1e15:.2f} fF, "
+          f"{100 * (model / extracted - 1):+.1f} %")
+    assert 0.8 * extracted < model < extracted

@@ -6,7 +6,7 @@ The theory layer is built: `gorharmonic theory` reproduces the voltage gain func
 
 The device, network and spiral layers are built too. `gorharmonic size` reads the drain capacitance of `sg13_lv_nmos` from ngspice at every locked corner, sizes the width from a DC sweep, synthesises every inductor as an `inductor2` spiral from the project's own lumped model, sizes the drain-fed harmonic network and the L-section to 50 ohm with the spirals' capacitance at every node absorbed, checks both in an ngspice AC run with the spiral subcircuit and with scikit-rf, scores the MIM corners and writes the sizing record `build/sizing/classf_driver.json` (see `doc/sizing.rst` and `doc/spiral.rst`). The driver it sizes by default is `designs/classf_driver.toml`. The spiral model is `src/gorharmonic/models/inductor.spice`, and no field solver has checked it.
 
-The first cell of that block, `classf_core` (main device, replica bias, EN switch, gate feed and stabiliser, input coupling and drain padding), is built today. It is written by an hdl21 generator, drawn by a KLayout script with the kit's PCells and judged by `signoff`. Everything else of the specification is listed in `signoff/pending` with its reason.
+The spiral cells are signed off by `signoff` with the project's own extraction (see `doc/spiral.rst`). The first cell of that block, `classf_core` (main device, replica bias, EN switch, gate feed and stabiliser, input coupling and drain padding), is built today. It is written by an hdl21 generator, drawn by a KLayout script with the kit's PCells and judged by `signoff`. Everything else of the specification is listed in `signoff/pending` with its reason.
 
 ## Set-up
 
@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver's network into `build/sizing/`, writes the `classf_core` netlist and layout under `build/`, and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
+`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver's network into `build/sizing/`, writes the `classf_core` netlist and layout and the four spiral cells (`spiral_l1`, `spiral_l2`, `spiral_l3`, `spiral_lm`) with their ground shields under `build/`, extracts the spiral cells (`make extract`), runs the shield check on them (`make shield`), and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
 
 ## Tools
 
