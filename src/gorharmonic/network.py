@@ -460,6 +460,7 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
     # Find what the load node must show through the tank, the tank node and C3
     remainder = r_load - _tank(w0, l2, c2 + nodes.overlap)
     needed = 1.0 / (1.0 / remainder - 1j * w0 * (nodes.tank + l2.end))
+
     # Start C3 below 8 C2, so the load node is solved on the inductive side of the L-section's peak
     c3_start = C3_START * 8.0 * (c2 + nodes.overlap + l2.across)
     target = needed - 1.0 / (1j * w0 * c3_start)
@@ -492,7 +493,7 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
     def build(coil, c_pad):
         values = Values(l1=l1.inductance, c1=c1, l2=l2.inductance, c2=c2, c3=c3, l3=coil.inductance)
         coils = {name: (DRAIN, GROUND, coil) if name == "L3" else sides[name] for name in COILS}
-        return _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_load, r_out, coils)
+        return _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_out, coils)
 
     def resonant_pad(coil):
         return -(1.0 / impedance(build(coil, 0.0), f0)).imag / w0
@@ -528,8 +529,8 @@ def _open_coil(make, coil, build, resonant_pad, f0, rounds=4):
             return Coil(inductance, base.resistance * inductance / base.inductance, base.across, base.end)
 
         def susceptance(inductance):
-            shape = trial(inductance)
-            return (1.0 / impedance(build(shape, resonant_pad(shape)), 3.0 * f0)).imag
+            scaled_coil = trial(inductance)
+            return (1.0 / impedance(build(scaled_coil, resonant_pad(scaled_coil)), 3.0 * f0)).imag
 
         low, high = 0.5 * coil.inductance, 2.0 * coil.inductance
         if susceptance(low) * susceptance(high) > 0.0:
@@ -556,7 +557,7 @@ def _centred_pad(build, f0, start, spread=0.1):
     return brentq(imbalance, low, high, xtol=1e-20)
 
 
-def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_load, r_out, coils):
+def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_out, coils):
     elements = [
         Element("Cdev", "C", DRAIN, GROUND, c_dev, "device"),
         Element("Cpad", "C", DRAIN, GROUND, c_pad, "drain", mim=True),
