@@ -57,7 +57,8 @@ name:
    C_ds = C_dev + C_spiral + C_wire + C_pad
 
 C_spiral is the capacitance of the three spiral ends on the drain (L1, L2 and
-L3), and C_wire is the drain wiring. C_pad is a cap_cmim that is solved last.
+L3) and the capacitance across L3, whose far end is at AC ground. C_wire is
+the drain wiring. C_pad is a cap_cmim that is solved last.
 The tool fails when C_pad would be negative, and names the capacitances that
 used up C_ds. The ``drain`` and ``net`` benches read C_dev of their own corner
 from the record, because the probe at the finger terminals carries only the
@@ -247,7 +248,7 @@ the spiral model to the sizing.
    * - C_ds in the equations, as built
      - 300 fF, 256.08 fF
    * - C_spiral, C_wire, C_pad
-     - 156.14 fF, 40 fF, 32.49 fF
+     - 163.76 fF, 40 fF, 32.49 fF
    * - L1, C1
      - 3.782 nH, 205.49 fF
    * - L2, C2, C3

@@ -70,8 +70,8 @@ def test_deck_refuses_an_element(element):
 
 def test_parse_printed_impedances():
     found = ac.parse(PRINTED)
-    assert found.fundamental == pytest.approx(550.0)
-    assert found.third.imag == pytest.approx(-4.05258612925e14)
+    assert found.fundamental == pytest.approx(550.0, rel=1e-6, abs=0)
+    assert found.third.imag == pytest.approx(-4.05258612925e14, rel=1e-6, abs=0)
 
 
 def test_missing_impedance_fails():
@@ -93,13 +93,13 @@ def test_unknown_kit_fails(tmp_path):
 # Distance between two computations
 
 def test_distance_relative_near_the_load():
-    assert ac.distance(550.0, 550.55, R_LOAD) == pytest.approx(0.55 / 550.55)
+    assert ac.distance(550.0, 550.55, R_LOAD) == pytest.approx(0.55 / 550.55, rel=1e-6, abs=0)
 
 
 def test_distance_of_shorts_and_opens():
     # A short compares against R_load, an open as an admittance against 1/R_load
-    assert ac.distance(0.0, 0.55, R_LOAD) == pytest.approx(1e-3)
-    assert ac.distance(1e14j, complex(math.inf, 0.0), R_LOAD) == pytest.approx(550.0 / 1e14)
+    assert ac.distance(0.0, 0.55, R_LOAD) == pytest.approx(1e-3, rel=1e-6, abs=0)
+    assert ac.distance(1e14j, complex(math.inf, 0.0), R_LOAD) == pytest.approx(550.0 / 1e14, rel=1e-6, abs=0)
     assert ac.distance(1e14j, -7e12j, R_LOAD) < 1e-9
 
 

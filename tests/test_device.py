@@ -40,7 +40,7 @@ def test_sum_over_fingers():
     fingers = device.find_fingers(FINGERS, "classf_core")
     values = device.parse_printed(printed(fingers, [1e-17, 7e-15, 16e-15, 2e-17, 8e-15, 15e-15]))
     total = device.cdev_from_op(values, "xdut", fingers)
-    assert total == pytest.approx(46.03e-15)
+    assert total == pytest.approx(46.03e-15, rel=1e-6, abs=0)
 
 
 def test_missing_operating_point_value_fails():
@@ -86,7 +86,7 @@ def test_ac_reading_must_be_capacitive():
 
 def test_ac_reading_by_hand():
     # 24 fF at 2.44 GHz carries 0.368 mA per volt
-    assert device.cdev_from_ac(2 * 3.141592653589793 * 2.44e9 * 24e-15, 2.44e9) == pytest.approx(24e-15)
+    assert device.cdev_from_ac(2 * 3.141592653589793 * 2.44e9 * 24e-15, 2.44e9) == pytest.approx(24e-15, rel=1e-6, abs=0)
 
 
 def test_probe_maps_terminals():
@@ -122,13 +122,13 @@ def test_operating_point_agrees_with_ac(tmp_path):
     # One 40 um device at 0.6 V and class-B bias carries about 24 fF
     assert 20 < figures["cdev_ff"] < 30
     assert figures["cdev_error_pct"] < 5
-    assert figures["cdev_ac_ff"] == pytest.approx(figures["cdev_ff"], rel=0.05)
+    assert figures["cdev_ac_ff"] == pytest.approx(figures["cdev_ff"], rel=0.05, abs=0)
 
     # Bias power by hand: the VDD current is what R_bias carries
     plan = json.loads((netlist.parent / "devices.json").read_text())["devices"]
     r_bias, r_pulldown = plan["r_bias"]["ohms"], plan["r_pulldown"]["ohms"]
     by_hand = 1.2 * (1.2 - figures["vfeed_v"]) / r_bias * 1e6
-    assert figures["pbias_uw"] == pytest.approx(by_hand, rel=0.03)
+    assert figures["pbias_uw"] == pytest.approx(by_hand, rel=0.03, abs=0)
 
     # The mirror copies the replica current less the pull-down's share, near 1:20
     replica = figures["pbias_uw"] / 1.2 - figures["vgate_v"] / r_pulldown * 1e6
@@ -206,8 +206,8 @@ def test_geometry_at_the_minimum_finger():
 
 def test_operating_point_from_ngspice_text():
     point = device.operating_point(OP_TEXT)
-    assert point["cjd"] == pytest.approx(7.393968e-15)
-    assert point["ids"] == pytest.approx(1.120371e-4)
+    assert point["cjd"] == pytest.approx(7.393968e-15, rel=1e-6, abs=0)
+    assert point["ids"] == pytest.approx(1.120371e-4, rel=1e-6, abs=0)
 
 
 def test_garbled_operating_point_line_fails():
@@ -230,7 +230,7 @@ def test_reversed_drain_current_fails():
 def test_typical_reading(typical):
     assert typical.corner == "tt"
     assert 20e-15 < typical.c_dev < 30e-15
-    assert typical.c_dev == pytest.approx(typical.cdd + typical.cjd + typical.cgdol)
+    assert typical.c_dev == pytest.approx(typical.cdd + typical.cjd + typical.cgdol, rel=1e-6, abs=0)
     assert typical.error < 0.05
     assert typical.drain_current > 0
 
@@ -240,15 +240,15 @@ def test_reading_by_fingers(typical, tmp_path):
     print("read: two 20 um / 10-finger halves at tt")
     half = device.read(device.Geometry(20e-6, 0.13e-6, 10), 0.6, 0.45, device.TYPICAL, tmp_path / "half")
     print(f"read: 2 x half {2 * half.c_dev * 1e15:.3f} fF against {typical.c_dev * 1e15:.3f} fF")
-    assert 2 * half.c_dev == pytest.approx(typical.c_dev, rel=0.03)
+    assert 2 * half.c_dev == pytest.approx(typical.c_dev, rel=0.03, abs=0)
 
     # A lone finger owns its whole drain (ad = w z1), against w z2 / 2 for a shared one
     print("read: one 2 um finger at tt")
     single = device.read(device.Geometry(2e-6, 0.13e-6, 1), 0.6, 0.45, device.TYPICAL, tmp_path / "single")
     print(f"read: 20 x one finger {20 * single.c_dev * 1e15:.3f} fF, {20 * single.drain_current * 1e3:.4f} mA")
-    assert 20 * single.drain_current == pytest.approx(typical.drain_current, rel=0.01)
-    assert 20 * single.cdd == pytest.approx(typical.cdd, rel=0.01)
-    assert 20 * single.cjd / typical.cjd == pytest.approx(0.34 / (0.38 / 2), rel=0.02)
+    assert 20 * single.drain_current == pytest.approx(typical.drain_current, rel=0.01, abs=0)
+    assert 20 * single.cdd == pytest.approx(typical.cdd, rel=0.01, abs=0)
+    assert 20 * single.cjd / typical.cjd == pytest.approx(0.34 / (0.38 / 2), rel=0.02, abs=0)
     assert typical.c_dev < 20 * single.c_dev < 2 * typical.c_dev
 
 
@@ -290,12 +290,12 @@ def test_sweep_at_typical(typical, tmp_path):
     at_075, at_120 = swept.current_at(0.75), swept.current_at(1.2)
     print(f"sweep: {at_075 * 1e3:.4f} mA at 0.75 V, {at_120 * 1e3:.4f} mA at 1.2 V")
     assert len(swept.vgs) == 25 and swept.vgs[-1] == 1.2
-    assert at_075 == pytest.approx(2.8e-3, rel=0.2)
-    assert at_120 == pytest.approx(15e-3, rel=0.2)
+    assert at_075 == pytest.approx(2.8e-3, rel=0.2, abs=0)
+    assert at_120 == pytest.approx(15e-3, rel=0.2, abs=0)
     assert all(later > earlier for earlier, later in zip(swept.current, swept.current[1:]))
 
     # The terminal current of the sweep against PSP ids at the same bias
-    assert swept.current_at(0.45) == pytest.approx(typical.drain_current, rel=0.01)
+    assert swept.current_at(0.45) == pytest.approx(typical.drain_current, rel=0.01, abs=0)
 
 
 def test_sweep_points_count_by_rounding():
@@ -307,7 +307,7 @@ def test_sweep_points_count_by_rounding():
 
 def test_sweep_table_from_ngspice_text():
     current = device.sweep_table(SWEEP_TEXT, device.sweep_points(0.0, 1.2, 0.05))
-    assert current[15] == pytest.approx(2.819508e-3, rel=1e-6)
+    assert current[15] == pytest.approx(2.819508e-3, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["short", "text", "header", "empty"])
@@ -330,9 +330,9 @@ def test_missing_sweep_table_fails(tmp_path, monkeypatch):
 
 
 def test_current_at_interpolates():
-    assert SYNTHETIC.current_at(0.6) == pytest.approx(1e-3 + 0.4 * 1.8e-3)
-    assert SYNTHETIC.current_at(0.875) == pytest.approx(4.4e-3)
-    assert SYNTHETIC.current_at(1.0) == pytest.approx(6e-3)
+    assert SYNTHETIC.current_at(0.6) == pytest.approx(1e-3 + 0.4 * 1.8e-3, rel=1e-6, abs=0)
+    assert SYNTHETIC.current_at(0.875) == pytest.approx(4.4e-3, rel=1e-6, abs=0)
+    assert SYNTHETIC.current_at(1.0) == pytest.approx(6e-3, rel=1e-6, abs=0)
     for outside in (0.49, 1.01, float("nan")):
         with pytest.raises(device.DeviceError, match="outside"):
             SYNTHETIC.current_at(outside)
@@ -340,13 +340,13 @@ def test_current_at_interpolates():
 
 def test_width_for_by_hand():
     # 7 mA at 2.8 mA per 40 um is 100 um, exactly 5.00 um per finger
-    assert device.width_for(7e-3, SYNTHETIC, 0.75, DRIVER) == pytest.approx(100e-6)
+    assert device.width_for(7e-3, SYNTHETIC, 0.75, DRIVER) == pytest.approx(100e-6, rel=1e-6, abs=0)
 
     # 7 mA at 4.4 mA per 40 um is 3.1818 um per finger, so 3.19 um
-    assert device.width_for(7e-3, SYNTHETIC, 0.875, DRIVER) == pytest.approx(20 * 3.19e-6)
+    assert device.width_for(7e-3, SYNTHETIC, 0.875, DRIVER) == pytest.approx(20 * 3.19e-6, rel=1e-6, abs=0)
 
     # 2.0001 um per finger rounds up to 2.01 um
-    assert device.width_for(2.8e-3 * 40.002 / 40, SYNTHETIC, 0.75, DRIVER) == pytest.approx(20 * 2.01e-6)
+    assert device.width_for(2.8e-3 * 40.002 / 40, SYNTHETIC, 0.75, DRIVER) == pytest.approx(20 * 2.01e-6, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("peak, vgs", [(0.0, 0.75), (float("nan"), 0.75), (-1e-3, 0.75), (7e-3, 1.1), (7e-3, 0.4)])

@@ -62,8 +62,8 @@ def test_replica_is_one_main_finger(written):
     _, plan = written
     main, replica = plan["main"], plan["replica"]
     assert replica["ng"] == 1
-    assert replica["w"] * 20 == pytest.approx(main["w"])
-    assert replica["w"] == pytest.approx(main["w"] / main["ng"])
+    assert replica["w"] * 20 == pytest.approx(main["w"], rel=1e-6, abs=0)
+    assert replica["w"] == pytest.approx(main["w"] / main["ng"], rel=1e-6, abs=0)
 
 
 def test_no_multiplier_above_one(written):

@@ -37,8 +37,8 @@ def test_resistance_and_capacitance_against_ngspice(tmp_path):
     header.write_text(spice.corner_header())
     (tmp_path / "kit.sp").write_text(DECK.format(header=header, w=0.5, l=round(length * 1e6, 4), side=round(side * 1e6, 4)))
     values = device.parse_printed(spice.run(tmp_path / "kit.sp", tmp_path))
-    assert values["rdc"] == pytest.approx(ohms / count, rel=0.01)
-    assert values["cac"] == pytest.approx(farads, rel=0.01)
+    assert values["rdc"] == pytest.approx(ohms / count, rel=0.01, abs=0)
+    assert values["cac"] == pytest.approx(farads, rel=0.01, abs=0)
 
 
 def test_segment_counts_step():

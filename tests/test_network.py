@@ -37,11 +37,11 @@ def test_drain_fed_by_hand():
     print(f"drain-fed: L1 {values.l1 * 1e9:.3f} nH, L3 {values.l3 * 1e9:.3f} nH")
 
     # Starting point of the plan: 3.8 nH, 281 fF, 6.3 nH, 3.2 nH, 1.2 pF
-    assert values.l1 == pytest.approx(3.78e-9, rel=2e-3)
-    assert values.c1 == pytest.approx(281.25e-15)
-    assert values.l3 == pytest.approx(6.30e-9, rel=2e-3)
-    assert values.l2 == pytest.approx(3.15e-9, rel=2e-3)
-    assert values.c3 == pytest.approx(1.2e-12)
+    assert values.l1 == pytest.approx(3.78e-9, rel=2e-3, abs=0)
+    assert values.c1 == pytest.approx(281.25e-15, rel=1e-6, abs=0)
+    assert values.l3 == pytest.approx(6.30e-9, rel=2e-3, abs=0)
+    assert values.l2 == pytest.approx(3.15e-9, rel=2e-3, abs=0)
+    assert values.c3 == pytest.approx(1.2e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("form", network.FORMS)
@@ -49,8 +49,8 @@ def test_resonances_of_each_form(form):
     values = network.closed_form(form, F0, C_DS, 150e-15)
 
     # Block 1 is a series short at 2f0, the tank an open at 3f0
-    assert 1 / math.sqrt(values.l1 * values.c1) == pytest.approx(2 * W0)
-    assert 1 / math.sqrt(values.l2 * values.c2) == pytest.approx(3 * W0)
+    assert 1 / math.sqrt(values.l1 * values.c1) == pytest.approx(2 * W0, rel=1e-6, abs=0)
+    assert 1 / math.sqrt(values.l2 * values.c2) == pytest.approx(3 * W0, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("form", network.FORMS)
@@ -58,7 +58,7 @@ def test_ideal_terminations(form):
     _, elements = network.ideal_network(form, F0, C_DS, 150e-15, 550.0)
     found = network.terminations(elements, F0)
     print(f"{form}: Z(f0) {found.fundamental:.4g}, |Z(2f0)| {abs(found.second):.3g}, |Z(3f0)| {abs(found.third):.3g}")
-    assert found.fundamental == pytest.approx(550.0, rel=1e-9)
+    assert found.fundamental == pytest.approx(550.0, rel=1e-9, abs=0)
     assert abs(found.second) < 1e-6
     assert abs(found.third) > 1e6
 
@@ -87,15 +87,15 @@ def test_lsection_shows_the_target(form, q):
     else:
         shown = parallel(inductor(section.inductance, F0, q), series(capacitor(section.capacitance, F0), out))
     print(f"{form} Q {q}: {section.inductance * 1e9:.3f} nH, {section.capacitance * 1e15:.2f} fF, shows {shown:.6g}")
-    assert shown == pytest.approx(550.0, rel=1e-9)
+    assert shown == pytest.approx(550.0, rel=1e-9, abs=0)
 
 
 def test_lossless_lowpass_by_hand():
     # Q = sqrt(550/50 - 1), C = Q/(w R), L = Q 50/w: 375 fF and 10.3 nH
     section = network.lsection(F0, 550.0)
     quality = math.sqrt(10.0)
-    assert section.capacitance == pytest.approx(quality / (W0 * 550.0))
-    assert section.inductance == pytest.approx(quality * 50.0 / W0)
+    assert section.capacitance == pytest.approx(quality / (W0 * 550.0), rel=1e-6, abs=0)
+    assert section.inductance == pytest.approx(quality * 50.0 / W0, rel=1e-6, abs=0)
     assert section.series_resistance == 0.0
 
 
@@ -124,8 +124,8 @@ def test_resolve_matches_the_ideal_form(section):
     first, second = network.terminations(ideal, F0), network.terminations(sized.elements, F0)
     print(f"re-solve {section}: Z(f0) {second.fundamental:.6g}, C_pad {sized.c_pad * 1e15:.2f} fF")
     assert ac.compare(first, second, 550.0, limit=0.01) < 1e-9
-    assert sized.c_pad == pytest.approx(C_DS - C_DEV - NODES.drain)
-    assert sized.values.c1 == pytest.approx(15 / 16 * C_DS - NODES.block1)
+    assert sized.c_pad == pytest.approx(C_DS - C_DEV - NODES.drain, rel=1e-6, abs=0)
+    assert sized.values.c1 == pytest.approx(15 / 16 * C_DS - NODES.block1, rel=1e-6, abs=0)
 
 
 def test_unabsorbed_nodes_detune():
@@ -207,8 +207,8 @@ def test_mim_corner_by_hand(scale):
     drain, ratio = hand_corner(sized, scale)
     print(f"C x {scale}: Re Z(f0) {corner.fundamental.real:.3f} ohm (hand {drain.real:.3f}), "
           f"ratio {corner.ratio:.3f} (hand {ratio:.3f})")
-    assert corner.fundamental.real == pytest.approx(drain.real, rel=1e-9)
-    assert corner.ratio == pytest.approx(ratio, rel=1e-9)
+    assert corner.fundamental.real == pytest.approx(drain.real, rel=1e-9, abs=0)
+    assert corner.ratio == pytest.approx(ratio, rel=1e-9, abs=0)
 
     # Moving the MIMs detunes the f0 load by about 20 degrees
     assert 10 < abs(network.phase(corner.fundamental)) < 35
@@ -217,7 +217,7 @@ def test_mim_corner_by_hand(scale):
 def test_typical_corner_is_the_sized_network():
     sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
     corner = network.corner_load(sized.elements, F0, 1.0)
-    assert corner.fundamental == pytest.approx(network.impedance(sized.elements, F0))
+    assert corner.fundamental == pytest.approx(network.impedance(sized.elements, F0), rel=1e-6, abs=0)
     assert abs(network.phase(corner.fundamental)) < 1e-6
 
 
@@ -226,7 +226,7 @@ def test_scaled_moves_only_mims():
     moved = {item.name: item.value for item in network.scaled(sized.elements, 1.1)}
     for item in sized.elements:
         expected = item.value * 1.1 if item.name in ("Cpad", "C1", "C2", "C3", "CL") else item.value
-        assert moved[item.name] == pytest.approx(expected)
+        assert moved[item.name] == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_c2_150_breaks_the_bound_at_the_low_corner():
@@ -260,7 +260,7 @@ def test_least_ratio_of_nothing_fails():
 
 
 def test_shorted_block1_gives_an_endless_ratio():
-    assert corner(1.0, 5.0).ratio == pytest.approx(0.5)
+    assert corner(1.0, 5.0).ratio == pytest.approx(0.5, rel=1e-6, abs=0)
     assert network.CornerLoad(1.0, 550.0, 0.0, 5.0).ratio == math.inf
 
 
@@ -281,13 +281,13 @@ def test_delivered_power_by_hand():
     by_hand = 50.0 / (50.0 + sized.section.series_resistance)
     shown = network.impedance(section, F0, port="load")
     print(f"L-section: {100 * network.delivered(section, F0, port='load'):.3f} % (hand {100 * by_hand:.3f} %)")
-    assert network.delivered(section, F0, port="load") == pytest.approx(by_hand, rel=1e-9)
+    assert network.delivered(section, F0, port="load") == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert shown.real > 0
 
 
 def test_lossless_network_delivers_everything():
     sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES)
-    assert network.delivered(sized.elements, F0) == pytest.approx(1.0, rel=1e-9)
+    assert network.delivered(sized.elements, F0) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 def test_delivered_needs_its_resistor():

@@ -52,7 +52,7 @@ def test_overrides_reach_the_design():
 def test_nodes_of_the_design():
     # The spirals bring their own end capacitance, so the design gives wiring alone
     nodes = sizing.load_design().nodes()
-    assert nodes.drain == pytest.approx(40e-15)
+    assert nodes.drain == pytest.approx(40e-15, rel=1e-6, abs=0)
     assert nodes.block1 == nodes.tank == nodes.load == nodes.output == nodes.overlap == 0.0
 
 
@@ -164,11 +164,12 @@ def test_default_sizing(default_run):
     assert all(row["passed"] for row in record["acceptance"])
 
     # C_dev and C_ds stay apart, and C_pad takes what is left
-    assert record["c_ds_f"] == pytest.approx(300e-15)
+    assert record["c_ds_f"] == pytest.approx(300e-15, rel=1e-6, abs=0)
     assert 10e-15 < record["c_dev_f"]["tt"] < 30e-15
     assert len(record["c_dev_f"]) == 13
-    by_hand = record["c_ds_f"] - record["c_dev_f"]["tt"] - record["c_spiral_f"] - record["c_wire_f"]
-    assert record["c_pad_f"] == pytest.approx(by_hand)
+    by_hand = record["c_dev_f"]["tt"] + record["c_spiral_f"] + record["c_wire_f"] + record["c_pad_f"]
+    assert record["c_ds_built_f"] == pytest.approx(by_hand, rel=1e-6, abs=0)
+    assert record["c_pad_f"] > 0
 
     # The bound holds over the MIM corners
     assert record["ratio_2f0_least"] >= 3
@@ -179,7 +180,7 @@ def test_default_peak_current_by_hand(default_run):
     # I_m = 2 I_1 = 2 (2/sqrt 3)(0.6 V - 0.15 V)/R_load, 2.078 mA at 500 ohm
     record = json.loads(default_run[1].read_text())
     by_hand = 2 * (2 / math.sqrt(3)) * 0.45 / record["r_load_ohm"]
-    assert record["device"]["peak_current_a"] == pytest.approx(by_hand, rel=1e-9)
+    assert record["device"]["peak_current_a"] == pytest.approx(by_hand, rel=1e-9, abs=0)
     assert record["device"]["capability_a"] >= record["device"]["peak_current_a"]
 
 
@@ -196,7 +197,7 @@ def test_default_spirals_against_the_q_target(default_run):
     assert sorted(spirals) == ["L1", "L2", "L3", "LM"]
     for name, entry in spirals.items():
         print(f"{name}: Q {entry['q_f0']:.2f}, short by {entry['q_shortfall']:.2f}, outer {entry['outer_m'] * 1e6:.1f} um")
-        assert entry["q_shortfall"] == pytest.approx(max(0.0, 15.0 - entry["q_f0"]))
+        assert entry["q_shortfall"] == pytest.approx(max(0.0, 15.0 - entry["q_f0"]), rel=1e-6, abs=0)
         assert entry["outer_m"] <= 300e-6
         assert entry["self_resonance_hz"] >= 1.2 * 3 * 2.44e9
 
@@ -285,7 +286,7 @@ def test_termination_rows_by_hand():
     found = network_terminations(500 * cmath.exp(1j * math.radians(5)), 20.0,
                                  1000 * cmath.exp(-1j * math.radians(25)))
     values = [row.value for row in sizing.termination_rows(found, 500.0)]
-    assert values == pytest.approx([5.0, 0.04, 25.0])
+    assert values == pytest.approx([5.0, 0.04, 25.0], rel=1e-6, abs=0)
     assert all(row.passed for row in sizing.termination_rows(found, 500.0))
 
 
@@ -296,3 +297,39 @@ def test_undecided_row_fails():
 def network_terminations(first=500.0, second=0.0, third=1e9):
     from gorharmonic import network
     return network.Terminations(complex(first), complex(second), complex(third))
+
+
+# Choices among candidates
+
+def candidate_rows(meeting):
+    return [{"r_load_ohm": value, "meets": value in meeting} for value in (450.0, 500.0, 550.0, 600.0, 650.0)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_nearest_meeting_candidate_in_both_orders(order):
+    rows = candidate_rows({450.0, 600.0})[::order]
+    assert sizing.nearest_meeting(rows, 550.0) == 600.0
+    assert sizing.nearest_meeting(rows, 510.0) == 450.0
+
+
+def test_nearest_meeting_takes_the_lower_on_a_tie():
+    assert sizing.nearest_meeting(candidate_rows({500.0, 600.0}), 550.0) == 500.0
+    assert sizing.nearest_meeting(candidate_rows({600.0, 500.0})[::-1], 550.0) == 500.0
+
+
+def test_nearest_meeting_of_none():
+    assert sizing.nearest_meeting(candidate_rows(set()), 550.0) is None
+
+
+@pytest.mark.parametrize("predicate, expected", [
+    (lambda c2: c2 <= 123e-15 + 1e-20, 99e-15),
+    (lambda c2: 50e-15 <= c2 <= 60e-15 or 90e-15 <= c2 <= 93e-15 + 1e-20, 93e-15),
+    (lambda c2: False, None),
+])
+def test_largest_c2_walks_down(predicate, expected, monkeypatch):
+    monkeypatch.setattr(sizing, "meets", lambda design, c_dev, make, c2: predicate(c2))
+    found = sizing.largest_c2(sizing.load_design(), 20e-15, None)
+    if expected is None:
+        assert found is None
+    else:
+        assert found == pytest.approx(expected, rel=1e-6, abs=0)

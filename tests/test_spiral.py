@@ -28,26 +28,26 @@ def hand_shape():
 
 def test_stack_from_the_kit():
     # SG13G2 Process Specification, section 2.16: TopMetal2 3000 nm, TopMetal1 2000 nm
-    assert PROCESS.tm2_thickness == pytest.approx(3.0e-6)
-    assert PROCESS.tm1_thickness == pytest.approx(2.0e-6)
+    assert PROCESS.tm2_thickness == pytest.approx(3.0e-6, rel=1e-6, abs=0)
+    assert PROCESS.tm1_thickness == pytest.approx(2.0e-6, rel=1e-6, abs=0)
 
     # Section 2.13 targets: 11 and 18 mohm/sq
-    assert PROCESS.rsh_tm2 == pytest.approx(0.011)
-    assert PROCESS.rsh_tm1 == pytest.approx(0.018)
+    assert PROCESS.rsh_tm2 == pytest.approx(0.011, rel=1e-6, abs=0)
+    assert PROCESS.rsh_tm1 == pytest.approx(0.018, rel=1e-6, abs=0)
 
 
 def test_overlap_capacitance_against_the_specification():
     # Section 2.17 gives TopMetal2 to TopMetal1 at 10, 13 and 16 aF/um2
     per_area = spiral.EPS0 / PROCESS.overlap_gap * 1e-12
     print(f"TopMetal2 to TopMetal1: {per_area * 1e18:.2f} aF/um2")
-    assert per_area == pytest.approx(13e-18, rel=0.02)
+    assert per_area == pytest.approx(13e-18, rel=0.02, abs=0)
 
 
 def test_shield_gap_against_the_specification():
     # Section 2.16 stacks 4 x 540 + 4 x 490 + 850 + 2000 + 2800 nm from Metal1 to TopMetal2
     stacked = (4 * 540 + 4 * 490 + 850 + 2000 + 2800) * 1e-9
     print(f"Metal1 to TopMetal2: {PROCESS.shield_gap * 4.1 * 1e6:.3f} um against {stacked * 1e6:.3f} um")
-    assert PROCESS.shield_gap * 4.1 == pytest.approx(stacked, rel=0.01)
+    assert PROCESS.shield_gap * 4.1 == pytest.approx(stacked, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("damage, message", [
@@ -73,34 +73,34 @@ def test_missing_process_description_fails(monkeypatch, tmp_path):
 def test_spice_model_holds_the_stack():
     text = spiral.MODEL_FILE.read_text()
     constants = dict(re.findall(r"^\.param (\w+) = ([0-9.eE+-]+)$", text, re.M))
-    assert float(constants["t2"]) == pytest.approx(PROCESS.tm2_thickness)
-    assert float(constants["t1"]) == pytest.approx(PROCESS.tm1_thickness)
-    assert float(constants["rtyp2"]) == pytest.approx(PROCESS.rsh_tm2)
-    assert float(constants["rtyp1"]) == pytest.approx(PROCESS.rsh_tm1)
-    assert float(constants["shield_gap"]) == pytest.approx(PROCESS.shield_gap, rel=1e-12)
-    assert float(constants["overlap_gap"]) == pytest.approx(PROCESS.overlap_gap, rel=1e-12)
+    assert float(constants["t2"]) == pytest.approx(PROCESS.tm2_thickness, rel=1e-6, abs=0)
+    assert float(constants["t1"]) == pytest.approx(PROCESS.tm1_thickness, rel=1e-6, abs=0)
+    assert float(constants["rtyp2"]) == pytest.approx(PROCESS.rsh_tm2, rel=1e-6, abs=0)
+    assert float(constants["rtyp1"]) == pytest.approx(PROCESS.rsh_tm1, rel=1e-6, abs=0)
+    assert float(constants["shield_gap"]) == pytest.approx(PROCESS.shield_gap, rel=1e-12, abs=0)
+    assert float(constants["overlap_gap"]) == pytest.approx(PROCESS.overlap_gap, rel=1e-12, abs=0)
 
 
 # Geometry
 
 def test_hand_geometry():
     shape = hand_shape()
-    assert shape.outer == pytest.approx(HAND["outer"])
+    assert shape.outer == pytest.approx(HAND["outer"], rel=1e-6, abs=0)
     assert shape.tm2_length == pytest.approx(HAND["tm2"], abs=0.01)
-    assert shape.tm1_length == pytest.approx(HAND["tm1"])
+    assert shape.tm1_length == pytest.approx(HAND["tm1"], rel=1e-6, abs=0)
     assert shape.crossings == 6
 
 
 def test_snaps_as_the_pcell():
     # w and d snap to 10 nm, s to 5 nm, always down
     shape = spiral.geometry(10.007e-6, 2.1049e-6, 160.019e-6, 3)
-    assert (shape.width, shape.space, shape.inner) == pytest.approx((10.0, 2.1, 160.01))
+    assert (shape.width, shape.space, shape.inner) == pytest.approx((10.0, 2.1, 160.01), rel=1e-6, abs=0)
 
 
 def test_least_inner_diameter_passes_and_just_below_fails():
     least = spiral.minimum_inner(10.0, 2.1, 3)
-    assert least == pytest.approx(150.115)
-    assert spiral.geometry(10e-6, 2.1e-6, 150.12e-6, 3).inner == pytest.approx(150.12)
+    assert least == pytest.approx(150.115, rel=1e-6, abs=0)
+    assert spiral.geometry(10e-6, 2.1e-6, 150.12e-6, 3).inner == pytest.approx(150.12, rel=1e-6, abs=0)
     with pytest.raises(spiral.SpiralError, match="too small for 3 turns"):
         spiral.geometry(10e-6, 2.1e-6, 150.10e-6, 3)
 
@@ -124,18 +124,18 @@ def test_geometry_the_pcell_cannot_draw_fails(arguments, message):
 def test_hand_model():
     lumped = spiral.model(hand_shape(), PROCESS, F0)
     print(f"hand geometry: {lumped.inductance * 1e9:.4f} nH, {lumped.resistance:.3f} ohm, Q {lumped.quality(F0):.3f}")
-    assert lumped.inductance == pytest.approx(HAND["inductance"], rel=1e-4)
-    assert lumped.resistance == pytest.approx(HAND["resistance"], rel=1e-3)
-    assert lumped.end == pytest.approx(HAND["end"], rel=1e-3)
-    assert lumped.across == pytest.approx(HAND["across"], rel=1e-3)
-    assert lumped.impedance(F0) == pytest.approx(HAND["impedance"], rel=1e-3)
-    assert lumped.quality(F0) == pytest.approx(HAND["quality"], rel=1e-3)
+    assert lumped.inductance == pytest.approx(HAND["inductance"], rel=1e-4, abs=0)
+    assert lumped.resistance == pytest.approx(HAND["resistance"], rel=1e-3, abs=0)
+    assert lumped.end == pytest.approx(HAND["end"], rel=1e-3, abs=0)
+    assert lumped.across == pytest.approx(HAND["across"], rel=1e-3, abs=0)
+    assert lumped.impedance(F0) == pytest.approx(HAND["impedance"], rel=1e-3, abs=0)
+    assert lumped.quality(F0) == pytest.approx(HAND["quality"], rel=1e-3, abs=0)
 
 
 def test_skin_factor_by_hand():
     # delta = sqrt(rho / (pi f mu0)) = 1.851 um for 11 mohm/sq over 3 um at 2.44 GHz
-    assert spiral.skin_factor(0.011, 3e-6, F0) == pytest.approx(2.0203, rel=1e-4)
-    assert spiral.skin_factor(0.011, 3e-6, 1e3) == pytest.approx(1.0, rel=1e-3)
+    assert spiral.skin_factor(0.011, 3e-6, F0) == pytest.approx(2.0203, rel=1e-4, abs=0)
+    assert spiral.skin_factor(0.011, 3e-6, 1e3) == pytest.approx(1.0, rel=1e-3, abs=0)
 
 
 def test_resistance_at_the_high_corner_by_hand():
@@ -146,7 +146,7 @@ def test_resistance_at_the_high_corner_by_hand():
     ratio = high.resistance_at(85.0) / typical.resistance
     print(f"one turn on TopMetal2: {ratio:.4f} of typical at 27 C")
     assert shape.tm1_length == 0.0
-    assert ratio == pytest.approx(14.5 / 11 * (1 + 3800e-6 * 58), rel=1e-9)
+    assert ratio == pytest.approx(14.5 / 11 * (1 + 3800e-6 * 58), rel=1e-9, abs=0)
     assert ratio == pytest.approx(1.61, abs=0.005)
 
 
@@ -160,7 +160,7 @@ def test_self_resonance_by_hand():
     lumped = spiral.model(hand_shape(), PROCESS, F0)
     capacitance = lumped.across + lumped.end
     by_hand = math.sqrt(1 / (lumped.inductance * capacitance) - (lumped.resistance / lumped.inductance) ** 2)
-    assert lumped.self_resonance() == pytest.approx(by_hand / (2 * math.pi))
+    assert lumped.self_resonance() == pytest.approx(by_hand / (2 * math.pi), rel=1e-6, abs=0)
     assert abs(lumped.impedance(lumped.self_resonance()).imag) < 1e-6 * abs(lumped.impedance(F0))
 
 
@@ -202,8 +202,8 @@ def test_subcircuit_agrees_with_python(arguments, tmp_path):
     inductance, quality = found.imag / (2 * math.pi * F0), found.imag / found.real
     print(f"ngspice {inductance * 1e9:.4f} nH, Q {quality:.3f}; python {lumped.effective_inductance(F0) * 1e9:.4f} nH, "
           f"Q {lumped.quality(F0):.3f}")
-    assert inductance == pytest.approx(lumped.effective_inductance(F0), rel=0.02)
-    assert quality == pytest.approx(lumped.quality(F0), rel=0.02)
+    assert inductance == pytest.approx(lumped.effective_inductance(F0), rel=0.02, abs=0)
+    assert quality == pytest.approx(lumped.quality(F0), rel=0.02, abs=0)
 
 
 def test_subcircuit_at_the_hot_high_corner(tmp_path):
@@ -216,7 +216,7 @@ def test_subcircuit_at_the_hot_high_corner(tmp_path):
     values = device.parse_printed(spice.run(tmp_path / "spiral.sp", tmp_path))
     found = complex(values["zr"], values["zi"])
     print(f"ss_wcs_hot: ngspice {found:.5g}, python {lumped.impedance(F0, hot.temp):.5g}")
-    assert found == pytest.approx(lumped.impedance(F0, hot.temp), rel=1e-6)
+    assert found == pytest.approx(lumped.impedance(F0, hot.temp), rel=1e-6, abs=0)
 
 
 def test_subcircuit_needs_the_corner_parameters(tmp_path):
@@ -245,8 +245,8 @@ def test_synthesis_picks_the_highest_q():
             if shape.outer <= 300.0 and lumped.self_resonance() >= least:
                 found.append(lumped.quality(F0))
     print(f"synthesis Q {choice.quality:.3f}, over {len(found)} candidates")
-    assert choice.quality == pytest.approx(max(found))
-    assert choice.model.inductance == pytest.approx(4e-9, rel=1e-3)
+    assert choice.quality == pytest.approx(max(found), rel=1e-6, abs=0)
+    assert choice.model.inductance == pytest.approx(4e-9, rel=1e-3, abs=0)
     assert choice.shape.outer <= 300.0
 
 

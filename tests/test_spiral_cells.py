@@ -62,8 +62,8 @@ def test_schematic_carries_the_record(role, spirals):
 def test_device_from_the_kit_deck():
     device = extraction.lvs_device(LVS_TEXT)
     assert device.nets == ("LA", "LB", "VSS")
-    assert device.space == pytest.approx(2.093e-6)
-    assert device.inner == pytest.approx(138.206e-6)
+    assert device.space == pytest.approx(2.093e-6, rel=1e-6, abs=0)
+    assert device.inner == pytest.approx(138.206e-6, rel=1e-6, abs=0)
     assert device.turns == 5
 
 
@@ -87,7 +87,7 @@ def test_damaged_deck_netlist_fails(damage, message):
 
 def test_capacitance_from_magic():
     capacitors = extraction.magic_capacitors(MAGIC_TEXT)
-    assert extraction.spiral_capacitance(capacitors, ("LA", "LB")) == pytest.approx(86.45621e-15)
+    assert extraction.spiral_capacitance(capacitors, ("LA", "LB")) == pytest.approx(86.45621e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -23,29 +23,29 @@ def run_cli(*arguments):
 # Acceptance values
 
 def test_delta_of_class_f():
-    assert theory.gain_function(0.0, -1.0 / 6.0) == pytest.approx(2 / ROOT3, rel=1e-4)
+    assert theory.gain_function(0.0, -1.0 / 6.0) == pytest.approx(2 / ROOT3, rel=1e-4, abs=0)
 
 
 def test_class_b_harmonics():
     values = theory.current_harmonics(math.pi, third=0.0, peak=1.0)
-    assert values.dc == pytest.approx(1 / math.pi, rel=1e-4)
-    assert values.first == pytest.approx(1 / 2, rel=1e-4)
-    assert values.second == pytest.approx(2 / (3 * math.pi), rel=1e-4)
+    assert values.dc == pytest.approx(1 / math.pi, rel=1e-4, abs=0)
+    assert values.first == pytest.approx(1 / 2, rel=1e-4, abs=0)
+    assert values.second == pytest.approx(2 / (3 * math.pi), rel=1e-4, abs=0)
     assert values.third == pytest.approx(0.0, abs=1e-4)
 
 
 def test_class_b_harmonics_scale_with_peak():
     values = theory.current_harmonics(math.pi, third=0.0, peak=PEAK)
-    assert values.dc == pytest.approx(PEAK / math.pi, rel=1e-4)
-    assert values.first == pytest.approx(PEAK / 2, rel=1e-4)
-    assert values.second == pytest.approx(2 * PEAK / (3 * math.pi), rel=1e-4)
+    assert values.dc == pytest.approx(PEAK / math.pi, rel=1e-4, abs=0)
+    assert values.first == pytest.approx(PEAK / 2, rel=1e-4, abs=0)
+    assert values.second == pytest.approx(2 * PEAK / (3 * math.pi), rel=1e-4, abs=0)
 
 
 def test_class_f_efficiency_and_load():
     class_f = theory.point()
-    assert class_f.efficiency == pytest.approx(math.pi / (2 * ROOT3), rel=1e-4)
+    assert class_f.efficiency == pytest.approx(math.pi / (2 * ROOT3), rel=1e-4, abs=0)
     assert 100 * class_f.efficiency == pytest.approx(90.69, abs=0.005)
-    assert class_f.load == pytest.approx(2 / ROOT3, rel=1e-4)
+    assert class_f.load == pytest.approx(2 / ROOT3, rel=1e-4, abs=0)
 
 
 def test_acceptance_rows_pass():
@@ -62,7 +62,7 @@ def test_acceptance_row_just_past_limit_fails():
 
 
 def test_knee_scales_efficiency():
-    assert theory.point(knee_ratio=0.25).efficiency == pytest.approx(0.75 * math.pi / (2 * ROOT3), rel=1e-9)
+    assert theory.point(knee_ratio=0.25).efficiency == pytest.approx(0.75 * math.pi / (2 * ROOT3), rel=1e-9, abs=0)
 
 
 # Voltage gain function
@@ -80,7 +80,7 @@ def test_delta_falls_over_the_second_harmonic_range():
 def test_printed_signs_give_a_peaked_waveform():
     theta = np.linspace(0.0, math.pi, 100001)
     printed = 1.0 / theory.printed_voltage(theta, 0.0, -1.0 / 6.0).max()
-    assert printed == pytest.approx(6 / 7, rel=1e-9)
+    assert printed == pytest.approx(6 / 7, rel=1e-9, abs=0)
     assert abs(printed - theory.gain_function(0.0, -1.0 / 6.0)) > 0.2
 
 
@@ -97,7 +97,7 @@ def test_slope_matches_equation_four_and_vanishes_at_the_peak():
 def test_class_f_peak_is_at_thirty_degrees():
     angle, value = theory.waveform_peak(0.0, -1.0 / 6.0)
     assert math.degrees(angle) == pytest.approx(30.0, abs=1e-6)
-    assert value == pytest.approx(ROOT3 / 2, rel=1e-12)
+    assert value == pytest.approx(ROOT3 / 2, rel=1e-12, abs=0)
 
 
 def test_drain_voltage_touches_the_knee():
@@ -129,7 +129,7 @@ def test_waveform_peak_is_the_same_across_blocks():
     k2 = np.linspace(-1.0, 1.0, theory.PEAK_BLOCK + 7)
     angles, values = theory.waveform_peak(k2, -0.1)
     single = [float(theory.waveform_peak(value, -0.1)[1]) for value in k2[[0, theory.PEAK_BLOCK - 1, theory.PEAK_BLOCK, -1]]]
-    assert values[[0, theory.PEAK_BLOCK - 1, theory.PEAK_BLOCK, -1]] == pytest.approx(single, rel=1e-15)
+    assert values[[0, theory.PEAK_BLOCK - 1, theory.PEAK_BLOCK, -1]] == pytest.approx(single, rel=1e-15, abs=0)
     assert angles.shape == k2.shape
 
 
@@ -140,14 +140,14 @@ def test_waveform_peak_at_either_end_in_both_orders():
         angles, values = theory.waveform_peak(k2, k3)
         for angle, value, coefficient in zip(angles, values, k3):
             if coefficient < 0:
-                assert (angle, value) == pytest.approx((math.pi, 3.5))
+                assert (angle, value) == pytest.approx((math.pi, 3.5), rel=1e-6, abs=0)
             else:
-                assert (angle, value) == pytest.approx((0.0, 5.5))
+                assert (angle, value) == pytest.approx((0.0, 5.5), rel=1e-6, abs=0)
 
 
 def test_closed_form_picks_the_greatest_candidate():
-    assert theory.closed_form_gain(3.0, -1.5) == pytest.approx(1 / 3.5)
-    assert theory.closed_form_gain(3.0, 1.5) == pytest.approx(1 / 5.5)
+    assert theory.closed_form_gain(3.0, -1.5) == pytest.approx(1 / 3.5, rel=1e-6, abs=0)
+    assert theory.closed_form_gain(3.0, 1.5) == pytest.approx(1 / 5.5, rel=1e-6, abs=0)
 
 
 def test_closed_form_angles_of_class_f():
@@ -180,16 +180,16 @@ def test_disagreement_just_past_the_limit():
 def test_printed_12_14_15_16_agree_with_the_integrals(beta):
     values = theory.harmonics_at_rho(beta, RHO, PEAK)
     assert theory.printed_12(beta, PEAK, RHO * PEAK) == pytest.approx(values.third, rel=1e-9, abs=1e-12)
-    assert theory.printed_14(beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9)
-    assert theory.printed_15(beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9)
-    assert theory.printed_16(beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9)
+    assert theory.printed_14(beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9, abs=0)
+    assert theory.printed_15(beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9, abs=0)
+    assert theory.printed_16(beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("beta", BETAS)
 def test_printed_13_carries_a_stray_peak_current(beta):
     values = theory.harmonics_at_rho(beta, RHO, PEAK)
     assert abs(theory.printed_13(beta, PEAK, RHO) / values.dc - 1) > 0.1
-    assert theory.corrected_13(beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9)
+    assert theory.corrected_13(beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9, abs=0)
 
 
 def test_printed_13_at_the_class_b_point():
@@ -201,11 +201,11 @@ def test_printed_13_at_the_class_b_point():
 def test_sympy_forms_agree_with_the_integrals(beta):
     functions, _ = theory.derived_forms()
     values = theory.harmonics_at_rho(beta, RHO, PEAK)
-    assert functions["dc"](beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9)
-    assert functions["first"](beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9)
-    assert functions["second"](beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9)
+    assert functions["dc"](beta, PEAK, RHO) == pytest.approx(values.dc, rel=1e-9, abs=0)
+    assert functions["first"](beta, PEAK, RHO) == pytest.approx(values.first, rel=1e-9, abs=0)
+    assert functions["second"](beta, PEAK, RHO) == pytest.approx(values.second, rel=1e-9, abs=0)
     assert functions["third"](beta, PEAK, RHO) == pytest.approx(values.third, rel=1e-9, abs=1e-12)
-    assert functions["rho"](beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9)
+    assert functions["rho"](beta, PEAK, values.third) == pytest.approx(RHO, rel=1e-9, abs=0)
 
 
 def test_integrals_match_a_sampled_waveform():
@@ -219,7 +219,7 @@ def test_integrals_match_a_sampled_waveform():
 
 def test_requested_third_harmonic_is_met():
     for beta in BETAS:
-        assert theory.current_harmonics(beta, third=-0.1, peak=PEAK).third == pytest.approx(-0.1, rel=1e-9)
+        assert theory.current_harmonics(beta, third=-0.1, peak=PEAK).third == pytest.approx(-0.1, rel=1e-9, abs=0)
 
 
 def test_class_a_end_of_the_range():
@@ -231,26 +231,26 @@ def test_class_a_end_of_the_range():
 
 def test_sweep_corner_is_class_f():
     sweep = theory.resistive_sweep(-1.0, 1.0)
-    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3), rel=1e-9)
-    assert float(sweep.load) == pytest.approx(2 / ROOT3, rel=1e-9)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3), rel=1e-9, abs=0)
+    assert float(sweep.load) == pytest.approx(2 / ROOT3, rel=1e-9, abs=0)
 
 
 def test_resistive_third_against_a_hand_calculation():
     # At beta = pi, rho = -2 I_F3 / I_m, and Z_F3 = Z_o with R_opt = 2 Z_o gives I_F3 = delta k3 I_m
     rho = 2 * (2 / ROOT3) / 6
     sweep = theory.resistive_sweep(-1.0, 0.0)
-    assert float(sweep.third) == pytest.approx(-rho / 2, rel=1e-9)
-    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3) * (1 + rho) / (1 + 4 * rho / 3), rel=1e-9)
-    assert float(sweep.load) == pytest.approx((2 / ROOT3) / (1 + rho), rel=1e-9)
+    assert float(sweep.third) == pytest.approx(-rho / 2, rel=1e-9, abs=0)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / (2 * ROOT3) * (1 + rho) / (1 + 4 * rho / 3), rel=1e-9, abs=0)
+    assert float(sweep.load) == pytest.approx((2 / ROOT3) / (1 + rho), rel=1e-9, abs=0)
 
 
 def test_resistive_second_meets_its_load():
     sweep = theory.resistive_sweep(0.0, 1.0)
     k2, delta = float(sweep.k2), float(sweep.delta)
-    assert delta == pytest.approx(float(theory.gain_function(k2, -1.0 / 6.0)))
+    assert delta == pytest.approx(float(theory.gain_function(k2, -1.0 / 6.0)), rel=1e-6, abs=0)
     second = 2 / (3 * math.pi)
-    assert delta * 50.0 * k2 / second == pytest.approx(50.0, rel=1e-9)
-    assert float(sweep.efficiency) == pytest.approx(math.pi / 4 * float(sweep.load), rel=1e-9)
+    assert delta * 50.0 * k2 / second == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert float(sweep.efficiency) == pytest.approx(math.pi / 4 * float(sweep.load), rel=1e-9, abs=0)
 
 
 def test_paper_combined_load_follows_from_an_open_third_current():
@@ -334,7 +334,7 @@ def test_bad_numbers_fail(name, value):
 
 def test_third_harmonic_region_edges():
     edge = theory.third_region(2 / ROOT3, -1.0 / 6.0)
-    assert edge == pytest.approx(-1 / (3 * ROOT3))
+    assert edge == pytest.approx(-1 / (3 * ROOT3), rel=1e-6, abs=0)
     theory.point(third=edge * (1 - 1e-6))
     with pytest.raises(theory.TheoryError, match="region of equation"):
         theory.point(third=edge * (1 + 1e-6))

@@ -244,7 +244,7 @@ def print_record(record):
     print()
     print("Current-generator plane")
     for name, key, note in (("C_ds", "c_ds_f", "equations"), ("C_ds built", "c_ds_built_f", "with C_pad as solved"),
-                            ("C_dev", None, "device at tt"), ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3"),
+                            ("C_dev", None, "device at tt"), ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3, and across L3"),
                             ("C_wire", "c_wire_f", "estimate"), ("C_pad", "c_pad_f", "cap_cmim, solved last")):
         value = record["c_dev_f"]["tt"] if key is None else record[key]
         print(f"  {name:<10} {femto(value)}  {note}")

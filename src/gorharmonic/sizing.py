@@ -287,10 +287,10 @@ def read_capacitance(design, corners, folder, width, jobs):
                                corners, folder / "cdev", design["f0"], jobs=jobs, kit=design["kit"])
 
 
-def coil_maker(design, process, largest=None):
+def coil_maker(design, process):
     """Coils synthesised from the spiral model, one geometry per inductance asked for."""
     f0 = design["f0"]
-    largest = design["spirals"]["largest_outer"] if largest is None else largest
+    largest = design["spirals"]["largest_outer"]
     least = design["spirals"]["resonance_margin"] * 3.0 * f0
     made = {}
 
@@ -346,12 +346,13 @@ def largest_c2(design, c_dev, make):
     while c2 - C2_COARSE >= C2_FLOOR:
         c2 = round((c2 - C2_COARSE) / C2_STEP) * C2_STEP
         if meets(design, c_dev, make, c2):
+            found = c2
             for finer in range(1, round(C2_COARSE / C2_STEP)):
-                trial = c2 + finer * C2_STEP
+                trial = round((c2 + finer * C2_STEP) / C2_STEP) * C2_STEP
                 if trial >= upper or not meets(design, c_dev, make, trial):
                     break
-                c2 = trial
-            return c2
+                found = trial
+            return found
         upper = c2
     return None
 
@@ -368,11 +369,15 @@ def choose_load(design, c_dev, make):
         table.append(row)
     if all("reason" in row for row in table):
         raise network.NetworkError(f"no candidate R_load gives a network: {table[0]['reason']}")
+    return nearest_meeting(table, design["drain"]["r_load"]), table
+
+
+def nearest_meeting(table, nominal):
+    """The candidate R_load that meets the bound nearest the design's, the lower on a tie, or None."""
     meeting = [row["r_load_ohm"] for row in table if row["meets"]]
     if not meeting:
-        return None, table
-    nominal = design["drain"]["r_load"]
-    return min(meeting, key=lambda value: (abs(value - nominal), value)), table
+        return None
+    return min(meeting, key=lambda value: (abs(value - nominal), value))
 
 
 def termination_rows(found, r_load):
@@ -501,7 +506,8 @@ def make_record(design, process, readings, width, current, capability, gate_peak
     nodes = design.nodes()
     values, section = sized.values, sized.section
     spirals = {name: spiral_entry(coil, design, process) for name, (_, _, coil) in sized.coils.items()}
-    drain_ends = sum(sized.coils[name][2].end for name in ("L1", "L2", "L3"))
+    # Count L3's own across capacitance too, because its far end is at AC ground
+    drain_ends = sum(sized.coils[name][2].end for name in ("L1", "L2", "L3")) + sized.coils["L3"][2].across
     return {
         "about": "sizing record written by gorharmonic size; make rebuilds it, never edit it by hand",
         "version": RECORD_VERSION,
