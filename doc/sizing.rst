@@ -60,7 +60,10 @@ C_spiral is the capacitance of the three spiral ends on the drain (L1, L2 and
 L3) and the capacitance across L3, whose far end is at AC ground. C_wire is
 the drain wiring. C_pad is a cap_cmim that is solved last.
 The tool fails when C_pad would be negative, and names the capacitances that
-used up C_ds. The ``drain`` and ``net`` benches read C_dev of their own corner
+used up C_ds. The design gives the C_ds of the closed form. Once the spirals'
+own capacitance is in, L3 and C_pad are solved for the f0 resonance and the
+3f0 open, so the C_ds that is built differs from it, and the record keeps
+both (``c_ds_f`` and ``c_ds_built_f``). The ``drain`` and ``net`` benches read C_dev of their own corner
 from the record, because the probe at the finger terminals carries only the
 device.
 
@@ -112,8 +115,9 @@ The low-pass L-section (shunt C at the load node, series L to the output)
 takes the required load down to 50 ohm. The high-pass form (shunt L, series C)
 is an option, ``--section highpass``. The series resistance of the section's
 inductor, w0 L / Q, is part of the solution, so the load node sees a real
-R_load and not the value that a lossless section would give. Every spiral of
-the network carries the same series resistance at f0.
+R_load and not the value that a lossless section would give. The section's
+inductor, like every spiral of the network, carries the series resistance
+that the spiral model gives its geometry at f0.
 
 MIM corners and the 2f0 bound
 -----------------------------

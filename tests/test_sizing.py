@@ -251,6 +251,7 @@ def test_missing_corners_fail(tmp_path):
     (("--c-ds", "200e-15"), "C_pad would be negative"),
 ])
 def test_bad_input_fails(arguments, message, tmp_path):
+    (tmp_path / "record.json").write_text("{}")
     result = size(*arguments, "--out", tmp_path / "record.json", "--corners", LIMITS, "--jobs", 2)
     print(result.stderr)
     assert result.returncode == 2

@@ -307,6 +307,10 @@ def print_rows(rows):
 def run_size(options):
     import json
 
+    # Leave no stale record behind, whatever fails below
+    if options.out.exists():
+        options.out.unlink()
+
     overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "drain.r_load": options.r_load,
                  "section": options.section}
     design = sizing.load_design(options.design, overrides)
@@ -314,10 +318,6 @@ def run_size(options):
         raise sizing.SizingError(f"--jobs must be 1 or more, got {options.jobs}")
     corners = device.locked_corners(options.corners)
     runs = options.runs or options.out.parent / "runs"
-
-    # Refuse before writing, and leave no stale record behind
-    if options.out.exists():
-        options.out.unlink()
     result = sizing.size(design, corners, runs, options.jobs)
     if result.refused:
         print(f"gorharmonic size: refused: {result.refused}")
