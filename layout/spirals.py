@@ -6,6 +6,10 @@ import sys
 
 import pya
 
+# Take the PCell's lead positions from the spiral model
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
+from gorharmonic.spiral import Geometry  # noqa: E402
+
 # Paths come from klayout -rd
 RECORD = globals().get("record", "build/sizing/classf_driver.json")
 OUT = globals().get("out", "build/gds")
@@ -116,26 +120,11 @@ def spiral_cell(layout, name, geometry):
     label(layout, cell, "Metal1", "VSS", vss_x, vss_y + 15.0, 1.0)
 
     # Label both ends on the metal of the PCell's leads
-    width = geometry["w_m"] * 1e6
-    lead = "TopMetal2" if geometry["nr_r"] == 1 else "TopMetal1"
-    offset = (width + geometry["s_m"] * 1e6) / 2 if geometry["nr_r"] <= 2 else None
+    shape = Geometry(geometry["w_m"] * 1e6, geometry["s_m"] * 1e6, geometry["d_m"] * 1e6, geometry["nr_r"])
+    lead = "TopMetal2" if shape.turns == 1 else "TopMetal1"
     for text, sign in (("LA", -1), ("LB", 1)):
-        x = sign * lead_x(geometry) if offset is None else sign * offset
-        label(layout, cell, lead, text, x, 0.0, min(width, 2.0) / 2)
+        label(layout, cell, lead, text, sign * shape.lead_offset, 0.0, min(shape.width, 2.0) / 2)
     return cell
-
-
-def lead_x(geometry):
-    """Centre of the leads that the PCell draws for three or more turns (um)."""
-    width, space = geometry["w_m"] * 1e6, geometry["s_m"] * 1e6
-    root2 = 2 ** 0.5
-    cross = grid_fix(width / root2 + space / 2)
-    via = cross + grid_fix(space * 0.4143) + 0.01 + 0.01
-    return via + width / 2 + space + width
-
-
-def grid_fix(value):
-    return int(value / 0.005 + 0.001) * 0.005
 
 
 def main():

@@ -136,12 +136,17 @@ def distance(first, second, scale):
     return min(by_impedance, by_admittance)
 
 
-def compare(first, second, scale, limit=AGREEMENT_LIMIT):
-    """Greatest distance over the three harmonics, failing past the limit."""
+def worst_distance(first, second, scale):
+    """Greatest distance over the three harmonics, and the harmonic where it lies."""
     distances = [distance(a, b, scale) for a, b in zip(
         (first.fundamental, first.second, first.third), (second.fundamental, second.second, second.third))]
     worst = max(distances)
+    return worst, distances.index(worst) + 1
+
+
+def compare(first, second, scale, limit=AGREEMENT_LIMIT):
+    """Greatest distance over the three harmonics, failing past the limit."""
+    worst, harmonic = worst_distance(first, second, scale)
     if not worst <= limit:
-        harmonic = distances.index(worst) + 1
         raise CheckError(f"the two computations differ by {worst:.3e} at {harmonic} f0, over {limit:g}")
     return worst

@@ -246,8 +246,7 @@ def ideal_rows(form, found, r_load):
 
 def agreement_row(name, first, second, scale, limit):
     try:
-        value = max(ac.distance(a, b, scale) for a, b in zip(
-            (first.fundamental, first.second, first.third), (second.fundamental, second.second, second.third)))
+        value = ac.worst_distance(first, second, scale)[0]
     except ac.CheckError:
         value = math.nan
     return Row(name, value, limit, "below")

@@ -195,11 +195,22 @@ class Geometry:
         return self.turns * self.width + (self.turns - 1) * self.space + LEAD + 1.0
 
     @property
+    def via_offset(self):
+        """Inner edge of the PCell's TopVia2 array at a crossing, from the spiral's axis (um)."""
+        cross = grid_fix(self.width / math.sqrt(2) + self.space / 2)
+        return cross + grid_fix(self.space * 0.4143) + 2 * TURN_STEP
+
+    @property
     def crossover(self):
         """TopMetal1 length of one crossing between turns (um)."""
-        cross = grid_fix(self.width / math.sqrt(2) + self.space / 2)
-        via = cross + grid_fix(self.space * 0.4143) + 2 * TURN_STEP
-        return 2 * (via + self.width)
+        return 2 * (self.via_offset + self.width)
+
+    @property
+    def lead_offset(self):
+        """Centre of each lead from the spiral's axis, as the PCell places LA and LB (um)."""
+        if self.turns <= 2:
+            return (self.width + self.space) / 2
+        return self.via_offset + self.width / 2 + self.space + self.width
 
     @property
     def tm1_length(self):
@@ -211,11 +222,6 @@ class Geometry:
     def crossings(self):
         """Places where TopMetal1 passes under a turn: both leads and every crossover."""
         return 3 * (self.turns - 1)
-
-    @property
-    def footprint(self):
-        """Square that holds the octagon (m2)."""
-        return (self.outer * 1e-6) ** 2
 
     def parameters(self):
         """The PCell's w, s, d and nr_r in metres, as a schematic gives them."""
