@@ -423,8 +423,14 @@ well, which is the third terminal that the kit's LVS deck gives the inductor.
 ``make shield`` runs ``layout/shield_check.py`` on every cell. For every IND
 marker it requires Metal1 under at least 80 % of the marker, every piece of
 it tied to a VSS label, and no hole in any of them, because a hole means a
-ring around it. It fails on a missing marker, an unreadable layout and a
-spiral with no shield.
+ring around it. The shield must also be slotted, because a solid plate
+carries the eddy currents that the slots are there to stop. The check
+shrinks the Metal1 under the marker by 2.005 um (half a 4 um strip and one
+5 nm grid step) with square corners, and any area left fails the marker as
+"shield not slotted". Strips up to 4.01 um wide pass, and the square corners
+keep a strip that meets the frame in a T or an L from leaving area behind.
+It fails on a missing marker, an unreadable layout and a spiral with no
+shield.
 
 Extraction
 ~~~~~~~~~~

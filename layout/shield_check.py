@@ -1,5 +1,6 @@
 # Ground shield check under the spirals
 
+import math
 import os
 import sys
 
@@ -18,6 +19,14 @@ NET = "VSS"
 COVERAGE_NUMERATOR = 4
 COVERAGE_DENOMINATOR = 5
 
+# Widest shield strip (um) and the layout grid it is drawn on
+STRIP_WIDTH = 4.0
+GRID = 0.005
+
+# Size with square corners, because a round or cut corner leaves metal where
+# a strip meets the frame in a T or an L
+SQUARE_CORNERS = 2
+
 
 class CheckError(Exception):
     pass
@@ -26,6 +35,12 @@ class CheckError(Exception):
 def percent(part, whole):
     """Percentage cut down to 0.1 %, so a failing coverage is never printed as 80.0 %."""
     return f"{1000 * part // whole / 10:.1f}"
+
+
+def square_microns(area, dbu):
+    """Area in um2 rounded up to 0.01, so a sliver of wide metal is never printed as 0.00."""
+    hundredths = math.ceil(round(area * dbu * dbu * 100, 6))
+    return f"{hundredths / 100:.2f}"
 
 
 def plural(count, word):
@@ -80,7 +95,12 @@ def judge(number, marker, metal1, labels, name, dbu):
     """Result line and pass flag for one merged IND marker."""
     footprint = pya.Region(marker)
     marker_area = footprint.area()
-    covered_area = (metal1 & footprint).area()
+    covered = metal1 & footprint
+    covered_area = covered.area()
+
+    # Shrink the shield by half a strip and one grid step, so only metal wider than a strip is left
+    shrink = round((STRIP_WIDTH / 2 + GRID) / dbu)
+    wide_area = covered.sized(-shrink, SQUARE_CORNERS).area()
 
     # Find untied pieces and rings among the Metal1 under the marker
     pieces = list(metal1.overlapping(footprint).each())
@@ -98,6 +118,9 @@ def judge(number, marker, metal1, labels, name, dbu):
         reasons.append(f"{len(untied)} shield pieces not tied to VSS ({untied_area:.1f} um2)")
     if loops:
         reasons.append("closed loop in the shield")
+    if wide_area:
+        reasons.append(f"shield not slotted ({square_microns(wide_area, dbu)} um2 of Metal1 "
+                       f"wider than a {STRIP_WIDTH:.1f} um strip)")
 
     centre = marker.bbox().center()
     tied = len(pieces) - len(untied)
@@ -105,9 +128,12 @@ def judge(number, marker, metal1, labels, name, dbu):
     if untied:
         tie_text = f"{tied} of {len(pieces)} shield pieces tied to VSS"
     loop_text = plural(len(loops), "closed loop") if loops else "no closed loop"
+    slot_text = ""
+    if covered_area:
+        slot_text = "not slotted, " if wide_area else "slotted, "
     verdict = "FAIL: " + ", ".join(reasons) if reasons else "pass"
     line = (f"shield check: {name} marker {number} at ({centre.x * dbu:.2f}, {centre.y * dbu:.2f}) um: "
-            f"coverage {percent(covered_area, marker_area)} %, {tie_text}, {loop_text}: {verdict}")
+            f"coverage {percent(covered_area, marker_area)} %, {slot_text}{tie_text}, {loop_text}: {verdict}")
     return line, not reasons
 
 

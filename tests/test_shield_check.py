@@ -1,5 +1,6 @@
 # Ground shield check tests
 
+import math
 import os
 import re
 import shutil
@@ -14,6 +15,8 @@ CASES = ROOT / "tests" / "cases" / "shield_cases.py"
 GDS = ROOT / "build" / "gds"
 REAL_CELLS = ["spiral_l1", "spiral_l2", "spiral_l3", "spiral_lm"]
 LIMIT = 80.0
+DIAMETER = 100.0
+SHRINK = 2.005
 
 
 def klayout(script, folder, **variables):
@@ -67,6 +70,7 @@ def test_shielded_case_passes(cases, tmp_path):
     assert last_line(result) == "shield check: pass (1 spiral)"
     [line] = marker_lines(result)
     assert line.endswith("1 shield piece tied to VSS, no closed loop: pass")
+    assert ", slotted, " in line
     assert coverage(line) >= LIMIT
 
 
@@ -101,6 +105,36 @@ def test_coverage_just_over_the_limit_passes(cases, tmp_path):
     [line] = marker_lines(result)
     assert LIMIT <= coverage(line) <= LIMIT + 1.05
     assert line.endswith(": pass")
+
+
+def not_slotted_area(line):
+    found = re.search(r"FAIL: .*shield not slotted \((\d+\.\d\d) um2 of Metal1 wider than a 4\.0 um strip\)", line)
+    assert found, f"no slot failure in {line!r}"
+    return float(found.group(1))
+
+
+def test_solid_plate_fails_as_not_slotted(cases, tmp_path):
+    result = check(cases / "solid_plate.gds", tmp_path)
+    assert result.returncode == 1
+    assert last_line(result) == "shield check: FAIL (1 of 1 spiral)"
+    [line] = marker_lines(result)
+    assert coverage(line) == 100.0
+    assert ", not slotted, 1 shield piece tied to VSS, no closed loop: FAIL: " in line
+
+    # Expect the marker octagon less half a strip and a grid step all round
+    across = DIAMETER - 2 * SHRINK
+    octagon_area = 8 * (across / 2) ** 2 * math.tan(math.pi / 8)
+    assert abs(not_slotted_area(line) - octagon_area) < 1.0
+
+
+def test_strips_one_grid_step_too_wide_fail(cases, tmp_path):
+    result = check(cases / "wide_strips.gds", tmp_path)
+    assert result.returncode == 1
+    assert last_line(result) == "shield check: FAIL (1 of 1 spiral)"
+    [line] = marker_lines(result)
+    assert coverage(line) >= LIMIT
+    assert ", not slotted, 1 shield piece tied to VSS, no closed loop: FAIL: shield not slotted (" in line
+    assert 0 < not_slotted_area(line) < 10.0
 
 
 @pytest.mark.parametrize("path, phrase", [
@@ -150,4 +184,5 @@ def test_built_spiral_cells_pass(tmp_path, name):
     assert last_line(result) == "shield check: pass (1 spiral)"
     [line] = marker_lines(result)
     assert line.startswith(f"shield check: {name} marker 1 ")
+    assert ", slotted, " in line
     assert coverage(line) >= LIMIT

@@ -25,6 +25,9 @@ CORNER_GAP = 2.0
 LABEL_HALF = 1.0
 SECOND_SPIRAL_X = 200.0
 
+# One grid step wider than the widest strip that the check takes (4.01 um)
+WIDE_STRIP = 4.015
+
 # Coverage targets either side of the check's 80 % limit
 TARGETS = {"coverage_79": 0.79, "coverage_81": 0.81}
 SLOT_RANGE = (0.5, 2.0)
@@ -49,22 +52,22 @@ def box(x1, y1, x2, y2):
     return pya.Box(dbu(min(x1, x2)), dbu(min(y1, y2)), dbu(max(x1, x2)), dbu(max(y1, y2)))
 
 
-def sector_strips(half, slot):
+def sector_strips(half, slot, strip):
     """Horizontal strips of the left sector, clear of both diagonals by one slot."""
     strips = pya.Region()
     y = -half + slot
-    while y + STRIP <= half - slot:
-        end = -(max(abs(y), abs(y + STRIP)) + slot)
-        if end + half >= STRIP:
-            strips.insert(box(-half, y, end, y + STRIP))
-        y += STRIP + slot
+    while y + strip <= half - slot:
+        end = -(max(abs(y), abs(y + strip)) + slot)
+        if end + half >= strip:
+            strips.insert(box(-half, y, end, y + strip))
+        y += strip + slot
     return strips
 
 
-def shield(slot=SLOT, closed=False):
+def shield(slot=SLOT, closed=False, strip=STRIP):
     """Strips in four sectors under the octagon, joined by a frame open at the bottom-left corner."""
     half = DIAMETER / 2
-    left = sector_strips(half, slot)
+    left = sector_strips(half, slot, strip)
 
     # Turn the left sector into the other three
     strips = pya.Region()
@@ -79,6 +82,12 @@ def shield(slot=SLOT, closed=False):
     frame.insert(box(half, -half - FRAME, half + FRAME, half))
     frame.insert(box(-half + gap, -half - FRAME, half, -half))
     return strips + frame
+
+
+def plate():
+    """Solid Metal1 over the marker and the frame, with no slot."""
+    half = DIAMETER / 2 + FRAME
+    return pya.Region(box(-half, -half, half, half))
 
 
 def coverage(metal):
@@ -178,6 +187,10 @@ def main():
     write(single("no_marker", shield(), marker=False), "no_marker", "shield without an IND layer")
     write(two_spirals(), "two_spirals_one_bare", f"shielded at x 0 um, bare at x {SECOND_SPIRAL_X:.0f} um")
     write(two_top_cells(), "two_top_cells", "top cells shielded and loose")
+    write(single("solid_plate", plate()), "solid_plate", "unslotted Metal1 plate tied to VSS")
+    wide = shield(strip=WIDE_STRIP)
+    write(single("wide_strips", wide), "wide_strips",
+          f"strips {WIDE_STRIP:.3f} um, coverage {100 * coverage(wide):.3f} %")
 
     # Search slot widths for the coverage cases
     for name, target in TARGETS.items():
