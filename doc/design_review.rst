@@ -15,7 +15,9 @@ held with only the requirements, the plan and the feasibility benches in hand.
 Finding 27 comes from a comparison of the spiral model with a published
 measurement, findings 28 and 33 from a reading of the sizing tool against its
 own output, and findings 29 to 32 from one review of the plan changes that
-followed, with a third feasibility run of the whole driver in hand.
+followed, with a third feasibility run of the whole driver in hand. Finding 34
+comes from a probe of the shield check with a case it should fail, and
+finding 35 from running the tool as a new user would.
 
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose covering part is not built yet says so,
@@ -465,3 +467,23 @@ and the part stands in ``signoff/pending`` under the key given.
        (every spiral cell written with freq = 5.8e9) and
        ``tests/test_spiral_cells.py`` (the schematic and the extracted
        netlists carry the record's f0).
+   * - 34
+     - The shield check passed a solid, unslotted Metal1 plate under a spiral,
+       because a ring was the only loop it looked for.
+     - medium
+     - The check fails a shield that is not slotted.
+     - ``tests/test_shield_check.py`` ``test_solid_plate_fails_as_not_slotted``
+       and ``test_strips_one_grid_step_too_wide_fail`` (strips of 4.015 um),
+       with the four spiral cells still passing (``make shield``) and
+       ``shield_deleted`` still caught by ``signoff run``.
+   * - 35
+     - ``gorharmonic size --design F --out F`` deleted the design file before
+       any check, and ``--f0 0 --out G`` deleted G.
+     - high
+     - The record goes through a staged file that is renamed after every row
+       passed, only a file with the tool's own ``about`` line is ever
+       removed, and ``--out`` equal to an input is refused.
+     - ``tests/test_cli.py`` (each case, a foreign file left alone, the
+       staged file gone after every kind of failure, exit statuses 0 to 3),
+       with the theory guards and the input ranges in ``tests/test_theory.py``
+       and ``tests/test_sizing.py``.

@@ -200,12 +200,56 @@ sizes the embedded 2.44 GHz driver, which is the same design as
    * - ``--runs DIR``
      - folder of the ngspice runs (``runs`` beside the record)
    * - ``--jobs N``
-     - ngspice runs at once, one thread each
+     - ngspice runs at once, one thread each, capped at the usable cores and at
+       the 13 corners with a notice
 
-The exit status is 0 when the record is written, 1 when the acceptance fails
-or the bound refuses the design, and 2 on bad input, a missing tool or a kit
-that is not under PDK_ROOT. A refusal or a failure removes any earlier record,
-so no later stage reads a stale one.
+The record is written to a staged file beside ``--out`` and renamed into
+place only after every row has passed. ``--out`` must not be a folder, the
+design file or the limits file, and an existing file at ``--out`` is replaced
+only when it is a record of the tool (its ``about`` line). Any other file is
+left as it is and the command stops with status 2 before it sizes anything.
+When the sizing fails after its inputs were read, an earlier record of the
+tool's own is removed, so no later stage reads a stale one.
+
+Both ``gorharmonic size`` and ``gorharmonic theory`` end with one of these
+exit statuses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Status
+     - Meaning
+   * - 0
+     - success, the record is written (size) or the acceptance passed (theory)
+   * - 1
+     - an acceptance row or a sized-network row missed, or the 2f0 bound
+       refused the design
+   * - 2
+     - bad input or an environment problem: a value out of range, an
+       unreadable, unwritable or garbled file, a missing tool (ngspice) or a
+       kit that is not under PDK_ROOT
+   * - 3
+     - an unexpected failure in the tool, printed with its traceback
+
+Values outside these ranges are refused with the range, so that a unit slip
+(``--f0 2.44``, ``--c2 100``) fails by name. The MIM and device ranges are
+those of the kit's own cap_cmim and sg13_lv_nmos PCells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Range
+   * - ``f0``
+     - 300 MHz to 6 GHz (the ISM bands from 433 MHz to 5.8 GHz)
+   * - ``c2``, ``drain.c_ds``
+     - 1 fF to 8 pF (one cap_cmim)
+   * - ``drain.r_load`` and every candidate
+     - 10 ohm to 2 kohm (an L-section to 50 ohm with a loaded Q of at most 6.2)
+   * - ``device.length``
+     - 0.13 um to 10 um
+   * - ``device.fingers``
+     - 1 to 100
 
 The design file
 ---------------

@@ -44,8 +44,31 @@ equation symbolically (``theory.derived_forms``), and the tests compare the
 printed forms, the sympy forms and the integrals.
 
 No rho can set I_F3 at beta = 56.63 and 84.47 degrees, where the gamma_3 part
-of equation (11) has no third harmonic. The tool fails there, and the
-harmonics plot starts at 108 degrees (0.6 pi).
+of equation (11) has no third harmonic. The tool fails there.
+
+I_m is the peak current that the device is sized for, so after rho is solved
+the drain current over the conduction window must stay within 0 and
+I_m (1 + 1e-6). The tool finds the extremes from the slope of equation (11),
+which vanishes at theta = 0, at the window's edge and where
+sin^2 theta = (3 - (1 + rho) / (3 rho (1 - cos(beta/2)))) / 4, and it refuses a
+selected point outside these bounds with its conduction angle. Near 84.47
+degrees rho grows without bound (148.36 at 85 degrees, where the pulse peaks
+at 90.7 I_m).
+
+With the third harmonic open the pulse holds from 148.3 to 300.0 degrees and
+from 357.6 to 360 degrees, to the 0.1 degree that ``tests/test_theory.py``
+checks. Between 300 and 357.6 degrees it falls below zero at the window's edge
+(by 7e-5 I_m at 350 degrees). At beta = pi the pulse holds for I_F3 down to
+-I_m/16, where rho = 1/8. The harmonics table and its plot take the open
+third. They start at the first angle of their grid above 108 degrees at which
+the pulse holds (150.5 degrees with the default 21 points, as
+``gorharmonic theory`` prints it) and leave the refused angles blank.
+
+The sweep of section III keeps the paper's I_m, the current at theta = 0,
+because its efficiency and Z_F1 / R_opt figures are quoted on that scale. Where
+the third harmonic is drawn the pulse peaks above it (1.2554 I_m with the
+third at the centre and the second shorted), and ``gorharmonic theory`` prints
+that peak for each point it lists.
 
 Efficiency and fundamental load
 -------------------------------
@@ -69,9 +92,15 @@ class-F value of -1/6.
 The loads are in ohms, so the sweep needs the class-B optimum load R_opt in
 ohms as well. The paper does not state it. The default is R_opt = 100 ohm,
 that is (V_dc - V_k) / I_m = Z_o, which is the scale at which the paper's
-third-harmonic figures come out. Change it with ``--r-opt``. A point whose
-second-harmonic load needs k2 above 1 or a negative I_F2 (at conduction angles
-near class A) is left blank in the maps and counted in the printout.
+third-harmonic figures come out. Change it with ``--r-opt``. A sweep with a
+point whose second-harmonic load needs k2 above 1 or a negative I_F2 (at
+conduction angles near class A), or whose third needs a positive k3, is
+refused with the count of such points and the first of them, because a map
+with holes in it would be read as a result.
+
+k2 and k3 are held within -1 and 1. There delta stays at 1/3 or more, while
+beyond it a harmonic swings the drain further than the fundamental and delta
+falls towards zero (1e-30 at k2 = 1e30).
 
 Running the tool
 ----------------
@@ -79,8 +108,8 @@ Running the tool
 Run ``gorharmonic theory`` (or ``make theory``, which keeps the printout and
 the plots in ``build/theory/``). It prints the acceptance table, the selected
 point, the cross-check, the comparison with the paper and the corners of the
-sweep, and it exits with 1 when an acceptance value or the cross-check fails
-and with 2 on bad input.
+sweep, and it exits with 1 when an acceptance value or the cross-check fails,
+2 on bad input and 3 on an unexpected failure.
 
 =================  ==========================================  =========
 Option             Meaning                                     Default

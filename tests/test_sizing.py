@@ -77,6 +77,40 @@ def test_bad_design_fails(overrides, message):
         sizing.load_design(None, overrides)
 
 
+@pytest.mark.parametrize("key, inside, past", [
+    ("f0", 6e9, 6.001e9), ("f0", 300e6, 299.9e6),
+    ("c2", 8e-12, 8.001e-12), ("c2", 1e-15, 0.999e-15),
+    ("drain.c_ds", 8e-12, 8.001e-12), ("drain.c_ds", 1e-15, 0.999e-15),
+    ("drain.r_load", 2000.0, 2000.1), ("drain.r_load", 10.0, 9.99),
+    ("device.length", 10e-6, 10.01e-6), ("device.length", 0.13e-6, 0.129e-6),
+    ("device.fingers", 100, 101), ("device.fingers", 1, 0),
+])
+def test_plausible_ranges_just_inside_and_past(key, inside, past):
+    sizing.load_design(None, {key: inside})
+    with pytest.raises(sizing.SizingError, match=f"{key} = .* lies outside"):
+        sizing.load_design(None, {key: past})
+
+
+def test_candidates_held_to_the_load_range():
+    sizing.load_design(None, {"drain.r_load_candidates": [10.0, 2000.0]})
+    with pytest.raises(sizing.SizingError, match="drain.r_load_candidates = 2500 ohm lies outside"):
+        sizing.load_design(None, {"drain.r_load_candidates": [150.0, 2500.0]})
+
+
+def test_plausible_ranges_are_the_kit_pcells():
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+    values = json.loads((tech / "sg13g2_tech.json").read_text())["techParams"]
+
+    def number(text):
+        scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+    print({key: values[key] for key in ("cmim_minC", "cmim_maxC", "nmos_minL", "nmos_maxL", "nmos_maxNG")})
+    assert sizing.MIM_RANGE == pytest.approx((number(values["cmim_minC"]), number(values["cmim_maxC"])), rel=1e-12)
+    assert sizing.LENGTH_RANGE == pytest.approx((number(values["nmos_minL"]), number(values["nmos_maxL"])), rel=1e-12)
+    assert sizing.FINGERS_RANGE[1] == int(values["nmos_maxNG"])
+
+
 def test_resonance_margin_of_one_passes():
     assert sizing.load_design(None, {"spirals.resonance_margin": 1.0})["spirals"]["resonance_margin"] == 1.0
 
@@ -255,9 +289,9 @@ def test_refusal_names_the_largest_c2(tmp_path):
     assert narrowed.count("550.0") == 2
     design.write_text(narrowed)
 
-    # A stale record must not survive a refusal
+    # A stale record of the tool's own must not survive a refusal
     out = tmp_path / "classf_driver.json"
-    out.write_text("{}")
+    out.write_text(json.dumps({"about": sizing.ABOUT}))
     result = size("--design", design, "--c2", "160e-15", "--out", out, "--jobs", 2, "--corners", LIMITS)
     print(result.stdout)
     assert result.returncode == 1
@@ -328,7 +362,7 @@ def test_missing_corners_fail(tmp_path):
     (("--c-ds", "200e-15"), "C_pad would be negative"),
 ])
 def test_bad_input_fails(arguments, message, tmp_path):
-    (tmp_path / "record.json").write_text("{}")
+    (tmp_path / "record.json").write_text(json.dumps({"about": sizing.ABOUT}))
     result = size(*arguments, "--out", tmp_path / "record.json", "--corners", LIMITS, "--jobs", 2)
     print(result.stderr)
     assert result.returncode == 2

@@ -218,8 +218,10 @@ def test_integrals_match_a_sampled_waveform():
 
 
 def test_requested_third_harmonic_is_met():
+    # Solve rho alone here; at most of these angles the pulse rises above I_m
     for beta in BETAS:
-        assert theory.current_harmonics(beta, third=-0.1, peak=PEAK).third == pytest.approx(-0.1, rel=1e-9, abs=0)
+        values = theory.current_harmonics(beta, third=-0.1, peak=PEAK, bounded=False)
+        assert values.third == pytest.approx(-0.1, rel=1e-9, abs=0)
 
 
 def test_class_a_end_of_the_range():
@@ -283,9 +285,23 @@ def test_sweep_rejects_reflections_off_the_paths():
 def test_sweep_tables():
     tables = theory.sweep_tables(points=5)
     assert tables.delta_map.shape == (9, 9)
-    assert tables.harmonics.shape == (3, 20, 4)
+    assert tables.harmonics.shape[0] == 1 and tables.harmonics.shape[2] == 4
+    assert tables.harmonics.shape[1] == tables.beta_axis.size <= 20
     assert tables.sweep.efficiency.shape == (5, 5)
     assert not np.any(np.isnan(tables.sweep.efficiency))
+
+
+def test_sweep_peak_by_hand():
+    # Third at the centre, second short: rho = 2 (2/sqrt 3)/6, and the slope of
+    # (1 + rho) cos - rho cos 3 theta vanishes where sin^2 = (3 - (1 + rho)/(3 rho))/4
+    rho = 2 * (2 / ROOT3) / 6
+    square = (3 - (1 + rho) / (3 * rho)) / 4
+    cosine = math.sqrt(1 - square)
+    by_hand = (1 + rho) * cosine - rho * (4 * cosine**3 - 3 * cosine)
+    print(f"peak {by_hand:.6f} I_m by hand")
+    assert float(theory.resistive_sweep(-1.0, 0.0).peak) == pytest.approx(by_hand, rel=1e-12, abs=0)
+    assert by_hand == pytest.approx(1.2554, abs=1e-4)
+    assert float(theory.resistive_sweep(-1.0, 1.0).peak) == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 def test_comparison_rows():
@@ -304,7 +320,110 @@ def test_beta_outside_the_range_fails(beta):
 
 def test_beta_at_both_ends():
     theory.current_harmonics(2 * math.pi)
-    theory.current_harmonics(1e-3)
+    theory.current_harmonics(1e-3, bounded=False)
+
+
+# Pulse of equation (11) within [0, I_m]
+
+def sampled_extremes(beta, rho):
+    theta = np.linspace(-0.5 * beta, 0.5 * beta, 400001)[1:-1]
+    current = theory.drain_current(theta, beta, rho)
+    return current.min(), current.max()
+
+
+@pytest.mark.parametrize("degrees, rho", [(85, 148.358807), (120, 0.70502), (180, 0.3849), (234, 0.0046),
+                                          (300, -0.05), (180, 0.0), (360, 0.2)])
+def test_pulse_extremes_against_a_sampled_pulse(degrees, rho):
+    beta = math.radians(degrees)
+    least, greatest = theory.pulse_extremes(beta, rho)
+    sampled_least, sampled_greatest = sampled_extremes(beta, rho)
+    print(f"beta {degrees} deg, rho {rho}: {least:.6f} to {greatest:.6f}, sampled "
+          f"{sampled_least:.6f} to {sampled_greatest:.6f}")
+    assert greatest == pytest.approx(sampled_greatest, rel=1e-6, abs=1e-9)
+    # The least can be a limit at the window edge, which the samples reach only within a step
+    assert least == pytest.approx(sampled_least, rel=0, abs=1e-4)
+
+
+def test_class_b_pulse_holds_up_to_a_sixteenth():
+    # At beta = pi the pulse is (1 + rho) cos - rho cos 3 theta with rho = -2 I_F3 / I_m; its slope
+    # first turns at theta = 0 when rho = 1/8, so I_F3 = -I_m/16 is the last that peaks at I_m
+    theory.current_harmonics(math.pi, third=-1 / 16)
+    theory.current_harmonics(math.pi, third=-1 / 16 * (1 - 1e-9))
+    with pytest.raises(theory.TheoryError, match=r"beta = 180 degrees .* peaks at 1\.000"):
+        theory.current_harmonics(math.pi, third=-1 / 16 - 0.002)
+
+
+def test_pulse_just_past_each_bound_fails():
+    # Above: a peak of I_m (1 + 1e-6) passes and one of I_m (1 + 2e-6) fails; below: -1e-6 I_m and -2e-6 I_m
+    def peak_of(rho):
+        return theory.pulse_extremes(math.pi, rho)[1] - 1.0
+
+    from scipy.optimize import brentq
+
+    inside = brentq(lambda rho: peak_of(rho) - 0.9e-6, 0.125, 0.2, xtol=1e-15)
+    past = brentq(lambda rho: peak_of(rho) - 1.1e-6, 0.125, 0.2, xtol=1e-15)
+    theory.check_pulse(math.pi, inside)
+    with pytest.raises(theory.TheoryError, match="above I_m"):
+        theory.check_pulse(math.pi, past)
+
+    # At beta = 2 pi the pulse falls to -rho at the window's edge for a negative rho
+    theory.check_pulse(2 * math.pi, -0.9e-6)
+    with pytest.raises(theory.TheoryError, match="below zero"):
+        theory.check_pulse(2 * math.pi, -1.1e-6)
+
+
+@pytest.mark.parametrize("degrees, third, phrase", [(85, 0.0, "peaks at 90.71"), (120, 0.0, "peaks at 1.2716"),
+                                                    (234, -0.05, "below zero"), (180, -0.1, "peaks at 1.0392")])
+def test_point_outside_the_pulse_bounds_is_refused(degrees, third, phrase):
+    with pytest.raises(theory.TheoryError, match=f"beta = {degrees} degrees") as raised:
+        theory.point(math.radians(degrees), third=third, k3=-0.1 if degrees == 234 else theory.CLASS_F_K3)
+    assert phrase in str(raised.value)
+
+
+@pytest.mark.parametrize("degrees, holds", [(148.2, False), (148.4, True), (299.9, True), (300.1, False),
+                                             (357.5, False), (357.7, True)])
+def test_open_third_pulse_holds_between(degrees, holds):
+    beta = math.radians(degrees)
+    least, greatest = theory.pulse_extremes(beta, theory.rho_for_third(beta, 0.0))
+    print(f"beta {degrees} deg: {least:.3e} to {greatest:.9f} I_m")
+    assert (least >= -theory.PULSE_SLACK and greatest <= 1 + theory.PULSE_SLACK) == holds
+
+
+def test_open_third_pulse_below_zero_at_350_degrees():
+    beta = math.radians(350)
+    least = theory.pulse_extremes(beta, theory.rho_for_third(beta, 0.0))[0]
+    assert least == pytest.approx(-7.2e-5, abs=0.1e-5)
+
+
+def test_harmonics_table_starts_where_the_pulse_holds():
+    tables = theory.sweep_tables(points=21)
+    first = tables.beta_axis[0]
+    print(f"table from {math.degrees(first):.2f} deg, {tables.beta_axis.size} angles")
+    assert np.all(np.isfinite(tables.harmonics[0, 0]))
+    low, high = theory.pulse_extremes(first, theory.rho_for_third(first, 0.0))
+    assert high <= 1 + theory.PULSE_SLACK and low >= -theory.PULSE_SLACK
+
+    # The grid angle below the first is refused, and every blank is a refused angle
+    step = tables.beta_axis[1] - first
+    below = first - step
+    assert below >= theory.BETA_TABLE_START - 1e-12
+    with pytest.raises(theory.TheoryError, match="above I_m"):
+        theory.current_harmonics(below)
+    for angle, values in zip(tables.beta_axis, tables.harmonics[0]):
+        if np.isnan(values[0]):
+            with pytest.raises(theory.TheoryError):
+                theory.current_harmonics(angle)
+
+
+# k2 and k3 where delta is defined
+
+@pytest.mark.parametrize("name", ["k2", "k3"])
+def test_coefficients_just_inside_and_past_the_bound(name):
+    theory.point(**{name: 1.0})
+    theory.point(**{name: -1.0})
+    for value in (1.0 + 1e-9, -1.0 - 1e-9, 1e30):
+        with pytest.raises(theory.TheoryError, match=f"{name} = .* lies outside -1 to 1"):
+            theory.point(**{name: value})
 
 
 def test_beta_where_no_rho_sets_the_third_harmonic_fails():
@@ -335,7 +454,10 @@ def test_bad_numbers_fail(name, value):
 def test_third_harmonic_region_edges():
     edge = theory.third_region(2 / ROOT3, -1.0 / 6.0)
     assert edge == pytest.approx(-1 / (3 * ROOT3), rel=1e-6, abs=0)
-    theory.point(third=edge * (1 - 1e-6))
+
+    # Inside the region, the pulse bound refuses the edge at beta = pi
+    with pytest.raises(theory.TheoryError, match="above I_m"):
+        theory.point(third=edge * (1 - 1e-6))
     with pytest.raises(theory.TheoryError, match="region of equation"):
         theory.point(third=edge * (1 + 1e-6))
     with pytest.raises(theory.TheoryError, match="region of equation"):
@@ -365,17 +487,31 @@ def test_command_prints_the_tables(tmp_path):
 
 
 def test_command_options_move_the_selected_point():
-    result = run_cli("--beta", "234", "--k2", "0.2", "--k3", "-0.1", "--i3", "-0.05", "--vk-ratio", "0.1",
+    result = run_cli("--beta", "234", "--k2", "0.2", "--k3", "-0.1", "--i3", "-0.02", "--vk-ratio", "0.1",
                      "--points", "3")
     assert result.returncode == 0, result.stderr
-    selected = theory.point(math.radians(234), 0.2, -0.1, -0.05, 0.1)
+    selected = theory.point(math.radians(234), 0.2, -0.1, -0.02, 0.1)
     assert f"{selected.efficiency:12.6f}" in result.stdout
 
 
-def test_command_with_a_positive_k3_blanks_the_resistive_third():
+def test_command_with_a_positive_k3_refuses_the_sweep():
     result = run_cli("--k3", "0.1", "--points", "3")
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.count("out of reach at this k3") == 3
+    assert result.returncode == 2
+    assert "6 of 9 sweep points are out of reach" in result.stderr
+    assert "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (("--k2", "1e30"), "k2 = 1e+30 lies outside -1 to 1"),
+    (("--k3", "1e30"), "k3 = 1e+30 lies outside -1 to 1"),
+    (("--beta", "85"), "at beta = 85 degrees the drain current of equation (11)"),
+])
+def test_command_refuses_what_it_accepted_silently(arguments, message):
+    result = run_cli(*arguments, "--points", "3")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "acceptance passed" not in result.stdout
 
 
 @pytest.mark.parametrize("arguments, message", [

@@ -1,13 +1,27 @@
 # gorharmonic command line
 
 import argparse
+import json
 import math
+import os
 import sys
+import tempfile
+import traceback
 from pathlib import Path
 
 import numpy as np
 
 from gorharmonic import ac, device, network, sizing, spice, spiral, theory
+
+# Exit status of both commands
+PASSED = 0
+MISSED = 1
+BAD_INPUT = 2
+UNEXPECTED = 3
+
+
+class InputError(Exception):
+    pass
 
 
 def real(text):
@@ -25,6 +39,16 @@ def whole(text):
         raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}") from None
     if not 2 <= value <= theory.MAX_SWEEP_POINTS:
         raise argparse.ArgumentTypeError(f"expected 2 to {theory.MAX_SWEEP_POINTS}, got {value}")
+    return value
+
+
+def count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"expected a whole number, got {text!r}") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"expected 1 or more, got {value}")
     return value
 
 
@@ -57,7 +81,8 @@ def parser():
     command.add_argument("--out", type=Path, default=Path("build/sizing/classf_driver.json"),
                          help="sizing record to write (build/sizing/classf_driver.json)")
     command.add_argument("--runs", type=Path, help="folder for the ngspice runs (beside the record)")
-    command.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each (1)")
+    command.add_argument("--jobs", type=count, default=1,
+                         help="ngspice runs at once, one thread each, up to the cores and the corners (1)")
     return top
 
 
@@ -128,15 +153,24 @@ def print_sweep(tables):
     print()
     print(f"Sweep at beta = {math.degrees(sweep.beta):g} deg, k3 = {sweep.k3:g} "
           f"({sweep.gamma2.shape[0]} x {sweep.gamma2.shape[1]} points), corners and centre")
-    print(f"  {'gamma2':>7} {'gamma3':>7} {'k2':>9} {'I_F3/I_m':>9} {'efficiency':>11} {'Z_F1/R_opt':>11}")
-    missing = int(np.count_nonzero(np.isnan(sweep.efficiency)))
-    if missing:
-        print(f"  {missing} points out of reach (see the user guide), left blank in the maps")
+    print(f"  {'gamma2':>7} {'gamma3':>7} {'k2':>9} {'I_F3/I_m':>9} {'efficiency':>11} {'Z_F1/R_opt':>11} "
+          f"{'peak/I_m':>9}")
     last = sweep.gamma2.shape[0] - 1
     middle = last // 2
     for i, j in ((0, 0), (0, last), (last, 0), (last, last), (middle, middle)):
         print(f"  {sweep.gamma2[i, j]:>7.3f} {sweep.gamma3[i, j]:>7.3f} {sweep.k2[i, j]:>9.5f} "
-              f"{shown(sweep.third[i, j]):>9.5f} {100 * sweep.efficiency[i, j]:>9.2f} % {sweep.load[i, j]:>11.4f}")
+              f"{shown(sweep.third[i, j]):>9.5f} {100 * sweep.efficiency[i, j]:>9.2f} % {sweep.load[i, j]:>11.4f} "
+              f"{sweep.peak[i, j]:>9.4f}")
+    print(f"  the maps keep I_m of equation (11), the current at theta = 0; the pulse peaks at up to "
+          f"{np.nanmax(sweep.peak):.4f} I_m where the third harmonic is drawn")
+
+
+def print_harmonics(tables):
+    degrees = np.degrees(tables.beta_axis)
+    blank = int(np.count_nonzero(np.isnan(tables.harmonics[0, :, 0])))
+    print()
+    print(f"Harmonics against the conduction angle with the third open: {degrees[0]:.1f} to {degrees[-1]:.1f} deg "
+          f"({degrees.size} angles), {blank} left blank where the pulse leaves [0, I_m]")
 
 
 def plot(tables, folder):
@@ -193,8 +227,23 @@ def plot(tables, folder):
     return written
 
 
+def folder_for(path, flag):
+    """Create a folder that the command writes into, or refuse the path."""
+    if path.exists() and not path.is_dir():
+        raise InputError(f"{flag} {path} is not a folder")
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise InputError(f"cannot create the folder {path} of {flag}: {error.strerror}") from None
+    if not os.access(path, os.W_OK | os.X_OK):
+        raise InputError(f"cannot write into the folder {path} of {flag}")
+    return path
+
+
 def run_theory(options):
     # Settle every input before anything is printed
+    if options.plot:
+        folder_for(options.plot, "--plot")
     beta = theory.check_beta(math.radians(options.beta))
     selected = theory.point(beta, options.k2, options.k3, options.i3, options.vk_ratio, options.r_opt, options.z0)
     tables = theory.sweep_tables(options.points, beta, options.k3, options.vk_ratio, options.r_opt, options.z0)
@@ -208,6 +257,7 @@ def run_theory(options):
     agreed = print_cross_check(tables)
     print_comparison(options, compared)
     print_sweep(tables)
+    print_harmonics(tables)
 
     if options.plot:
         print()
@@ -331,41 +381,105 @@ def print_rows(rows):
         print(f"  {row.name:<44} {row.value:>11.3e} {relation} {row.limit:<8g} {verdict}")
 
 
+def same_path(first, second):
+    if first.resolve() == second.resolve():
+        return True
+    try:
+        return first.exists() and second.exists() and os.path.samefile(first, second)
+    except OSError:
+        return False
+
+
+def written_by_tool(path):
+    """True when a file is a sizing record that carries the tool's own about line."""
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return False
+    return isinstance(data, dict) and data.get("about") == sizing.ABOUT
+
+
+def job_count(requested, runs, cores=None):
+    """Runs at once: the request, capped at the usable cores and at the runs there are."""
+    cores = cores or len(os.sched_getaffinity(0))
+    jobs = min(requested, cores, runs)
+    if jobs < requested:
+        limit = "the machine's usable cores" if jobs == cores else "the corners run at once"
+        sizing.say(f"size: --jobs {requested} capped at {jobs}, {limit}")
+    return jobs
+
+
+def check_record_path(options):
+    """Refuse an --out that is a folder, an input or a file that the tool did not write."""
+    out = options.out
+    if out.is_dir():
+        raise InputError(f"--out {out} is a folder, give a file name for the record")
+    for flag, path in (("--design", options.design), ("--corners", options.corners)):
+        if path is not None and same_path(out, path):
+            raise InputError(f"--out {out} is the {flag} input, the record needs a file of its own")
+    if out.exists() and not written_by_tool(out):
+        raise InputError(f"--out {out} exists and is not a record of gorharmonic size, so it is left as it is")
+
+
 def run_size(options):
-    import json
+    check_record_path(options)
+    out = options.out
+    written = False
+    try:
+        written = size_into(options)
+    finally:
+        # Remove an earlier record of the tool's own, so no later stage reads a stale one
+        if not written and out.exists() and written_by_tool(out):
+            out.unlink()
+    return PASSED if written else MISSED
 
-    # Leave no stale record behind, whatever fails below
-    if options.out.exists():
-        options.out.unlink()
 
+def size_into(options):
+    """Size the design and write the record; False when a row missed or the bound refused."""
     overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "drain.r_load": options.r_load,
                  "section": options.section}
     design = sizing.load_design(options.design, overrides)
-    if options.jobs < 1:
-        raise sizing.SizingError(f"--jobs must be 1 or more, got {options.jobs}")
     corners = device.locked_corners(options.corners)
-    runs = options.runs or options.out.parent / "runs"
-    result = sizing.size(design, corners, runs, options.jobs)
+    spice.check_tools()
+    jobs = job_count(options.jobs, len(corners))
+
+    # Stage the record beside --out, so a failure never leaves half a file there
+    out = options.out
+    folder_for(out.parent, "--out")
+    runs = folder_for(options.runs or out.parent / "runs", "--runs")
+    try:
+        handle, name = tempfile.mkstemp(prefix=f".{out.name}.", suffix=".part", dir=out.parent)
+    except OSError as error:
+        raise InputError(f"cannot write beside --out {out}: {error.strerror}") from None
+    os.close(handle)
+    staged = Path(name)
+    try:
+        return sized_record(design, corners, runs, jobs, staged, out)
+    finally:
+        staged.unlink(missing_ok=True)
+
+
+def sized_record(design, corners, runs, jobs, staged, out):
+    result = sizing.size(design, corners, runs, jobs)
     if result.refused:
         print(f"gorharmonic size: refused: {result.refused}")
         for row in result.record.get("candidates", []):
             ratio = row["ratio_2f0_least"]
             print(f"  R_load {row['r_load_ohm']:g} ohm: least 2f0 ratio "
                   f"{'-' if ratio is None else format(ratio, '.2f')}")
-        return 1
+        return False
 
     print_record(result.record)
     print_rows(result.rows)
-    passed = all(row.passed for row in result.rows)
-    if not passed:
+    if not all(row.passed for row in result.rows):
         print()
         print("size: acceptance FAILED, no record written")
-        return 1
-    options.out.parent.mkdir(parents=True, exist_ok=True)
-    options.out.write_text(json.dumps(result.record, indent=2) + "\n")
+        return False
+    staged.write_text(json.dumps(result.record, indent=2) + "\n")
+    os.replace(staged, out)
     print()
-    print(f"size: wrote {options.out}")
-    return 0
+    print(f"size: wrote {out}")
+    return True
 
 
 def main(argv=None):
@@ -374,13 +488,21 @@ def main(argv=None):
         if options.command == "size":
             return run_size(options)
         return run_theory(options)
-    except (theory.TheoryError, sizing.SizingError, network.NetworkError, device.DeviceError, ac.CheckError,
-            spiral.SpiralError) as error:
+    except (InputError, theory.TheoryError, sizing.SizingError, network.NetworkError, device.DeviceError,
+            ac.CheckError, spiral.SpiralError) as error:
         print(f"gorharmonic {options.command}: error: {error}", file=sys.stderr)
-        return 2
+        return BAD_INPUT
     except spice.SpiceError as error:
         print(f"gorharmonic {options.command}: ngspice: {error}", file=sys.stderr)
-        return 2
+        return BAD_INPUT
+    except OSError as error:
+        print(f"gorharmonic {options.command}: error: {error}", file=sys.stderr)
+        return BAD_INPUT
+    except Exception:
+        traceback.print_exc()
+        print(f"gorharmonic {options.command}: unexpected failure (exit {UNEXPECTED}), please report it "
+              "with the command line", file=sys.stderr)
+        return UNEXPECTED
 
 
 if __name__ == "__main__":

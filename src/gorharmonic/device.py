@@ -275,6 +275,8 @@ def locked_corners(path):
         raise DeviceError(f"cannot read {path}: {error}") from error
     except tomllib.TOMLDecodeError as error:
         raise DeviceError(f"{path} is not valid TOML: {error}") from error
+    except UnicodeDecodeError:
+        raise DeviceError(f"{path} is not UTF-8 text (a binary file?)") from None
     if not isinstance(tables, list) or not tables:
         raise DeviceError(f"{path} holds no [[corner]] tables")
 

@@ -12,6 +12,7 @@ from scipy.optimize import brentq
 from gorharmonic import ac, device, network, spice, spiral, theory
 
 RECORD_VERSION = 1
+ABOUT = "sizing record written by gorharmonic size; make rebuilds it, never edit it by hand"
 ACCEPTANCE_SHORT = 0.01
 ACCEPTANCE_OPEN = 100.0
 ACCEPTANCE_LOAD = 0.01
@@ -33,6 +34,21 @@ WIDTH_ROUNDS = 8
 
 # A spiral given the whole of the 0.5 mm2 block
 BLOCK_SIDE = 707e-6
+
+# Plausible ranges of the sizing inputs, so that a unit slip fails by name. The MIM
+# and device ranges are those of the kit's cap_cmim and sg13_lv_nmos PCells
+# (cmim_minC, cmim_maxC, nmos_minL, nmos_maxL, nmos_maxNG), which a test compares.
+MIM_RANGE = (1e-15, 8e-12)
+LENGTH_RANGE = (0.13e-6, 10e-6)
+FINGERS_RANGE = (1, 100)
+BOUNDS = (
+    ("f0", (300e6, 6e9), "Hz", "the ISM bands from 433 MHz to 5.8 GHz with margin"),
+    ("c2", MIM_RANGE, "F", "the capacitance of one cap_cmim"),
+    ("drain.c_ds", MIM_RANGE, "F", "the capacitance of one cap_cmim, which C_pad is"),
+    ("drain.r_load", (10.0, 2000.0), "ohm", "an L-section to 50 ohm with a loaded Q of at most 6.2"),
+    ("device.length", LENGTH_RANGE, "m", "the gate lengths of sg13_lv_nmos"),
+    ("device.fingers", FINGERS_RANGE, "", "the finger counts of sg13_lv_nmos"),
+)
 
 # The 2.44 GHz driver of the plan, as designs/classf_driver.toml writes it
 DEFAULT_DESIGN = {
@@ -160,7 +176,23 @@ def make_design(values):
         for key, value in values[group].items():
             if value < 0.0:
                 raise SizingError(f"{group}.{key} must not be negative, got {value:g}")
+
+    # Refuse values outside the plausible ranges
+    for name, bound, unit, reason in BOUNDS:
+        group, _, key = name.rpartition(".")
+        within(values[group][key] if group else values[key], name, bound, unit, reason)
+    for value in candidates:
+        within(value, "drain.r_load_candidates", BOUNDS[3][1], "ohm", BOUNDS[3][3])
     return Design(values)
+
+
+def within(value, name, bound, unit, reason):
+    def shown(number):
+        return f"{number:g} {unit}" if unit else f"{number:g}"
+
+    low, high = bound
+    if not low <= value <= high:
+        raise SizingError(f"{name} = {shown(value)} lies outside {shown(low)} to {shown(high)}, {reason}")
 
 
 def load_design(path=None, overrides=None):
@@ -172,6 +204,8 @@ def load_design(path=None, overrides=None):
             values = tomllib.loads(Path(path).read_text())
         except OSError as error:
             raise SizingError(f"cannot read the design {path}: {error.strerror}") from None
+        except UnicodeDecodeError:
+            raise SizingError(f"design {path} is not UTF-8 text (a binary file?)") from None
         except tomllib.TOMLDecodeError as error:
             raise SizingError(f"design {path} is not valid TOML: {error}") from None
     for key, value in (overrides or {}).items():
@@ -574,7 +608,8 @@ def third_efficiency(design, load, third):
     """Drain efficiency of the theory's class-F point with the third harmonic on |Z(3f0)| and the knee."""
     point = theory.point()
     ratio = 0.0 if math.isinf(abs(third)) else 0.5 * load * theory.CLASS_F_K3 / abs(third)
-    harmonics = theory.current_harmonics(theory.CLASS_B_BETA, ratio)
+    # Leave the pulse unbounded, because the efficiency is a ratio in which I_m cancels
+    harmonics = theory.current_harmonics(theory.CLASS_B_BETA, ratio, bounded=False)
     return theory.drain_efficiency(point.delta, harmonics, design["drain"]["knee"] / design["drain"]["supply"])
 
 
@@ -783,7 +818,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         by_corner[corner.name] = {"drain_load_ohm": network.impedance(elements, sized.f0).real,
                                   "delivered": network.delivered(elements, sized.f0)}
     return {
-        "about": "sizing record written by gorharmonic size; make rebuilds it, never edit it by hand",
+        "about": ABOUT,
         "version": RECORD_VERSION,
         "name": design["name"],
         "kit": design["kit"],

@@ -43,13 +43,18 @@ def corner_header(process="tt", res="typ", cap="typ", temp=27.0, vdd=1.2, params
     return "\n".join(lines) + "\n"
 
 
+def check_tools():
+    """Refuse to start when ngspice is missing, before any run is prepared."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+
+
 def run(deck, folder, timeout=TIMEOUT, kit=KIT):
     """Run one deck in batch mode with one thread; return its output."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root(kit) / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
+    check_tools()
     env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(

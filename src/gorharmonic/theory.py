@@ -23,8 +23,12 @@ CROSS_CHECK_LIMIT = 1e-9
 PEAK_BLOCK = 4096
 MAX_SWEEP_POINTS = 101
 
-# Tables start above 84.5 degrees, the last angle at which no rho sets I_F3
+# The harmonics table is searched from 108 degrees, above 84.5 degrees where no rho sets I_F3
 BETA_TABLE_START = 0.6 * math.pi
+
+# Bounds on the drain current of equation (11) in units of I_m, and on k2 and k3
+PULSE_SLACK = 1e-6
+COEFFICIENT_LIMIT = 1.0
 
 
 class TheoryError(ValueError):
@@ -59,6 +63,19 @@ def check_knee(knee_ratio):
     if knee_ratio >= 1.0:
         raise TheoryError(f"V_k must lie below V_dc, got V_k/V_dc = {knee_ratio:g}")
     return knee_ratio
+
+
+def check_coefficient(value, name):
+    """k2 or k3 within +-1, where delta stays at 1/3 or more.
+
+    Beyond 1 a harmonic swings the drain further than the fundamental and delta
+    falls towards zero (1e-30 at k2 = 1e30), so the point means nothing.
+    """
+    value = number(value, name)
+    if abs(value) > COEFFICIENT_LIMIT:
+        raise TheoryError(f"{name} = {value:g} lies outside -{COEFFICIENT_LIMIT:g} to {COEFFICIENT_LIMIT:g}, "
+                          "where the voltage gain function is 1/3 or more")
+    return value
 
 
 def check_positive(value, name):
@@ -287,12 +304,52 @@ def rho_for_third(beta, third_ratio):
     return (third_ratio - p_part[3]) / q_part[3]
 
 
-def current_harmonics(beta, third=0.0, peak=1.0):
-    """dc, first, second and third harmonic of equation (11) for a requested I_F3."""
+def pulse_extremes(beta, rho):
+    """Least and greatest drain current of equation (11) over its window, in units of I_m.
+
+    The slope is sin(theta) [3 rho (3 - 4 sin^2 theta) - (1 + rho) / (1 - cos(beta/2))],
+    so the extremes lie at theta = 0, at the window's edge or where the bracket
+    vanishes. The edge value is the limit from inside the window.
+    """
+    half = 0.5 * beta
+    base = 1.0 - math.cos(half)
+
+    def current(theta):
+        return (1 + rho) * (math.cos(theta) - math.cos(half)) / base - rho * math.cos(3 * theta)
+
+    angles = [0.0, min(half, math.pi)]
+    if rho != 0.0:
+        square = (3.0 - (1.0 + rho) / (3.0 * rho * base)) / 4.0
+        if 0.0 <= square <= 1.0:
+            inner = math.asin(math.sqrt(square))
+            angles += [angle for angle in (inner, math.pi - inner) if angle <= half]
+    values = [current(angle) for angle in angles]
+    return min(values), max(values)
+
+
+def check_pulse(beta, rho):
+    """Refuse a rho whose pulse leaves [0, I_m], since I_m is the peak the device is sized for."""
+    least, greatest = pulse_extremes(beta, rho)
+    angle = f"beta = {math.degrees(beta):.6g} degrees"
+    if greatest > 1.0 + PULSE_SLACK:
+        raise TheoryError(f"at {angle} the drain current of equation (11) with rho = {rho:.6g} peaks at "
+                          f"{greatest:.6g} I_m, above I_m")
+    if least < -PULSE_SLACK:
+        raise TheoryError(f"at {angle} the drain current of equation (11) with rho = {rho:.6g} falls to "
+                          f"{least:.6g} I_m, below zero")
+
+
+def current_harmonics(beta, third=0.0, peak=1.0, bounded=True):
+    """dc, first, second and third harmonic of equation (11) for a requested I_F3.
+
+    With bounded, a pulse that leaves [0, I_m] is refused.
+    """
     beta = check_beta(beta)
     peak = check_positive(peak, "I_m")
     third = number(third, "I_F3")
     rho = rho_for_third(beta, third / peak)
+    if bounded:
+        check_pulse(beta, rho)
     return harmonics_at_rho(beta, rho, peak)
 
 
@@ -431,8 +488,8 @@ def point(beta=CLASS_B_BETA, k2=CLASS_F_K2, k3=CLASS_F_K3, third=0.0, knee_ratio
           r_opt=DEFAULT_R_OPT, z0=REFERENCE_IMPEDANCE):
     """delta, harmonics, efficiency and Z_F1 / R_opt at one operating point."""
     beta = check_beta(beta)
-    k2 = number(k2, "k2")
-    k3 = number(k3, "k3")
+    k2 = check_coefficient(k2, "k2")
+    k3 = check_coefficient(k3, "k3")
     knee_ratio = check_knee(knee_ratio)
     r_opt = check_positive(r_opt, "R_opt")
     z0 = check_positive(z0, "Z_o")
@@ -456,6 +513,7 @@ class Sweep:
     third: np.ndarray
     efficiency: np.ndarray
     load: np.ndarray
+    peak: np.ndarray
 
 
 def resistive_sweep(gamma2, gamma3, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
@@ -469,7 +527,7 @@ def resistive_sweep(gamma2, gamma3, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio
     is False.
     """
     beta = check_beta(beta)
-    k3 = number(k3, "k3")
+    k3 = check_coefficient(k3, "k3")
     knee_ratio = check_knee(knee_ratio)
     r_opt = check_positive(r_opt, "R_opt")
     z0 = check_positive(z0, "Z_o")
@@ -522,7 +580,11 @@ def resistive_sweep(gamma2, gamma3, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio
         efficiency = np.where(reachable, (1.0 - knee_ratio) * first * delta / (2.0 * dc), np.nan)
         load = np.where(reachable, delta * 0.5 / first, np.nan)
     k2, delta, third = (np.where(reachable, values, np.nan) for values in (k2, delta, third))
-    return Sweep(beta, k3, gamma2, gamma3, k2, delta, third, efficiency, load)
+
+    # Keep the greatest current of each pulse, which rises above I_m as the third is drawn
+    greatest = np.vectorize(lambda value: pulse_extremes(beta, float(value))[1], otypes=[float])
+    peak = np.where(reachable, greatest(np.where(reachable, rho, 0.0)), np.nan)
+    return Sweep(beta, k3, gamma2, gamma3, k2, delta, third, efficiency, load, peak)
 
 
 # Tables for the command and the plots
@@ -547,18 +609,33 @@ def sweep_tables(points=21, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
     k3_axis = np.linspace(-0.5, 0.5, 2 * points - 1)
     delta_map = gain_function(*np.meshgrid(k2_axis, k3_axis, indexing="ij"))
 
-    # Harmonics from open to the edge of the region of equation (20)
-    edge = third_region(float(gain_function(0.0, k3)), k3, r_opt, z0)
-    third_levels = (0.0, 0.5 * edge, edge)
+    # Tabulate the open third, blank where the pulse leaves [0, I_m], from the first angle that holds
+    third_levels = (0.0,)
     beta_axis = np.linspace(BETA_TABLE_START, 2 * math.pi, 4 * points)
-    harmonics = np.empty((len(third_levels), beta_axis.size, 4))
+    harmonics = np.full((len(third_levels), beta_axis.size, 4), np.nan)
     for i, level in enumerate(third_levels):
         for j, angle in enumerate(beta_axis):
-            values = current_harmonics(angle, level)
+            try:
+                values = current_harmonics(angle, level)
+            except TheoryError:
+                continue
             harmonics[i, j] = (values.dc, values.first, values.second, values.third)
+    held = np.flatnonzero(np.all(np.isfinite(harmonics[:, :, 0]), axis=0))
+    if held.size == 0:
+        raise TheoryError("the drain current leaves [0, I_m] at every angle of the harmonics table")
+    beta_axis, harmonics = beta_axis[held[0]:], harmonics[:, held[0]:]
 
+    # Refuse a sweep with a point out of reach
     gamma2, gamma3 = np.meshgrid(np.linspace(-1.0, 0.0, points), np.linspace(1.0, 0.0, points), indexing="ij")
     sweep = resistive_sweep(gamma2, gamma3, beta, k3, knee_ratio, r_opt, z0, strict=False)
+    missing = np.argwhere(np.isnan(sweep.efficiency))
+    if missing.size:
+        i, j = missing[0]
+        raise TheoryError(
+            f"{len(missing)} of {sweep.efficiency.size} sweep points are out of reach at beta = "
+            f"{math.degrees(sweep.beta):g} degrees, k3 = {k3:g}, R_opt = {r_opt:g} ohm and Z_o = {z0:g} ohm, "
+            f"the first at gamma2 = {gamma2[i, j]:g}, gamma3 = {gamma3[i, j]:g} (Z_F2 needs 0 <= k2 <= 1 and a "
+            "positive I_F2, Z_F3 a negative k3, and the current a positive dc and fundamental)")
     return Tables(k2_axis, k3_axis, delta_map, beta_axis, third_levels, harmonics, sweep)
 
 

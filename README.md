@@ -2,7 +2,7 @@
 
 gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. The Python package `gorharmonic` turns the resistive-harmonic class-F analysis of "Novel Integrated Class F Power Amplifier Design for RF Power Infrastructure Applications" into a device width, a bias point and a lumped output network. The tool is proved on one block, `classf_driver`, a sub-milliwatt 2.44 GHz class-F driver with on-chip spirals.
 
-The theory layer is built: `gorharmonic theory` reproduces the voltage gain function, the current harmonics against conduction angle, the drain efficiency and the resistive-harmonic sweeps of the paper's sections II and III, prints the acceptance values beside the paper's figures, and lists the printed equations it finds wrong (see `doc/theory.rst`).
+The theory layer is built: `gorharmonic theory` reproduces the voltage gain function, the current harmonics against conduction angle, the drain efficiency and the resistive-harmonic sweeps of the paper's sections II and III, and prints the acceptance values beside the paper's figures. The printed equations that the tests find wrong are listed in `doc/theory.rst`.
 
 The device, network and spiral layers are built too. `gorharmonic size` reads the drain capacitance of `sg13_lv_nmos` from ngspice at every locked corner, sizes the width at the least-current corner for the f0 load that the drain really sees (iterated with the network to a fixed point, and capped by a DC power estimate and the least C_pad), synthesises every inductor as an `inductor2` spiral from the project's own lumped model, sizes the drain-fed harmonic network and the L-section to 50 ohm with the spirals' capacitance at every node absorbed, checks both in an ngspice AC run with the spiral subcircuit and with scikit-rf, scores the MIM corners and writes the sizing record `build/sizing/classf_driver.json` (see `doc/sizing.rst` and `doc/spiral.rst`). The driver it sizes by default is `designs/classf_driver.toml`. The spiral model is `src/gorharmonic/models/inductor.spice`. Its loss follows frequency through an R-L ladder, it has been compared with one published measurement of an SG13G2 octagon, and no field solver has checked it.
 
@@ -18,6 +18,8 @@ make test
 ```
 
 `make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver's network into `build/sizing/`, writes the `classf_core` netlist and layout and the four spiral cells (`spiral_l1`, `spiral_l2`, `spiral_l3`, `spiral_lm`) with their ground shields under `build/`, extracts the spiral cells (`make extract`), runs the shield check on them (`make shield`), and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites. `make bench` times the theory sweeps and is not part of either.
+
+The `gorharmonic` command is installed in the tool's venv as `.venv/bin/gorharmonic`. Run it by that path, or run `source .venv/bin/activate` once in your shell and then `gorharmonic size` or `gorharmonic theory`. Both commands exit with 0 on success, 1 when an acceptance or sized-network row misses, 2 on bad input or a missing tool or kit, and 3 on an unexpected failure (see `doc/sizing.rst`).
 
 ## Tools
 
