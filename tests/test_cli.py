@@ -130,6 +130,11 @@ def test_record_replaces_its_own_earlier_record(tmp_path, stand_in):
     assert leftovers(tmp_path) == []
     assert sized.calls[0][2] == tmp_path / "runs"
 
+    # The record is readable like any file the user writes, not private as the staged file was
+    umask = os.umask(0)
+    os.umask(umask)
+    assert out.stat().st_mode & 0o777 == 0o666 & ~umask
+
 
 @pytest.mark.parametrize("options, status", [
     ({"rows": [sizing.Row("stand-in row", 2.0, 1.0, "below")]}, 1),

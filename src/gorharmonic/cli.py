@@ -476,6 +476,11 @@ def sized_record(design, corners, runs, jobs, staged, out):
         print("size: acceptance FAILED, no record written")
         return False
     staged.write_text(json.dumps(result.record, indent=2) + "\n")
+
+    # Give the record the usual permissions, since the staged file is made private
+    umask = os.umask(0)
+    os.umask(umask)
+    os.chmod(staged, 0o666 & ~umask)
     os.replace(staged, out)
     print()
     print(f"size: wrote {out}")
