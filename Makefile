@@ -58,8 +58,8 @@ netlist: $(CORE)/classf_core.spice $(SPIRALS:%=$(BUILD)/spirals/%.spice)
 $(SPIRALS:%=$(BUILD)/spirals/%.spice) &: generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/spirals.py --record $(SIZING)/classf_driver.json --out $(BUILD)/spirals
 
-$(CORE)/classf_core.spice $(CORE)/devices.json: generators/classf_core.py generators/kit_geometry.py $(GEN)/.done
-	$(GEN)/bin/python generators/classf_core.py --out $(CORE)
+$(CORE)/classf_core.spice $(CORE)/devices.json &: generators/classf_core.py generators/kit_geometry.py $(SIZING)/classf_driver.json $(GEN)/.done
+	$(GEN)/bin/python generators/classf_core.py --record $(SIZING)/classf_driver.json --out $(CORE)
 
 layout: $(GDS)/classf_core.gds $(SPIRAL_GDS)
 
@@ -88,9 +88,10 @@ op: $(CORE)/classf_core.spice
 test: $(VENV)/.done netlist layout extract
 	$(VENV)/bin/python -m pytest -v tests
 
-# Timing of the theory sweeps, outside CI
+# Timing of the theory sweeps and of the sizing, outside CI
 bench: $(VENV)/.done
 	$(VENV)/bin/python benchmarks/theory_sweeps.py
+	$(VENV)/bin/python benchmarks/sizing_candidates.py --jobs 1 4
 
 signoff: netlist layout
 	signoff run signoff/classf_driver.toml

@@ -51,7 +51,7 @@ and the part stands in ``signoff/pending`` under the key given.
        end and overlap capacitances, and then runs the sized network with
        the spiral subcircuits in the loop. C_wire is an estimate in the
        design file until the back-annotation file exists
-       (``gorharmonic:size``). The ``net`` bench is not built yet
+       (``gorharmonic:size:c_wire``). The ``net`` bench is not built yet
        (``gorharmonic:bench:net``).
    * - 2
      - Every cap_cmim moves by 10 % together while the spirals and the device
@@ -418,8 +418,9 @@ and the part stands in ``signoff/pending`` under the key given.
        least 10 fF, and the record states the swing shortfall.
      - ``tests/test_sizing.py``: a width just under the budget is kept and
        one just over is capped with its shortfall, and C_pad caps a width.
-       On the default design (200 ohm, 0.45 V, ``make sizing``) the DC
-       estimate caps W at 53.4 um of 65.0 um, 20.3 % short of the flat top.
+       On the default design's chosen pair (150 ohm, 0.40 V, ``make
+       sizing``) the DC estimate caps W at 61.8 um of 69.0 um, 11.9 % short
+       of the flat top.
    * - 30
      - The candidate estimate is optimistic by 0.87 dB at 140 ohm to 3.41 dB
        at 500 ohm against the transient, its DC power 10 % to 12 % low, and
@@ -427,7 +428,11 @@ and the part stands in ``signoff/pending`` under the key given.
      - high
      - The estimate only prunes, and ``make choose`` rescores the three
        leading pairs with the short ``tran`` bench.
-     - Not built yet (``gorharmonic:size``).
+     - The estimate ranks every pair of the design and marks the three
+       leading ones in the record (``tests/test_sizing.py``
+       ``test_default_choice``, and the estimate against a hand calculation
+       in ``test_default_estimate_by_hand``). The rescore by ``make choose``
+       waits for the ``tran`` bench (``gorharmonic:size:choose``).
    * - 31
      - At 150 ohm the MIM corners put |Z(2f0)| at 10.5 ohm to 12.5 ohm
        against 7.5 ohm and turn the f0 load by up to 16.2 degrees, so tuning

@@ -123,6 +123,12 @@ in parallel with the path to the load node, so the tool iterates:
    the same grid step and R_drain lies within 0.5 % of the load that the
    width was sized for. The tool fails after 8 passes.
 
+Each ngspice run reads 64 widths of the finger grid side by side, one
+instance per width behind its own 0 V probe from a common drain, so every
+figure is still read at the width itself while the searches and the
+candidates below share the runs. A test holds the batched reading equal to a
+run of the one device.
+
 The record keeps R_load at the load node (``r_load_ohm``), the drain load
 that the width was sized for (``sized_for_ohm``) and the one that the sized
 network shows (``drain_load_ohm``) apart by name, and names the sizing corner
@@ -164,18 +170,64 @@ At the low corner Block 1 is no longer an exact short at 2f0, and Block 2 with
 the L-section comes near a series resonance. The tool therefore requires the
 2f0 impedance of the path through Block 2 and the L-section to the load to be
 at least three times that of Block 1 at every MIM corner. It checks every
-R_load candidate of the design with your C2, takes the design's R_load when it
-meets the bound and the nearest candidate that does otherwise, and refuses to
-write a record when none does. The refusal names the largest C2 on a 1 fF grid
-below yours that would meet the bound. It walks down in 5 fF steps and refines
+candidate pair with your C2, and a pair under the bound loses. When every
+pair loses on the bound, the tool refuses to write a record and names the
+largest C2 on a 1 fF grid below yours that would meet it. It walks down in 5 fF steps and refines
 the last one, because with the spirals in the loop the ratio does not fall
-steadily with C2. For example, with 550 ohm and 600 ohm as the only
-candidates (``tests/test_sizing.py::test_refusal_names_the_largest_c2``)::
+steadily with C2. For example, with 0.45 V and 550 ohm or 600 ohm as the
+only candidates (``tests/test_sizing.py::test_refusal_names_the_largest_c2``)::
 
    $ gorharmonic size --design narrow.toml --c2 160e-15
    gorharmonic size: refused: no R_load candidate keeps the 2f0 path at 3 times
    Block 1 over the MIM corners with C2 = 160.0 fF; the largest C2 that meets
    it is 155 fF
+
+Choosing the drain supply and R_load
+------------------------------------
+
+The tool sizes every pair of the design's drain supplies and R_load values,
+each as above, and chooses the pair with the greatest estimated output power
+at the worst corner within the DC budget. A low R_load on a low supply can
+beat a high R_load on a high one at the same DC power, because the network's
+loss falls with its loaded Q.
+
+The estimate needs no transient. At each high-R corner at 85 C the spirals
+take that corner's sheet resistance and temperature and the MIMs its
+capacitor corner, and the tool reads the real part of the drain's f0 load
+R_drain and the share of the drain's f0 power that reaches 50 ohm. The knee
+V_k is where the device's output curve at the gate peak, at that corner and
+width, meets the current that a flat top from V_k to the supply needs on
+R_drain. The drain's power is then
+
+   P_drain = ((2/sqrt(3)) (V_DD_PA - V_k))^2 / (2 R_drain)
+
+and the output is P_drain times the share. The score is the least output over
+those corners. The DC power is the estimate that caps the width, at the low-R
+corners at -40 C with the supplies 5 % high. Output powers within 0.01 dB tie,
+and a tie goes to the lower DC power.
+
+A pair loses, with the reason in the record, when no width holds the DC
+budget, when no network is found (C_pad would be negative, or C_ds lies below
+C_dev), when it misses the 2f0 bound, or when a row of its sized network
+misses on the scikit-rf-equivalent model. Only the chosen pair is run through
+the ngspice AC checks.
+
+The estimate is optimistic. A review against the transient found it 0.9 dB
+high at 140 ohm and 3.4 dB high at 500 ohm, with its DC power 10 % to 12 %
+low, so it only prunes. The record marks the three leading pairs for a
+rescore by the ``tran`` bench, which does not exist yet, and until then the
+first of them is taken. While the pairs are compared, the width search reads
+only the corner that was weakest at the design's start width (ss_wcs_cold).
+The chosen pair is then sized again with every corner read at every width it
+tries, and C_dev is read at every corner with its Im(Y22) check, so the record
+holds no figure of the shortcut. A test shows the shortcut's blind spot, a
+corner that turns weaker at a wider width.
+
+``gorharmonic size`` prints the candidate table after the acceptance rows,
+and the chosen pair with the reason it won last. ``--supply`` and ``--r-load``
+make the value given the only candidate. It is never replaced, and a value
+that fails a bound is refused with the reason, as with ``--r-load 100``,
+where the 2f0 short of the sized network reaches 0.053 R_load.
 
 Running the tool
 ----------------
@@ -191,8 +243,10 @@ sizes the embedded 2.44 GHz driver, which is the same design as
      - Meaning
    * - ``--design FILE``
      - design file in the form of ``designs/classf_driver.toml``
-   * - ``--f0``, ``--c2``, ``--c-ds``, ``--r-load``, ``--section``
+   * - ``--f0``, ``--c2``, ``--c-ds``, ``--section``
      - values that replace the design's
+   * - ``--supply``, ``--r-load``
+     - drain supply and R_load, each then the only candidate
    * - ``--corners FILE``
      - limits file whose corners C_dev is read at (the locked limits)
    * - ``--out FILE``
@@ -244,8 +298,10 @@ those of the kit's own cap_cmim and sg13_lv_nmos PCells.
      - 300 MHz to 6 GHz (the ISM bands from 433 MHz to 5.8 GHz)
    * - ``c2``, ``drain.c_ds``
      - 1 fF to 8 pF (one cap_cmim)
-   * - ``drain.r_load`` and every candidate
+   * - every R_load candidate
      - 10 ohm to 2 kohm (an L-section to 50 ohm with a loaded Q of at most 6.2)
+   * - every drain supply candidate
+     - 0.2 V to 5 V, and then at most the kit's 1.5 V drain rating
    * - ``device.length``
      - 0.13 um to 10 um
    * - ``device.fingers``
@@ -266,16 +322,18 @@ The design file
    * - ``section``
      - lowpass
      - L-section form
-   * - ``drain.supply``, ``drain.knee``
-     - 0.45 V, 0.15 V
-     - VDD_PA and the knee voltage
+   * - ``drain.supply_candidates``
+     - 0.35 V to 0.60 V in 0.05 V steps
+     - VDD_PA values tried
+   * - ``drain.r_load_candidates``
+     - 100, 150, 200, 250, 300, 400 and 500 ohm
+     - R_load values at the load node tried with each supply
+   * - ``drain.knee``
+     - 0.15 V
+     - knee voltage of the flat top that the width is sized for
    * - ``drain.c_ds``
      - 300 fF
      - total capacitance at the current-generator plane
-   * - ``drain.r_load``, ``drain.r_load_candidates``
-     - 200 ohm, 150 to 250 ohm
-     - fundamental load at the load node and the loads tried against the 2f0
-       bound
    * - ``drain.centre``
      - true
      - centre L3 between the MIM corners
@@ -316,59 +374,119 @@ C_pad at 120 fF and C_dev at 24 fF.
 The default design
 ------------------
 
-The default design starts at VDD_PA = 0.45 V and R_load = 200 ohm, the
-starting point that the feasibility runs of the whole driver chose, because
-the network's loss falls with its loaded Q. The tables below come from
-``make sizing``, which runs ``gorharmonic size --design
-designs/classf_driver.toml`` and prints them into ``build/sizing/size.txt``,
-on the tree of the commit that moved the spiral model to Dowell's skin
-expression and sized the width on the drain's own load.
+The default design tries six drain supplies and seven R_load values. The
+tables below come from ``make sizing``, which runs ``gorharmonic size --design
+designs/classf_driver.toml --jobs 2`` and prints them into
+``build/sizing/size.txt``, on the tree of the commit that added the choice of
+the pair. The candidate table, in the tool's own printout, is:
+
+.. code-block:: text
+
+   Candidates (estimate at the high-R hot corners, DC power at the low-R cold corners with the supplies raised)
+     VDD_PA R_load       W cap         C_pad   2f0    DC  output corner      rank  lost
+       0.35    100   65.80 DC budget   12.47  8.71   710       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.35    150   57.00 none        20.95  7.77   536   -8.32 ss_wcs_hot     9  
+       0.35    200   46.00 none        29.17  7.13   420   -9.82 ss_wcs_hot    17  
+       0.35    250   39.20 none        34.22  6.56   350  -11.00 ss_wcs_hot    24  
+       0.35    300   34.40 none        37.64  5.91   303  -12.08 ss_wcs_hot    31  
+       0.35    400   28.40 none        42.02  4.71   245  -13.93 ss_wcs_hot    35  
+       0.35    500   24.80 none        44.54  3.72   210  -15.30 ss_wcs_hot    36  
+       0.40    100   45.40 DC budget   25.23  8.71   710       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.40    150   61.80 DC budget   18.36  7.77   709   -7.02 ss_wcs_hot     1* 
+       0.40    200   55.60 none        23.61  7.13   577   -7.90 ss_wcs_hot     6  
+       0.40    250   47.20 none        29.58  6.56   480   -9.08 ss_wcs_hot    13  
+       0.40    300   41.60 none        33.46  5.91   416  -10.11 ss_wcs_hot    19  
+       0.40    400   34.40 none        38.54  4.71   335  -11.91 ss_wcs_hot    29  
+       0.40    500   29.80 none        41.64  3.72   286  -13.31 ss_wcs_hot    34  
+       0.45    100   36.80 DC budget   30.66  8.71   709       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.45    150   41.40 DC budget   30.97  7.77   708   -9.32 ss_wcs_hot    14  
+       0.45    200   53.40 DC budget   25.24  7.13   710   -7.43 ss_wcs_hot     3* 
+       0.45    250   55.20 none        25.04  6.56   630   -7.48 ss_wcs_hot     4  
+       0.45    300   48.60 none        29.49  5.91   544   -8.50 ss_wcs_hot    10  
+       0.45    400   40.00 none        35.36  4.71   437  -10.30 ss_wcs_hot    21  
+       0.45    500   34.80 none        38.80  3.72   373  -11.65 ss_wcs_hot    27  
+       0.50    100   31.60 DC budget   33.96  8.71   707       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.50    150   33.60 DC budget   35.85  7.77   708  -10.82 ss_wcs_hot    23  
+       0.50    200   37.00 DC budget   35.31  7.13   708   -9.74 ss_wcs_hot    16  
+       0.50    250   44.20 DC budget   31.90  6.56   709   -8.31 ss_wcs_hot     8  
+       0.50    300   55.40 none        25.70  5.91   689   -7.14 ss_wcs_hot     2* 
+       0.50    400   45.60 none        32.24  4.71   553   -8.92 ss_wcs_hot    11  
+       0.50    500   39.80 none        36.01  3.72   471  -10.23 ss_wcs_hot    20  
+       0.55    100   28.00 DC budget   36.26  8.71   708       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.55    150   29.00 DC budget   38.75  7.77   706  -11.95 ss_wcs_hot    30  
+       0.55    200   30.60 DC budget   39.30  7.13   709  -11.15 ss_wcs_hot    25  
+       0.55    250   32.80 DC budget   38.88  6.56   708  -10.40 ss_wcs_hot    22  
+       0.55    300   36.80 DC budget   37.00  5.91   709   -9.49 ss_wcs_hot    15  
+       0.55    400   51.20 none        29.19  4.71   682   -7.70 ss_wcs_hot     5  
+       0.55    500   44.40 none        33.52  3.72   580   -9.04 ss_wcs_hot    12  
+       0.60    100   25.20 DC budget   38.05  8.71   707       - -              -  sized-network row: sized: |Z(2f0)| / R_load is 0.0534
+       0.60    150   25.80 DC budget   40.78  7.77   705  -12.86 ss_wcs_hot    33  
+       0.60    200   26.60 DC budget   41.80  7.13   705  -12.24 ss_wcs_hot    32  
+       0.60    250   27.80 DC budget   41.98  6.56   709  -11.67 ss_wcs_hot    28  
+       0.60    300   29.20 DC budget   41.65  5.91   708  -11.24 ss_wcs_hot    26  
+       0.60    400   34.80 DC budget   39.07  4.71   709  -10.03 ss_wcs_hot    18  
+       0.60    500   49.20 none        30.95  3.72   701   -7.95 ss_wcs_hot     7  
+     V, ohm, um, fF, uW, dBm; * marks the leading pairs that the tran bench rescores
+
+   Chosen: VDD_PA = 0.4 V, R_load = 150 ohm, estimated -7.02 dBm at ss_wcs_hot within 709 uW, because its worst-corner output is 0.12 dB above the next, 0.5 V, 300 ohm
+
+Every 100 ohm pair loses on the 2f0 short, which reaches 0.053 R_load there
+through the series resistance of Block 1. The leading three are 0.40 V with
+150 ohm (-7.02 dBm), 0.50 V with 300 ohm (-7.14 dBm) and 0.45 V with 200 ohm
+(-7.43 dBm). The plan's first pairs, 0.40 V to 0.45 V with 150 ohm to 200 ohm,
+are among the candidates, and two of them lead. 0.50 V with 300 ohm leads
+on an estimate whose optimism the review found to grow with R_load, from
+0.9 dB at 140 ohm to 3.4 dB at 500 ohm, which the ``tran`` rescore will judge.
+The chosen pair's estimate at ss_wcs_hot takes a drain load of 126.9 ohm, a
+knee of 0.164 V, 291.5 uW from the drain and a share of 68.1 % to the output.
+The third feasibility run of the plan measured -7.74 dBm at ss_bcs_hot in the
+transient for 0.40 V, 150 ohm and 62.0 um, 0.7 dB under this estimate.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - Value
-   * - R_load at the load node (meets the 2f0 bound)
-     - 200 ohm
+   * - VDD_PA, R_load at the load node
+     - 0.40 V, 150 ohm
    * - drain load sized for, found by the spiral subcircuits
-     - 173.01 ohm, 173.02 ohm at 0.55 deg (3 passes)
+     - 134.28 ohm, 134.29 ohm at 0.60 deg (3 passes)
    * - W, L, fingers
-     - 53.40 um, 0.13 um, 20
+     - 61.80 um, 0.13 um, 20
    * - sizing corner, current there
-     - ss_wcs_cold, 3.191 mA at 0.85 V and 0.15 V
-   * - I_m needed for the flat top on 173 ohm
-     - 4.004 mA
+     - ss_wcs_cold, 3.787 mA at 0.85 V and 0.15 V
+   * - I_m needed for the flat top on 134 ohm
+     - 4.299 mA
    * - width cap
-     - DC budget, 53.40 um of the 65.00 um that the flat top needs
+     - DC budget, 61.80 um of the 69.00 um that the flat top needs
    * - DC estimate at tt_bcs_cold, ff_bcs_cold and ff_wcs_cold
-     - 643 uW, 710 uW, 710 uW
+     - 645 uW, 709 uW, 709 uW
    * - drain swing at the sizing corner
-     - 0.276 V of the 0.346 V flat top, 20.3 % short
+     - 0.254 V of the 0.289 V flat top, 11.9 % short
    * - C_dev at tt (Im(Y22)/omega), over the corners
-     - 32.44 fF (32.55 fF), 32.44 fF to 32.58 fF
+     - 37.85 fF (37.98 fF), 37.85 fF to 38.02 fF
    * - C_ds in the equations, as built
-     - 300 fF, 264.43 fF
+     - 300 fF, 262.96 fF
    * - C_spiral, C_wire, C_pad
-     - 166.74 fF, 40 fF, 25.24 fF
+     - 166.74 fF, 40 fF, 18.36 fF
    * - L1, C1
      - 3.782 nH, 208.93 fF
    * - L2, C2, C3
-     - 4.286 nH, 100 fF, 710.21 fF
+     - 4.286 nH, 100 fF, 716.91 fF
    * - L3
      - 6.768 nH
    * - LM, CL
-     - 6.447 nH, 386.32 fF
+     - 5.219 nH, 424.18 fF
    * - Z(f0), Z(2f0), Z(3f0) with the spiral subcircuits
-     - 173.0 ohm at 0.55 deg, 5.36 ohm, 1006 ohm at 9.61 deg
+     - 134.3 ohm at 0.60 deg, 5.36 ohm, 993 ohm at 13.41 deg
    * - theory drain efficiency at that |Z(3f0)|, with the knee
-     - 59.9 %
+     - 56.3 %
    * - f0 power reaching the 50 ohm output at tt, at ss_wcs_hot
-     - 73.6 %, 62.1 %
+     - 78.4 %, 68.1 %
    * - Re Z(f0) and phase at C x 0.9 and 1.1
-     - 162.3 ohm at 10.0 deg, 170.0 ohm at -10.0 deg
+     - 127.9 ohm at 6.77 deg, 134.4 ohm at -6.77 deg
    * - least 2f0 path ratio (at C x 0.9)
-     - 7.13
+     - 7.77
 
 .. list-table::
    :header-rows: 1
@@ -406,28 +524,34 @@ expression and sized the width on the drain's own load.
      - 13.04
      - 8.79
    * - LM
-     - 7.5, 2.1, 129.76, 5
-     - 221.6
-     - 6.447
-     - 4.92, 7.05, 10.44, 13.11
-     - 40.7, 8.8
-     - 12.96
-     - 9.04
+     - 10.0, 2.1, 161.23, 4
+     - 253.9
+     - 5.219
+     - 3.51, 5.02, 7.43, 9.33
+     - 51.3, 11.7
+     - 14.70
+     - 8.89
 
-The Q column is at typical sheet resistance and 27 C. L3 and LM stay 2.0
-short of the target of 15, and a spiral given the whole 0.5 mm2 block gains
-nothing for them, because the wider traces that lower the loss raise the
+The Q column is at typical sheet resistance and 27 C. L3 stays 2.0 short of
+the target of 15 and LM 0.3 short, and a spiral given the whole 0.5 mm2 block
+gains nothing for them, because the wider traces that lower the loss raise the
 capacitance to the shield, and the self-resonance must stay above 8.8 GHz.
-The spirals together take 0.295 mm2 of outer squares. The first sizing
+The spirals together take 0.311 mm2 of outer squares. The first sizing
 (0.6 V and 500 ohm, with the one-face skin expression that the model used
 before, ``make sizing`` on commit 422352e) read Q of 11.8 to 6.1 and a drain
 load of 326 ohm.
 
-The width is capped by the DC estimate, so the drain reaches 80 % of its
+The width is capped by the DC estimate, so the drain reaches 88 % of its
 flat-top swing at ss_wcs_cold. At ss_wcs_hot, where TopMetal2 is 14.5 mohm/sq
-and 85 C, the drain sees 153.5 ohm and 62.1 % of the f0 power reaches the
-output. The width, 53.4 um, differs from the 40 um of the core that is built
-today, because the core's generator does not read the record yet.
+and 85 C, the drain sees 126.9 ohm and 68.1 % of the f0 power reaches the
+output.
+
+The core follows the record. ``make`` writes the record first, then the
+``classf_core`` netlist with the record's main device (61.8 um, 20 fingers),
+its replica of one finger (3.09 um) and C_pad (18.36 fF, drawn as a 3.445 um
+square of 18.35 fF), then its layout, where C_pad sits centred under the
+drain tab. The core's bias current is set by its feed resistor and not by the
+width, so the bias power stays at 7.1 uW at tt (``make op``).
 
 Acceptance
 ----------
@@ -503,12 +627,11 @@ from R_load = 150 ohm (``tests/test_sizing.py::test_spirals_take_f0_at_another_b
 What the sizing does not do yet
 -------------------------------
 
-The plan has the tool choose the drain supply and R_load among candidate
-pairs by the worst-corner output power within the DC budget, rescored by the
-``tran`` bench. That bench is not built, so the tool keeps the design's
-supply and takes the R_load candidate nearest the design's that meets the
-2f0 bound. The plan also places the drain resonance toward the high-C corner
-(L3 x 0.95 gained 3.2 points of drain efficiency in a feasibility run), which
-waits for the same bench. C_wire from a back-annotation file and the core's
-values from the record are not built either. Each stands in
-``signoff/pending`` under ``gorharmonic:size``.
+The plan rescores the three leading pairs with the short form of the
+``tran`` bench at ss_wcs_hot and at ff_wcs_cold with the supplies 5 % high
+(``make choose``), and places the drain resonance toward the high-C corner
+(L3 x 0.95 gained 3.2 points of drain efficiency in a feasibility run). Both
+wait for that bench. C_wire from a back-annotation file waits for the
+driver's extraction. Each stands in ``signoff/pending`` under
+``gorharmonic:size:choose``, ``gorharmonic:size:high_c_resonance`` and
+``gorharmonic:size:c_wire``.

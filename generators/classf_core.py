@@ -104,12 +104,16 @@ def build(params: CoreParams):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the classf_core netlist and its device plan")
     parser.add_argument("--out", default="build/classf_core", help="output folder")
-    parser.add_argument("--record", help="sizing record whose classf_core fields override the defaults")
+    parser.add_argument("--record", help="sizing record whose classf_core values the core is drawn with")
     args = parser.parse_args(argv)
 
     overrides = {}
     if args.record:
-        overrides = json.loads(Path(args.record).read_text()).get("classf_core", {})
+        record = json.loads(Path(args.record).read_text())
+        if not isinstance(record, dict) or "classf_core" not in record:
+            print(f"classf_core: {args.record} holds no classf_core values; size the driver first", file=sys.stderr)
+            return 1
+        overrides = record["classf_core"]
     params = CoreParams(**overrides)
     core, devices = build(params)
 

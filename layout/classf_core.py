@@ -105,6 +105,11 @@ def um(value):
     return f"{value}u"
 
 
+def snap(value):
+    """Coordinate on the kit's 5 nm grid (um)."""
+    return dbu(value) / 1000
+
+
 def draw_bank(draw, devices):
     """Draw every resistor as straight segments joined end to end."""
     x = 0.0
@@ -255,7 +260,11 @@ def top_plate_tab(draw, x, bottom_layer, y=STACK_Y):
 def draw_caps(draw, devices, drain_end, drain_y):
     bias_x, _, bias_side = draw_cap(draw, devices["c_bias"], 0.0)
     couple_x, couple_y, couple_side = draw_cap(draw, devices["c_couple"], bias_x + bias_side + 2.0)
-    pad_x, _, pad_side = draw_cap(draw, devices["c_pad"], couple_x + couple_side + 2.2)
+
+    # Centre C_pad under the drain tab, since the sizing can make it small, but keep it clear of C_couple
+    tab_x = drain_end - 0.9
+    pad_x = max(couple_x + couple_side + 2.2, snap(tab_x - devices["c_pad"]["w"] / 2))
+    pad_x, _, pad_side = draw_cap(draw, devices["c_pad"], pad_x)
 
     # C_bias: top plate to the bias track, bottom plate to the tie
     plus_x = bias_x + bias_side / 2
@@ -272,15 +281,14 @@ def draw_caps(draw, devices, drain_end, drain_y):
     draw.label("TopMetal1", "RF_IN", couple_x + couple_side / 2, couple_y + couple_side / 2, size=1.0)
 
     # C_pad: top plate to the drain bus, bottom plate to the tie
-    plus_x = drain_end - 0.9
-    draw.box("TopMetal1", plus_x - 0.82, CAP_TOP - 1.0, plus_x + 0.82, drain_y + 0.82)
-    draw.stack("Metal2", "TopMetal1", plus_x, drain_y)
-    draw.label("TopMetal1", "DRAIN", plus_x, drain_y, size=0.8)
+    draw.box("TopMetal1", tab_x - 0.82, CAP_TOP - 1.0, tab_x + 0.82, drain_y + 0.82)
+    draw.stack("Metal2", "TopMetal1", tab_x, drain_y)
+    draw.label("TopMetal1", "DRAIN", tab_x, drain_y, size=0.8)
     minus_x = pad_x + pad_side - 1.0
     bottom_plate_tab(draw, minus_x, "Metal1")
     draw.box("Metal1", minus_x - 0.35, STACK_Y, minus_x + 0.35, TIE_Y[0])
-    if not (pad_x < plus_x - 0.82 and plus_x + 0.82 < pad_x + pad_side):
-        raise ValueError("the drain tab misses C_pad; move the main device or the capacitor row")
+    if not (pad_x < tab_x - 0.82 and tab_x + 0.82 < pad_x + pad_side):
+        raise ValueError(f"the drain tab at {tab_x:.2f} um misses C_pad from {pad_x:.2f} um to {pad_x + pad_side:.2f} um")
 
 
 def main():

@@ -45,7 +45,7 @@ class Sized:
         self.calls.append((design, corners, Path(folder), jobs))
         if self.error:
             raise self.error
-        return sizing.Result({"about": sizing.ABOUT, "candidates": []}, self.rows, self.refused)
+        return sizing.Result({"about": sizing.ABOUT, "candidates": [], "choice": {}}, self.rows, self.refused)
 
 
 @pytest.fixture
@@ -54,6 +54,8 @@ def stand_in(monkeypatch):
         sized = Sized(**options)
         monkeypatch.setattr(sizing, "size", sized)
         monkeypatch.setattr(cli, "print_record", lambda record: print("record printed"))
+        monkeypatch.setattr(cli, "print_candidates", lambda table: print("candidates printed"))
+        monkeypatch.setattr(cli, "print_choice", lambda choice: print("choice printed"))
         return sized
     return install
 
@@ -126,7 +128,7 @@ def test_record_replaces_its_own_earlier_record(tmp_path, stand_in):
     out = tmp_path / "record.json"
     own_record(out)
     assert size_main("--out", out, "--runs", tmp_path / "runs") == 0
-    assert json.loads(out.read_text()) == {"about": sizing.ABOUT, "candidates": []}
+    assert json.loads(out.read_text()) == {"about": sizing.ABOUT, "candidates": [], "choice": {}}
     assert leftovers(tmp_path) == []
     assert sized.calls[0][2] == tmp_path / "runs"
 
@@ -238,7 +240,8 @@ def test_theory_plot_under_a_folder_that_cannot_be_made_fails():
     (("--f0", "2.44"), "f0 = 2.44 Hz lies outside 3e+08 Hz to 6e+09 Hz"),
     (("--c2", "100"), "c2 = 100 F lies outside 1e-15 F to 8e-12 F"),
     (("--c-ds", "300"), "drain.c_ds = 300 F lies outside"),
-    (("--r-load", "200e3"), "drain.r_load = 200000 ohm lies outside 10 ohm to 2000 ohm"),
+    (("--r-load", "200e3"), "drain.r_load_candidates = 200000 ohm lies outside 10 ohm to 2000 ohm"),
+    (("--supply", "450"), "drain.supply_candidates = 450 V lies outside 0.2 V to 5 V"),
 ])
 def test_unit_slips_fail_with_the_range(tmp_path, arguments, message):
     result = command("size", *arguments, "--out", tmp_path / "record.json", "--corners", LIMITS)

@@ -140,13 +140,15 @@ def test_operating_point_agrees_with_ac(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = device.parse_printed(result.stdout)
 
-    # One 40 um device at 0.6 V and class-B bias carries about 24 fF
-    assert 20 < figures["cdev_ff"] < 30
+    # About 0.6 fF per um of the main device at 0.6 V and class-B bias (24 fF at 40 um in the plan's run)
+    plan = json.loads((netlist.parent / "devices.json").read_text())["devices"]
+    per_micron = figures["cdev_ff"] / plan["main"]["w"]
+    print(f"C_dev {figures['cdev_ff']:.2f} fF at W {plan['main']['w']} um, {per_micron:.3f} fF/um")
+    assert 0.5 < per_micron < 0.75
     assert figures["cdev_error_pct"] < 5
     assert figures["cdev_ac_ff"] == pytest.approx(figures["cdev_ff"], rel=0.05, abs=0)
 
     # Bias power by hand: the VDD current is what R_bias carries
-    plan = json.loads((netlist.parent / "devices.json").read_text())["devices"]
     r_bias, r_pulldown = plan["r_bias"]["ohms"], plan["r_pulldown"]["ohms"]
     by_hand = 1.2 * (1.2 - figures["vfeed_v"]) / r_bias * 1e6
     assert figures["pbias_uw"] == pytest.approx(by_hand, rel=0.03, abs=0)
@@ -596,3 +598,75 @@ def test_output_sweep_knee(tmp_path):
     assert len(output.vds) == 121 and output.vds[-1] == 1.2
     assert 0 < knee < 0.3
     assert output.current_at(knee) == pytest.approx(1e-3, rel=1e-9, abs=0)
+
+
+# Many widths in one run
+
+HOT = device.Corner("ss_wcs_hot", "ss", "wcs", "wcs", 85.0, params={"rsh_tm2": 0.0125, "rsh_tm1": 0.021})
+WIDTHS = (40e-6, 53.4e-6, 61.8e-6)
+
+
+def geometries():
+    return [device.Geometry(width, 0.13e-6, 20) for width in WIDTHS]
+
+
+def test_batch_readings_equal_one_device_each(tmp_path):
+    # Each instance sits behind its own probe on the common drain, so it reads as if it were alone
+    capability = device.capability_batch(geometries(), 0.85, 0.15, HOT, tmp_path / "capability")
+    curves = device.output_batch(geometries(), 0.85, HOT, tmp_path / "output", 0.5)
+    c_devs = device.cdev_batch(geometries(), 0.4, 0.45, device.Corner("tt"), tmp_path / "cdev")
+    for index, geometry in enumerate(geometries()):
+        alone = device.capability(geometry, 0.85, 0.15, [HOT], tmp_path / f"alone_{index}")[0].current
+        curve = device.output_sweep(geometry, 0.85, HOT, tmp_path / f"curve_{index}", 0.5)
+        read = device.read(geometry, 0.4, 0.45, device.Corner("tt"), tmp_path / f"read_{index}", 2.44e9)
+        print(f"{geometry.width * 1e6:.1f} um: {capability[index].current * 1e3:.5f} mA batched, {alone * 1e3:.5f} mA "
+              f"alone; C_dev {c_devs[index] * 1e15:.4f} fF batched, {read.c_dev * 1e15:.4f} fF alone")
+        assert capability[index].current == pytest.approx(alone, rel=1e-9, abs=0)
+        assert curves[index].current == pytest.approx(curve.current, rel=1e-9, abs=1e-15)
+        assert c_devs[index] == pytest.approx(read.c_dev, rel=1e-9, abs=0)
+
+    # The widths stay in order, and a wider device carries more
+    assert capability[0].current < capability[1].current < capability[2].current
+
+
+def test_batch_needs_widths(tmp_path):
+    with pytest.raises(device.DeviceError, match="no widths to read"):
+        device.capability_batch([], 0.85, 0.15, HOT, tmp_path)
+
+
+def probe_table(count, rows=3, head=None):
+    head = head or ["v-sweep"] + [f"i(vp{index})" for index in range(count)]
+    lines = [" ".join(head)]
+    for step in range(rows):
+        lines.append(" ".join([f"{0.01 * step:.2f}"] + [f"{1e-3 * (index + 1) * step:.6e}" for index in range(count)]))
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_columns_read_each_probe():
+    columns = device.sweep_columns(probe_table(2), [0.0, 0.01, 0.02], 2)
+    assert columns == [[0.0, 1e-3, 2e-3], [0.0, 2e-3, 4e-3]]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (probe_table(1), "not a scale and 2 probes"),
+    (probe_table(2, head=["v-sweep", "i(vp1)", "i(vp0)"]), "not a scale and 2 probes"),
+    (probe_table(2, rows=2), "holds 2 points, not 3"),
+    (probe_table(2).replace("2.000000e-03", "nan", 1), "not finite"),
+    (probe_table(2).replace("2.000000e-03", "2e-03x", 1), "not numeric"),
+    (probe_table(2).replace("0.01 ", "0.015 ", 1), "where 0.01 V was swept"),
+    (probe_table(2).rstrip().rsplit(" ", 1)[0] + "\n", "has 2 columns, not 3"),
+])
+def test_damaged_probe_table_fails(text, message):
+    with pytest.raises(device.DeviceError, match=re.escape(message)):
+        device.sweep_columns(text, [0.0, 0.01, 0.02], 2)
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"i(vp0)": 1e-3}, "printed no i(vp1)"),
+    ({"i(vp0)": 1e-3, "i(vp1)": -1e-3}, "instance 1 does not flow into the drain"),
+    ({"i(vp0)": float("nan"), "i(vp1)": 1e-3}, "instance 0 does not flow into the drain"),
+])
+def test_probe_currents_refuse_a_missing_or_bad_value(values, message):
+    with pytest.raises(device.DeviceError, match=re.escape(message)):
+        device.probe_currents(values, 2)

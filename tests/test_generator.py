@@ -69,3 +69,34 @@ def test_replica_is_one_main_finger(written):
 def test_no_multiplier_above_one(written):
     text, _ = written
     assert set(re.findall(r"\bm='([^']*)'", text)) == {"1"}
+
+
+def test_core_follows_the_sizing_record(written):
+    # The main device, its replica and C_pad come from the record that make wrote before the core
+    _, plan = written
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    core = record["classf_core"]
+    print(f"record: W {core['main_width'] * 1e6:.2f} um, {core['main_fingers']} fingers, C_pad "
+          f"{core['c_pad'] * 1e15:.2f} fF; plan: {plan['main']}, C_pad {plan['c_pad']['farads'] * 1e15:.2f} fF")
+    assert plan["main"]["w"] == pytest.approx(core["main_width"] * 1e6, rel=1e-9, abs=0)
+    assert plan["main"]["ng"] == core["main_fingers"] == record["device"]["fingers"]
+    assert core["main_width"] == record["device"]["width_m"]
+    assert plan["replica"]["w"] * core["replica_ratio"] == pytest.approx(plan["main"]["w"], rel=1e-6, abs=0)
+
+    # The MIM side is snapped to the grid, which moves C_pad by a fraction of a percent
+    assert plan["c_pad"]["farads"] == pytest.approx(core["c_pad"], rel=0.01, abs=0)
+    assert core["c_pad"] == record["c_pad_f"]
+
+
+def test_record_without_core_values_fails(tmp_path):
+    import subprocess
+
+    generator = ROOT / ".venv-gen" / "bin" / "python"
+    record = tmp_path / "record.json"
+    record.write_text(json.dumps({"about": "a record of another version"}))
+    result = subprocess.run([str(generator), "generators/classf_core.py", "--record", str(record), "--out",
+                             str(tmp_path / "core")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "holds no classf_core values" in result.stderr
+    assert not (tmp_path / "core" / "classf_core.spice").exists()

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from gorharmonic import device, extraction, sizing, theory
+from gorharmonic import device, extraction, sizing, spiral, theory
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "classf_driver.toml"
@@ -43,9 +43,10 @@ def test_embedded_design_is_the_design_file():
 
 
 def test_overrides_reach_the_design():
-    design = sizing.load_design(None, {"c2": 150e-15, "drain.r_load": 600.0, "f0": None})
+    design = sizing.load_design(None, {"c2": 150e-15, "drain.r_load_candidates": [600.0], "f0": None})
     assert design["c2"] == 150e-15
-    assert design["drain"]["r_load"] == 600.0
+    assert design.candidates == (600.0,)
+    assert design.supplies == (0.35, 0.40, 0.45, 0.50, 0.55, 0.60)
     assert design["f0"] == 2.44e9
 
 
@@ -66,6 +67,12 @@ def test_nodes_of_the_design():
     ({"spirals.largest_outer": -1e-6}, "spirals.largest_outer must be above zero"),
     ({"wiring.drain": -1e-15}, "wiring.drain must not be negative"),
     ({"drain.r_load_candidates": []}, "candidates"),
+    ({"drain.supply_candidates": []}, "supply_candidates must list voltages"),
+    ({"drain.supply_candidates": [0.4, 0.4]}, "supply_candidates lists a value twice"),
+    ({"drain.supply_candidates": [0.1]}, "drain.supply_candidates = 0.1 V lies outside 0.2 V to 5 V"),
+    ({"drain.supply_candidates": [0.4, 450.0]}, "drain.supply_candidates = 450 V lies outside"),
+    ({"drain.knee": 0.4}, "must lie below every drain supply, and 0.35 V does not"),
+    ({"drain.supply": 0.45}, "unknown design key drain.supply"),
     ({"device.fingers": 20.5}, "whole number"),
     ({"drain.extra": 1.0}, "unknown design key drain.extra"),
     ({"spirals.resonance_margin": 0.99}, "resonance_margin must be at least 1"),
@@ -81,7 +88,8 @@ def test_bad_design_fails(overrides, message):
     ("f0", 6e9, 6.001e9), ("f0", 300e6, 299.9e6),
     ("c2", 8e-12, 8.001e-12), ("c2", 1e-15, 0.999e-15),
     ("drain.c_ds", 8e-12, 8.001e-12), ("drain.c_ds", 1e-15, 0.999e-15),
-    ("drain.r_load", 2000.0, 2000.1), ("drain.r_load", 10.0, 9.99),
+    ("drain.r_load_candidates", [2000.0], [2000.1]), ("drain.r_load_candidates", [10.0], [9.99]),
+    ("drain.supply_candidates", [5.0], [5.001]), ("drain.supply_candidates", [0.2], [0.1999]),
     ("device.length", 10e-6, 10.01e-6), ("device.length", 0.13e-6, 0.129e-6),
     ("device.fingers", 100, 101), ("device.fingers", 1, 0),
 ])
@@ -220,10 +228,11 @@ def test_default_sizing(default_run):
 
 
 def test_default_peak_current_by_hand(default_run):
-    # I_m = 2 I_1 = 2 (2/sqrt 3)(0.45 V - 0.15 V)/R, on the drain's load that the width was sized for
+    # I_m = 2 I_1 = 2 (2/sqrt 3)(VDD_PA - 0.15 V)/R, on the drain's load that the width was sized for
     record = json.loads(default_run[1].read_text())
     dev = record["device"]
-    by_hand = 2 * (2 / math.sqrt(3)) * 0.30 / record["sized_for_ohm"]
+    swing = record["supply_v"] - 0.15
+    by_hand = 2 * (2 / math.sqrt(3)) * swing / record["sized_for_ohm"]
     print(f"I_m {dev['peak_current_a'] * 1e3:.4f} mA on {record['sized_for_ohm']:.2f} ohm, by hand {by_hand * 1e3:.4f} mA")
     assert dev["peak_current_a"] == pytest.approx(by_hand, rel=1e-9, abs=0)
 
@@ -231,7 +240,7 @@ def test_default_peak_current_by_hand(default_run):
     shortfall = 1 - min(dev["capability_a"], dev["peak_current_a"]) / dev["peak_current_a"]
     assert dev["swing_shortfall"] == pytest.approx(shortfall, rel=1e-9, abs=1e-12)
     assert (dev["cap"] == "none") == (dev["capability_a"] >= dev["peak_current_a"])
-    assert dev["swing_v"] == pytest.approx((1 - shortfall) * (2 / math.sqrt(3)) * 0.30, rel=1e-9, abs=0)
+    assert dev["swing_v"] == pytest.approx((1 - shortfall) * (2 / math.sqrt(3)) * swing, rel=1e-9, abs=0)
 
 
 def test_default_sizes_on_the_drain_load(default_run):
@@ -261,9 +270,15 @@ def test_default_sizes_on_the_drain_load(default_run):
 def test_default_sizing_prints_the_table(default_run):
     output = default_run[0].stdout
     for text in ("C_pad centred", "Spirals", "Z(2f0)", "C x 0.90", "re-solve against the ideal drain-fed form",
-                 "theory drain efficiency at |Z(3f0)|", "Current capability at every corner", "ss_wcs_hot"):
+                 "theory drain efficiency at |Z(3f0)|", "Current capability at every corner", "ss_wcs_hot",
+                 "Candidates (estimate at the high-R hot corners", "Chosen: VDD_PA = "):
         assert text in output
     assert "FAIL" not in output
+
+    # The chosen pair and why it won come last, before the record is written
+    lines = output.strip().splitlines()
+    assert lines[-3].startswith("Chosen: VDD_PA = ") and "because" in lines[-3]
+    assert lines[-1].startswith("size: wrote ")
 
 
 def test_default_spirals_against_the_q_target(default_run):
@@ -284,9 +299,10 @@ def test_refusal_names_the_largest_c2(tmp_path):
     # At 550 and 600 ohm alone, C2 = 160 fF keeps the 2f0 path under 3 times Block 1 (2.81 and 2.73)
     design = tmp_path / "narrow.toml"
     text = DESIGN.read_text()
-    narrowed = text.replace("r_load_candidates = [150.0, 200.0, 250.0]", "r_load_candidates = [550.0, 600.0]")
-    narrowed = narrowed.replace("r_load = 200.0", "r_load = 550.0")
-    assert narrowed.count("550.0") == 2
+    narrowed = text.replace("r_load_candidates = [100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0]",
+                            "r_load_candidates = [550.0, 600.0]")
+    narrowed = narrowed.replace("supply_candidates = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60]", "supply_candidates = [0.45]")
+    assert narrowed.count("550.0") == 1 and narrowed.count("[0.45]") == 1
     design.write_text(narrowed)
 
     # A stale record of the tool's own must not survive a refusal
@@ -301,7 +317,10 @@ def test_refusal_names_the_largest_c2(tmp_path):
 
 def test_supply_above_the_rating_fails(tmp_path):
     design = tmp_path / "high.toml"
-    design.write_text(DESIGN.read_text().replace("supply = 0.45", "supply = 1.6"))
+    text = DESIGN.read_text()
+    assert "supply_candidates = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60]" in text
+    design.write_text(text.replace("supply_candidates = [0.35, 0.40, 0.45, 0.50, 0.55, 0.60]",
+                                   "supply_candidates = [0.45, 1.6]"))
     result = size("--design", design, "--out", tmp_path / "record.json", "--corners", LIMITS)
     print(result.stderr)
     assert result.returncode == 2
@@ -311,7 +330,8 @@ def test_supply_above_the_rating_fails(tmp_path):
 def test_spirals_take_f0_at_another_band(tmp_path):
     # At 5.8 GHz the 3f0 open holds 2 R_load only from 150 ohm, so that candidate is given
     out = tmp_path / "record.json"
-    result = size("--f0", "5.8e9", "--r-load", "150", "--out", out, "--jobs", 2, "--corners", LIMITS)
+    result = size("--f0", "5.8e9", "--r-load", "150", "--supply", "0.45", "--out", out, "--jobs", 2,
+                  "--corners", LIMITS)
     print(result.stdout[-1500:])
     assert result.returncode == 0, result.stderr
     record = json.loads(out.read_text())
@@ -358,8 +378,6 @@ def test_missing_corners_fail(tmp_path):
 @pytest.mark.parametrize("arguments, message", [
     (("--f0", "0"), "f0 must be above zero"),
     (("--c2=-1e-15",), "c2 must be above zero"),
-    (("--c-ds", "10e-15"), "below C_dev"),
-    (("--c-ds", "200e-15"), "C_pad would be negative"),
 ])
 def test_bad_input_fails(arguments, message, tmp_path):
     (tmp_path / "record.json").write_text(json.dumps({"about": sizing.ABOUT}))
@@ -412,7 +430,7 @@ def test_unknown_row_sense_fails():
 
 def test_theory_efficiency_at_the_third_harmonic_by_hand():
     # An open third harmonic gives the class-F figure pi/(2 sqrt 3) with the knee taken off
-    design = sizing.load_design()
+    design = sizing.load_design().pair(0.45, 200.0)
     opened = sizing.third_efficiency(design, 180.0, complex(math.inf, 0.0))
     assert opened == pytest.approx(math.pi / (2 * math.sqrt(3)) * (1 - 0.15 / 0.45), rel=1e-4, abs=0)
 
@@ -431,28 +449,6 @@ def test_undecided_row_fails():
 def network_terminations(first=500.0, second=0.0, third=1e9):
     from gorharmonic import network
     return network.Terminations(complex(first), complex(second), complex(third))
-
-
-# Choices among candidates
-
-def candidate_rows(meeting):
-    return [{"r_load_ohm": value, "meets": value in meeting} for value in (450.0, 500.0, 550.0, 600.0, 650.0)]
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_meeting_candidate_in_both_orders(order):
-    rows = candidate_rows({450.0, 600.0})[::order]
-    assert sizing.nearest_meeting(rows, 550.0) == 600.0
-    assert sizing.nearest_meeting(rows, 510.0) == 450.0
-
-
-def test_nearest_meeting_takes_the_lower_on_a_tie():
-    assert sizing.nearest_meeting(candidate_rows({500.0, 600.0}), 550.0) == 500.0
-    assert sizing.nearest_meeting(candidate_rows({600.0, 500.0})[::-1], 550.0) == 500.0
-
-
-def test_nearest_meeting_of_none():
-    assert sizing.nearest_meeting(candidate_rows(set()), 550.0) is None
 
 
 @pytest.mark.parametrize("predicate, expected", [
@@ -511,37 +507,89 @@ def test_fixed_point_tolerance_edge(found, settles):
 
 
 PER_MICRON = 55.01e-6
+COLD = device.Corner("ss_wcs_cold", "ss", "wcs", "wcs", -40.0)
+HOT = device.Corner("ss_wcs_hot", "ss", "wcs", "wcs", 85.0)
 
 
-def corner_readings(order, per_micron):
-    """Capability readings that scale with the width, one per corner."""
-    def read(design, corners, folder, width, jobs):
-        return [device.Capability(name, 0.85, 0.15, per_micron[name] * width * 1e6) for name in order]
-    return read
+class TableReader:
+    """Stand-in for sizing.Reader: currents and curves given as functions of the width."""
+
+    def __init__(self, corners, per_micron=None, slope=0.02, per_femto=0.6e-15):
+        self.corners = list(corners)
+        self.per_micron = per_micron or {}
+        self.slope = slope
+        self.per_femto = per_femto
+        self.read = []
+
+    def capability(self, width, corners=None):
+        corners = self.corners if corners is None else corners
+        self.read.append((round(width * 1e9), tuple(corner.name for corner in corners)))
+        return tuple(device.Capability(corner.name, 0.85, 0.15, self.per_micron[corner.name] * width * 1e6)
+                     for corner in corners)
+
+    def weakest(self, width):
+        least = device.least_current(self.capability(width))
+        return next(corner for corner in self.corners if corner.name == least.corner)
+
+    def output(self, width, corners):
+        points = tuple(round(index * 0.01, 12) for index in range(71))
+        return {corner.name: device.Output(corner.name, 0.85, points, tuple(self.slope * point for point in points))
+                for corner in corners}
+
+    def c_dev(self, width, supply):
+        return self.per_femto * width * 1e6
 
 
-@pytest.mark.parametrize("order", [("ss_wcs_hot", "ss_wcs_cold"), ("ss_wcs_cold", "ss_wcs_hot")])
-def test_width_at_the_least_current_corner_in_both_orders(order, monkeypatch, tmp_path):
+@pytest.mark.parametrize("order", [(HOT, COLD), (COLD, HOT)])
+@pytest.mark.parametrize("verify", [True, False])
+def test_width_at_the_least_current_corner_in_both_orders(order, verify, tmp_path):
     # 60 uA/um against 55.01 uA/um: 2.2 mA needs 40 um at the weaker corner
-    per_micron = {"ss_wcs_hot": 60e-6, "ss_wcs_cold": PER_MICRON}
-    monkeypatch.setattr(sizing, "capability_at", corner_readings(order, per_micron))
-    width, readings = sizing.uncapped_width(sizing.load_design(), [], tmp_path, 2.2e-3, 30e-6, 1)
+    reader = TableReader(order, {"ss_wcs_hot": 60e-6, "ss_wcs_cold": PER_MICRON})
+    width, readings = sizing.uncapped_width(sizing.load_design(), reader, 2.2e-3, 30e-6, verify)
     least = device.least_current(readings)
-    print(f"order {order}: W {width * 1e6:.2f} um at {least.corner}, {least.current * 1e3:.4f} mA")
+    print(f"order {[corner.name for corner in order]}, verify {verify}: W {width * 1e6:.2f} um at {least.corner}, "
+          f"{least.current * 1e3:.4f} mA, read {reader.read}")
     assert least.corner == "ss_wcs_cold"
     assert width == pytest.approx(40e-6, rel=1e-9, abs=0)
     assert least.current >= 2.2e-3
 
+    # Without verify the search reads the weakest corner alone after the first width
+    assert all(names == ("ss_wcs_cold",) for _, names in reader.read[1:]) != verify
+
+
+@pytest.mark.parametrize("verify", [True, False])
+def test_verify_finds_a_corner_weaker_at_the_wider_width(verify):
+    # The hot corner is the weaker from 35 um up, above the 30 um start where the cold corner is;
+    # without verify the search keeps the cold corner and stops at 40 um, the candidates' blind spot
+    class Crossing(TableReader):
+        def capability(self, width, corners=None):
+            corners = self.corners if corners is None else corners
+            self.read.append((round(width * 1e9), tuple(corner.name for corner in corners)))
+            rates = {"ss_wcs_cold": PER_MICRON, "ss_wcs_hot": 60e-6 if width < 35e-6 else 50e-6}
+            return tuple(device.Capability(corner.name, 0.85, 0.15, rates[corner.name] * width * 1e6)
+                         for corner in corners)
+
+    reader = Crossing([HOT, COLD])
+    design = sizing.load_design(None, {"device.start_width": 30e-6})
+    width, readings = sizing.uncapped_width(design, reader, 2.199e-3, 30e-6, verify)
+    least = device.least_current(readings)
+    print(f"verify {verify}: W {width * 1e6:.2f} um at {least.corner}, read {reader.read}")
+    if verify:
+        assert least.corner == "ss_wcs_hot" and least.current >= 2.199e-3
+        assert width == pytest.approx(44e-6, rel=1e-9, abs=0)
+    else:
+        assert least.corner == "ss_wcs_cold"
+        assert width == pytest.approx(40e-6, rel=1e-9, abs=0)
+
 
 def capped(monkeypatch, tmp_path, power_at, pad_at):
     """capped_width with the capability, the DC estimate and C_pad given as functions of the width."""
-    monkeypatch.setattr(sizing, "capability_at", corner_readings(("ss_wcs_cold",), {"ss_wcs_cold": PER_MICRON}))
-    monkeypatch.setattr(sizing, "dc_power", lambda design, corners, folder, width, load, jobs:
-                        {"ff_bcs_cold": power_at(width)})
-    monkeypatch.setattr(sizing, "pad_at", lambda design, corners, folder, width, r_load, make: pad_at(width))
-    design = sizing.load_design()
+    reader = TableReader([COLD], {"ss_wcs_cold": PER_MICRON})
+    monkeypatch.setattr(sizing, "dc_power", lambda design, reader, width, load: {"ff_bcs_cold": power_at(width)})
+    monkeypatch.setattr(sizing, "pad_at", lambda design, reader, width, r_load, make: pad_at(width))
+    design = sizing.load_design().pair(0.45, 200.0)
     load = 2 * (2 / math.sqrt(3)) * 0.30 / 2.2e-3
-    return design, sizing.capped_width(design, [], tmp_path, load, 200.0, None, 30e-6, 1)
+    return design, sizing.capped_width(design, reader, load, 200.0, None, 30e-6)
 
 
 @pytest.mark.parametrize("over", [-0.1e-6, 0.1e-6])
@@ -588,16 +636,19 @@ def test_dc_budget_needs_a_low_r_cold_corner():
     assert [corner.name for corner in chosen] == ["ff_bcs_cold"]
 
 
-def test_dc_estimate_by_hand(monkeypatch, tmp_path):
+def test_output_estimate_needs_a_high_r_hot_corner():
+    corners = [device.Corner("tt"), device.Corner("ff_bcs_cold", "ff", "bcs", "bcs", -40.0)]
+    with pytest.raises(sizing.SizingError, match="no high-R corner"):
+        sizing.high_r_hot(corners)
+    chosen = sizing.high_r_hot(corners + [HOT, device.Corner("tt_wcs_hot", "tt", "wcs", "typ", 85.0)])
+    assert [corner.name for corner in chosen] == ["ss_wcs_hot", "tt_wcs_hot"]
+
+
+def test_dc_estimate_by_hand(tmp_path):
     # A linear output curve of 20 mA/V meets the flat-top line from 0.4725 V on 173 ohm at
     # V_k = 0.013349 x 0.4725 / 0.033349 = 0.18913 V, so I_m = 3.7826 mA and P = 0.4725 I_m/pi + 10 uW
-    def curve(geometry, vgs, corner, folder, stop, step, kit):
-        points = [round(index * step, 12) for index in range(round(stop / step) + 1)]
-        return device.Output(corner.name, vgs, tuple(points), tuple(0.02 * point for point in points))
-
-    monkeypatch.setattr(device, "output_sweep", curve)
     corners = [device.Corner("ff_bcs_cold", "ff", "bcs", "bcs", -40.0), device.Corner("tt")]
-    found = sizing.dc_power(sizing.load_design(), corners, tmp_path, 53.4e-6, 173.0, 1)
+    found = sizing.dc_power(sizing.load_design().pair(0.45, 200.0), TableReader(corners), 53.4e-6, 173.0)
     slope = 2 * (2 / math.sqrt(3)) / 173.0
     knee = slope * 0.4725 / (0.02 + slope)
     by_hand = 0.4725 * 0.02 * knee / math.pi + 10e-6
@@ -615,3 +666,215 @@ def test_capability_against_the_output_curve(tmp_path):
     print(f"tt, 53.4 um: {reading.current * 1e3:.4f} mA from the operating point, "
           f"{curve.current_at(0.15) * 1e3:.4f} mA from the sweep")
     assert curve.current_at(0.15) == pytest.approx(reading.current, rel=1e-3, abs=0)
+
+
+# Candidates of drain supply and R_load
+
+def candidate(supply, r_load, output_dbm, dc_power, reason=""):
+    found = sizing.Candidate(supply, r_load, reason=reason)
+    if output_dbm is not None:
+        found.output = 1e-3 * 10 ** (output_dbm / 10)
+    found.dc_power = dc_power
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_winner_of_two_in_both_orders(order):
+    pair = [candidate(0.40, 150.0, -7.02, 709e-6), candidate(0.50, 300.0, -7.14, 689e-6)][::order]
+    best = sizing.ranked(pair)
+    print(f"order {order}: " + ", ".join(f"{found.supply} V {found.r_load} ohm rank {found.rank}" for found in best))
+    assert (best[0].supply, best[0].r_load) == (0.40, 150.0)
+    assert {(found.supply, found.rank) for found in pair} == {(0.40, 1), (0.50, 2)}
+    assert "0.12 dB above the next, 0.5 V, 300 ohm" in sizing.why_won(best)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tie_goes_to_the_lower_dc_power(order):
+    # -7.020 and -7.022 dBm round to the same 0.01 dB step, so 689 uW beats 709 uW
+    pair = [candidate(0.40, 150.0, -7.020, 709e-6), candidate(0.45, 200.0, -7.022, 689e-6)][::order]
+    best = sizing.ranked(pair)
+    assert (best[0].supply, best[0].r_load) == (0.45, 200.0)
+    assert "ties with 0.4 V, 150 ohm" in sizing.why_won(best) and "20 uW less" in sizing.why_won(best)
+
+
+def test_lost_candidates_stay_unranked_and_three_lead():
+    found = [candidate(0.40, 100.0 + 50 * index, -7.0 - index, 700e-6) for index in range(5)]
+    found.append(candidate(0.40, 500.0, None, None, reason="2f0 bound: least ratio 2.50, under 3"))
+    best = sizing.ranked(found)
+    rows = [sizing.candidate_row(item) for item in found]
+    assert [row["rank"] for row in rows] == [1, 2, 3, 4, 5, None]
+    assert [row["leading"] for row in rows] == [True, True, True, False, False, False]
+    assert rows[-1]["lost"].startswith("2f0 bound")
+    assert len(best) == 5
+
+
+@pytest.fixture(scope="module")
+def kit_parts():
+    design = sizing.load_design()
+    process = spiral.kit_process(design["kit"])
+    return design, process, sizing.coil_maker(design, process)
+
+
+def table_reader():
+    corners = device.locked_corners(LIMITS)
+    return TableReader(corners, {corner.name: PER_MICRON for corner in corners})
+
+
+@pytest.mark.parametrize("over, stands", [(-0.1e-6, True), (0.1e-6, False)])
+def test_candidate_just_over_the_dc_budget_is_refused(over, stands, monkeypatch, kit_parts):
+    design, process, make = kit_parts
+    monkeypatch.setattr(sizing, "dc_power", lambda design, reader, width, load: {"ff_bcs_cold": 710e-6 + over})
+    found = sizing.evaluate_candidate(design, table_reader(), process, make, 0.45, 200.0)
+    print(f"{over * 1e6:+.1f} uW: {found.reason or f'{found.output_dbm:.2f} dBm at {found.worst}'}")
+    assert (found.reason == "") == stands
+    if stands:
+        assert found.dc_power == 710e-6 + over and found.output_dbm is not None
+    else:
+        assert found.reason.startswith("over the DC budget: no width down to 3.00 um holds the DC budget")
+
+
+def test_candidate_with_a_negative_c_pad_is_refused(kit_parts):
+    _, process, make = kit_parts
+    design = sizing.load_design(None, {"drain.c_ds": 200e-15})
+    found = sizing.evaluate_candidate(design, table_reader(), process, make, 0.45, 200.0)
+    print(found.reason)
+    assert "C_pad" in found.reason and found.output is None and found.rank is None
+
+
+def test_given_pair_is_the_only_candidate(tmp_path):
+    out = tmp_path / "record.json"
+    result = size("--supply", "0.45", "--r-load", "200", "--out", out, "--jobs", 2, "--corners", LIMITS)
+    assert result.returncode == 0, result.stderr
+    record = json.loads(out.read_text())
+    assert (record["supply_v"], record["r_load_ohm"]) == (0.45, 200.0)
+    assert [(row["supply_v"], row["r_load_ohm"]) for row in record["candidates"]] == [(0.45, 200.0)]
+    assert record["choice"]["why"] == "it is the only pair that stands"
+
+
+def test_given_pair_that_fails_a_bound_is_refused_not_replaced(tmp_path):
+    # 100 ohm misses the 2f0 short of the sized network (|Z(2f0)| 0.053 R_load against 0.05)
+    result = size("--supply", "0.45", "--r-load", "100", "--out", tmp_path / "record.json", "--jobs", 2,
+                  "--corners", LIMITS)
+    print(result.stdout[-1500:])
+    assert result.returncode == 1
+    rows = [line for line in result.stdout.splitlines() if line.startswith("    0.45")]
+    assert len(rows) == 1 and "100" in rows[0] and "sized-network row: sized: |Z(2f0)| / R_load" in rows[0]
+    assert "refused: no pair of drain supply and R_load stands" in result.stdout
+    assert not (tmp_path / "record.json").exists()
+
+
+@pytest.mark.parametrize("c_ds, phrase", [("10e-15", "C_pad would be negative"), ("200e-15", "C_pad")])
+def test_pair_without_a_network_is_refused_with_its_reason(c_ds, phrase, tmp_path):
+    (tmp_path / "record.json").write_text(json.dumps({"about": sizing.ABOUT}))
+    result = size("--c-ds", c_ds, "--supply", "0.45", "--r-load", "200", "--out", tmp_path / "record.json",
+                  "--jobs", 2, "--corners", LIMITS)
+    print(result.stdout[-800:])
+    assert result.returncode == 1
+    assert phrase in result.stdout and "refused" in result.stdout
+    assert not (tmp_path / "record.json").exists()
+
+
+def test_default_choice(default_run):
+    record = json.loads(default_run[1].read_text())
+    table = record["candidates"]
+    pairs = {(row["supply_v"], row["r_load_ohm"]) for row in table}
+    print("\n".join(f"{row['supply_v']:.2f} V {row['r_load_ohm']:g} ohm rank {row['rank']} "
+                    f"{row.get('output_dbm', float('nan')):.2f} dBm {row['lost']}" for row in table))
+
+    # Every pair of the design is a candidate, the plan's first pairs among them
+    assert len(table) == 6 * 7
+    assert {(0.40, 150.0), (0.40, 200.0), (0.45, 150.0), (0.45, 200.0)} <= pairs
+
+    # Each row either stands with an estimate within the budget or says why it lost
+    for row in table:
+        assert (row["rank"] is None) == bool(row["lost"])
+        if not row["lost"]:
+            assert row["dc_power_w"] <= 710e-6 and row["ratio_2f0_least"] >= 3
+
+    # The ranks follow the rule, and the chosen pair is the first of three leading
+    standing = sorted((row for row in table if not row["lost"]), key=lambda row: row["rank"])
+    for first, second in zip(standing, standing[1:]):
+        better = round(first["output_dbm"] / 0.01) > round(second["output_dbm"] / 0.01)
+        tied = round(first["output_dbm"] / 0.01) == round(second["output_dbm"] / 0.01)
+        assert better or (tied and first["dc_power_w"] <= second["dc_power_w"])
+    assert [row["leading"] for row in standing[:4]] == [True, True, True, False]
+    choice = record["choice"]
+    assert (choice["supply_v"], choice["r_load_ohm"]) == (standing[0]["supply_v"], standing[0]["r_load_ohm"])
+    assert (record["supply_v"], record["r_load_ohm"]) == (choice["supply_v"], choice["r_load_ohm"])
+
+
+def test_default_estimate_by_hand(default_run, tmp_path):
+    # P_drain = (delta (VDD_PA - V_k))^2 / (2 R) with delta = 2/sqrt 3, and the output is P_drain times the share
+    record = json.loads(default_run[1].read_text())
+    row = next(row for row in record["candidates"] if row["rank"] == 1)
+    worst = row["estimate"][row["worst_corner"]]
+    supply, knee, load = row["supply_v"], worst["knee_v"], worst["drain_load_ohm"]
+    drain_power = (2 / math.sqrt(3) * (supply - knee)) ** 2 / (2 * load)
+    print(f"{supply} V, {row['r_load_ohm']:g} ohm at {row['worst_corner']}: knee {knee:.4f} V, load {load:.2f} ohm, "
+          f"P_drain {worst['drain_power_w'] * 1e6:.2f} uW (hand {drain_power * 1e6:.2f} uW), share "
+          f"{100 * worst['delivered']:.2f} %")
+    assert worst["drain_power_w"] == pytest.approx(drain_power, rel=1e-9, abs=0)
+    assert worst["output_w"] == pytest.approx(drain_power * worst["delivered"], rel=1e-12, abs=0)
+    assert row["output_dbm"] == pytest.approx(10 * math.log10(worst["output_w"] / 1e-3), rel=1e-12, abs=0)
+
+    # The knee is where a separate output sweep of the one device meets I_m = 2 (2/sqrt 3)(VDD_PA - V_k)/R
+    corner = next(corner for corner in device.locked_corners(LIMITS) if corner.name == row["worst_corner"])
+    curve = device.output_sweep(device.Geometry(row["width_m"], 0.13e-6, 20), 0.85, corner, tmp_path, 0.7)
+    needed = 2 * (2 / math.sqrt(3)) * (supply - knee) / load
+    assert curve.current_at(knee) == pytest.approx(needed, rel=1e-6, abs=0)
+
+    # The share that reaches 50 ohm is the one the record gives for that corner
+    assert worst["delivered"] == pytest.approx(record["locked_corners"][row["worst_corner"]]["delivered"],
+                                               rel=1e-6, abs=0)
+
+
+# Device readings shared by the candidates
+
+def counting_reader(monkeypatch, tmp_path):
+    calls = []
+
+    def batch(geometries, vgs, vds, corner, folder, kit=None):
+        calls.append(("capability", corner.name, geometries[0].width, len(geometries)))
+        return [device.Capability(corner.name, vgs, vds, geometry.width * 60.0) for geometry in geometries]
+
+    def cdev(geometries, vds, vgs, corner, folder, kit=None):
+        calls.append(("cdev", vds, geometries[0].width, len(geometries)))
+        return [geometry.width * 0.6e-9 for geometry in geometries]
+
+    monkeypatch.setattr(device, "capability_batch", batch)
+    monkeypatch.setattr(device, "cdev_batch", cdev)
+    corners = [device.Corner("tt"), COLD]
+    return sizing.Reader(sizing.load_design(), corners, tmp_path), calls
+
+
+def test_reader_reads_a_chunk_once(monkeypatch, tmp_path):
+    reader, calls = counting_reader(monkeypatch, tmp_path)
+
+    # 40.0 um and 52.6 um lie in the chunk of grid widths 38.4 um to 51.0 um and the next
+    reader.capability(40.0e-6)
+    reader.capability(41.2e-6, [COLD])
+    assert [call[:2] for call in calls] == [("capability", "tt"), ("capability", "ss_wcs_cold")]
+    assert calls[0][2] == pytest.approx(38.4e-6, rel=1e-9) and calls[0][3] == sizing.CHUNK
+    reader.capability(52.6e-6, [COLD])
+    assert len(calls) == 3 and calls[2][2] == pytest.approx(51.2e-6, rel=1e-9)
+
+    # C_dev is kept by supply as well as width
+    assert reader.c_dev(40.0e-6, 0.40) == pytest.approx(24e-15, rel=1e-9)
+    reader.c_dev(41.0e-6, 0.40)
+    reader.c_dev(40.0e-6, 0.45)
+    assert [call[1] for call in calls if call[0] == "cdev"] == [0.40, 0.45]
+    assert reader.runs == 5
+
+
+def test_reader_chunk_starts_at_the_least_width(monkeypatch, tmp_path):
+    # The first chunk drops the grid widths below 0.15 um per finger
+    reader, calls = counting_reader(monkeypatch, tmp_path)
+    reader.capability(3.0e-6, [COLD])
+    assert calls[0][2] == pytest.approx(3.0e-6, rel=1e-9) and calls[0][3] == sizing.CHUNK - 15
+
+
+@pytest.mark.parametrize("width", [40.1e-6, 2.8e-6, 0.0])
+def test_reader_refuses_a_width_off_the_grid(width, monkeypatch, tmp_path):
+    reader, _ = counting_reader(monkeypatch, tmp_path)
+    with pytest.raises(sizing.SizingError, match="is not a width of the 0.2 um grid"):
+        reader.capability(width)

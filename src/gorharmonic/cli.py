@@ -74,7 +74,8 @@ def parser():
     command.add_argument("--f0", type=real, help="fundamental frequency in Hz")
     command.add_argument("--c2", type=real, help="tank capacitor C2 in F")
     command.add_argument("--c-ds", type=real, help="total capacitance at the current-generator plane in F")
-    command.add_argument("--r-load", type=real, help="fundamental load at the drain in ohm")
+    command.add_argument("--r-load", type=real, help="R_load in ohm, the only candidate tried")
+    command.add_argument("--supply", type=real, help="drain supply VDD_PA in V, the only candidate tried")
     command.add_argument("--section", choices=network.SECTIONS, help="L-section form")
     command.add_argument("--corners", type=Path, default=Path("signoff/classf_driver.limits.toml"),
                          help="locked limits file that lists the corners (signoff/classf_driver.limits.toml)")
@@ -282,7 +283,8 @@ def print_record(record):
     dev = record["device"]
     net, closed = record["network"], record["closed_form"]
     print(f"Sizing of {record['name']} at f0 = {record['f0_hz'] / 1e9:g} GHz, C2 = {record['c2_f'] * 1e15:g} fF, "
-          f"R_load = {record['r_load_ohm']:g} ohm, drain-fed form, {net['section']} L-section")
+          f"VDD_PA = {record['supply_v']:g} V, R_load = {record['r_load_ohm']:g} ohm, drain-fed form, "
+          f"{net['section']} L-section")
     print()
     print("Device (sg13_lv_nmos)")
     print(f"  W, L, fingers        {dev['width_m'] * 1e6:.2f} um, {dev['length_m'] * 1e6:.2f} um, {dev['fingers']}")
@@ -361,15 +363,32 @@ def print_record(record):
     for index in range(0, len(table), 3):
         print("  " + "   ".join(f"{name:<12} {value['drain_load_ohm']:7.1f} ohm {100 * value['delivered']:5.1f} %"
                                 for name, value in table[index:index + 3]))
+
+
+def print_candidates(table):
     print()
-    print("R_load candidates (least 2f0 ratio over the MIM corners, f0 power reaching the output)")
-    for row in record["candidates"]:
-        if row["ratio_2f0_least"] is None:
-            print(f"  {row['r_load_ohm']:6g} ohm  no network: {row.get('reason', '')}")
-            continue
-        verdict = "meets the bound" if row["meets"] else "under the bound"
-        print(f"  {row['r_load_ohm']:6g} ohm  ratio {row['ratio_2f0_least']:6.2f}  "
-              f"to the output {100 * row['delivered']:5.1f} %  {verdict}")
+    print("Candidates (estimate at the high-R hot corners, DC power at the low-R cold corners with the supplies raised)")
+    print(f"  {'VDD_PA':>6} {'R_load':>6} {'W':>7} {'cap':<9} {'C_pad':>7} {'2f0':>5} {'DC':>5} {'output':>7} "
+          f"{'corner':<11} {'rank':>4}  lost")
+    for row in table:
+        width = f"{row['width_m'] * 1e6:7.2f}" if "width_m" in row else f"{'-':>7}"
+        cap = row.get("cap", "-")
+        pad = f"{row['c_pad_f'] * 1e15:7.2f}" if "c_pad_f" in row else f"{'-':>7}"
+        ratio = f"{row['ratio_2f0_least']:5.2f}" if "ratio_2f0_least" in row else f"{'-':>5}"
+        power = f"{row['dc_power_w'] * 1e6:5.0f}" if "dc_power_w" in row else f"{'-':>5}"
+        output = f"{row['output_dbm']:7.2f}" if "output_dbm" in row else f"{'-':>7}"
+        rank = f"{row['rank']:>4}" if row["rank"] is not None else f"{'-':>4}"
+        mark = "*" if row["leading"] else " "
+        print(f"  {row['supply_v']:6.2f} {row['r_load_ohm']:6g} {width} {cap:<9} {pad} {ratio} {power} {output} "
+              f"{row.get('worst_corner', '-'):<11} {rank}{mark} {row['lost']}")
+    print("  V, ohm, um, fF, uW, dBm; * marks the leading pairs that the tran bench rescores")
+
+
+def print_choice(choice):
+    print()
+    print(f"Chosen: VDD_PA = {choice['supply_v']:g} V, R_load = {choice['r_load_ohm']:g} ohm, estimated "
+          f"{choice['output_dbm']:.2f} dBm at {choice['worst_corner']} within {choice['dc_power_w'] * 1e6:.0f} uW, "
+          f"because {choice['why']}")
 
 
 def print_rows(rows):
@@ -436,8 +455,9 @@ def run_size(options):
 
 def size_into(options):
     """Size the design and write the record; False when a row missed or the bound refused."""
-    overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "drain.r_load": options.r_load,
-                 "section": options.section}
+    overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "section": options.section,
+                 "drain.r_load_candidates": None if options.r_load is None else [options.r_load],
+                 "drain.supply_candidates": None if options.supply is None else [options.supply]}
     design = sizing.load_design(options.design, overrides)
     corners = device.locked_corners(options.corners)
     spice.check_tools()
@@ -462,15 +482,15 @@ def size_into(options):
 def sized_record(design, corners, runs, jobs, staged, out):
     result = sizing.size(design, corners, runs, jobs)
     if result.refused:
+        print_candidates(result.record.get("candidates", []))
+        print()
         print(f"gorharmonic size: refused: {result.refused}")
-        for row in result.record.get("candidates", []):
-            ratio = row["ratio_2f0_least"]
-            print(f"  R_load {row['r_load_ohm']:g} ohm: least 2f0 ratio "
-                  f"{'-' if ratio is None else format(ratio, '.2f')}")
         return False
 
     print_record(result.record)
     print_rows(result.rows)
+    print_candidates(result.record["candidates"])
+    print_choice(result.record["choice"])
     if not all(row.passed for row in result.rows):
         print()
         print("size: acceptance FAILED, no record written")

@@ -326,9 +326,9 @@ class Geometry:
                 f"{finger * 1e6:.4g} um per finger is narrower than the kit minimum of {MIN_FINGER_WIDTH * 1e6:.2f} um"
             )
 
-    def instance(self, name=INSTANCE):
+    def instance(self, name=INSTANCE, drain="d"):
         return (
-            f"{name.upper()} d g s 0 {MODEL} w={spice_number(self.width * 1e6)}u "
+            f"{name.upper()} {drain} g s 0 {MODEL} w={spice_number(self.width * 1e6)}u "
             f"l={spice_number(self.length * 1e6)}u ng={self.fingers}"
         )
 
@@ -707,3 +707,138 @@ def output_sweep(geometry, vgs, corner, folder, stop, step=0.01, kit=spice.KIT):
         raise DeviceError(f"ngspice wrote no {table}")
     current = sweep_table(table.read_text(), points, scale="V_DS")
     return Output(corner.name, float(vgs), tuple(points), tuple(current))
+
+
+# Many widths in one run
+
+BATCH_DECK = """* {title}
+{header}
+Vdrain d 0 dc {vds}
+Vgate g 0 dc {vgs}
+Vsource s 0 dc 0
+{instances}
+.control
+set num_threads=1
+{analysis}
+.endc
+.end
+"""
+
+
+def batch_instances(geometries):
+    """One instance per geometry, each fed through its own 0 V probe from the common drain."""
+    geometries = list(geometries)
+    if not geometries:
+        raise DeviceError("no widths to read")
+    lines = []
+    for index, geometry in enumerate(geometries):
+        lines.append(f"VP{index} d d{index} dc 0")
+        lines.append(geometry.instance(f"xm{index}", drain=f"d{index}"))
+    return geometries, "\n".join(lines)
+
+
+def probe_currents(values, count):
+    """Drain currents that the probes printed, one per instance (A)."""
+    currents = []
+    for index in range(count):
+        key = f"i(vp{index})"
+        if key not in values:
+            raise DeviceError(f"ngspice printed no {key}")
+        current = values[key]
+        if not math.isfinite(current) or current <= 0:
+            raise DeviceError(f"the drain current {current} A of instance {index} does not flow into the drain")
+        currents.append(current)
+    return currents
+
+
+def capability_batch(geometries, vgs, vds, corner, folder, kit=spice.KIT):
+    """Drain current at one bias of every geometry at one corner, from one operating point."""
+    check_bias(vds, vgs)
+    geometries, instances = batch_instances(geometries)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    prints = "\n".join(f"print i(vp{index})" for index in range(len(geometries)))
+    (folder / "capability.sp").write_text(BATCH_DECK.format(
+        title="Drain current of many widths at one bias", header=corner.header(kit), vds=spice_number(vds),
+        vgs=spice_number(vgs), instances=instances, analysis=f"op\n{prints}",
+    ))
+    try:
+        currents = probe_currents(parse_printed(spice.run(folder / "capability.sp", folder, kit=kit)),
+                                  len(geometries))
+    except DeviceError as error:
+        raise DeviceError(f"corner {corner.name}: {error}") from error
+    return [Capability(corner.name, float(vgs), float(vds), current) for current in currents]
+
+
+def sweep_columns(text, points, count, scale="V_DS"):
+    """Columns of probe currents from a wrdata table written with vector names."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise DeviceError("the sweep table is empty")
+    head, *rows = rows
+    expected = [f"i(vp{index})" for index in range(count)]
+    if len(head) != count + 1 or [word.lower() for word in head[1:]] != expected:
+        raise DeviceError(f"the sweep table starts with {' '.join(head[:3])!r}, not a scale and {count} probes")
+    if len(rows) != len(points):
+        raise DeviceError(f"the sweep table holds {len(rows)} points, not {len(points)}")
+
+    columns = [[] for _ in range(count)]
+    for number, (row, point) in enumerate(zip(rows, points), 2):
+        if len(row) != count + 1:
+            raise DeviceError(f"sweep table line {number} has {len(row)} columns, not {count + 1}")
+        try:
+            values = [float(word) for word in row]
+        except ValueError as error:
+            raise DeviceError(f"sweep table line {number} is not numeric") from error
+        if not all(math.isfinite(value) for value in values):
+            raise DeviceError(f"sweep table line {number} is not finite")
+        if abs(values[0] - point) > 1e-6:
+            raise DeviceError(f"sweep table line {number} has {scale} {values[0]} V where {point} V was swept")
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
+    return columns
+
+
+def output_batch(geometries, vgs, corner, folder, stop, step=0.01, kit=spice.KIT):
+    """Output curve of every geometry at one corner, from one DC sweep of the common drain."""
+    check_bias(stop, vgs)
+    points = sweep_points(0.0, stop, step)
+    geometries, instances = batch_instances(geometries)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Remove an old table first, so a failed run cannot reuse it
+    table = folder / OUTPUT_TABLE
+    table.unlink(missing_ok=True)
+    probes = " ".join(f"i(vp{index})" for index in range(len(geometries)))
+    analysis = (f"dc Vdrain 0 {spice_number(stop)} {spice_number(step)}\nset wr_singlescale\nset wr_vecnames\n"
+                f"wrdata {OUTPUT_TABLE} {probes}")
+    (folder / "output.sp").write_text(BATCH_DECK.format(
+        title="Output curves of many widths", header=corner.header(kit), vds=0, vgs=spice_number(vgs),
+        instances=instances, analysis=analysis,
+    ))
+    spice.run(folder / "output.sp", folder, kit=kit)
+    if not table.exists():
+        raise DeviceError(f"ngspice wrote no {table}")
+    columns = sweep_columns(table.read_text(), points, len(geometries))
+    return [Output(corner.name, float(vgs), tuple(points), tuple(column)) for column in columns]
+
+
+def cdev_batch(geometries, vds, vgs, corner, folder, kit=spice.KIT):
+    """C_dev of every geometry at one bias and corner, from the PSP operating point (F)."""
+    check_bias(vds, vgs)
+    geometries, instances = batch_instances(geometries)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    queries = "\n".join(f"print {op_key(term, f'xm{index}')}" for index in range(len(geometries))
+                        for term in (*DRAIN_TERMS, "ids"))
+    (folder / "op.sp").write_text(BATCH_DECK.format(
+        title="C_dev of many widths", header=corner.header(kit), vds=spice_number(vds), vgs=spice_number(vgs),
+        instances=instances, analysis=f"op\n{queries}",
+    ))
+    text = spice.run(folder / "op.sp", folder, kit=kit)
+    result = []
+    for index in range(len(geometries)):
+        point = operating_point(text, f"xm{index}")
+        result.append(sum(point[term] for term in DRAIN_TERMS))
+    return result

@@ -1,5 +1,6 @@
 # Sizing record of one driver
 
+import functools
 import json
 import math
 import sys
@@ -32,6 +33,14 @@ MAX_PASSES = 8
 LOAD_SETTLED = 0.005
 WIDTH_ROUNDS = 8
 
+# Widths read side by side in one ngspice run, and the output sweep's step
+CHUNK = 64
+SWEEP_STEP = 0.01
+
+# Candidates: output powers this close tie, and the leading ones for the transient rescore
+TIE_DB = 0.01
+LEADING = 3
+
 # A spiral given the whole of the 0.5 mm2 block
 BLOCK_SIDE = 707e-6
 
@@ -45,10 +54,15 @@ BOUNDS = (
     ("f0", (300e6, 6e9), "Hz", "the ISM bands from 433 MHz to 5.8 GHz with margin"),
     ("c2", MIM_RANGE, "F", "the capacitance of one cap_cmim"),
     ("drain.c_ds", MIM_RANGE, "F", "the capacitance of one cap_cmim, which C_pad is"),
-    ("drain.r_load", (10.0, 2000.0), "ohm", "an L-section to 50 ohm with a loaded Q of at most 6.2"),
     ("device.length", LENGTH_RANGE, "m", "the gate lengths of sg13_lv_nmos"),
     ("device.fingers", FINGERS_RANGE, "", "the finger counts of sg13_lv_nmos"),
 )
+
+# Candidate lists, each value held to its range
+LOAD_RANGE = (10.0, 2000.0)
+LOAD_REASON = "an L-section to 50 ohm with a loaded Q of at most 6.2"
+SUPPLY_RANGE = (0.2, 5.0)
+SUPPLY_REASON = "a drain supply in volts, which the kit's drain rating then bounds"
 
 # The 2.44 GHz driver of the plan, as designs/classf_driver.toml writes it
 DEFAULT_DESIGN = {
@@ -58,11 +72,10 @@ DEFAULT_DESIGN = {
     "section": "lowpass",
     "c2": 100e-15,
     "drain": {
-        "supply": 0.45,
+        "supply_candidates": [0.35, 0.40, 0.45, 0.50, 0.55, 0.60],
         "knee": 0.15,
         "c_ds": 300e-15,
-        "r_load": 200.0,
-        "r_load_candidates": [150.0, 200.0, 250.0],
+        "r_load_candidates": [100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0],
         "centre": True,
     },
     "device": {
@@ -79,8 +92,7 @@ DEFAULT_DESIGN = {
 
 SCHEMA = {
     "name": str, "kit": str, "f0": float, "section": str, "c2": float,
-    "drain": {"supply": float, "knee": float, "c_ds": float, "r_load": float,
-              "r_load_candidates": list, "centre": bool},
+    "drain": {"supply_candidates": list, "knee": float, "c_ds": float, "r_load_candidates": list, "centre": bool},
     "device": {"length": float, "fingers": int, "gate_bias": float, "gate_amplitude": float,
                "start_width": float},
     "spirals": {"q_target": float, "largest_outer": float, "resonance_margin": float},
@@ -138,6 +150,17 @@ class Design:
     def candidates(self):
         return tuple(float(value) for value in self.values["drain"]["r_load_candidates"])
 
+    @property
+    def supplies(self):
+        return tuple(float(value) for value in self.values["drain"]["supply_candidates"])
+
+    def pair(self, supply, r_load):
+        """The design at one drain supply and R_load, as the sizing steps read it."""
+        values = json.loads(json.dumps(self.values))
+        values["drain"]["supply"] = float(supply)
+        values["drain"]["r_load"] = float(r_load)
+        return Design(values)
+
     def nodes(self):
         """Wiring at each node of the drain-fed network; the spirals bring their own."""
         wiring = self["wiring"]
@@ -151,8 +174,7 @@ class Design:
 def make_design(values):
     values = checked(values, SCHEMA)
     drain, dev = values["drain"], values["device"]
-    for name, value in (("f0", values["f0"]), ("c2", values["c2"]), ("drain.supply", drain["supply"]),
-                        ("drain.c_ds", drain["c_ds"]), ("drain.r_load", drain["r_load"]),
+    for name, value in (("f0", values["f0"]), ("c2", values["c2"]), ("drain.c_ds", drain["c_ds"]),
                         ("device.length", dev["length"]), ("device.start_width", dev["start_width"]),
                         ("budget.dc_power", values["budget"]["dc_power"]),
                         ("device.gate_amplitude", dev["gate_amplitude"]),
@@ -164,14 +186,17 @@ def make_design(values):
     if values["spirals"]["resonance_margin"] < 1.0:
         raise SizingError(f"spirals.resonance_margin must be at least 1, so every spiral stays an inductor "
                           f"at 3f0, got {values['spirals']['resonance_margin']:g}")
-    if not 0.0 <= drain["knee"] < drain["supply"]:
-        raise SizingError(f"drain.knee must lie from 0 up to the supply, got {drain['knee']:g} V")
     if values["section"] not in network.SECTIONS:
         raise SizingError(f"section must be one of {', '.join(network.SECTIONS)}, got {values['section']!r}")
-    candidates = drain["r_load_candidates"]
-    if not candidates or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
-                             for value in candidates):
-        raise SizingError("drain.r_load_candidates must list resistances above zero")
+    for key, unit in (("r_load_candidates", "resistances"), ("supply_candidates", "voltages")):
+        listed = drain[key]
+        if not listed or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0
+                             for value in listed):
+            raise SizingError(f"drain.{key} must list {unit} above zero")
+        if len(set(listed)) != len(listed):
+            raise SizingError(f"drain.{key} lists a value twice")
+    if drain["knee"] < 0.0:
+        raise SizingError(f"drain.knee must not be negative, got {drain['knee']:g} V")
     for group in ("wiring", "budget"):
         for key, value in values[group].items():
             if value < 0.0:
@@ -181,8 +206,13 @@ def make_design(values):
     for name, bound, unit, reason in BOUNDS:
         group, _, key = name.rpartition(".")
         within(values[group][key] if group else values[key], name, bound, unit, reason)
-    for value in candidates:
-        within(value, "drain.r_load_candidates", BOUNDS[3][1], "ohm", BOUNDS[3][3])
+    for value in drain["r_load_candidates"]:
+        within(value, "drain.r_load_candidates", LOAD_RANGE, "ohm", LOAD_REASON)
+    for value in drain["supply_candidates"]:
+        within(value, "drain.supply_candidates", SUPPLY_RANGE, "V", SUPPLY_REASON)
+        if not drain["knee"] < value:
+            raise SizingError(f"drain.knee = {drain['knee']:g} V must lie below every drain supply, "
+                              f"and {value:g} V does not")
     return Design(values)
 
 
@@ -308,9 +338,15 @@ def agreement_row(name, first, second, scale, limit):
 
 # Sizing steps
 
+@functools.lru_cache(maxsize=1)
+def class_f():
+    """The theory's class-F point, worked out once because every width and candidate asks for it."""
+    return theory.point()
+
+
 def peak_current(design, r_load):
     """I_m of the class-F point that swings the drain from the knee to the supply's flat top."""
-    point = theory.point()
+    point = class_f()
     first = point.delta * (design["drain"]["supply"] - design["drain"]["knee"]) / r_load
     return first / point.harmonics.first
 
@@ -329,23 +365,148 @@ def on_grid(design, width):
     return max(math.ceil(width / step - 1e-9), 1) * step
 
 
-def capability_at(design, corners, folder, width, jobs):
-    """Current at the gate peak and the knee at every corner, read at the width itself."""
-    return device.capability(design.geometry(width), gate_peak(design), design["drain"]["knee"], corners,
-                             folder / f"capability_{round(width * 1e9)}nm", jobs=jobs, kit=design["kit"])
+class Reader:
+    """Device readings on the finger grid, kept once read.
+
+    Each ngspice run reads a chunk of CHUNK widths of the grid side by side, one
+    instance per width behind its own probe, so every figure is read at the
+    width itself while the candidates and the searches share the runs.
+    """
+
+    def __init__(self, design, corners, folder, jobs=1, stop=None):
+        self.corners = list(device.check_corners(corners, jobs))
+        self.folder = Path(folder)
+        self.jobs = jobs
+        self.kit = design["kit"]
+        self.length = design["device"]["length"]
+        self.fingers = design["device"]["fingers"]
+        self.gate_bias = design["device"]["gate_bias"]
+        self.gate_peak = gate_peak(design)
+        self.knee = design["drain"]["knee"]
+        self.step = grid_step(design)
+        self.least = math.ceil(device.MIN_FINGER_WIDTH * self.fingers / self.step - 1e-9)
+        self.stop = stop or sweep_stop(max(design.supplies) * (1.0 + design["budget"]["supply_rise"]))
+        self.capabilities = {}
+        self.outputs = {}
+        self.c_devs = {}
+        self.watched = None
+        self.runs = 0
+
+    def index(self, width):
+        index = round(width / self.step)
+        if index < self.least or abs(index * self.step - width) > 1e-6 * self.step:
+            raise SizingError(f"W = {width * 1e6:.4f} um is not a width of the {self.step * 1e6:g} um grid "
+                              f"from {self.least * self.step * 1e6:.2f} um")
+        return index
+
+    def chunk(self, index):
+        first = index // CHUNK * CHUNK
+        indices = [number for number in range(first, first + CHUNK) if number >= self.least]
+        return first // CHUNK, indices, [device.Geometry(number * self.step, self.length, self.fingers)
+                                         for number in indices]
+
+    def capability(self, width, corners=None):
+        """Current at the gate peak and the knee at each corner given (every corner by default), in order."""
+        corners = self.corners if corners is None else list(corners)
+        index = self.index(width)
+        missing = [corner for corner in corners if (corner.name, index) not in self.capabilities]
+        if missing:
+            number, indices, geometries = self.chunk(index)
+
+            def one(corner):
+                return device.capability_batch(geometries, self.gate_peak, self.knee, corner,
+                                               self.folder / "capability" / str(number) / corner.name, kit=self.kit)
+
+            tables = device.each_corner(one, missing, self.jobs)
+            self.runs += len(missing)
+            for corner, table in zip(missing, tables):
+                for position, key in enumerate(indices):
+                    self.capabilities[(corner.name, key)] = table[position]
+        return tuple(self.capabilities[(corner.name, index)] for corner in corners)
+
+    def output(self, width, corners):
+        """Output curve at the gate peak at each corner given, by corner name."""
+        index = self.index(width)
+        missing = [corner for corner in corners if (corner.name, index) not in self.outputs]
+        if missing:
+            number, indices, geometries = self.chunk(index)
+
+            def one(corner):
+                return device.output_batch(geometries, self.gate_peak, corner,
+                                           self.folder / "output" / str(number) / corner.name, self.stop,
+                                           SWEEP_STEP, kit=self.kit)
+
+            tables = device.each_corner(one, missing, self.jobs)
+            self.runs += len(missing)
+            for corner, table in zip(missing, tables):
+                for position, key in enumerate(indices):
+                    self.outputs[(corner.name, key)] = table[position]
+        return {corner.name: self.outputs[(corner.name, index)] for corner in corners}
+
+    def c_dev(self, width, supply):
+        """C_dev from the operating point at tt, with the drain at the supply and the gate at its bias."""
+        index = self.index(width)
+        key = (round(supply * 1e6), index)
+        if key not in self.c_devs:
+            number, indices, geometries = self.chunk(index)
+            values = device.cdev_batch(geometries, supply, self.gate_bias, self.typical(),
+                                       self.folder / "cdev" / f"{round(supply * 1e3)}mV_{number}", kit=self.kit)
+            self.runs += 1
+            for position, found in enumerate(indices):
+                self.c_devs[(key[0], found)] = values[position]
+        return self.c_devs[key]
+
+    def weakest(self, width):
+        """The corner with the least current at a width, read once and kept."""
+        if self.watched is None:
+            least = device.least_current(self.capability(width))
+            self.watched = next(corner for corner in self.corners if corner.name == least.corner)
+        return self.watched
+
+    def typical(self):
+        found = next((corner for corner in self.corners if corner.name == "tt"), None)
+        if found is None:
+            raise SizingError("the locked corners hold no tt corner to size at")
+        return found
 
 
-def uncapped_width(design, corners, folder, current, start, jobs):
-    """Least width on the finger grid whose least-current corner carries the peak current."""
+def sweep_stop(supply, step=None):
+    """End of the output sweep, one step past the highest drain supply with its rise."""
+    step = step or SWEEP_STEP
+    return (math.ceil(supply / step - 1e-9) + 1) * step
+
+
+def capability_at(design, reader, width, corners=None):
+    """Current at the gate peak and the knee at each corner, read at the width itself."""
+    return reader.capability(width, corners)
+
+
+def uncapped_width(design, reader, current, start, verify=True):
+    """Least width on the finger grid whose least-current corner carries the peak current.
+
+    The search reads the corner that carried the least current at the
+    design's start width. With verify, a width that carries the current there is read at
+    every corner before it holds, and a weaker corner found that way is
+    watched from then on; without it, the first width's weakest corner stands
+    for them all, which is how the candidates are compared.
+    """
     holding = None
     width = on_grid(design, start)
+    watched = [reader.weakest(on_grid(design, design["device"]["start_width"]))]
     for _ in range(WIDTH_ROUNDS):
-        readings = capability_at(design, corners, folder, width, jobs)
-        least = device.least_current(readings)
+        readings = capability_at(design, reader, width, watched)
+        least = readings[0]
+        if verify and least.current >= current:
+            readings = capability_at(design, reader, width)
+            least = device.least_current(readings)
+            watched = [corner for corner in reader.corners if corner.name == least.corner]
         if least.current >= current and (holding is None or width < holding[0]):
             holding = (width, readings)
         wanted = on_grid(design, width * current / least.current)
-        if holding is not None and wanted >= holding[0]:
+
+        # Stop when the search turns back to the width held, or fails one grid step below it
+        below = least.current < current and round((holding[0] - width) / grid_step(design)) == 1 if holding else False
+        if holding is not None and (wanted >= holding[0] or below):
             return holding
         width = wanted if wanted != width else width + grid_step(design)
     raise SizingError(f"no width carries {current * 1e3:.3f} mA at every corner after {WIDTH_ROUNDS} readings")
@@ -360,7 +521,28 @@ def low_r_cold(corners):
     return chosen
 
 
-def dc_power(design, corners, folder, width, load, jobs):
+def high_r_hot(corners):
+    """The high-R corners at the hottest temperature, where the output power is least."""
+    hottest = max(corner.temp for corner in corners)
+    chosen = [corner for corner in corners if corner.res == "wcs" and corner.temp == hottest]
+    if not chosen:
+        raise SizingError(f"the locked corners hold no high-R corner at {hottest:g} C to estimate the output at")
+    return chosen
+
+
+def flat_top_current(supply, knee, load):
+    """I_m that a flat top from the knee to the supply needs on a drain load (A)."""
+    point = class_f()
+    return point.delta * (supply - knee) / load / point.harmonics.first
+
+
+def knee_on(curve, supply, load):
+    """Knee where the output curve meets the flat-top current on the load (V)."""
+    return brentq(lambda value: curve.current_at(value) - flat_top_current(supply, value, load), 0.0, supply,
+                  xtol=1e-9)
+
+
+def dc_power(design, reader, width, load):
     """Estimated total DC power at each low-R, cold corner with the supplies raised (W).
 
     The knee is where the device's output curve at the gate peak meets the
@@ -369,38 +551,37 @@ def dc_power(design, corners, folder, width, load, jobs):
     """
     budget = design["budget"]
     supply = design["drain"]["supply"] * (1.0 + budget["supply_rise"])
-    point = theory.point()
-    step = 0.01
-    stop = (math.ceil(supply / step) + 1) * step
-
-    def needed(knee):
-        return point.delta * (supply - knee) / load / point.harmonics.first
-
-    def one(corner):
-        curve = device.output_sweep(design.geometry(width), gate_peak(design), corner,
-                                    folder / f"output_{round(width * 1e9)}nm" / corner.name, stop, step,
-                                    kit=design["kit"])
-        knee = brentq(lambda value: curve.current_at(value) - needed(value), 0.0, supply, xtol=1e-9)
-        return corner.name, supply * point.harmonics.dc * needed(knee) + budget["bias_power"]
-
-    return dict(device.each_corner(one, low_r_cold(corners), jobs))
+    point = class_f()
+    curves = reader.output(width, low_r_cold(reader.corners))
+    found = {}
+    for name, curve in curves.items():
+        knee = knee_on(curve, supply, load)
+        found[name] = supply * point.harmonics.dc * flat_top_current(supply, knee, load) + budget["bias_power"]
+    return found
 
 
-def typical_c_dev(design, corners, folder, width):
-    typical = next((corner for corner in corners if corner.name == "tt"), None)
-    if typical is None:
-        raise SizingError("the locked corners hold no tt corner to size at")
-    return device.read(design.geometry(width), design["drain"]["supply"], design["device"]["gate_bias"], typical,
-                       folder / f"cdev_{round(width * 1e9)}nm", design["f0"], kit=design["kit"]).c_dev
+def typical_c_dev(design, reader, width):
+    return reader.c_dev(width, design["drain"]["supply"])
 
 
-def pad_at(design, corners, folder, width, r_load, make):
+def pad_at(design, reader, width, r_load, make):
     """C_pad of the network sized with C_dev read at tt at the width, or minus infinity when none is left."""
-    c_dev = typical_c_dev(design, corners, folder, width)
+    c_dev = typical_c_dev(design, reader, width)
     try:
         return solve(design, c_dev, r_load, make)[0].c_pad
     except network.NetworkError:
         return -math.inf
+
+
+def pad_detail(design, reader, width, r_load, make, name):
+    """What stops C_pad at the least width, for the message of a C_pad cap that nothing holds."""
+    if name != "C_pad":
+        return ""
+    try:
+        c_pad = solve(design, typical_c_dev(design, reader, width), r_load, make)[0].c_pad
+    except network.NetworkError as error:
+        return f" ({error})"
+    return f" (C_pad {c_pad * 1e15:.2f} fF there)"
 
 
 def largest_holding(design, low, high, holds):
@@ -435,38 +616,37 @@ class Pass:
         return device.least_current(self.readings)
 
 
-def capped_width(design, corners, folder, load, r_load, make, start, jobs):
+def capped_width(design, reader, load, r_load, make, start, verify=True):
     """Width for a drain load, capped by the DC budget and the least C_pad."""
     budget = design["budget"]
     current = peak_current(design, load)
-    say(f"size: width for {current * 1e3:.3f} mA on {load:.1f} ohm at the least-current corner")
-    uncapped, readings = uncapped_width(design, corners, folder, current, start, jobs)
+    uncapped, readings = uncapped_width(design, reader, current, start, verify)
 
     # Cap by the DC budget and by C_pad, each the largest width that holds it
     def holds_budget(width):
-        return max(dc_power(design, corners, folder, width, load, jobs).values()) <= budget["dc_power"]
+        return max(dc_power(design, reader, width, load).values()) <= budget["dc_power"]
 
     def holds_pad(width):
-        return pad_at(design, corners, folder, width, r_load, make) >= budget["c_pad"]
+        return pad_at(design, reader, width, r_load, make) >= budget["c_pad"]
 
     least_width = design["device"]["fingers"] * device.MIN_FINGER_WIDTH
     limits = {"": uncapped}
     for name, holds in (("DC budget", holds_budget), ("C_pad", holds_pad)):
         if holds(uncapped):
             continue
-        say(f"size: {uncapped * 1e6:.2f} um breaks the {name}, searching the largest width that holds it")
         found = largest_holding(design, least_width, uncapped, holds)
         if found is None:
             raise SizingError(f"no width down to {least_width * 1e6:.2f} um holds the {name} "
-                              f"on a drain load of {load:.1f} ohm")
+                              f"on a drain load of {load:.1f} ohm" + pad_detail(design, reader, least_width, r_load,
+                                                                               make, name))
         limits[name] = found
     cap = min(limits, key=lambda name: (limits[name], name != ""))
     width = limits[cap]
     if width != uncapped:
-        readings = capability_at(design, corners, folder, width, jobs)
-    return Pass(load, current, uncapped, width, cap, tuple(readings),
-                dc_power(design, corners, folder, width, load, jobs),
-                pad_at(design, corners, folder, width, r_load, make))
+        watched = [corner for corner in reader.corners if corner.name in {reading.corner for reading in readings}]
+        readings = capability_at(design, reader, width, None if verify else watched)
+    return Pass(load, current, uncapped, width, cap, tuple(readings), dc_power(design, reader, width, load),
+                pad_at(design, reader, width, r_load, make))
 
 
 def fixed_point(evaluate, start, passes=MAX_PASSES, tolerance=LOAD_SETTLED):
@@ -486,10 +666,11 @@ def fixed_point(evaluate, start, passes=MAX_PASSES, tolerance=LOAD_SETTLED):
     raise SizingError(f"the width and the drain's load did not settle in {passes} passes: " + "; ".join(history))
 
 
-def read_capacitance(design, corners, folder, width, jobs):
-    say(f"size: C_dev at {len(corners)} corners, W = {width * 1e6:.2f} um")
+def read_capacitance(design, reader, width):
+    say(f"size: C_dev at {len(reader.corners)} corners, W = {width * 1e6:.2f} um")
     return device.read_corners(design.geometry(width), design["drain"]["supply"], design["device"]["gate_bias"],
-                               corners, folder / "cdev", design["f0"], jobs=jobs, kit=design["kit"])
+                               reader.corners, reader.folder / "final" / "cdev", design["f0"], jobs=reader.jobs,
+                               kit=design["kit"])
 
 
 def coil_maker(design, process):
@@ -570,27 +751,145 @@ def largest_c2(design, c_dev, make):
     return None
 
 
-def choose_load(design, c_dev, make):
-    """Every candidate's least 2f0 ratio, and the one nearest the design's R_load that meets the bound."""
-    table = []
-    for r_load in design.candidates:
-        ratio, reason, delivered = judged(design, c_dev, r_load, make)
-        row = {"r_load_ohm": r_load, "ratio_2f0_least": ratio, "delivered": delivered,
-               "meets": network.within_bound(ratio)}
-        if reason:
-            row["reason"] = reason
-        table.append(row)
-    if all("reason" in row for row in table):
-        raise network.NetworkError(f"no candidate R_load gives a network: {table[0]['reason']}")
-    return nearest_meeting(table, design["drain"]["r_load"]), table
+# Candidate pairs of drain supply and R_load
+
+@dataclass
+class Candidate:
+    """One drain supply and R_load, sized, estimated and, when it lost, why."""
+    supply: float
+    r_load: float
+    chosen: Pass = None
+    passes: int = 0
+    sized: object = None
+    mim: list = None
+    ratio: float = None
+    dc_power: float = None
+    estimate: dict = None
+    output: float = None
+    worst: str = ""
+    reason: str = ""
+    rank: int = None
+
+    @property
+    def output_dbm(self):
+        return None if self.output is None else 10.0 * math.log10(self.output / 1e-3)
 
 
-def nearest_meeting(table, nominal):
-    """The candidate R_load that meets the bound nearest the design's, the lower on a tie, or None."""
-    meeting = [row["r_load_ohm"] for row in table if row["meets"]]
-    if not meeting:
-        return None
-    return min(meeting, key=lambda value: (abs(value - nominal), value))
+def dbm(watts):
+    return 10.0 * math.log10(watts / 1e-3)
+
+
+def output_estimate(pair, reader, process, sized, width):
+    """The drain's f0 power into its own load times the share that reaches 50 ohm, at each high-R hot corner.
+
+    The drain swings as the class-F flat top from the knee, where the output
+    curve at the gate peak meets the current that the swing needs on the
+    drain's load at that corner, to the supply.
+    """
+    supply = pair["drain"]["supply"]
+    delta = class_f().delta
+    corners = high_r_hot(reader.corners)
+    curves = reader.output(width, corners)
+    found = {}
+    for corner in corners:
+        elements = corner_network(sized, pair, process, corner)
+        load = network.impedance(elements, pair["f0"]).real
+        knee = knee_on(curves[corner.name], supply, load)
+        drain_power = (delta * (supply - knee)) ** 2 / (2.0 * load)
+        share = network.delivered(elements, pair["f0"])
+        found[corner.name] = {"drain_load_ohm": load, "knee_v": knee, "drain_power_w": drain_power,
+                              "delivered": share, "output_w": drain_power * share}
+    return found
+
+
+def evaluate_candidate(design, reader, process, make, supply, r_load, verify=False):
+    """Size one pair on the drain's own load and estimate its worst-corner output; a lost pair keeps its reason."""
+    pair = design.pair(supply, r_load)
+    found = Candidate(supply, r_load)
+    start = [design["device"]["start_width"]]
+
+    def evaluate(load):
+        step = capped_width(pair, reader, load, r_load, make, start[0], verify)
+        start[0] = step.uncapped
+        sized = solve(pair, typical_c_dev(pair, reader, step.width), r_load, make)[0]
+        return step, network.impedance(sized.elements, pair["f0"]).real
+
+    try:
+        found.chosen, found.passes = fixed_point(evaluate, r_load)
+        found.sized, found.mim = solve(pair, typical_c_dev(pair, reader, found.chosen.width), r_load, make)
+    except SizingError as error:
+        text = str(error)
+        found.reason = ("over the DC budget: " if "DC budget" in text else "") + text
+        return found
+    except (network.NetworkError, spiral.SpiralError) as error:
+        found.reason = f"no network: {error}"
+        return found
+    found.dc_power = max(found.chosen.dc_power.values())
+    found.ratio = network.least_ratio(found.mim).ratio
+
+    # Refuse a pair that misses the 2f0 bound or a row of its sized network, judged on the model
+    if not network.within_bound(found.ratio):
+        found.reason = f"2f0 bound: least ratio {found.ratio:.2f}, under {network.RATIO_BOUND:g}"
+        return found
+    terminations = network.terminations(found.sized.elements, pair["f0"])
+    missed = [row for row in termination_rows(terminations, r_load, found.chosen.load) if not row.passed]
+    if missed:
+        found.reason = f"sized-network row: {missed[0].name} is {missed[0].value:.3g}"
+        return found
+    if found.dc_power > design["budget"]["dc_power"]:
+        found.reason = f"over the DC budget: {found.dc_power * 1e6:.0f} uW"
+        return found
+
+    # Score by the least output power over the high-R hot corners
+    found.estimate = output_estimate(pair, reader, process, found.sized, found.chosen.width)
+    found.worst = min(found.estimate, key=lambda name: (found.estimate[name]["output_w"], name))
+    found.output = found.estimate[found.worst]["output_w"]
+    return found
+
+
+def ranked(candidates, tie=TIE_DB):
+    """Standing candidates, best first: the greater worst-corner output, and the lower DC power on a tie.
+
+    Output powers are compared in steps of the tie, so the order never
+    depends on the order in which the candidates were given.
+    """
+    standing = [candidate for candidate in candidates if not candidate.reason]
+
+    def key(candidate):
+        return (-round(candidate.output_dbm / tie), candidate.dc_power, candidate.supply, candidate.r_load)
+
+    order = sorted(standing, key=key)
+    for rank, candidate in enumerate(order, 1):
+        candidate.rank = rank
+    return order
+
+
+def why_won(order, tie=TIE_DB):
+    """One sentence on why the first of the ranked candidates won."""
+    first = order[0]
+    if len(order) == 1:
+        return "it is the only pair that stands"
+    second = order[1]
+    if round(first.output_dbm / tie) == round(second.output_dbm / tie):
+        return (f"it ties with {second.supply:g} V, {second.r_load:g} ohm at {first.output_dbm:.2f} dBm and draws "
+                f"{(second.dc_power - first.dc_power) * 1e6:.0f} uW less")
+    return (f"its worst-corner output is {first.output_dbm - second.output_dbm:.2f} dB above the next, "
+            f"{second.supply:g} V, {second.r_load:g} ohm")
+
+
+def candidate_row(candidate):
+    row = {"supply_v": candidate.supply, "r_load_ohm": candidate.r_load, "rank": candidate.rank,
+           "leading": candidate.rank is not None and candidate.rank <= LEADING, "lost": candidate.reason}
+    if candidate.chosen is not None:
+        row.update({"width_m": candidate.chosen.width, "cap": candidate.chosen.cap or "none",
+                    "c_pad_f": candidate.sized.c_pad if candidate.sized is not None else candidate.chosen.c_pad,
+                    "dc_power_w": max(candidate.chosen.dc_power.values()), "passes": candidate.passes})
+    if candidate.ratio is not None:
+        row["ratio_2f0_least"] = candidate.ratio
+    if candidate.estimate is not None:
+        row.update({"output_dbm": candidate.output_dbm, "worst_corner": candidate.worst,
+                    "estimate": candidate.estimate})
+    return row
 
 
 def termination_rows(found, r_load, sized_for):
@@ -606,7 +905,7 @@ def termination_rows(found, r_load, sized_for):
 
 def third_efficiency(design, load, third):
     """Drain efficiency of the theory's class-F point with the third harmonic on |Z(3f0)| and the knee."""
-    point = theory.point()
+    point = class_f()
     ratio = 0.0 if math.isinf(abs(third)) else 0.5 * load * theory.CLASS_F_K3 / abs(third)
     # Leave the pulse unbounded, because the efficiency is a ratio in which I_m cancels
     harmonics = theory.current_harmonics(theory.CLASS_B_BETA, ratio, bounded=False)
@@ -670,51 +969,57 @@ def size(design, corners, folder, jobs=1):
     """Size the driver's network; returns the record, the acceptance rows and any refusal."""
     folder = Path(folder)
     spice.kit_root(design["kit"])
-    device.check_supply(design["drain"]["supply"], design["kit"])
+    for supply in design.supplies:
+        device.check_supply(supply, design["kit"])
     process = spiral.kit_process(design["kit"])
     make = coil_maker(design, process)
-    f0, c2 = design["f0"], design["c2"]
-    c_ds, nominal = design["drain"]["c_ds"], design["drain"]["r_load"]
+    f0, c2, c_ds = design["f0"], design["c2"], design["drain"]["c_ds"]
+    reader = Reader(design, corners, folder, jobs)
 
-    # Judge the 2f0 bound with C_dev of a first width, sized on R_load
-    current = peak_current(design, nominal)
-    say(f"size: first width for {current * 1e3:.3f} mA on R_load = {nominal:g} ohm")
-    first = uncapped_width(design, corners, folder, current, design["device"]["start_width"], jobs)[0]
-    c_dev = typical_c_dev(design, corners, folder, first)
-    network.pad_capacitance(c_ds, c_dev, design.nodes())
+    # Size and estimate every pair of drain supply and R_load
+    candidates = []
+    for supply in design.supplies:
+        for r_load in design.candidates:
+            found = evaluate_candidate(design, reader, process, make, supply, r_load)
+            candidates.append(found)
+            outcome = found.reason or (f"W = {found.chosen.width * 1e6:.2f} um, {found.output_dbm:.2f} dBm at "
+                                       f"{found.worst}, {found.dc_power * 1e6:.0f} uW")
+            say(f"size: {supply:g} V, {r_load:g} ohm: {outcome}")
+    order = ranked(candidates)
+    table = [candidate_row(candidate) for candidate in candidates]
+    if not order:
+        refusal = "no pair of drain supply and R_load stands"
+        lost = [candidate for candidate in candidates if candidate.reason]
+        if all(candidate.reason.startswith("2f0 bound") for candidate in lost):
+            say("size: searching the largest C2 that meets the bound")
+            c_dev = typical_c_dev(design.pair(lost[0].supply, lost[0].r_load), reader, lost[0].chosen.width)
+            largest = largest_c2(design, c_dev, make)
+            named = (f"the largest C2 that meets it is {largest * 1e15:.0f} fF" if largest
+                     else f"no C2 down to {C2_FLOOR * 1e15:.0f} fF meets it")
+            refusal = (f"no R_load candidate keeps the 2f0 path at {network.RATIO_BOUND:g} times Block 1 over the "
+                       f"MIM corners with C2 = {c2 * 1e15:.1f} fF; {named}")
+        return Result({"candidates": table}, [], refusal)
 
-    # Pick R_load against the 2f0 bound
-    say("size: spirals and candidates against the 2f0 bound")
-    r_load, candidates = choose_load(design, c_dev, make)
-    if r_load is None:
-        say("size: searching the largest C2 that meets the bound")
-        largest = largest_c2(design, c_dev, make)
-        named = (f"the largest C2 that meets it is {largest * 1e15:.0f} fF" if largest
-                 else f"no C2 down to {C2_FLOOR * 1e15:.0f} fF meets it")
-        refusal = (f"no R_load candidate keeps the 2f0 path at {network.RATIO_BOUND:g} times Block 1 over the "
-                   f"MIM corners with C2 = {c2 * 1e15:.1f} fF; {named}")
-        return Result({"candidates": candidates}, [], refusal)
-
-    # Settle the width on the drain's own f0 load, which the spirals' loss pulls below R_load
-    start = [first]
-
-    def evaluate(load):
-        step = capped_width(design, corners, folder, load, r_load, make, start[0], jobs)
-        start[0] = step.uncapped
-        sized = solve(design, typical_c_dev(design, corners, folder, step.width), r_load, make)[0]
-        found = network.impedance(sized.elements, f0).real
-        say(f"size: W = {step.width * 1e6:.2f} um on {load:.1f} ohm leaves {found:.1f} ohm at the drain")
-        return step, found
-
-    chosen, passes = fixed_point(evaluate, r_load)
+    # Size the winner again with every width read at every corner, and C_dev read again at every corner
+    first = order[0]
+    winner = evaluate_candidate(design, reader, process, make, first.supply, first.r_load, verify=True)
+    if winner.reason:
+        return Result({"candidates": table}, [], f"{first.supply:g} V and {first.r_load:g} ohm led on the estimate "
+                      f"but lost when every corner was read: {winner.reason}")
+    winner.rank = first.rank
+    table[candidates.index(first)] = candidate_row(winner)
+    order[0] = winner
+    design = design.pair(winner.supply, winner.r_load)
+    r_load, chosen, passes = winner.r_load, winner.chosen, winner.passes
     width = chosen.width
-    readings = read_capacitance(design, corners, folder, width, jobs)
+    say(f"size: {winner.supply:g} V and {r_load:g} ohm lead ({why_won(order)}); {reader.runs} table runs")
+    readings = read_capacitance(design, reader, width)
     c_dev = next(reading.c_dev for reading in readings if reading.corner == "tt")
 
     sized, mim = solve(design, c_dev, r_load, make)
     least = network.least_ratio(mim)
     if not network.within_bound(least.ratio):
-        return Result({"candidates": candidates}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
+        return Result({"candidates": table}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
                       f"least 2f0 ratio is {least.ratio:.2f}, under {network.RATIO_BOUND:g}")
 
     # Check both ideal forms in ngspice and scikit-rf
@@ -753,8 +1058,11 @@ def size(design, corners, folder, jobs=1):
                               ac.AGREEMENT_LIMIT))
     rows += termination_rows(final, r_load, chosen.load)
 
-    record = make_record(design, process, corners, readings, chosen, passes, sized, mim, candidates, final, second,
+    record = make_record(design, process, corners, readings, chosen, passes, sized, mim, table, final, second,
                          rows)
+    record["choice"] = {"supply_v": winner.supply, "r_load_ohm": winner.r_load, "why": why_won(order),
+                        "output_dbm": winner.output_dbm, "worst_corner": winner.worst,
+                        "dc_power_w": winner.dc_power}
     return Result(record, rows, "")
 
 
@@ -762,7 +1070,7 @@ def device_entry(design, readings, chosen, passes):
     """The main device, its sizing corner, its caps and the swing it reaches."""
     least = chosen.least
     reached = min(least.current, chosen.current) / chosen.current
-    point = theory.point()
+    point = class_f()
     flat_top = point.delta * (design["drain"]["supply"] - design["drain"]["knee"])
     return {
         "width_m": chosen.width,
@@ -833,6 +1141,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "c_wire_f": design["wiring"]["drain"],
         "c_pad_f": sized.c_pad,
         "c2_f": sized.c2,
+        "supply_v": design["drain"]["supply"],
         "r_load_ohm": sized.r_load,
         "drain_load_ohm": drain_load,
         "sized_for_ohm": chosen.load,
@@ -855,6 +1164,9 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "ratio_2f0_least": network.least_ratio(mim).ratio,
         "ratio_bound": network.RATIO_BOUND,
         "candidates": candidates,
+        "classf_core": {"main_width": chosen.width, "main_length": design["device"]["length"],
+                        "main_fingers": design["device"]["fingers"], "replica_ratio": design["device"]["fingers"],
+                        "c_pad": sized.c_pad},
         "acceptance": [{"name": row.name, "value": row.value, "limit": row.limit, "sense": row.sense,
                         "passed": row.passed} for row in rows],
     }
