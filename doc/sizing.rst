@@ -223,6 +223,13 @@ tries, and C_dev is read at every corner with its Im(Y22) check, so the record
 holds no figure of the shortcut. A test shows the shortcut's blind spot, a
 corner that turns weaker at a wider width.
 
+The default design's 42 pairs take 68.4 s end to end with ``--jobs 1``
+(1.63 s a pair, against a goal of 2 s) and 50.8 s with ``--jobs 4``, the
+median of two runs each of ``benchmarks/sizing_candidates.py --jobs 1 4
+--runs 2`` (``make bench`` runs three) on an 8-core machine, with at most
+103 MiB resident. The network solves run in Python, one pair after another,
+and more jobs share only the ngspice runs, so four jobs save a quarter.
+
 ``gorharmonic size`` prints the candidate table after the acceptance rows,
 and the chosen pair with the reason it won last. ``--supply`` and ``--r-load``
 make the value given the only candidate. It is never replaced, and a value

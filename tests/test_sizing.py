@@ -878,3 +878,8 @@ def test_reader_refuses_a_width_off_the_grid(width, monkeypatch, tmp_path):
     reader, _ = counting_reader(monkeypatch, tmp_path)
     with pytest.raises(sizing.SizingError, match="is not a width of the 0.2 um grid"):
         reader.capability(width)
+
+
+@pytest.mark.parametrize("supply, stop", [(0.63, 0.64), (0.6301, 0.65), (0.6299, 0.64)])
+def test_output_sweep_ends_one_step_past_the_raised_supply(supply, stop):
+    assert sizing.sweep_stop(supply) == stop

@@ -373,7 +373,7 @@ class Reader:
     width itself while the candidates and the searches share the runs.
     """
 
-    def __init__(self, design, corners, folder, jobs=1, stop=None):
+    def __init__(self, design, corners, folder, jobs=1):
         self.corners = list(device.check_corners(corners, jobs))
         self.folder = Path(folder)
         self.jobs = jobs
@@ -385,7 +385,7 @@ class Reader:
         self.knee = design["drain"]["knee"]
         self.step = grid_step(design)
         self.least = math.ceil(device.MIN_FINGER_WIDTH * self.fingers / self.step - 1e-9)
-        self.stop = stop or sweep_stop(max(design.supplies) * (1.0 + design["budget"]["supply_rise"]))
+        self.stop = sweep_stop(max(design.supplies) * (1.0 + design["budget"]["supply_rise"]))
         self.capabilities = {}
         self.outputs = {}
         self.c_devs = {}
@@ -470,10 +470,9 @@ class Reader:
         return found
 
 
-def sweep_stop(supply, step=None):
+def sweep_stop(supply):
     """End of the output sweep, one step past the highest drain supply with its rise."""
-    step = step or SWEEP_STEP
-    return (math.ceil(supply / step - 1e-9) + 1) * step
+    return round((math.ceil(supply / SWEEP_STEP - 1e-9) + 1) * SWEEP_STEP, 12)
 
 
 def capability_at(design, reader, width, corners=None):
@@ -512,22 +511,23 @@ def uncapped_width(design, reader, current, start, verify=True):
     raise SizingError(f"no width carries {current * 1e3:.3f} mA at every corner after {WIDTH_ROUNDS} readings")
 
 
+def corners_at(corners, res, pick, label, purpose):
+    """The corners of one resistor corner at the temperature that pick chooses."""
+    temperature = pick(corner.temp for corner in corners)
+    chosen = [corner for corner in corners if corner.res == res and corner.temp == temperature]
+    if not chosen:
+        raise SizingError(f"the locked corners hold no {label} corner at {temperature:g} C to {purpose}")
+    return chosen
+
+
 def low_r_cold(corners):
     """The low-R corners at the coldest temperature, where the DC power peaks."""
-    coldest = min(corner.temp for corner in corners)
-    chosen = [corner for corner in corners if corner.res == "bcs" and corner.temp == coldest]
-    if not chosen:
-        raise SizingError(f"the locked corners hold no low-R corner at {coldest:g} C to hold the DC budget at")
-    return chosen
+    return corners_at(corners, "bcs", min, "low-R", "hold the DC budget at")
 
 
 def high_r_hot(corners):
     """The high-R corners at the hottest temperature, where the output power is least."""
-    hottest = max(corner.temp for corner in corners)
-    chosen = [corner for corner in corners if corner.res == "wcs" and corner.temp == hottest]
-    if not chosen:
-        raise SizingError(f"the locked corners hold no high-R corner at {hottest:g} C to estimate the output at")
-    return chosen
+    return corners_at(corners, "wcs", max, "high-R", "estimate the output at")
 
 
 def flat_top_current(supply, knee, load):
