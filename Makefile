@@ -19,7 +19,7 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory sizing netlist layout extract shield op test bench signoff crossings fixtures clean
+.PHONY: all venvs theory sizing netlist layout extract shield op test bench signoff crossings fixtures choose characterise clean
 
 all: venvs theory sizing netlist layout extract shield op
 
@@ -46,20 +46,26 @@ theory: $(VENV)/.done
 SIZING := $(BUILD)/sizing
 sizing: $(SIZING)/classf_driver.json
 
-$(SIZING)/classf_driver.json: designs/classf_driver.toml signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) src/gorharmonic/models/inductor.spice $(VENV)/.done
+$(SIZING)/classf_driver.json: designs/classf_driver.toml $(wildcard designs/classf_driver.choice.toml) signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) src/gorharmonic/models/inductor.spice $(VENV)/.done
 	mkdir -p $(SIZING)
 	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
 SPIRALS := spiral_l1 spiral_l2 spiral_l3 spiral_lm
 SPIRAL_GDS := $(SPIRALS:%=$(GDS)/%.gds)
 
-netlist: $(CORE)/classf_core.spice $(SPIRALS:%=$(BUILD)/spirals/%.spice)
+DRIVER := $(BUILD)/classf_driver
+
+netlist: $(CORE)/classf_core.spice $(SPIRALS:%=$(BUILD)/spirals/%.spice) $(DRIVER)/classf_driver.spice
 
 $(SPIRALS:%=$(BUILD)/spirals/%.spice) &: generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/spirals.py --record $(SIZING)/classf_driver.json --out $(BUILD)/spirals
 
 $(CORE)/classf_core.spice $(CORE)/devices.json &: generators/classf_core.py generators/kit_geometry.py $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/classf_core.py --record $(SIZING)/classf_driver.json --out $(CORE)
+
+# Whole driver from the record, with the core as a subcircuit
+$(DRIVER)/classf_driver.spice $(DRIVER)/elements.json &: generators/classf_driver.py generators/classf_core.py generators/kit_geometry.py generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
+	$(GEN)/bin/python generators/classf_driver.py --record $(SIZING)/classf_driver.json --out $(DRIVER)
 
 layout: $(GDS)/classf_core.gds $(SPIRAL_GDS)
 
@@ -87,6 +93,15 @@ op: $(CORE)/classf_core.spice
 
 test: $(VENV)/.done netlist layout extract
 	$(VENV)/bin/python -m pytest -v tests
+
+# Transient rescore of the sizing's leading pairs, outside CI; it writes the
+# committed choice file that gorharmonic size then reads
+choose: venvs
+	$(VENV)/bin/python benches/choose.py --design designs/classf_driver.toml
+
+# Long form of the tran bench at every locked corner, outside CI
+characterise: venvs netlist
+	$(VENV)/bin/python benches/characterise.py
 
 # Timing of the theory sweeps and of the sizing, outside CI
 bench: $(VENV)/.done

@@ -10,8 +10,10 @@ The main device is biased by a diode-connected replica, one finger of the main
 device (1:20), which is fed from VDD through ``r_bias`` and the EN switch. The
 replica node is decoupled by ``c_bias`` and reaches the main gate through
 ``r_feed``. RF_IN is coupled to the gate through ``c_couple`` and the series
-stabiliser ``r_stab``. With EN low the switch opens and ``r_pulldown`` pulls the
-replica node, and so the gate, to VSS.
+stabiliser ``r_stab``. The gate is also loaded by a shunt stabiliser, ``r_shunt``
+in series with ``c_shunt`` to VSS, which adds loss at the gate at RF. Because
+``c_shunt`` blocks DC, the shunt does not move the bias. With EN low the switch
+opens and ``r_pulldown`` pulls the replica node, and so the gate, to VSS.
 
 Ports
 -----
@@ -44,13 +46,26 @@ r_bias        rppd, 8 segments of 0.5 um   130 kohm
 r_pulldown    rppd, 30 segments of 0.5 um  600 kohm
 r_feed        rppd, 2 segments of 0.5 um   20 kohm
 r_stab        rppd, 2 um wide              150 ohm
+r_shunt       rppd, 2 segments of 2 um     1.2 kohm
 c_couple      cap_cmim                     1.0 pF
 c_bias        cap_cmim                     0.5 pF
 c_pad         cap_cmim                     120 fF
+c_shunt       cap_cmim                     0.25 pF
 ============  ===========================  ====================================
 
+The values in the table are the generator's defaults. Any of them can be
+overridden by the ``classf_core`` entry of the sizing record, which the
+Makefile passes with ``--record``. The record that ``make sizing`` wrote for
+this revision (``build/sizing/classf_driver.json``) sets the main device to
+W = 61.8 um with 20 fingers, and so the replica to 3.09 um, and C_pad to
+18.4 fF.
+
 The resistors are split into straight segments of at most 40 um, so that the
-bank is a row of equal bars joined in series on Metal1.
+bank is a row of equal bars joined in series on Metal1. Every resistor in the
+bank but ``r_stab`` has an even number of segments, so both of its ends face
+the routing channel. At the default values the generator draws ``r_shunt`` as
+two segments of 2 um x 4.37 um (1199 ohm) and ``c_shunt`` as a 12.855 um
+square (0.250 pF).
 
 Bias
 ----
@@ -141,3 +156,11 @@ transistors sit below the channel with their gate straps facing it, and a
 substrate tie runs under them. The capacitors form the bottom row. Their plates
 reach the channel on Metal3 and the tie on Metal1. RF_IN and DRAIN are labelled
 on TopMetal1, VDD on Metal2, EN and VSS on Metal1.
+
+The shunt stabiliser is placed at the right end of the cell. ``r_shunt`` sits
+at the end of the bank, beyond the return of ``r_stab``, and ``c_shunt`` sits
+below it at the end of the capacitor row, clear of C_pad. One end of
+``r_shunt`` drops to the gate track and the other to a ``shunt_mid`` track
+between the channel and the bank. The top plate of ``c_shunt`` reaches the
+``shunt_mid`` track on Metal3, and its bottom plate reaches the VSS track on
+Metal3 because the substrate tie ends short of it.

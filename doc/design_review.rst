@@ -157,9 +157,13 @@ and the part stands in ``signoff/pending`` under the key given.
        bench. R_feed is chosen with its settling cost written down, and the
        bench fails when the DC power of its last two windows differs by more
        than 0.1 %.
-     - R_feed = 20 kohm with its cost is written in the core's page
-       (21 ns, about 360 cycles to settle to 0.1 %). The bench is not built
-       yet (``gorharmonic:bench:tran``).
+     - R_feed = 20 kohm with its cost is written in the core's page. The
+       ``tran`` bench settles 300 cycles from the operating point and fails
+       when the DC power of its two windows differs by more than 0.1 %
+       (``tests/test_tran.py``, a case at 0.099 % and one at 0.101 %), and
+       its short form agrees with a 420-cycle run at tt within 0.1 % in DC
+       power (``tests/test_driver.py``
+       ``test_short_form_against_a_420_cycle_run``).
    * - 11
      - At C x 0.9 the Block 2 path and the L-section come near a series
        resonance at 2f0 (23 ohm against Block 1's 13.8 ohm). H2 is -26.3 dBc
@@ -179,7 +183,10 @@ and the part stands in ``signoff/pending`` under the key given.
        the planned run ends after the RF burst.
      - medium
      - Fourier analysis on a window cut from the steady state.
-     - Not built yet (``gorharmonic:bench:tran``).
+     - The ``tran`` bench analyses the last window before the drive goes
+       off. Its Fourier post is held to a hand calculation of a signal with
+       known harmonics and to ngspice's own ``fourier`` on the same window
+       (``tests/test_tran.py``).
    * - 13
      - The printed (2) with k3 = -1/6 gives delta = 6/7, not 2/sqrt(3). The
        paper's delta of 0.55 at k2 = 1, k3 = -0.16 also needs +k2.
@@ -220,8 +227,11 @@ and the part stands in ``signoff/pending`` under the key given.
        at tt, driven from 50 ohm with DRAIN held at 0.6 V, gives
        v(gate)/EMF = 0.94, so 0.4 V at the gate needs 0.43 V of EMF
        (-3.5 dBm available) while the core takes 9.5 uW (-20.2 dBm). The
-       bench and the datasheet are not built yet
-       (``gorharmonic:bench:tran``, ``gorharmonic:view:datasheet``).
+       sizing record now holds the one EMF (0.4995 V, -2.05 dBm available on
+       the default design), the ``tran`` bench drives every corner and
+       sample with it and prints ``pin_uw``, ``gain_db`` and ``pavail_dbm``
+       (``doc/classf_driver.rst``). The datasheet is not built yet
+       (``gorharmonic:view:datasheet``).
    * - 16
      - The stability bench sweeps only frequency and gate bias. At -40 C and
        the low TopMetal2 limit a spiral's resistance is 0.51 of typical, so
@@ -254,8 +264,13 @@ and the part stands in ``signoff/pending`` under the key given.
      - high
      - One source EMF of 0.50 V peak for every corner, row and sample, given
        as the RF_IN level. Drain efficiency at ss_wcs_hot is then 51.7 %.
-     - Not built yet (``gorharmonic:bench:tran``). The EMF is not in the
-       sizing record yet.
+     - The EMF comes from an AC run of the core's gate network at tt in
+       ``gorharmonic size``, and the ``tran`` bench reads it from the record
+       at every corner. On the schematic the gate reaches 0.380 V to 0.390 V
+       and the drain efficiency is at least 53.0 % (ss_bcs_hot), from
+       ``signoff sim signoff/classf_driver.toml tran``
+       (``tests/test_driver.py`` ``test_gate_amplitude_in_the_transient``).
+       The extracted driver is not built yet.
    * - 19
      - At R_load = 550 ohm and the low MIM corner, the 2f0 path through
        Block 2 and the L-section is only 1.2 times Block 1's impedance against
@@ -284,8 +299,10 @@ and the part stands in ``signoff/pending`` under the key given.
        runs in one ``signoff run`` take at most 25 minutes on 2 cores. The
        long form runs outside CI. At 200 cycles the DC power agreed with
        400 cycles within 0.1 %.
-     - Not built yet (``gorharmonic:bench:tran``). The CI time on 2 cores
-       will be written in the closing note of the issue that adds ``tran``.
+     - A short run of the schematic driver takes about 10 s of one core, and
+       the 23 runs of one ``signoff run`` about 4 CPU minutes (``signoff sim
+       signoff/classf_driver.toml tran --samples 10``). The extracted driver
+       will lengthen them.
    * - 21
      - The core's 150 ohm series stabiliser outweighs the -64 ohm at 7.1 GHz,
        but below f0 the drain is inductive through L3. The least mu is 0.61
@@ -298,7 +315,10 @@ and the part stands in ``signoff/pending`` under the key given.
        (1.6 kohm fails). The source EMF then becomes 0.57 V to keep 0.43 V at
        the gate at tt. A series resistor alone would need 800 ohm and cost
        19 points of drain efficiency at tt.
-     - Not built yet (``gorharmonic:bench:stability``).
+     - The shunt (1.2 kohm rppd and 0.25 pF cap_cmim, the plan's starting
+       values) is placed in ``classf_core`` and in the record, and the rows
+       are measured with it in place. Its sizing for stability waits for the
+       ``stability`` bench (``gorharmonic:bench:stability``).
    * - 22
      - The locked corners tie the TopMetal sheet resistance to the rppd
        corner, but the two layers vary apart. At ff, -40 C, low C and a gate
@@ -328,8 +348,11 @@ and the part stands in ``signoff/pending`` under the key given.
        settled voltages on the coupling and stabiliser capacitors, and a test
        compares the short form with a 420-cycle run at one corner within
        0.1 % in DC power.
-     - Not built yet (``gorharmonic:bench:tran``). The CI time on 2 cores
-       will be written in the closing note of the issue that adds ``tran``.
+     - The transient starts from the settled operating point and its short
+       form agrees with a 420-cycle run (``tests/test_driver.py``). No
+       ``[[fault]]`` sits on a ``tran`` row yet, so the trials of
+       ``c2_shift`` and ``l1_missized`` are not counted yet
+       (``gorharmonic:fault:c2_shift``, ``gorharmonic:fault:l1_missized``).
    * - 24
      - With EN low the gate sits at 0 V but still swings 0.445 V at the
        0.57 V EMF, and the device conducts on the peaks. It takes 8.6 uW at
@@ -361,7 +384,7 @@ and the part stands in ``signoff/pending`` under the key given.
        ``test_c_pad_at_zero_passes_and_just_below_fails``,
        ``tests/test_sizing.py`` ``test_bad_input_fails``). Moving the drain
        resonance toward the high-C corner waits for the ``tran`` bench that
-       judges it (``gorharmonic:bench:tran``).
+       judges it, which now runs (``gorharmonic:size:high_c_resonance``).
    * - 26
      - The shunt stabiliser dissipates 60 uW at tt (56 uW at ss_wcs_hot), so
        the power gain cannot exceed 5.2 dB at tt even with an otherwise
@@ -431,8 +454,14 @@ and the part stands in ``signoff/pending`` under the key given.
      - The estimate ranks every pair of the design and marks the three
        leading ones in the record (``tests/test_sizing.py``
        ``test_default_choice``, and the estimate against a hand calculation
-       in ``test_default_estimate_by_hand``). The rescore by ``make choose``
-       waits for the ``tran`` bench (``gorharmonic:size:choose``).
+       in ``test_default_estimate_by_hand``). ``make choose`` rescored the
+       three leading pairs with the short ``tran`` bench and picked 0.50 V
+       with 300 ohm (-8.70 dBm against -8.85 dBm for the estimate's first,
+       ``designs/classf_driver.choice.toml``). Against the transient the
+       estimate misses by 1.37 dB to 1.56 dB in output and 20.7 % to 22.0 %
+       in DC power at both ends of the candidate list
+       (``test_estimate_against_the_transient``, listed in
+       ``signoff/pending``).
    * - 31
      - At 150 ohm the MIM corners put |Z(2f0)| at 10.5 ohm to 12.5 ohm
        against 7.5 ohm and turn the f0 load by up to 16.2 degrees, so tuning

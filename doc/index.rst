@@ -13,4 +13,5 @@ and the design review of the plan.
    sizing
    spiral
    classf_core
+   classf_driver
    design_review

@@ -214,9 +214,17 @@ the ngspice AC checks.
 
 The estimate is optimistic. A review against the transient found it 0.9 dB
 high at 140 ohm and 3.4 dB high at 500 ohm, with its DC power 10 % to 12 %
-low, so it only prunes. The record marks the three leading pairs for a
-rescore by the ``tran`` bench, which does not exist yet, and until then the
-first of them is taken. While the pairs are compared, the width search reads
+low, so it only prunes. The record marks the three leading pairs, and
+``make choose`` rescores them with the short ``tran`` bench at ss_wcs_hot and
+at ff_wcs_cold with both supplies 5 % high. It takes the pair with the
+greatest output at the worse of the two corners among those within the DC
+budget, and writes the choice file ``designs/classf_driver.choice.toml`` with
+the pair, the candidate table with the transient figures and a digest of the
+design file. ``gorharmonic size --design designs/classf_driver.toml`` then
+sizes that pair alone, and refuses to run when the digest no longer matches
+the design file. ``--estimate`` leaves the choice file aside and ranks every
+pair again, and ``--supply`` or ``--r-load`` always win over the choice.
+While the pairs are compared, the width search reads
 only the corner that was weakest at the design's start width (ss_wcs_cold).
 The chosen pair is then sized again with every corner read at every width it
 tries, and C_dev is read at every corner with its Im(Y22) check, so the record
@@ -254,6 +262,8 @@ sizes the embedded 2.44 GHz driver, which is the same design as
      - values that replace the design's
    * - ``--supply``, ``--r-load``
      - drain supply and R_load, each then the only candidate
+   * - ``--estimate``
+     - rank every pair by the estimate, leaving the choice file aside
    * - ``--corners FILE``
      - limits file whose corners C_dev is read at (the locked limits)
    * - ``--out FILE``
@@ -385,7 +395,11 @@ The default design tries six drain supplies and seven R_load values. The
 tables below come from ``make sizing``, which runs ``gorharmonic size --design
 designs/classf_driver.toml --jobs 2`` and prints them into
 ``build/sizing/size.txt``, on the tree of the commit that added the choice of
-the pair. The candidate table, in the tool's own printout, is:
+the pair, before the choice file existed. ``gorharmonic size --design
+designs/classf_driver.toml --estimate`` prints them today. Since then ``make
+choose`` has picked 0.50 V with 300 ohm on the transient, which ``make
+sizing`` now sizes (see the driver's page). The candidate table, in the tool's
+own printout, is:
 
 .. code-block:: text
 
@@ -634,11 +648,10 @@ from R_load = 150 ohm (``tests/test_sizing.py::test_spirals_take_f0_at_another_b
 What the sizing does not do yet
 -------------------------------
 
-The plan rescores the three leading pairs with the short form of the
-``tran`` bench at ss_wcs_hot and at ff_wcs_cold with the supplies 5 % high
-(``make choose``), and places the drain resonance toward the high-C corner
-(L3 x 0.95 gained 3.2 points of drain efficiency in a feasibility run). Both
-wait for that bench. C_wire from a back-annotation file waits for the
-driver's extraction. Each stands in ``signoff/pending`` under
-``gorharmonic:size:choose``, ``gorharmonic:size:high_c_resonance`` and
-``gorharmonic:size:c_wire``.
+The plan places the drain resonance toward the high-C corner (L3 x 0.95
+gained 3.2 points of drain efficiency in a feasibility run), which is not
+tried yet. C_wire from a back-annotation file waits for the driver's
+extraction. The estimate misses the transient at both ends of the candidate
+list (see the driver's page). Each stands in ``signoff/pending`` under
+``gorharmonic:size:high_c_resonance``, ``gorharmonic:size:c_wire`` and
+``gorharmonic:size:estimate_first`` and ``_last``.

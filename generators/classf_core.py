@@ -24,11 +24,13 @@ class CoreParams:
     r_pulldown = h.Param(dtype=float, desc="Replica pull-down with EN low (ohm)", default=600e3)
     r_feed = h.Param(dtype=float, desc="Gate feed from the replica (ohm)", default=20e3)
     r_stab = h.Param(dtype=float, desc="Series gate stabiliser (ohm)", default=150.0)
+    r_shunt = h.Param(dtype=float, desc="Gate shunt stabiliser resistor (ohm)", default=1.2e3)
     c_couple = h.Param(dtype=float, desc="RF_IN coupling capacitor (F)", default=1e-12)
     c_bias = h.Param(dtype=float, desc="Replica node decoupling (F)", default=0.5e-12)
     c_pad = h.Param(dtype=float, desc="Drain padding C_pad (F)", default=120e-15)
+    c_shunt = h.Param(dtype=float, desc="Gate shunt stabiliser capacitor (F)", default=0.25e-12)
     narrow_width = h.Param(dtype=float, desc="rppd width of the bias resistors (m)", default=0.5e-6)
-    stab_width = h.Param(dtype=float, desc="rppd width of the stabiliser (m)", default=2e-6)
+    stab_width = h.Param(dtype=float, desc="rppd width of both stabilisers (m)", default=2e-6)
 
 
 def um(value):
@@ -49,10 +51,17 @@ def plan(params: CoreParams):
         ("r_pulldown", params.r_pulldown, params.narrow_width, 2),
         ("r_feed", params.r_feed, params.narrow_width, 2),
         ("r_stab", params.r_stab, params.stab_width, 1),
+        ("r_shunt", params.r_shunt, params.stab_width, 2),
     ):
         count, length, actual = rppd_segments(ohms, width, step)
         devices[name] = {"kind": "rppd", "w": um(width), "l": um(length), "segments": count, "ohms": round(actual, 1)}
-    for name, farads in (("c_couple", params.c_couple), ("c_bias", params.c_bias), ("c_pad", params.c_pad)):
+    capacitors = (
+        ("c_couple", params.c_couple),
+        ("c_bias", params.c_bias),
+        ("c_pad", params.c_pad),
+        ("c_shunt", params.c_shunt),
+    )
+    for name, farads in capacitors:
         side, actual = cmim_side(farads)
         devices[name] = {"kind": "cmim", "w": um(side), "l": um(side), "farads": actual}
     return devices
@@ -74,7 +83,9 @@ def build(params: CoreParams):
     devices = plan(params)
     core = h.Module(name="classf_core")
     rf_in, drain, vdd, en, vss = (core.add(h.Port(name=name)) for name in ("RF_IN", "DRAIN", "VDD", "EN", "VSS"))
-    gate, bias, feed_top, coupled = (core.add(h.Signal(name=name)) for name in ("gate", "bias", "feed_top", "coupled"))
+    gate, bias, feed_top, coupled, shunt_mid = (
+        core.add(h.Signal(name=name)) for name in ("gate", "bias", "feed_top", "coupled", "shunt_mid")
+    )
 
     def mos(device):
         return LV_NMOS(IhpMosParams(w=device["w"] * µ, l=device["l"] * µ, ng=device["ng"]))
@@ -88,9 +99,10 @@ def build(params: CoreParams):
     core.add(mos(devices["switch"])(d=feed_top, g=en, s=bias, b=vss), name="switch")
     chain(core, "r_pulldown", devices["r_pulldown"], bias, vss, vss)
 
-    # gate feed, stabiliser and coupling
+    # gate feed, stabilisers and coupling
     chain(core, "r_feed", devices["r_feed"], bias, gate, vss)
     chain(core, "r_stab", devices["r_stab"], coupled, gate, vss)
+    chain(core, "r_shunt", devices["r_shunt"], gate, shunt_mid, vss)
 
     def cap(device):
         return CAP_CMIM(IhpCapParams(w=device["w"] * µ, l=device["l"] * µ))
@@ -98,6 +110,7 @@ def build(params: CoreParams):
     core.add(cap(devices["c_couple"])(p=rf_in, n=coupled), name="c_couple")
     core.add(cap(devices["c_bias"])(p=bias, n=vss), name="c_bias")
     core.add(cap(devices["c_pad"])(p=drain, n=vss), name="c_pad")
+    core.add(cap(devices["c_shunt"])(p=shunt_mid, n=vss), name="c_shunt")
     return core, devices
 
 

@@ -18,10 +18,10 @@ LAYERS = {
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "TopMetal1": (126, 2)}
 
 # Floor plan (um): resistor bank on top, routing channel, transistor row,
-# substrate tie, capacitor row at the bottom
-SEGMENT_PITCH = 1.4
+# substrate tie, capacitor row at the bottom, shunt stabiliser at the right end
+SEGMENT_GAP = 0.9
 BANK_Y = 12.0
-TRACK_Y = {"gate": 5.5, "bias": 6.5, "feed_top": 7.5, "VSS": 8.5, "VDD": 9.5, "coupled": 10.5}
+TRACK_Y = {"gate": 5.5, "bias": 6.5, "feed_top": 7.5, "VSS": 8.5, "VDD": 9.5, "coupled": 10.5, "shunt_mid": 11.5}
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3
 VIA = 0.19
@@ -110,24 +110,28 @@ def snap(value):
     return dbu(value) / 1000
 
 
+def draw_segments(draw, name, device, x):
+    """Draw a resistor as straight segments joined end to end."""
+    width, length = device["w"], device["l"]
+    pitch = width + SEGMENT_GAP
+    if device["segments"] % 2:
+        raise ValueError(f"{name} needs an even segment count to end at the channel")
+    first_x = x
+    for index in range(device["segments"]):
+        draw.place("rppd", {"w": um(width), "l": um(length)}, x, BANK_Y)
+        if index + 1 < device["segments"]:
+            at_top = index % 2 == 0
+            y1, y2 = (BANK_Y + length + 0.13, BANK_Y + length + 0.43) if at_top else (BANK_Y - 0.43, BANK_Y - 0.13)
+            draw.box("Metal1", x + 0.02, y1, x + pitch + width - 0.02, y2)
+        x += pitch
+    return (first_x + width / 2, x - pitch + width / 2), x
+
+
 def draw_bank(draw, devices):
-    """Draw every resistor as straight segments joined end to end."""
     x = 0.0
     ends = {}
     for name in ("r_bias", "r_pulldown", "r_feed"):
-        device = devices[name]
-        length = device["l"]
-        first_x = x
-        for index in range(device["segments"]):
-            draw.place("rppd", {"w": um(device["w"]), "l": um(length)}, x, BANK_Y)
-            if index + 1 < device["segments"]:
-                at_top = index % 2 == 0
-                y1, y2 = (BANK_Y + length + 0.13, BANK_Y + length + 0.43) if at_top else (BANK_Y - 0.43, BANK_Y - 0.13)
-                draw.box("Metal1", x + 0.02, y1, x + SEGMENT_PITCH + 0.48, y2)
-            x += SEGMENT_PITCH
-        if device["segments"] % 2:
-            raise ValueError(f"{name} needs an even segment count to end at the channel")
-        ends[name] = (first_x + 0.25, x - SEGMENT_PITCH + 0.25)
+        ends[name], x = draw_segments(draw, name, devices[name], x)
 
     stab = devices["r_stab"]
     stab_x = x + 0.2
@@ -139,6 +143,9 @@ def draw_bank(draw, devices):
     top = BANK_Y + stab["l"] + 0.13
     draw.box("Metal1", stab_x + 0.02, top, side_x + STUB_WIDTH / 2, top + 0.3)
     draw.box("Metal1", side_x - STUB_WIDTH / 2, TRACK_Y["coupled"], side_x + STUB_WIDTH / 2, top + 0.3)
+
+    # Place the shunt stabiliser beyond the return
+    ends["r_shunt"], _ = draw_segments(draw, "r_shunt", devices["r_shunt"], side_x + 1.0)
     return ends
 
 
@@ -257,7 +264,7 @@ def top_plate_tab(draw, x, bottom_layer, y=STACK_Y):
     draw.stack(bottom_layer, "TopMetal1", x, y)
 
 
-def draw_caps(draw, devices, drain_end, drain_y):
+def draw_caps(draw, devices, drain_end, drain_y, shunt_left):
     bias_x, _, bias_side = draw_cap(draw, devices["c_bias"], 0.0)
     couple_x, couple_y, couple_side = draw_cap(draw, devices["c_couple"], bias_x + bias_side + 2.0)
 
@@ -290,6 +297,17 @@ def draw_caps(draw, devices, drain_end, drain_y):
     if not (pad_x < tab_x - 0.82 and tab_x + 0.82 < pad_x + pad_side):
         raise ValueError(f"the drain tab at {tab_x:.2f} um misses C_pad from {pad_x:.2f} um to {pad_x + pad_side:.2f} um")
 
+    # C_shunt under the shunt resistor: top plate to its track, bottom plate to the VSS track
+    shunt_x, _, shunt_side = draw_cap(draw, devices["c_shunt"], max(shunt_left, pad_x + pad_side + 2.2))
+    plus_x = shunt_x + shunt_side / 2
+    minus_x = shunt_x + shunt_side - 1.0
+    if minus_x - plus_x < 1.5:
+        raise ValueError(f"C_shunt of {shunt_side:.2f} um is too small for its two plate tabs")
+    top_plate_tab(draw, plus_x, "Metal3")
+    draw.stub("shunt_mid", plus_x, STACK_Y, layer="Metal3")
+    bottom_plate_tab(draw, minus_x, "Metal3")
+    draw.stub("VSS", minus_x, STACK_Y, layer="Metal3")
+
 
 def main():
     devices = json.load(open(PLAN))["devices"]
@@ -310,13 +328,15 @@ def main():
     draw.stub("gate", ends["r_stab"][0], BANK_Y - 0.3)
     draw.via1(ends["r_stab"][1], TRACK_Y["coupled"])
     draw.tracks.setdefault("coupled", []).append(ends["r_stab"][1])
+    draw.stub("gate", ends["r_shunt"][0], BANK_Y - 0.3)
+    draw.stub("shunt_mid", ends["r_shunt"][1], BANK_Y - 0.3)
 
     # Place the transistors, tie and capacitors
     draw_switch(draw, devices["switch"])
     draw_replica(draw, devices["replica"])
     drain_end, drain_y = draw_main(draw, devices["main"])
     draw_tie(draw)
-    draw_caps(draw, devices, drain_end, drain_y)
+    draw_caps(draw, devices, drain_end, drain_y, ends["r_shunt"][0] - devices["r_shunt"]["w"] / 2)
 
     # Finish the channel and the supply pin
     draw.tracks["VDD"].append(-0.7)

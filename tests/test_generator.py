@@ -100,3 +100,89 @@ def test_record_without_core_values_fails(tmp_path):
     assert result.returncode != 0
     assert "holds no classf_core values" in result.stderr
     assert not (tmp_path / "core" / "classf_core.spice").exists()
+
+
+def connections(text):
+    """Nodes of each joined instance, in the order they are written."""
+    joined = re.sub(r"\n\+", " ", text)
+    nodes = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x"):
+            model = next(index for index, word in enumerate(words) if word in ("sg13_lv_nmos", "rppd", "cap_cmim"))
+            nodes[words[0]] = words[1:model]
+    return nodes
+
+
+def shunt_values():
+    """Shunt values the record asks for, or the generator's own."""
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    core = record["classf_core"]
+    return core.get("r_shunt", 1.2e3), core.get("c_shunt", 0.25e-12)
+
+
+def test_shunt_is_in_the_plan(written):
+    _, plan = written
+    ohms, farads = shunt_values()
+    resistor, capacitor = plan["r_shunt"], plan["c_shunt"]
+    print(f"r_shunt {resistor}, c_shunt {capacitor}")
+    assert resistor["kind"] == "rppd"
+    assert resistor["w"] == 2.0
+    assert resistor["segments"] % 2 == 0
+    assert resistor["ohms"] == pytest.approx(ohms, rel=0.01, abs=0)
+    assert capacitor["kind"] == "cmim"
+    assert capacitor["w"] == capacitor["l"]
+    assert capacitor["farads"] == pytest.approx(farads, rel=0.01, abs=0)
+
+
+def test_shunt_runs_from_gate_to_vss(written):
+    text, plan = written
+    nodes = connections(text)
+    segments = plan["r_shunt"]["segments"]
+    names = [f"xr_shunt_{index}" for index in range(segments)]
+    print("shunt: " + ", ".join(f"{name} {nodes[name]}" for name in names + ["xc_shunt"]))
+
+    # Follow the segments from the gate to the middle node
+    node = "gate"
+    for name in names:
+        first, second, bulk = nodes[name]
+        assert first == node, f"{name} starts at {first}, not {node}"
+        assert bulk == "VSS"
+        node = second
+    assert node not in ("gate", "VSS")
+    assert nodes["xc_shunt"] == [node, "VSS"]
+
+    # Check the middle node reaches nothing but the shunt
+    users = sorted(name for name, pins in nodes.items() if node in pins)
+    assert users == sorted([names[-1], "xc_shunt"]), users
+
+
+def test_shunt_has_no_multiplier(written):
+    text, _ = written
+    found = instances(text)
+    shunt = [key for key in found if key.startswith(("xr_shunt_", "xc_shunt"))]
+    assert shunt
+    for key in shunt:
+        assert re.findall(r"\bm='([^']*)'", found[key][1]) == ["1"], found[key][1]
+
+
+def test_record_sets_the_shunt(tmp_path):
+    import subprocess
+
+    generator = ROOT / ".venv-gen" / "bin" / "python"
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    record["classf_core"].update(r_shunt=2.4e3, c_shunt=0.4e-12)
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    result = subprocess.run([str(generator), "generators/classf_core.py", "--record", str(path), "--out",
+                             str(tmp_path / "core")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+
+    # Check the new values reach both the plan and the netlist
+    plan = json.loads((tmp_path / "core" / "devices.json").read_text())["devices"]
+    assert plan["r_shunt"]["ohms"] == pytest.approx(2.4e3, rel=0.01, abs=0)
+    assert plan["c_shunt"]["farads"] == pytest.approx(0.4e-12, rel=0.01, abs=0)
+    text = (tmp_path / "core" / "classf_core.spice").read_text()
+    line = instances(text)["xc_shunt"][1]
+    assert f"w='{plan['c_shunt']['w']:g}u'" in line, line

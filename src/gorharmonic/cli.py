@@ -82,6 +82,8 @@ def parser():
     command.add_argument("--out", type=Path, default=Path("build/sizing/classf_driver.json"),
                          help="sizing record to write (build/sizing/classf_driver.json)")
     command.add_argument("--runs", type=Path, help="folder for the ngspice runs (beside the record)")
+    command.add_argument("--estimate", action="store_true",
+                         help="rank every pair by the estimate, leaving the choice file of make choose aside")
     command.add_argument("--jobs", type=count, default=1,
                          help="ngspice runs at once, one thread each, up to the cores and the corners (1)")
     return top
@@ -347,6 +349,10 @@ def print_record(record):
         print(f"  Z({label:<3}) {abs(first):10.2f} ohm {network.phase(first):8.2f} deg   "
               f"{abs(second):10.2f} ohm {network.phase(second):8.2f} deg")
     print(f"  f0 power reaching the 50 ohm output {100 * record['delivered']:.1f} %")
+    drive = record["drive"]
+    print(f"  source EMF           {drive['emf_v']:.4f} V peak behind {drive['source_ohm']:g} ohm "
+          f"({drive['available_dbm']:.2f} dBm available) for {drive['gate_amplitude_v']:g} V at the gate at "
+          f"{drive['corner']}, gain {drive['gate_gain']:.4f}")
     print(f"  theory drain efficiency at |Z(3f0)| {100 * record['efficiency_theory']:.1f} %")
     print()
     print(f"MIM corners, printed and not held to the rows (2f0 path over Block 1, bound {record['ratio_bound']:g})")
@@ -458,6 +464,14 @@ def size_into(options):
     overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "section": options.section,
                  "drain.r_load_candidates": None if options.r_load is None else [options.r_load],
                  "drain.supply_candidates": None if options.supply is None else [options.supply]}
+    # Take the pair that make choose picked, unless a pair is given or the estimate is asked for
+    choice = None
+    if options.design is not None and not options.estimate and options.supply is None and options.r_load is None:
+        choice = sizing.read_choice(options.design)
+    if choice is not None:
+        overrides["drain.supply_candidates"] = [choice["supply_v"]]
+        overrides["drain.r_load_candidates"] = [choice["r_load_ohm"]]
+        sizing.say(f"size: {choice['supply_v']:g} V and {choice['r_load_ohm']:g} ohm from {choice['path']}")
     design = sizing.load_design(options.design, overrides)
     corners = device.locked_corners(options.corners)
     spice.check_tools()
@@ -474,13 +488,16 @@ def size_into(options):
     os.close(handle)
     staged = Path(name)
     try:
-        return sized_record(design, corners, runs, jobs, staged, out)
+        return sized_record(design, corners, runs, jobs, staged, out, choice)
     finally:
         staged.unlink(missing_ok=True)
 
 
-def sized_record(design, corners, runs, jobs, staged, out):
+def sized_record(design, corners, runs, jobs, staged, out, choice=None):
     result = sizing.size(design, corners, runs, jobs)
+    if choice is not None and not result.refused:
+        result.record["choice"].update({"why": f"make choose picked it by the transient rescore ({choice['path']})",
+                                        "rescore": choice["table"]})
     if result.refused:
         print_candidates(result.record.get("candidates", []))
         print()

@@ -37,6 +37,13 @@ WIDTH_ROUNDS = 8
 CHUNK = 64
 SWEEP_STEP = 0.01
 
+# The core's gate network at the plan's starting values: coupling, series and shunt
+# stabiliser, feed from the replica node and its decoupling; and the VDD_PA bypass
+GATE_NETWORK = {"c_couple": 1e-12, "r_stab": 150.0, "r_shunt": 1.2e3, "c_shunt": 0.25e-12, "r_feed": 20e3,
+                "c_bias": 0.5e-12}
+BYPASS = 16e-12
+SOURCE_RESISTANCE = 50.0
+
 # Candidates: output powers this close tie, and the leading ones for the transient rescore
 TIE_DB = 0.01
 LEADING = 3
@@ -247,6 +254,44 @@ def load_design(path=None, overrides=None):
             target = target.setdefault(group, {})
         target[last] = value
     return make_design(values)
+
+
+# Choice of the pair by the transient rescore
+
+def choice_path(design_path):
+    """The choice file that make choose writes beside a design file."""
+    design_path = Path(design_path)
+    return design_path.with_name(design_path.stem + ".choice.toml")
+
+
+def digest(path):
+    import hashlib
+
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def read_choice(design_path):
+    """The pair that make choose picked for a design file, or None when it has not run.
+
+    A choice made for another version of the design file is refused, so a
+    changed design is never sized on a stale pair.
+    """
+    path = choice_path(design_path)
+    if not path.exists():
+        return None
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the choice file {path}: {error}") from None
+    chosen = table.get("chosen")
+    if not isinstance(chosen, dict) or "supply_v" not in chosen or "r_load_ohm" not in chosen:
+        raise SizingError(f"the choice file {path} names no chosen supply_v and r_load_ohm")
+    found = digest(design_path)
+    if table.get("design_sha256") != found:
+        raise SizingError(f"the choice file {path} was made for another version of {design_path} "
+                          f"(digest {str(table.get('design_sha256'))[:12]}, the file's {found[:12]}); run make choose")
+    return {"path": str(path), "supply_v": float(chosen["supply_v"]), "r_load_ohm": float(chosen["r_load_ohm"]),
+            "table": table.get("candidate", [])}
 
 
 # Record
@@ -1060,10 +1105,64 @@ def size(design, corners, folder, jobs=1):
 
     record = make_record(design, process, corners, readings, chosen, passes, sized, mim, table, final, second,
                          rows)
+    say("size: source EMF from the gate network at f0 and tt")
+    record["drive"] = source_emf(design, corners, folder / "drive", width)
     record["choice"] = {"supply_v": winner.supply, "r_load_ohm": winner.r_load, "why": why_won(order),
                         "output_dbm": winner.output_dbm, "worst_corner": winner.worst,
                         "dc_power_w": winner.dc_power}
     return Result(record, rows, "")
+
+
+DRIVE_DECK = """* Gate network of classf_core at f0
+{header}
+Vsource source 0 dc 0 ac 1
+Rsource source rf_in {r_source}
+Ccouple rf_in coupled {c_couple}
+Rstab coupled gate {r_stab}
+Rshunt gate shunt {r_shunt}
+Cshunt shunt 0 {c_shunt}
+Rfeed gate bias {r_feed}
+Vbias bias 0 dc {gate_bias}
+Vdrain drain 0 dc {supply}
+{instance}
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let gain = vm(gate)
+print gain
+.endc
+.end
+"""
+
+
+def source_emf(design, corners, folder, width, network=None):
+    """EMF behind 50 ohm that gives the sizing's gate amplitude at f0 and tt, from an AC run of the gate network.
+
+    The replica node and the drain are held at their DC levels, which are AC
+    grounds at f0 (the replica node is decoupled by C_bias, the drain by the
+    network's resonance and the bypass).
+    """
+    network = network or GATE_NETWORK
+    typical = next((corner for corner in corners if corner.name == "tt"), None)
+    if typical is None:
+        raise SizingError("the locked corners hold no tt corner to set the drive at")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fields = {key: device.spice_number(number) for key, number in network.items()}
+    (folder / "drive.sp").write_text(DRIVE_DECK.format(
+        header=typical.header(design["kit"]), r_source=device.spice_number(SOURCE_RESISTANCE),
+        gate_bias=device.spice_number(design["device"]["gate_bias"]),
+        supply=device.spice_number(design["drain"]["supply"]), frequency=device.spice_number(design["f0"]),
+        instance=design.geometry(width).instance().replace(" d g s 0 ", " drain gate 0 0 "), **fields))
+    values = device.parse_printed(spice.run(folder / "drive.sp", folder, kit=design["kit"]))
+    gain = values.get("gain")
+    if gain is None or not math.isfinite(gain) or not 0.0 < gain < 1.0:
+        raise SizingError(f"the gate network's gain at f0 reads {gain!r}, not a fraction of the EMF")
+    emf = design["device"]["gate_amplitude"] / gain
+    available = emf ** 2 / (8.0 * SOURCE_RESISTANCE)
+    return {"emf_v": emf, "gate_gain": gain, "gate_amplitude_v": design["device"]["gate_amplitude"],
+            "source_ohm": SOURCE_RESISTANCE, "available_w": available, "available_dbm": dbm(available),
+            "corner": typical.name}
 
 
 def device_entry(design, readings, chosen, passes):
@@ -1166,7 +1265,8 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "candidates": candidates,
         "classf_core": {"main_width": chosen.width, "main_length": design["device"]["length"],
                         "main_fingers": design["device"]["fingers"], "replica_ratio": design["device"]["fingers"],
-                        "c_pad": sized.c_pad},
+                        "c_pad": sized.c_pad, **GATE_NETWORK},
+        "bypass_f": BYPASS,
         "acceptance": [{"name": row.name, "value": row.value, "limit": row.limit, "sense": row.sense,
                         "passed": row.passed} for row in rows],
     }

@@ -1,0 +1,133 @@
+#!/usr/bin/env python3
+# Transient bench of classf_driver
+
+import argparse
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from gorharmonic import spice, tran  # noqa: E402
+
+CELL = "classf_driver"
+PATH = "xdut"
+NOMINAL_VDD = 1.2
+SOURCE_OHM = 50.0
+LOAD_OHM = 50.0
+TABLE = "tran.dat"
+
+# Run forms: cycles to settle, cycles per analysis window, cycles of ring-down, samples per cycle
+FORMS = {
+    "short": {"settle": 300, "window": 20, "ring": 20, "samples": 128},
+    "reference": {"settle": 380, "window": 20, "ring": 20, "samples": 128},
+    "long": {"settle": 1200, "window": 40, "ring": 40, "samples": 256},
+}
+
+DECK = """* classf_driver transient, {form} form
+.include {header}
+.include {netlist}
+Vvddpa vdd_pa 0 dc {vdd_pa}
+Vvdd vdd 0 dc {vdd}
+Ven en 0 dc {vdd}
+Bsource source 0 V = {emf} * sin(2 * 3.141592653589793 * {f0} * time) * (1 - u(time - {off}))
+Rsource source source_r {source_ohm}
+Vin source_r rf_in 0
+Rload rf_out 0 {load_ohm}
+{path} rf_in rf_out vdd_pa vdd en 0 {cell}
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+let vd_peak = vecmax(v({path}.drain))
+print vd_peak
+let id = {drain_current}
+linearize v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven)
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+wrdata {table} v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven)
+.endc
+.end
+"""
+
+
+def say(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def load_record(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise tran.TranError(f"cannot read the sizing record {path}: {error}") from None
+    for key in ("supply_v", "f0_hz", "drive"):
+        if key not in record:
+            raise tran.TranError(f"the sizing record {path} lacks {key}")
+    return record
+
+
+def deck(form, header, netlist, probes, record, vdd):
+    """The deck of one run, and its timing: settle, two analysis windows, then the drive off and the ring-down."""
+    shape = FORMS[form]
+    f0 = float(record["f0_hz"])
+    period = 1.0 / f0
+    driven = shape["settle"] + 2 * shape["window"]
+    stop = (driven + shape["ring"]) * period
+    step = period / shape["samples"]
+
+    # Scale VDD_PA with VDD, so a corner's supply rise raises both
+    vdd_pa = float(record["supply_v"]) * vdd / NOMINAL_VDD
+    current = " + ".join(f"i(v.{PATH}.xcore.{probe.lower()})" for probe in probes)
+    text = DECK.format(form=form, header=header, netlist=netlist, vdd_pa=f"{vdd_pa:.9g}", vdd=f"{vdd:.9g}",
+                       emf=f"{float(record['drive']['emf_v']):.9g}", f0=f"{f0:.9g}", off=f"{driven * period:.17g}",
+                       source_ohm=SOURCE_OHM, load_ohm=LOAD_OHM, path=PATH, cell=CELL, step=f"{step:.17g}",
+                       stop=f"{stop:.17g}", drain_current=current, table=TABLE)
+    return text, {"period": period, "step": step, "settle": shape["settle"], "window": shape["window"],
+                  "samples": shape["samples"], "vdd_pa": vdd_pa, "vdd": vdd}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Transient of classf_driver with its rows")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="model and corner lines")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="netlist holding classf_driver")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", NOMINAL_VDD)))
+    parser.add_argument("--record", default=str(ROOT / "build" / "sizing" / "classf_driver.json"), help="sizing record")
+    parser.add_argument("--form", choices=sorted(FORMS), default="short", help="run form (short)")
+    options = parser.parse_args()
+    for name in ("header", "netlist", "dir"):
+        if not getattr(options, name):
+            raise tran.TranError(f"no --{name} given and no SIGNOFF_{name.upper()} set")
+
+    folder = Path(options.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    record = load_record(options.record)
+
+    # Probe every main-device finger of a copy of the netlist
+    text, probes = tran.insert_probes(Path(options.netlist).read_text())
+    probed = folder / "probed.spice"
+    probed.write_text(text)
+    say(f"tran: {len(probes)} drain probes in {probed}")
+
+    # Run once, then analyse the last two windows before the drive goes off
+    (folder / TABLE).unlink(missing_ok=True)
+    written, timing = deck(options.form, Path(options.header).resolve(), probed.resolve(), probes, record,
+                           options.vdd)
+    (folder / "tran.sp").write_text(written)
+    output = spice.run(folder / "tran.sp", folder)
+    say(f"tran: {options.form} form done, VDD_PA {timing['vdd_pa']:.4f} V")
+    figures = tran.analyse(output, (folder / TABLE).read_text(), timing, record, SOURCE_OHM, LOAD_OHM, PATH)
+    for name, found in figures.items():
+        print(f"{name} = {found:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (tran.TranError, spice.SpiceError, OSError) as error:
+        print(f"tran: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,449 @@
+# Transient bench analysis
+
+import cmath
+import math
+import numbers
+import re
+from collections.abc import Mapping
+from dataclasses import dataclass
+
+import numpy as np
+
+from .device import MODEL, TERMINALS, on_net, parse_printed
+
+SETTLED_LIMIT = 1e-3
+MIN_SAMPLES_PER_CYCLE = 32
+GRID_TOLERANCE = 1e-6
+REFERENCE = 50.0
+WORD = re.compile(r"\S+")
+PROBE = re.compile(r"vprobe_\d+", re.IGNORECASE)
+
+
+class TranError(Exception):
+    pass
+
+
+# Probes on the main device
+
+def statements(lines):
+    """Netlist statements as [raw line indices, folded text], comments and blanks left out."""
+    found = []
+    for index, raw in enumerate(lines):
+        text = raw.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not found:
+                raise TranError(f"continuation before any statement: {text}")
+            found[-1][0].append(index)
+            found[-1][1] += " " + text[1:].strip()
+        else:
+            found.append([[index], text])
+    return found
+
+
+def cell_statements(found, cell):
+    """Statements between the .subckt line of one cell and its .ends."""
+    inside, body, definitions = False, [], 0
+    for statement in found:
+        words = statement[1].split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise TranError(f"subcircuit {cell} holds a nested .subckt")
+            if len(words) < 2:
+                raise TranError(f"cannot read a subcircuit name from {statement[1]!r}")
+            inside = words[1].lower() == cell.lower()
+            definitions += inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            body.append(statement)
+    if inside:
+        raise TranError(f"subcircuit {cell} has no .ends")
+    if definitions == 0:
+        raise TranError(f"no subcircuit {cell} in the netlist")
+    if definitions > 1:
+        raise TranError(f"subcircuit {cell} is defined {definitions} times")
+    return body
+
+
+def drain_side(words, drain, model):
+    """Terminal ('d' or 's') of a model instance that sits on the drain net, or None."""
+    if len(words) < 6 or words[5].lower() != model.lower():
+        raise TranError(f"cannot read the four terminals of {words[0]} from {' '.join(words)!r}")
+    nets = dict(zip(TERMINALS, words[1:5]))
+    sides = [side for side in ("d", "s") if on_net(nets[side], drain)]
+    if len(sides) == 2:
+        raise TranError(f"{words[0]} has both channel terminals on {drain}")
+    return sides[0] if sides else None
+
+
+def insert_probes(netlist, cell="classf_core", drain="DRAIN", model=MODEL):
+    """Netlist with a 0 V source in series with the drain-side terminal of every main-device finger.
+
+    Vprobe_k runs from the drain net (+) to the new node <net>_probe_k (-), so i(Vprobe_k) is the
+    current into that finger from the drain net. Only the finger lines of the cell are rewritten
+    (folded onto one line), and every other line is kept as it was. Returns the text and the
+    probe names in netlist order.
+    """
+    lines = netlist.splitlines(keepends=True)
+    found = statements(lines)
+    body = cell_statements(found, cell)
+
+    # Refuse a netlist that was probed before
+    earlier = [statement[1].split()[0] for statement in found if PROBE.fullmatch(statement[1].split()[0])]
+    if earlier:
+        raise TranError(f"the netlist already holds the probes {', '.join(earlier)}")
+
+    # Find the fingers
+    fingers = []
+    for statement in body:
+        words = statement[1].split()
+        if words[0].startswith(".") or model.lower() not in (word.lower() for word in words):
+            continue
+        side = drain_side(words, drain, model)
+        if side:
+            fingers.append((statement, side))
+    if not fingers:
+        raise TranError(f"no {model} in {cell} has a channel terminal on {drain}")
+
+    # Refuse names that the netlist already holds
+    probes, nodes = [], []
+    for number, (statement, side) in enumerate(fingers, 1):
+        probes.append(f"Vprobe_{number}")
+        nodes.append(f"{statement[1].split()[1 + TERMINALS.index(side)]}_probe_{number}")
+    taken = {word.lower() for statement in found for word in statement[1].split()}
+    clashes = [name for name in (*probes, *nodes) if name.lower() in taken]
+    if clashes:
+        raise TranError(f"the netlist already holds {', '.join(clashes)}")
+
+    # Rewrite each finger behind its probe
+    replaced, dropped = {}, set()
+    for (statement, side), probe, node in zip(fingers, probes, nodes):
+        indices, text = statement
+        span = list(WORD.finditer(text))[1 + TERMINALS.index(side)]
+        net = span.group()
+        ending = lines[indices[-1]][len(lines[indices[-1]].rstrip("\r\n")):] or "\n"
+        rewritten = text[:span.start()] + node + text[span.end():]
+        replaced[indices[0]] = f"{probe} {net} {node} dc 0{ending}{rewritten}{ending}"
+        dropped.update(indices[1:])
+
+    text = "".join(replaced.get(index, line) for index, line in enumerate(lines) if index not in dropped)
+    return text, probes
+
+
+# Table from ngspice wrdata
+
+def read_table(text, names):
+    """Time and the named vectors of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Names match the table's header without regard to case. Returns the time array (s) and a
+    dict from each requested name to its array.
+    """
+    if isinstance(names, str):
+        names = [names]
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise TranError("the table is empty")
+    head, *rows = rows
+    if not rows:
+        raise TranError(f"the table holds a header ({' '.join(head)}) but no rows")
+
+    # Locate the columns
+    header = [word.lower() for word in head]
+    if header[0] in header[1:]:
+        raise TranError(f"the scale {head[0]} repeats in the header, so the table lacks wr_singlescale")
+    columns = {}
+    for name in names:
+        count = header.count(name.lower())
+        if count == 0:
+            raise TranError(f"the table holds no vector {name} (it holds {', '.join(head[1:])})")
+        if count > 1:
+            raise TranError(f"the table holds {name} {count} times")
+        columns[name] = header.index(name.lower())
+
+    # Read the rows
+    values = np.empty((len(rows), len(head)))
+    for number, row in enumerate(rows, 2):
+        if len(row) != len(head):
+            raise TranError(f"table line {number} has {len(row)} columns, not {len(head)}")
+        try:
+            values[number - 2] = [float(word) for word in row]
+        except ValueError:
+            raise TranError(f"table line {number} is not numeric: {' '.join(row)}") from None
+        if not np.all(np.isfinite(values[number - 2])):
+            raise TranError(f"table line {number} is not finite: {' '.join(row)}")
+
+    # Check that time rises from row to row
+    time = values[:, 0]
+    if len(time) < 2:
+        raise TranError("the table holds a single row, so time cannot rise")
+    stalls = np.flatnonzero(np.diff(time) <= 0)
+    if stalls.size:
+        raise TranError(f"the time scale does not rise at table line {stalls[0] + 3}")
+    return time, {name: values[:, column].copy() for name, column in columns.items()}
+
+
+# Fourier components over whole cycles
+
+def is_number(value):
+    return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def samples_per_cycle(time, f0):
+    """Samples in one cycle of f0 on a uniform time grid."""
+    if not is_number(f0) or f0 <= 0:
+        raise TranError(f"{f0!r} Hz is not a frequency")
+    if time.ndim != 1 or len(time) < 2:
+        raise TranError(f"a window needs a row of at least two times, not shape {time.shape}")
+    if not np.all(np.isfinite(time)):
+        raise TranError("the time samples are not finite")
+
+    # Compare every step with the mean step. wrdata writes nine digits unless numdgt is raised, and on a
+    # long run that alone makes the steps look uneven, so the deck must set numdgt to 15.
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    if not step > 0:
+        raise TranError(f"the time scale does not rise (mean step {step} s)")
+    deviation = np.max(np.abs(np.diff(time) - step)) / step
+    if deviation > GRID_TOLERANCE:
+        raise TranError(
+            f"the time step varies by {deviation:.3g} of {step:.6g} s, so the samples are not on a "
+            f"uniform grid (linearize, and write with numdgt 15)"
+        )
+
+    exact = 1 / (f0 * step)
+    count = round(exact)
+    if abs(exact - count) > GRID_TOLERANCE:
+        raise TranError(f"one cycle of {f0:.6g} Hz holds {exact:.9g} samples, not a whole number")
+    if count < MIN_SAMPLES_PER_CYCLE:
+        raise TranError(f"one cycle holds {count} samples, fewer than {MIN_SAMPLES_PER_CYCLE}")
+    return count
+
+
+def phasors(time, values, f0, orders=(0, 1, 2, 3)):
+    """Fourier components of a signal over whole cycles of f0 on a uniform grid.
+
+    The window is [t0, t0 + N/f0), so the sample at its end is left out. Order 0 gives the
+    mean. Order n gives the complex peak amplitude X_n, for which the signal holds
+    Re(X_n exp(j 2 pi n f0 (t - t0))), so its phase is referred to the window start t0.
+    """
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.shape != time.shape:
+        raise TranError(f"{values.shape} values against {time.shape} times")
+    if not np.all(np.isfinite(values)):
+        raise TranError(f"the signal holds {np.count_nonzero(~np.isfinite(values))} values that are not finite")
+    count = samples_per_cycle(time, f0)
+    if len(time) % count:
+        raise TranError(
+            f"{len(time)} samples are {len(time) / count:.4g} cycles of {count} samples, not a whole number "
+            f"(leave out the end point)"
+        )
+
+    # Sum against the exact grid phase
+    angle = 2 * np.pi * np.arange(len(time)) / count
+    result = {}
+    for order in orders:
+        if not isinstance(order, numbers.Integral) or isinstance(order, bool) or order < 0:
+            raise TranError(f"harmonic order {order!r} is not a whole number of at least zero")
+        if 2 * order >= count:
+            raise TranError(f"order {order} lies at or above half of {count} samples per cycle")
+        if order == 0:
+            result[0] = float(np.mean(values))
+        else:
+            result[order] = complex(2 * np.mean(values * np.exp(-1j * order * angle)))
+    return result
+
+
+def cycle_window(time, f0, first, cycles):
+    """Index slice of the samples in cycles [first, first + cycles) of f0, counted from time zero."""
+    time = np.asarray(time, dtype=float)
+    per_cycle = samples_per_cycle(time, f0)
+    for value in (first, cycles):
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool):
+            raise TranError(f"{value!r} is not a whole number of cycles")
+    if first < 0 or cycles < 1:
+        raise TranError(f"cycles {first} to {first + cycles} do not form a window")
+
+    # Place the window start on a sample
+    step = (time[-1] - time[0]) / (len(time) - 1)
+    exact = (first / f0 - time[0]) / step
+    start = round(exact)
+    if abs(exact - start) > GRID_TOLERANCE or start < 0:
+        raise TranError(f"cycle {first} does not start on a sample of the run")
+    stop = start + cycles * per_cycle
+    if stop > len(time):
+        raise TranError(
+            f"cycles {first} to {first + cycles} end past the run, which holds {len(time) / per_cycle:.4g} cycles"
+        )
+    return slice(start, stop)
+
+
+# Settling between windows
+
+def window_change(first, second):
+    """Relative change of the DC power from one window to the next."""
+    for value in (first, second):
+        if not is_number(value):
+            raise TranError(f"window power {value!r} is not a finite number")
+    if first == 0:
+        raise TranError("the first window's power is zero, so no relative change can be formed")
+    return abs(second - first) / abs(first)
+
+
+def check_settled(first, second, limit=SETTLED_LIMIT):
+    change = window_change(first, second)
+    if change > limit:
+        raise TranError(
+            f"the DC power moved from {first:.6g} to {second:.6g} between the last two windows, "
+            f"{100 * change:.4g} %, over {100 * limit:.3g} %, so the run has not settled"
+        )
+    return change
+
+
+# Printed figures
+
+@dataclass(frozen=True)
+class Measured:
+    """Readings of the last window of the run.
+
+    Phasors are complex peak amplitudes from phasors() (V and A), powers are window means (W).
+    vout maps orders 1, 2 and 3 to the output voltage phasors. idrain is the sum of the probe
+    phasors, so it flows into the drain, and iin flows into RF_IN. pdrain_dc is the drain's DC
+    power, the mean of v_d times the mean of i_d (the mean of v_d i_d would be the device's
+    dissipation, which the RF output lowers), and psupply the mean of v i summed over the supplies, with i delivered by each
+    supply. vd_peak is the greatest drain voltage over the whole run (V) and emf the peak EMF of
+    the source (V), which sits behind the source resistance (ohm).
+    """
+
+    vout: dict
+    vdrain: complex
+    idrain: complex
+    pdrain_dc: float
+    psupply: float
+    vin: complex
+    iin: complex
+    vd_peak: float
+    emf: float
+    load: float = REFERENCE
+    source: float = REFERENCE
+
+
+def dbm(watts):
+    return 10 * math.log10(watts / 1e-3)
+
+
+def figures(measured):
+    """The bench's printed figures, in dBm, dBc, dB, uW, percent and V."""
+    out = measured.vout
+
+    # Refuse readings that are not finite
+    if not isinstance(out, Mapping):
+        raise TranError(f"the output phasors come as {type(out).__name__}, not a mapping from order")
+    for order in (1, 2, 3):
+        if order not in out:
+            raise TranError(f"no output phasor of order {order}")
+    phasor_values = (out[1], out[2], out[3], measured.vdrain, measured.idrain, measured.vin, measured.iin)
+    if not all(isinstance(value, numbers.Complex) and cmath.isfinite(value) for value in phasor_values):
+        raise TranError("a phasor is not a finite number")
+    for name in ("pdrain_dc", "psupply", "vd_peak", "emf", "load", "source"):
+        if not is_number(getattr(measured, name)):
+            raise TranError(f"{name} {getattr(measured, name)!r} is not a finite number")
+    for name in ("emf", "load", "source"):
+        if not getattr(measured, name) > 0:
+            raise TranError(f"{name} {getattr(measured, name)!r} must lie above zero")
+
+    # Refuse powers that leave a ratio undefined
+    pout = abs(out[1]) ** 2 / (2 * measured.load)
+    pin = 0.5 * (measured.vin * complex(measured.iin).conjugate()).real
+    if not pout > 0:
+        raise TranError("the output carries no fundamental, so gain and efficiency are undefined")
+    for order in (2, 3):
+        if out[order] == 0:
+            raise TranError(f"the output carries no harmonic {order}, so its level in dBc is undefined")
+    if not pin > 0:
+        raise TranError(f"the input takes {pin * 1e6:.6g} uW, not a positive power, so the gain is undefined")
+    if not measured.pdrain_dc > 0:
+        raise TranError(f"the drain takes {measured.pdrain_dc * 1e6:.6g} uW DC, not a positive power")
+    if not measured.psupply > 0:
+        raise TranError(f"the supplies deliver {measured.psupply * 1e6:.6g} uW, not a positive power")
+
+    # Work out the figures
+    pdrain = -0.5 * (measured.vdrain * complex(measured.idrain).conjugate()).real
+    return {
+        "pout_dbm": dbm(pout),
+        "h2_dbc": 10 * math.log10(abs(out[2]) ** 2 / abs(out[1]) ** 2),
+        "h3_dbc": 10 * math.log10(abs(out[3]) ** 2 / abs(out[1]) ** 2),
+        "pdc_uw": measured.psupply * 1e6,
+        "drain_eff_pct": 100 * pdrain / measured.pdrain_dc,
+        "vd_peak_v": float(measured.vd_peak),
+        "pin_uw": pin * 1e6,
+        "gain_db": 10 * math.log10(pout / pin),
+        "overall_eff_pct": 100 * pout / (measured.psupply + pin),
+        "pavail_dbm": dbm(measured.emf ** 2 / (8 * measured.source)),
+    }
+
+
+# One run of the bench
+
+SUPPLIES = (("i(vvddpa)", "vdd_pa"), ("i(vvdd)", "vdd"), ("i(ven)", "vdd"))
+
+
+def window_readings(time, waves, f0, window, supplies, path):
+    """DC powers (W) and phasors (V and A) over one window."""
+    drain = waves[f"v({path}.drain)"]
+    readings = {
+        "psupply": sum(-voltage * phasors(time[window], waves[name][window], f0, (0,))[0]
+                       for name, voltage in supplies),
+        "pdrain_dc": (phasors(time[window], drain[window], f0, (0,))[0]
+                      * phasors(time[window], waves["id"][window], f0, (0,))[0]),
+    }
+    for name, vector in (("vout", "v(rf_out)"), ("vdrain", f"v({path}.drain)"), ("idrain", "id"),
+                         ("vin", "v(rf_in)"), ("iin", "i(vin)"), ("vgate", f"v({path}.xcore.gate)")):
+        readings[name] = phasors(time[window], waves[vector][window], f0)
+    return readings
+
+
+def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERENCE, path="xdut"):
+    """Figures of one transient run, from its ngspice output and wrdata table.
+
+    The run must print vd_peak (the whole-run maximum of the drain voltage) and write, on the
+    linearized grid from time zero, v(rf_out), v(<path>.drain), v(rf_in), v(<path>.xcore.gate),
+    id (the sum of the probe currents), i(vin) (into RF_IN) and the supply currents i(vvddpa),
+    i(vvdd) and i(ven).
+    timing gives the cycles to settle and per window, and the supply voltages vdd_pa and vdd (V).
+    record gives f0_hz and drive.emf_v. The two windows after the settling cycles are compared,
+    and the figures come from the second.
+    """
+    try:
+        f0 = float(record["f0_hz"])
+        emf = float(record["drive"]["emf_v"])
+        settle, cycles = timing["settle"], timing["window"]
+        supplies = [(name, float(timing[key])) for name, key in SUPPLIES]
+    except (KeyError, TypeError, ValueError) as error:
+        raise TranError(f"the timing or sizing record lacks a usable {error}") from None
+
+    # Read the peak and the table
+    printed = parse_printed(output)
+    if "vd_peak" not in printed:
+        raise TranError("ngspice printed no vd_peak")
+    names = ["v(rf_out)", f"v({path}.drain)", "v(rf_in)", f"v({path}.xcore.gate)", "id", "i(vin)",
+             *(name for name, _ in supplies)]
+    time, waves = read_table(table, names)
+
+    # Compare the two windows
+    first = window_readings(time, waves, f0, cycle_window(time, f0, settle, cycles), supplies, path)
+    second = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path)
+    change = check_settled(first["psupply"], second["psupply"])
+
+    found = figures(Measured(
+        vout=second["vout"], vdrain=second["vdrain"][1], idrain=second["idrain"][1],
+        pdrain_dc=second["pdrain_dc"], psupply=second["psupply"], vin=second["vin"][1], iin=second["iin"][1],
+        vd_peak=printed["vd_peak"], emf=emf, load=load_ohm, source=source_ohm,
+    ))
+
+    # Add the gate's amplitude, which the drive was set for, and the settling of the DC power
+    found["vgate_amp_v"] = abs(second["vgate"][1])
+    found["window_change_pct"] = 100 * change
+    return found
