@@ -101,7 +101,7 @@ choose: venvs
 
 # Long form of the tran bench at every locked corner, outside CI
 characterise: venvs netlist
-	$(VENV)/bin/python benches/characterise.py
+	$(VENV)/bin/python benches/characterise.py --jobs $(or $(JOBS),2)
 
 # Timing of the theory sweeps and of the sizing, outside CI
 bench: $(VENV)/.done

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,12 @@ from gorharmonic import device, sizing, spice  # noqa: E402
 LIMITS = ROOT / "signoff" / "classf_driver.limits.toml"
 GENERATOR = ROOT / ".venv-gen" / "bin" / "python"
 MODEL = ROOT / "src" / "gorharmonic" / "models" / "inductor.spice"
+
+# Shunt resistances tried for the gate stabiliser, with C_shunt held, and its rows
+SHUNTS = (0.8e3, 1.0e3, 1.2e3, 1.5e3, 1.8e3, 2.2e3, 2.7e3, 3.3e3)
+MU_LEAST = 1.0
+K_LEAST = 1.05
+DELTA_MOST = 1.0
 
 # The corners of the rescore: the least output, and the most DC power with both supplies 5 % high
 OUTPUT_CORNER = "ss_wcs_hot"
@@ -63,6 +70,48 @@ def rescore(design, row, folder, corners):
     return found
 
 
+def stabilise(design, row, folder, corners):
+    """The largest shunt resistance whose driver keeps the stability rows at every locked corner.
+
+    A larger shunt takes less of the input power, so the search keeps the
+    largest that holds mu of at least 1, K of at least 1.05 where mu dips
+    least, and abs(Delta) of at most 1.
+    """
+    name = f"{row['supply_v']:g}V_{row['r_load_ohm']:g}ohm"
+    sized = json.loads((folder / name / "record.json").read_text())
+    tried = []
+    for shunt in SHUNTS:
+        place = folder / name / f"shunt_{shunt:g}ohm"
+        place.mkdir(parents=True, exist_ok=True)
+        record = dict(sized, classf_core=dict(sized["classf_core"], r_shunt=shunt))
+        (place / "record.json").write_text(json.dumps(record, indent=2) + "\n")
+        run([GENERATOR, "generators/classf_driver.py", "--record", place / "record.json", "--out", place],
+            f"driver netlist with a {shunt:g} ohm shunt")
+        worst = {"mu": (math.inf, ""), "k": (math.inf, ""), "delta": (-math.inf, "")}
+        for corner in corners.values():
+            runs = place / corner.name
+            runs.mkdir(parents=True, exist_ok=True)
+            figures = device.parse_printed(run(
+                [sys.executable, "benches/stability.py", "--header", header(corner, corner.vdd, runs), "--netlist",
+                 place / "classf_driver.spice", "--dir", runs, "--record", place / "record.json", "--vdd", corner.vdd],
+                f"stability with a {shunt:g} ohm shunt at {corner.name}"))
+            where = (f"{corner.name}, {figures['mu_dip_ghz']:.3g} GHz, gate {figures['mu_dip_gate_v']:.2f} V, "
+                     f"VDD_PA {figures['mu_dip_vdd_pa_v']:.3f} V")
+            worst["mu"] = min(worst["mu"], (figures["mu_min"], f"{corner.name}, {figures['mu_min_ghz']:.3g} GHz"))
+            worst["k"] = min(worst["k"], (figures["k_at_mu_dip"], where))
+            worst["delta"] = max(worst["delta"], (figures["delta_max"], corner.name))
+        holds = worst["mu"][0] >= MU_LEAST and worst["k"][0] >= K_LEAST and worst["delta"][0] <= DELTA_MOST
+        tried.append({"r_shunt_ohm": shunt, "mu_min": worst["mu"][0], "mu_min_at": worst["mu"][1],
+                      "k_at_dip": worst["k"][0], "k_at_dip_at": worst["k"][1], "delta_max": worst["delta"][0],
+                      "holds": holds})
+        say(f"choose: shunt {shunt:g} ohm: mu {worst['mu'][0]:.5f}, K {worst['k'][0]:.3f} at {worst['k'][1]}, "
+            f"{'holds' if holds else 'fails'}")
+    holding = [entry for entry in tried if entry["holds"]]
+    if not holding:
+        raise SystemExit("choose: no shunt resistance keeps the stability rows")
+    return max(holding, key=lambda entry: entry["r_shunt_ohm"]), tried
+
+
 def main():
     parser = argparse.ArgumentParser(description="Rescore the sizing's leading pairs with the short transient")
     parser.add_argument("--design", default="designs/classf_driver.toml", help="design file")
@@ -94,11 +143,14 @@ def main():
     if not within:
         raise SystemExit("choose: no leading pair stays within the DC budget in the transient")
     best = max(within, key=lambda row: (round(row["tran_pout_dbm"] / sizing.TIE_DB), -row["tran_pdc_uw"]))
-    write(design, best, table, budget)
+
+    # Size the gate stabiliser for the chosen pair's width
+    shunt, tried = stabilise(design, best, folder, corners)
+    write(design, best, table, budget, shunt, tried)
     return 0
 
 
-def write(design, best, table, budget):
+def write(design, best, table, budget, shunt, tried):
     path = sizing.choice_path(design)
     lines = [
         "# Written by make choose (benches/choose.py); make choose writes it again, never edit it by hand",
@@ -113,7 +165,20 @@ def write(design, best, table, budget):
         f"r_load_ohm = {best['r_load_ohm']:g}",
         f"tran_pout_dbm = {best['tran_pout_dbm']:.3f}",
         f"tran_pdc_uw = {best['tran_pdc_uw']:.1f}",
+        "",
+        "[stabiliser]",
+        f"r_shunt_ohm = {shunt['r_shunt_ohm']:g}",
+        f"c_shunt_f = {sizing.GATE_NETWORK['c_shunt']:g}",
+        f"mu_min = {shunt['mu_min']:.6g}",
+        f"mu_min_at = {json.dumps(shunt['mu_min_at'])}",
+        f"k_at_dip = {shunt['k_at_dip']:.6g}",
+        f"k_at_dip_at = {json.dumps(shunt['k_at_dip_at'])}",
+        f"delta_max = {shunt['delta_max']:.6g}",
     ]
+    for entry in tried:
+        lines += ["", "[[shunt]]", f"r_shunt_ohm = {entry['r_shunt_ohm']:g}", f"mu_min = {entry['mu_min']:.6g}",
+                  f"k_at_dip = {entry['k_at_dip']:.6g}", f"k_at_dip_at = {json.dumps(entry['k_at_dip_at'])}",
+                  f"delta_max = {entry['delta_max']:.6g}", f"holds = {'true' if entry['holds'] else 'false'}"]
     for row in table:
         lines += ["", "[[candidate]]", f"supply_v = {row['supply_v']:g}", f"r_load_ohm = {row['r_load_ohm']:g}",
                   f"rank = {row['rank'] if row['rank'] is not None else 0}",

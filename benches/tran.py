@@ -32,7 +32,7 @@ DECK = """* classf_driver transient, {form} form
 .include {netlist}
 Vvddpa vdd_pa 0 dc {vdd_pa}
 Vvdd vdd 0 dc {vdd}
-Ven en 0 dc {vdd}
+Ven en 0 dc {enable}
 Bsource source 0 V = {emf} * sin(2 * 3.141592653589793 * {f0} * time) * (1 - u(time - {off}))
 Rsource source source_r {source_ohm}
 Vin source_r rf_in 0
@@ -69,7 +69,7 @@ def load_record(path):
     return record
 
 
-def deck(form, header, netlist, probes, record, vdd):
+def deck(form, header, netlist, probes, record, vdd, enable=None):
     """The deck of one run, and its timing: settle, two analysis windows, then the drive off and the ring-down."""
     shape = FORMS[form]
     f0 = float(record["f0_hz"])
@@ -82,11 +82,40 @@ def deck(form, header, netlist, probes, record, vdd):
     vdd_pa = float(record["supply_v"]) * vdd / NOMINAL_VDD
     current = " + ".join(f"i(v.{PATH}.xcore.{probe.lower()})" for probe in probes)
     text = DECK.format(form=form, header=header, netlist=netlist, vdd_pa=f"{vdd_pa:.9g}", vdd=f"{vdd:.9g}",
+                       enable=f"{vdd if enable is None else enable:.9g}",
                        emf=f"{float(record['drive']['emf_v']):.9g}", f0=f"{f0:.9g}", off=f"{driven * period:.17g}",
                        source_ohm=SOURCE_OHM, load_ohm=LOAD_OHM, path=PATH, cell=CELL, step=f"{step:.17g}",
                        stop=f"{stop:.17g}", drain_current=current, table=TABLE)
     return text, {"period": period, "step": step, "settle": shape["settle"], "window": shape["window"],
                   "samples": shape["samples"], "vdd_pa": vdd_pa, "vdd": vdd}
+
+
+def draw(folder, timing, c_dev, corner):
+    """Drain voltage and generator current over the last cycle before the drive goes off."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    names = [f"v({PATH}.drain)", "id"]
+    time, waves = tran.read_table((folder / TABLE).read_text(), names)
+    end = (timing["settle"] + 2 * timing["window"]) * timing["samples"]
+    cycle = slice(end - timing["samples"], end + 1)
+    current = tran.generator_current(time, waves[names[0]], waves[names[1]], c_dev)[cycle]
+    phase = (time[cycle] - time[cycle][0]) / timing["period"] * 360
+
+    figure, left = pyplot.subplots(figsize=(6, 4))
+    left.plot(phase, waves[names[0]][cycle], color="tab:blue")
+    left.set_xlabel("phase (deg)")
+    left.set_ylabel("drain voltage (V)", color="tab:blue")
+    right = left.twinx()
+    right.plot(phase, 1e3 * current, color="tab:red")
+    right.set_ylabel("generator current (mA)", color="tab:red")
+    left.set_title(f"classf_driver at {corner}, C_dev {c_dev * 1e15:.1f} fF taken out")
+    figure.tight_layout()
+    figure.savefig(folder / "drain.png", dpi=110)
+    pyplot.close(figure)
+    say(f"tran: drew {folder / 'drain.png'}")
 
 
 def main():
@@ -97,6 +126,10 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", NOMINAL_VDD)))
     parser.add_argument("--record", default=str(ROOT / "build" / "sizing" / "classf_driver.json"), help="sizing record")
     parser.add_argument("--form", choices=sorted(FORMS), default="short", help="run form (short)")
+    parser.add_argument("--off", action="store_true", help="run with EN low and judge the off state")
+    parser.add_argument("--drain", action="store_true",
+                        help="also de-embed the drain by the corner's C_dev and draw one cycle")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), help="corner of C_dev")
     options = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(options, name):
@@ -115,11 +148,23 @@ def main():
     # Run once, then analyse the last two windows before the drive goes off
     (folder / TABLE).unlink(missing_ok=True)
     written, timing = deck(options.form, Path(options.header).resolve(), probed.resolve(), probes, record,
-                           options.vdd)
+                           options.vdd, enable=0.0 if options.off else None)
     (folder / "tran.sp").write_text(written)
     output = spice.run(folder / "tran.sp", folder)
     say(f"tran: {options.form} form done, VDD_PA {timing['vdd_pa']:.4f} V")
-    figures = tran.analyse(output, (folder / TABLE).read_text(), timing, record, SOURCE_OHM, LOAD_OHM, PATH)
+    if options.off:
+        for name, found in tran.analyse_off((folder / TABLE).read_text(), timing, record, LOAD_OHM, PATH).items():
+            print(f"{name} = {found:.6g}")
+        return 0
+    c_dev = None
+    if options.drain:
+        table = record.get("c_dev_f", {})
+        if options.corner not in table:
+            raise tran.TranError(f"the sizing record holds no C_dev at corner {options.corner!r}")
+        c_dev = float(table[options.corner])
+    figures = tran.analyse(output, (folder / TABLE).read_text(), timing, record, SOURCE_OHM, LOAD_OHM, PATH, c_dev)
+    if options.drain:
+        draw(folder, timing, c_dev, options.corner)
     for name, found in figures.items():
         print(f"{name} = {found:.6g}")
     return 0

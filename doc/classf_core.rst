@@ -2,9 +2,10 @@ Active core
 ===========
 
 ``classf_core`` holds the active part of the class-F driver: the main
-``sg13_lv_nmos``, its class-B bias, the gate feed and stabiliser, the input
-coupling capacitor and the drain padding capacitor C_pad. The spirals, the
-harmonic network and the L-section are placed around it in ``classf_driver``.
+``sg13_lv_nmos``, its class-B bias, the gate feed and stabiliser, an off-state
+gate clamp, the input coupling capacitor and the drain padding capacitor C_pad.
+The spirals, the harmonic network and the L-section are placed around it in
+``classf_driver``.
 
 The main device is biased by a diode-connected replica, one finger of the main
 device (1:20), which is fed from VDD through ``r_bias`` and the EN switch. The
@@ -13,7 +14,9 @@ replica node is decoupled by ``c_bias`` and reaches the main gate through
 stabiliser ``r_stab``. The gate is also loaded by a shunt stabiliser, ``r_shunt``
 in series with ``c_shunt`` to VSS, which adds loss at the gate at RF. Because
 ``c_shunt`` blocks DC, the shunt does not move the bias. With EN low the switch
-opens and ``r_pulldown`` pulls the replica node, and so the gate, to VSS.
+opens and ``r_pulldown`` pulls the replica node, and so the gate, to VSS. An
+inverter makes ENB from EN, and with EN low ENB turns on the clamp, which holds
+the gate at VSS against the RF drive (see `Off state`_).
 
 Ports
 -----
@@ -24,7 +27,7 @@ Port    Direction  Description
 RF_IN   input      RF drive, coupled to the gate through c_couple
 DRAIN   inout      drain of the main device, with C_pad to VSS
 VDD     supply     1.2 V supply of the bias network
-EN      input      bias enable, high to operate
+EN      input      high to operate, low clamps the gate
 VSS     ground     ground and substrate
 ======  =========  ==============================================
 
@@ -36,29 +39,34 @@ nowhere else. The generator turns each resistance and capacitance into kit
 geometry, and writes the netlist and ``build/classf_core/devices.json``, which
 the layout script reads. The resistances below are at the typical corner.
 
-============  ===========================  ====================================
-Instance      Device                       Value
-============  ===========================  ====================================
-main          sg13_lv_nmos                 W = 40 um, L = 0.13 um, 20 fingers
-replica       sg13_lv_nmos                 W = 2 um, L = 0.13 um, 1 finger
-switch        sg13_lv_nmos                 W = 4 um, L = 0.13 um
-r_bias        rppd, 8 segments of 0.5 um   130 kohm
-r_pulldown    rppd, 30 segments of 0.5 um  600 kohm
-r_feed        rppd, 2 segments of 0.5 um   20 kohm
-r_stab        rppd, 2 um wide              150 ohm
-r_shunt       rppd, 2 segments of 2 um     1.2 kohm
-c_couple      cap_cmim                     1.0 pF
-c_bias        cap_cmim                     0.5 pF
-c_pad         cap_cmim                     120 fF
-c_shunt       cap_cmim                     0.25 pF
-============  ===========================  ====================================
+=============  ===========================  ====================================
+Instance       Device                       Value
+=============  ===========================  ====================================
+main           sg13_lv_nmos                 W = 40 um, L = 0.13 um, 20 fingers
+replica        sg13_lv_nmos                 W = 2 um, L = 0.13 um, 1 finger
+switch         sg13_lv_nmos                 W = 4 um, L = 0.13 um
+clamp          sg13_lv_nmos                 W = 20 um, L = 0.13 um, 8 fingers
+inverter_pmos  sg13_lv_pmos                 W = 1 um, L = 0.13 um
+inverter_nmos  sg13_lv_nmos                 W = 0.5 um, L = 0.13 um
+r_bias         rppd, 8 segments of 0.5 um   130 kohm
+r_pulldown     rppd, 30 segments of 0.5 um  600 kohm
+r_feed         rppd, 2 segments of 0.5 um   20 kohm
+r_stab         rppd, 2 um wide              150 ohm
+r_shunt        rppd, 2 segments of 2 um     1.2 kohm
+c_couple       cap_cmim                     1.0 pF
+c_bias         cap_cmim                     0.5 pF
+c_pad          cap_cmim                     120 fF
+c_shunt        cap_cmim                     0.25 pF
+=============  ===========================  ====================================
 
 The values in the table are the generator's defaults. Any of them can be
 overridden by the ``classf_core`` entry of the sizing record, which the
 Makefile passes with ``--record``. The record that ``make sizing`` wrote for
 this revision (``build/sizing/classf_driver.json``) sets the main device to
-W = 61.8 um with 20 fingers, and so the replica to 3.09 um, and C_pad to
-18.4 fF.
+W = 55.4 um with 20 fingers, and so the replica to 2.77 um, and C_pad to
+25.7 fF. It leaves the clamp and the inverter at their defaults. Their sizes
+are the fields ``clamp_width``, ``clamp_fingers``, ``inverter_nmos_width`` and
+``inverter_pmos_width``, and the three devices take the main device's length.
 
 The resistors are split into straight segments of at most 40 um, so that the
 bank is a row of equal bars joined in series on Metal1. Every resistor in the
@@ -146,14 +154,56 @@ core_pidle    at most 0.048 uW (ff, high R, 85 C, 105 %)
 The bias power keeps 6 % of margin at the fast, hot, high-supply crossing, which
 no locked corner reaches.
 
+Off state
+---------
+
+With EN low, ``r_pulldown`` holds the gate at VSS only at DC. The RF drive
+still reaches the gate through ``c_couple`` and ``r_stab``, and without a clamp
+the gate swings by about 0.4 V, so the main device conducts on the peaks. The
+clamp is an ``sg13_lv_nmos`` from the gate to VSS whose gate is on ENB. ENB is
+made from EN by an inverter between VDD and VSS, so the clamp is on exactly when
+the bias is off. With EN high the clamp is off, and its drain capacitance is
+added to the gate.
+
+The clamp width trades the gate swing with EN low against the loss at f0 with
+EN high. It is 20 um in 8 fingers of 2.5 um. The figures below come from the
+driver's own benches on the schematic, ``signoff sim
+signoff/classf_driver.toml off --samples 10`` for EN low and ``signoff sim
+signoff/classf_driver.toml tran --samples 10`` for EN high, on the tree of the
+commit that added the clamp. Both drive RF_IN with the record's EMF behind
+50 ohm at every locked corner.
+
+===================================  =====================  ==================
+Figure                               Worst                  Corner
+===================================  =====================  ==================
+DC power, EN low                     0.080 uW (row: 1 uW)   ff_bcs_hot
+RF_OUT, EN low                       -43.1 dBm (row: -40)   ff_wcs_cold
+gate's f0 amplitude, EN low          0.075 V                ff_bcs_hot
+gate's f0 amplitude, EN high         0.374 V to 0.383 V     over the corners
+===================================  =====================  ==================
+
+The RF_OUT that remains scales with the gate swing, as feed-through by the
+main device's gate-drain capacitance would. A narrower clamp leaves more of
+it, and a wider one loads the gate with EN high. In trial runs of the driver
+while the width was chosen, a 16 um clamp left about -41.7 dBm and a 24 um one
+took about 1.9 % of the gate amplitude, and these trial runs are not kept in
+the repository. On the extracted core the clamp's wiring adds about 3 fF to
+the gate.
+
+The inverter drives only the clamp's gate, so it is small, and EN is a static
+control. It leaks from VDD in either state, which ``core_pidle`` includes. On
+the extracted core, ``signoff sim signoff/classf_driver.toml dc --samples 2``
+reads core_iq from 86.8 uA (ss_wcs_cold) to 174.4 uA (ff_bcs_hot), core_pbias
+at most 8.56 uW and core_pidle at most 0.062 uW, both at ff_bcs_hot.
+
 Layout
 ------
 
-``layout/classf_core.py`` places the kit's PCells (``nmos``, ``rppd``,
-``cmim`` and ``via_stack``) and draws the wiring. The resistor bank is on top,
-and its ends drop on Metal1 to a channel of Metal2 tracks, one a net. The
-transistors sit below the channel with their gate straps facing it, and a
-substrate tie runs under them. The capacitors form the bottom row. Their plates
+``layout/classf_core.py`` places the kit's PCells (``nmos``, ``pmos``,
+``rppd``, ``cmim`` and ``via_stack``) and draws the wiring. The resistor bank
+is on top, and its ends drop on Metal1 to a channel of Metal2 tracks, one a
+net. The transistors sit below the channel with their gate straps facing it,
+and a substrate tie runs under them. The capacitors form the bottom row. Their plates
 reach the channel on Metal3 and the tie on Metal1. RF_IN and DRAIN are labelled
 on TopMetal1, VDD on Metal2, EN and VSS on Metal1.
 
@@ -164,3 +214,16 @@ below it at the end of the capacitor row, clear of C_pad. One end of
 between the channel and the bank. The top plate of ``c_shunt`` reaches the
 ``shunt_mid`` track on Metal3, and its bottom plate reaches the VSS track on
 Metal3 because the substrate tie ends short of it.
+
+The clamp is placed in the transistor row just left of the main device, 1 um
+from it. Its drains rise on Metal1 to a bar that joins the main device's gate
+strap, so the gate needs no more Metal2 track. Its gates are joined by a poly
+strap below the fingers, contacted at the left end, and its sources drop to
+the substrate tie across that strap. The inverter sits left of the clamp, with
+the pmos above the nmos on a shared gate. The pmos has an nwell of its own,
+tied to VDD by an n+ tap beside it, and the tap drops to the VDD track. EN runs
+on Metal2 below the row from the switch's EN wire to the inverter's gate
+contact, and ENB reaches the clamp's strap contact on Metal1. The VSS drop from
+the tie to the channel is placed left of the inverter. The script refuses a
+clamp with an odd finger count, whose outer strip would be a drain, and a clamp
+wide enough to reach the inverter.

@@ -24,8 +24,8 @@ Ports
 ======  =========  =======================================================
 Port    Direction  Description
 ======  =========  =======================================================
-RF_IN   input      RF drive from a 50 ohm source of 0.4995 V peak EMF
-                   (-2.05 dBm available), the same at every corner
+RF_IN   input      RF drive from a 50 ohm source of 0.5062 V peak EMF
+                   (-1.93 dBm available), the same at every corner
 RF_OUT  output     50 ohm output, no DC
 VDD_PA  supply     drain supply, 0.50 V, fed to the drain through L3
 VDD     supply     1.2 V supply of the bias network
@@ -37,15 +37,17 @@ The drain supply and R_load are the pair that ``make choose`` picked
 (``designs/classf_driver.choice.toml``). The estimate of the sizing ranked
 0.40 V with 150 ohm first, 0.50 V with 300 ohm second and 0.45 V with 200 ohm
 third. The short ``tran`` bench at ss_wcs_hot and at ff_wcs_cold with both
-supplies 5 % high gave -8.85 dBm, -8.70 dBm and -8.99 dBm at 571 uW, 574 uW
-and 578 uW, so 0.50 V with 300 ohm won on the transient.
+supplies 5 % high gave -9.08 dBm, -8.88 dBm and -9.21 dBm at 560 uW, 567 uW
+and 568 uW, so 0.50 V with 300 ohm won on the transient (``make choose`` on
+the tree of the commit that added the off-state clamp).
 
 The source EMF is set by ``gorharmonic size`` from an ngspice AC run of the
 core's gate network at f0 and tt, with the main device at its width and bias,
-so that the gate sees the sizing's 0.4 V amplitude. The AC run gives a gain
-of 0.801 from the EMF to the gate. In the transient the gate reaches 0.380 V
-to 0.390 V over the corners (``vgate_amp_v`` of the ``tran`` bench), because
-the large drive moves the device's gate capacitance.
+so that the gate sees the sizing's 0.4 V amplitude. The off-state clamp sits
+on the gate in that run with its own gate at VSS. The AC run gives a gain of
+0.790 from the EMF to the gate. In the transient the gate reaches 0.380 V to
+0.388 V over the corners (``vgate_amp_v`` of the ``tran`` bench), because the
+large drive moves the device's gate capacitance.
 
 Elements
 --------
@@ -125,37 +127,125 @@ corner outside CI and writes ``build/characterise/table.txt``.
 Results on the schematic
 ------------------------
 
-The table comes from ``signoff sim signoff/classf_driver.toml tran --samples
-10`` on the tree of the commit that added the driver. Each short run took
-about 10 s of one core, and the 23 runs of one ``signoff run`` about 4 CPU
-minutes.
+The table comes from the ``tran`` bench of ``signoff run
+signoff/classf_driver.toml`` on the tree of the commit that added the
+off-state clamp and the stabiliser's sizing. Each short run
+takes about 10 s of one core, and the 23 runs of one ``signoff run`` about
+4 CPU minutes.
 
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
                (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
-tt             -6.97    515     61.1   -46.0  -67.4  0.927  96.9   3.16   0.387
-tt_cold        -6.24    537     62.7   -48.0  -65.6  0.956  96.2   3.93   0.386
-tt_hot         -7.80    489     57.7   -44.3  -67.4  0.897  97.1   2.33   0.388
-tt_wcs_hot     -8.60    502     53.7   -40.6  -59.9  0.874  98.1   1.48   0.387
-tt_bcs_cold    -6.05    567     56.0   -34.6  -52.4  0.975  94.1   4.21   0.386
-ss_wcs_hot     -8.70    494     53.4   -40.5  -58.8  0.874  97.2   1.43   0.389
-ss_wcs_cold    -6.56    533     64.5   -44.3  -67.9  0.953  97.8   3.53   0.386
-ff_bcs_cold    -5.84    587     56.8   -35.0  -52.6  0.977  94.6   4.40   0.385
-ff_bcs_hot     -7.05    524     55.1   -37.0  -56.6  0.915  95.3   3.16   0.386
-ss_bcs_hot     -8.62    494     53.0   -33.7  -55.4  0.871  87.4   1.97   0.390
-ff_wcs_cold    -5.49    521     70.5   -46.5  -66.9  0.986  110.0  4.09   0.380
-sf             -6.99    512     61.1   -45.9  -67.1  0.928  96.6   3.16   0.387
-fs             -6.86    523     61.6   -46.1  -67.9  0.928  97.4   3.25   0.386
+tt             -7.01    512     60.9   -45.9  -67.4  0.926  104.1  2.81   0.385
+tt_cold        -6.27    534     62.5   -47.9  -65.6  0.954  103.5  3.58   0.385
+tt_hot         -7.85    485     57.4   -44.2  -67.1  0.895  104.2  1.96   0.386
+tt_wcs_hot     -8.66    498     53.4   -40.6  -59.6  0.872  105.4  1.11   0.386
+tt_bcs_cold    -6.10    563     55.8   -34.5  -52.5  0.974  101.0  3.85   0.385
+ss_wcs_hot     -8.75    491     53.1   -40.5  -58.6  0.873  104.4  1.06   0.388
+ss_wcs_cold    -6.59    531     64.3   -44.3  -67.8  0.951  105.3  3.18   0.385
+ff_bcs_cold    -5.90    583     56.6   -34.9  -52.6  0.975  101.6  4.03   0.383
+ff_bcs_hot     -7.13    518     54.8   -36.8  -56.7  0.913  102.3  2.77   0.385
+ss_bcs_hot     -8.69    489     52.6   -33.6  -55.3  0.868  94.5   1.55   0.388
+ff_wcs_cold    -5.51    519     70.3   -46.5  -67.2  0.985  117.4  3.79   0.380
+sf             -7.03    509     60.9   -45.8  -67.1  0.927  103.8  2.81   0.386
+fs             -6.90    520     61.4   -46.1  -67.9  0.926  104.6  2.90   0.385
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 
-Over 10 mismatch samples at tt the output power runs from -7.08 dBm to
--6.65 dBm and the DC power from 507 uW to 539 uW. Every binding row of the
+Over 10 mismatch samples at tt the output power runs from -7.13 dBm to
+-6.69 dBm and the DC power from 503 uW to 536 uW. Every binding row of the
 specification is met on the schematic. The worst margins are the output power
 at ss_wcs_hot (3.3 dB over -12 dBm), the drain efficiency at ss_bcs_hot
-(8.0 points over 45 %) and the DC power at ff_bcs_cold (163 uW under
-750 uW). The gain row, a stretch row, reads 1.4 dB to 4.4 dB against 10 dB,
+(7.6 points over 45 %) and the DC power at ff_bcs_cold (167 uW under
+750 uW). The gain row, a stretch row, reads 1.1 dB to 4.0 dB against 10 dB,
 because the gate shunt stabiliser takes most of the input power.
+
+The network at the plane
+------------------------
+
+The ``net`` bench takes the main device's fingers out of a copy of the
+netlist and puts the corner's own C_dev from the record and a 1 A AC source
+in their place, so it reads the impedance that the drain's current generator
+sees at f0, 2f0 and 3f0. The ``drain`` bench runs the ``tran`` bench's
+transient and takes C_dev out of the probed drain current, i_gen = i_d - C_dev
+dv/dt, so it reads V_n / I_gen,n and draws the drain voltage and the
+generator current over the last cycle (``drain.png`` in its run folder). At
+tt the two agree within 4 % and 1 degree (``tests/test_driver.py``).
+
+=====================  =================  =================  ==============
+At tt                  net                drain              Row
+=====================  =================  =================  ==============
+Z(f0)                  240.1 ohm, 8.9 d   240.2 ohm, 8.8 d   phase < 10 d
+Z(2f0)                 5.37 ohm           5.37 ohm           < 0.05 R_load
+Z(3f0)                 459 ohm, 63.2 d    476 ohm, 62.3 d    phase < 30 d
+=====================  =================  =================  ==============
+
+The rows hold at tt only, with the reason written beside them in
+``signoff/classf_driver.toml``. The 3f0 phase row misses on the schematic,
+because the sizing budgets 40 fF of drain wiring for the layout and the
+schematic has none. With that 40 fF added to a copy of the bench, the plane
+reads 243.0 ohm at 0.45 degrees, 5.37 ohm and 1010 ohm at 6.1 degrees, as the
+sizing does. The miss stands in ``signoff/pending`` until the extracted
+driver carries the wiring.
+
+Stability
+---------
+
+The ``stability`` bench reads the S-parameters from RF_IN to RF_OUT from
+0.1 GHz to 20 GHz with ngspice's ``sp`` analysis, with the gate forced
+through the replica node from 0.45 V to 0.85 V in 0.05 V steps, VDD_PA and
+VDD 5 % low and high, both fed through 1 nH and 0.5 ohm, at every locked
+corner and sample. It prints the least mu, K and abs(Delta) at the point
+where mu dips least inside the sweep, the least K, and the greatest
+abs(Delta). On the schematic (``signoff sim signoff/classf_driver.toml
+stability``) the least mu is 1.00022 at tt_bcs_cold, at 0.1 GHz where both
+ports reflect nearly fully, the least in-band dip is 1.037 at 3.83 GHz
+(tt_bcs_cold and ff_bcs_cold), K there is at least 1.88, the least K anywhere
+is 1.10 (ff_bcs_cold, 2.15 GHz) and abs(Delta) stays at or below 0.9955. Each
+run takes about 1 s.
+
+``make choose`` sizes the gate shunt for the chosen pair's width. It tries
+shunt resistances from 0.8 kohm to 3.3 kohm with C_shunt at 0.25 pF, runs the
+``stability`` bench at every locked corner for each, and keeps the largest
+that holds mu of at least 1, K of at least 1.05 where mu dips least and
+abs(Delta) of at most 1, because a larger shunt takes less of the input power.
+On the default design 1.2 kohm holds (K 1.88 at the dip, ff_wcs_cold) and
+1.5 kohm fails (mu 0.970 at ff_bcs_cold, 2.15 GHz). The choice file holds the
+shunt and every value tried, ``gorharmonic size`` writes the shunt into the
+record with its worst mu and K and where they occur, and sets the source EMF
+with it in place.
+
+Off state
+---------
+
+The ``off`` bench runs the same transient with EN low and the record's EMF at
+RF_IN. The core's clamp holds the gate, which swings by at most 0.076 V. On
+the schematic (the ``off`` bench of ``signoff run``) the DC power is at most
+0.081 uW (ff_bcs_hot, row 1 uW) and RF_OUT at most -43.0 dBm (ff_wcs_cold,
+row -40 dBm).
+
+Planted faults
+--------------
+
+=====================  ==============================  ==========================
+Fault                  Entry                           Outcome on the schematic
+=====================  ==============================  ==========================
+``c2_shift``           H3 row                          listed miss: -50.9 dBc at
+                                                       tt_bcs_cold against -15
+``c2_shift``           3f0 phase row at tt             listed miss: the row
+                                                       misses without the fault
+``l1_missized``        the sizing's own refusal        caught
+``l1_missized``        H2 row                          listed miss: the sizing
+                                                       refuses first
+=====================  ==============================  ==========================
+
+``c2_shift`` raises C2 by 30 % where the driver's generator turns the
+record's C2 into the MIM's side, so L2 and C3 keep their values. The tank
+still blocks most of 3f0 and the L-section filters the rest, so H3 moves only
+from -52.6 dBc to -50.9 dBc. ``l1_missized`` solves Block 1's series
+resonance at 3f0 in the network layer. The sizing then finds no L3 that opens
+the drain at 3f0 and refuses the record, so the netlist that the H2 row would
+judge is never written.
 
 The sizing's estimate against the transient
 --------------------------------------------
@@ -163,18 +253,17 @@ The sizing's estimate against the transient
 The estimate that ranks the pairs was compared with the ``tran`` bench at both
 ends of the candidate list, at the corners where each part of it is used
 (``tests/test_driver.py``). At 0.35 V with 150 ohm the output estimate is
-1.56 dB high at ss_wcs_hot and the DC estimate 20.7 % high at ff_wcs_cold with
-the supplies 5 % high. At 0.60 V with 500 ohm they are 1.37 dB and 22.0 %
-high. Both miss the 1.5 dB and 10 % that the plan asks of them and stand in
-``signoff/pending``. The DC estimate is pessimistic here, so the cap that it
+1.63 dB high at ss_wcs_hot and the DC estimate 21.2 % high at ff_wcs_cold with
+the supplies 5 % high. At 0.60 V with 500 ohm they are 1.42 dB and 22.3 %
+high. The plan asks for 1.5 dB and 10 %, so both ends miss on the DC power and
+the first also on the output, and both stand in ``signoff/pending``. The DC estimate is pessimistic here, so the cap that it
 sets holds the width below what the 710 uW budget would allow. The chosen
-pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
+pair's transient DC power peaks at 583 uW (ff_bcs_cold), 167 uW under the
 750 uW row.
 
 Open items
 ----------
 
 The layout of the whole driver and its extraction are not built, so every
-row stands in ``signoff/pending`` with its schematic figure. The drain,
-net and stability benches, the off-state clamp and the sizing of the gate
-stabiliser for the width come next, with the two network faults.
+row stands in ``signoff/pending`` with its schematic figure. The 3f0 phase row
+and three fault entries stand as listed misses.

@@ -78,8 +78,13 @@ and the part stands in ``signoff/pending`` under the key given.
      - A stabilising network at the gate, sized by the tool, and the
        ``stability`` bench at gate biases across the drive swing with mu
        above 1 as the project's own row.
-     - ``r_stab`` is in the core at a starting value of 150 ohm. The bench is
-       not built yet (``gorharmonic:bench:stability``).
+     - ``r_stab`` (150 ohm) and the gate shunt (1.2 kohm, 0.25 pF) are in the
+       core at the plan's starting values. The ``stability`` bench steps the
+       gate from 0.45 V to 0.85 V at every locked corner with mu above 1 as a
+       row, met on the schematic (``signoff sim signoff/classf_driver.toml stability`` on the schematic: least mu 1.00022 (tt_bcs_cold, at 0.1 GHz where both ports reflect nearly fully), K at the least in-band mu at least 1.88, the least K anywhere 1.10 (ff_bcs_cold, 2.15 GHz)). ``make
+       choose`` sizes the shunt for the width: 1.2 kohm holds and 1.5 kohm
+       fails (mu 0.970 at ff_bcs_cold), and the record keeps the shunt with
+       its worst mu and K.
    * - 4
      - The probe at the finger terminals carries only the device's 24 fF.
        De-embedding with the 300 fF total gives Z1 = 179 ohm at -55 degrees
@@ -94,16 +99,21 @@ and the part stands in ``signoff/pending`` under the key given.
        (``test_bench_reads_c_dev_not_c_ds``), and a planted patch that reads
        C_ds in its place (``tests/faults/c_dev_read_as_c_ds.patch``) makes
        that test fail (``test_fault_c_dev_read_as_c_ds``). The ``drain`` and
-       ``net`` benches are not built yet (``gorharmonic:bench:drain``,
-       ``gorharmonic:bench:net``).
+       ``net`` benches take C_dev of their own corner from the record
+       (``tests/test_tran.py`` de-embeds a synthetic drain with a known C_dev,
+       which a factor of 2 or a wrong sign fails, and ``tests/test_driver.py``
+       holds the two benches to each other at tt).
    * - 5
      - C2 is an input from which L2 and C3 are derived, so a 30 % higher C2 at
        the tool's input re-tunes the tank and no row moves.
      - high
      - The ``c2_shift`` patch raises C2 where the record's value becomes the
        MIM's dimensions, which the generator and the layout share.
-     - Not built yet (``gorharmonic:fault:c2_shift``). The core already takes
-       every capacitor's dimensions from the generator's device plan.
+     - ``tests/faults/c2_shift.patch`` raises C2 where the driver's
+       generator turns the record's value into the MIM's side. On the
+       schematic it moves H3 from -52.6 dBc to -50.9 dBc at tt_bcs_cold, far
+       inside the -15 dBc row, so the entry on the H3 row is a listed miss
+       (``classf_driver:faults:c2_shift_h3``).
    * - 6
      - Over the MIM corners the clean design's 3f0 open moves from 7.00 GHz to
        7.70 GHz, more than ``c2_shift`` moves it (7.11 GHz), so a magnitude
@@ -111,7 +121,12 @@ and the part stands in ``signoff/pending`` under the key given.
      - medium
      - A second entry of the fault on the phase of Z(3f0) within 30 degrees,
        at tt only with that written reason.
-     - Not built yet (``gorharmonic:fault:c2_shift``).
+     - The second entry sits on the ``net`` bench's 3f0 phase row at tt. On
+       the schematic that row already misses (63.2 degrees, because the
+       schematic lacks the drain wiring that the sizing budgets for the
+       layout), so the fault cannot turn it from pass to fail and stands as a
+       listed miss (``classf_driver:faults:c2_shift_3f0``, 35.9 degrees with
+       the fault).
    * - 7
      - The misprint in the current harmonics is the stray I_m in the rho term
        of (13): at beta = pi, I_m = 2, rho = 0.3 the integral gives 0.8913 and
@@ -176,8 +191,8 @@ and the part stands in ``signoff/pending`` under the key given.
        candidate does. ``tests/test_network.py``
        (``test_c2_150_breaks_the_bound_at_the_low_corner``) and
        ``tests/test_sizing.py`` (``test_refusal_names_the_largest_c2``) test the
-       bound. The ``net`` bench at cap_bcs is not built yet
-       (``gorharmonic:bench:net``).
+       bound. The ``net`` bench prints the plane's impedances at every
+       corner, cap_bcs included, and holds its rows at tt.
    * - 12
      - ``.four`` analyses only the last period before the end of the run, and
        the planned run ends after the RF burst.
@@ -227,7 +242,7 @@ and the part stands in ``signoff/pending`` under the key given.
        at tt, driven from 50 ohm with DRAIN held at 0.6 V, gives
        v(gate)/EMF = 0.94, so 0.4 V at the gate needs 0.43 V of EMF
        (-3.5 dBm available) while the core takes 9.5 uW (-20.2 dBm). The
-       sizing record now holds the one EMF (0.4995 V, -2.05 dBm available on
+       sizing record now holds the one EMF (0.5062 V, -1.93 dBm available on
        the default design), the ``tran`` bench drives every corner and
        sample with it and prints ``pin_uw``, ``gain_db`` and ``pavail_dbm``
        (``doc/classf_driver.rst``). The datasheet is not built yet
@@ -242,7 +257,10 @@ and the part stands in ``signoff/pending`` under the key given.
      - high
      - Run the stability bench at every locked corner, size the stabiliser at
        the worst one, and fail when mu is 1 or less at any of them.
-     - Not built yet (``gorharmonic:bench:stability``).
+     - The ``stability`` bench runs at every locked corner and mismatch
+       sample in ``signoff run`` (``signoff sim signoff/classf_driver.toml stability`` on the schematic: least mu 1.00022 (tt_bcs_cold, at 0.1 GHz where both ports reflect nearly fully), K at the least in-band mu at least 1.88, the least K anywhere 1.10 (ff_bcs_cold, 2.15 GHz)). ``make
+       choose`` sizes the shunt against those rows at every locked corner
+       (1.2 kohm on the default design).
    * - 17
      - The preferred extraction of the driver adds only wiring capacitance,
        and its checks (a schematic match and half of Magic's capacitance) do
@@ -266,8 +284,8 @@ and the part stands in ``signoff/pending`` under the key given.
        as the RF_IN level. Drain efficiency at ss_wcs_hot is then 51.7 %.
      - The EMF comes from an AC run of the core's gate network at tt in
        ``gorharmonic size``, and the ``tran`` bench reads it from the record
-       at every corner. On the schematic the gate reaches 0.380 V to 0.390 V
-       and the drain efficiency is at least 53.0 % (ss_bcs_hot), from
+       at every corner. On the schematic the gate reaches 0.380 V to 0.388 V
+       and the drain efficiency is at least 52.6 % (ss_bcs_hot), from
        ``signoff sim signoff/classf_driver.toml tran``
        (``tests/test_driver.py`` ``test_gate_amplitude_in_the_transient``).
        The extracted driver is not built yet.
@@ -333,8 +351,11 @@ and the part stands in ``signoff/pending`` under the key given.
        abs(S12 S21) is tiny. The ``stability`` bench steps the gate by
        0.05 V, and the crossing grid adds the rppd corner against the metal
        corner and VDD_PA at plus and minus 5 %.
-     - Not built yet (``gorharmonic:bench:stability``, and
-       ``gorharmonic:crossings`` for the crossing grid).
+     - The ``stability`` bench steps the gate by 0.05 V and runs the supplies
+       at plus and minus 5 % behind 1 nH and 0.5 ohm, with K at the least
+       in-band mu as a row of at least 1.05 (met on the schematic, least
+       1.88). ``make choose`` sizes the shunt against it at every locked
+       corner, and the crossing grid is not run (``gorharmonic:crossings``).
    * - 23
      - The CI budget of the transient leaves out the fault trials. Each
        ``[[fault]]`` on a ``tran`` row is simulated again in a copy, which
@@ -364,9 +385,11 @@ and the part stands in ``signoff/pending`` under the key given.
        measured with RF present. The project's own rows ask for DC power of
        at most 1 uW and RF_OUT of at most -40 dBm with EN low and the fixed
        EMF at RF_IN.
-     - Not built yet (``gorharmonic:bench:tran``). The core's ``dc`` bench
-       holds the idle power with EN low and no RF (row ``core_pidle`` in
-       ``signoff/classf_driver.toml``).
+     - The core has a 20 um clamp switched by ENB, and the ``off`` bench
+       runs the driver with EN low and the record's EMF at every locked
+       corner: at most 0.081 uW (ff_bcs_hot) and -43.0 dBm at RF_OUT
+       (ff_wcs_cold) on the schematic (the ``off`` bench of ``signoff
+       run``).
    * - 25
      - At ss_wcs_hot with the shunt stabiliser, a 0.57 V EMF and C_pad cut to
        hold C_ds, drain efficiency is 49.8 % at 50 fF per spiral end and
@@ -395,8 +418,9 @@ and the part stands in ``signoff/pending`` under the key given.
        at f0 lost to it (the one pairing that passed cost 10 points of drain
        efficiency at tt). The gain row is measured and printed as a stretch
        row, with the gain of the chosen stabiliser beside it.
-     - Not built yet (``gorharmonic:stretch:gain``,
-       ``gorharmonic:bench:stability``).
+     - The ``tran`` bench prints the gain at every corner, 1.1 dB to 4.0 dB on
+       the schematic with the clamp in place, beside ``pin_uw`` and
+       ``pavail_dbm`` (``gorharmonic:stretch:gain``).
    * - 27
      - The one-face skin correction, t/(delta (1 - exp(-t/delta))), is 2.02
        for TopMetal2 at 2.44 GHz. A measured SG13G2 octagon ("Using OpenEMS
@@ -456,10 +480,10 @@ and the part stands in ``signoff/pending`` under the key given.
        ``test_default_choice``, and the estimate against a hand calculation
        in ``test_default_estimate_by_hand``). ``make choose`` rescored the
        three leading pairs with the short ``tran`` bench and picked 0.50 V
-       with 300 ohm (-8.70 dBm against -8.85 dBm for the estimate's first,
+       with 300 ohm (-8.88 dBm against -9.08 dBm for the estimate's first,
        ``designs/classf_driver.choice.toml``). Against the transient the
-       estimate misses by 1.37 dB to 1.56 dB in output and 20.7 % to 22.0 %
-       in DC power at both ends of the candidate list
+       estimate is 1.42 dB to 1.63 dB high in output and 21.2 % to 22.3 %
+       high in DC power at both ends of the candidate list
        (``test_estimate_against_the_transient``, listed in
        ``signoff/pending``).
    * - 31
@@ -471,8 +495,10 @@ and the part stands in ``signoff/pending`` under the key given.
        same figures are printed and recorded at both MIM corners.
      - ``gorharmonic size`` prints and records the MIM corners' figures
        beside the rows (``tests/test_sizing.py``
-       ``test_default_sizing_prints_the_table``). The ``net`` bench's own
-       rows wait for that bench (``gorharmonic:bench:net``).
+       ``test_default_sizing_prints_the_table``). The ``net`` bench holds
+       its rows at tt only, with the written reason in
+       ``signoff/classf_driver.toml``, and prints the same figures at every
+       other corner.
    * - 32
      - With current at both faces the octagon's R is still 25 % high at
        2.455 GHz and 13 % to 26 % high from 0.1 GHz to 0.4 GHz, where it does
@@ -488,7 +514,7 @@ and the part stands in ``signoff/pending`` under the key given.
        ``tests/test_spiral.py`` ``test_octagon_against_the_measurement``),
        and the user guide
        states what the measurement does not check. The ``stability`` bench
-       is not built yet (``gorharmonic:bench:stability``).
+       sweeps from 0.1 GHz with that model in the driver.
    * - 33
      - ``freq`` of the spiral subcircuit defaulted to 2.44 GHz and was not
        written by the generator or the extraction, so at ``--f0 5.8e9`` every

@@ -8,7 +8,7 @@ from pathlib import Path
 import hdl21 as h
 from hdl21.prefix import µ
 from ihp_hdl21.pdk_data import IhpCapParams, IhpMosParams, IhpResParams
-from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, RPPD
+from ihp_hdl21.primitives import CAP_CMIM, LV_NMOS, LV_PMOS, RPPD
 
 from kit_geometry import cmim_side, rppd_segments, snap
 
@@ -20,6 +20,10 @@ class CoreParams:
     main_fingers = h.Param(dtype=int, desc="Main device fingers", default=20)
     replica_ratio = h.Param(dtype=int, desc="Main to replica width ratio", default=20)
     switch_width = h.Param(dtype=float, desc="EN switch width (m)", default=4e-6)
+    clamp_width = h.Param(dtype=float, desc="Off-state gate clamp total width (m)", default=20e-6)
+    clamp_fingers = h.Param(dtype=int, desc="Off-state gate clamp fingers", default=8)
+    inverter_nmos_width = h.Param(dtype=float, desc="ENB inverter nmos width (m)", default=0.5e-6)
+    inverter_pmos_width = h.Param(dtype=float, desc="ENB inverter pmos width (m)", default=1e-6)
     r_bias = h.Param(dtype=float, desc="Replica feed from VDD (ohm)", default=130e3)
     r_pulldown = h.Param(dtype=float, desc="Replica pull-down with EN low (ohm)", default=600e3)
     r_feed = h.Param(dtype=float, desc="Gate feed from the replica (ohm)", default=20e3)
@@ -44,6 +48,9 @@ def plan(params: CoreParams):
         "main": {"kind": "nmos", "w": um(params.main_width), "l": um(params.main_length), "ng": params.main_fingers},
         "replica": {"kind": "nmos", "w": um(replica_width), "l": um(params.main_length), "ng": 1},
         "switch": {"kind": "nmos", "w": um(params.switch_width), "l": um(params.main_length), "ng": 1},
+        "clamp": {"kind": "nmos", "w": um(params.clamp_width), "l": um(params.main_length), "ng": params.clamp_fingers},
+        "inverter_nmos": {"kind": "nmos", "w": um(params.inverter_nmos_width), "l": um(params.main_length), "ng": 1},
+        "inverter_pmos": {"kind": "pmos", "w": um(params.inverter_pmos_width), "l": um(params.main_length), "ng": 1},
     }
     # Bank resistors take even segment counts so both ends face the channel
     for name, ohms, width, step in (
@@ -83,12 +90,13 @@ def build(params: CoreParams):
     devices = plan(params)
     core = h.Module(name="classf_core")
     rf_in, drain, vdd, en, vss = (core.add(h.Port(name=name)) for name in ("RF_IN", "DRAIN", "VDD", "EN", "VSS"))
-    gate, bias, feed_top, coupled, shunt_mid = (
-        core.add(h.Signal(name=name)) for name in ("gate", "bias", "feed_top", "coupled", "shunt_mid")
+    gate, bias, feed_top, coupled, shunt_mid, enb = (
+        core.add(h.Signal(name=name)) for name in ("gate", "bias", "feed_top", "coupled", "shunt_mid", "enb")
     )
 
     def mos(device):
-        return LV_NMOS(IhpMosParams(w=device["w"] * µ, l=device["l"] * µ, ng=device["ng"]))
+        primitive = LV_PMOS if device["kind"] == "pmos" else LV_NMOS
+        return primitive(IhpMosParams(w=device["w"] * µ, l=device["l"] * µ, ng=device["ng"]))
 
     # main device and replica
     core.add(mos(devices["main"])(d=drain, g=gate, s=vss, b=vss), name="main")
@@ -98,6 +106,11 @@ def build(params: CoreParams):
     chain(core, "r_bias", devices["r_bias"], vdd, feed_top, vss)
     core.add(mos(devices["switch"])(d=feed_top, g=en, s=bias, b=vss), name="switch")
     chain(core, "r_pulldown", devices["r_pulldown"], bias, vss, vss)
+
+    # off-state gate clamp, driven by the inverse of EN
+    core.add(mos(devices["inverter_pmos"])(d=enb, g=en, s=vdd, b=vdd), name="inverter_pmos")
+    core.add(mos(devices["inverter_nmos"])(d=enb, g=en, s=vss, b=vss), name="inverter_nmos")
+    core.add(mos(devices["clamp"])(d=gate, g=enb, s=vss, b=vss), name="clamp")
 
     # gate feed, stabilisers and coupling
     chain(core, "r_feed", devices["r_feed"], bias, gate, vss)

@@ -11,14 +11,15 @@ PLAN = globals().get("plan", "build/classf_core/devices.json")
 GDS = globals().get("gds", "build/gds/classf_core.gds")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Substrate": (40, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Metal5": (67, 0), "TopMetal1": (126, 0),
 }
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "TopMetal1": (126, 2)}
 
 # Floor plan (um): resistor bank on top, routing channel, transistor row,
-# substrate tie, capacitor row at the bottom, shunt stabiliser at the right end
+# substrate tie, capacitor row at the bottom, shunt stabiliser at the right end,
+# gate clamp and its inverter in the row left of the main device
 SEGMENT_GAP = 0.9
 BANK_Y = 12.0
 TRACK_Y = {"gate": 5.5, "bias": 6.5, "feed_top": 7.5, "VSS": 8.5, "VDD": 9.5, "coupled": 10.5, "shunt_mid": 11.5}
@@ -31,8 +32,11 @@ STACK_Y = -3.2
 
 SWITCH_X = 2.0
 REPLICA_X = 4.5
+INVERTER_X = 32.0
+CLAMP_GAP = 1.0
+PMOS_Y = 2.0
 MAIN_X = 40.0
-VSS_DROP_X = 38.5
+VSS_DROP_X = 29.5
 TIE_X = (4.0, 57.5)
 
 
@@ -184,7 +188,78 @@ def draw_main(draw, device):
                 y += VIA + 0.26
     drain_end = x0 + 0.07 + pitch * fingers + 3.0
     draw.box("Metal2", x0 - 0.2, bus_bottom, drain_end, bus_top)
-    return drain_end, (bus_bottom + bus_top) / 2
+    strap = (gate_left - 0.1, top + 0.30, top + 0.56)
+    return drain_end, (bus_bottom + bus_top) / 2, strap
+
+
+def draw_clamp(draw, device, strap):
+    """Gate clamp beside the main device: drains join its gate strap on Metal1, ENB on a poly strap below."""
+    fingers = device["ng"]
+    if fingers % 2:
+        raise ValueError("the clamp needs an even finger count so both outer strips are sources")
+    pitch = 0.51
+    x0 = snap(MAIN_X - CLAMP_GAP - pitch * fingers - 0.3)
+    if x0 < INVERTER_X + 2.0:
+        raise ValueError(f"a clamp of {fingers} fingers starts at {x0:.2f} um, on top of the inverter")
+    draw.place("nmos", {"w": um(device["w"]), "l": um(device["l"]), "ng": fingers}, x0, 0)
+    strap_x, strap_bottom, strap_top = strap
+
+    # Strap the gates below the active area and contact the strap at its left end
+    gate_right = x0 + 0.34 + pitch * (fingers - 1) + device["l"]
+    head_x = x0 - 0.3
+    draw.box("GatPoly", head_x - 0.2, -0.58, gate_right + 0.1, -0.18)
+    draw.box("Cont", head_x - 0.08, -0.46, head_x + 0.08, -0.30)
+    enb_y = (-0.51, -0.25)
+    draw.box("Metal1", head_x - 0.15, enb_y[0], head_x + 0.15, enb_y[1])
+
+    # Sources down to the tie, drains up to a bar that meets the main gate strap
+    first_drain = x0 + 0.07 + pitch
+    for strip in range(fingers + 1):
+        left = x0 + 0.07 + pitch * strip
+        if strip % 2 == 0:
+            draw.box("Metal1", left, TIE_Y[1], left + 0.16, 0.1)
+        else:
+            draw.box("Metal1", left - 0.025, 0, left + 0.185, strap_top)
+    draw.box("Metal1", first_drain - 0.025, strap_bottom, strap_x + 0.1, strap_top)
+    return head_x + 0.15, enb_y
+
+
+def draw_inverter(draw, devices, enb_end, enb_y, en_y):
+    """ENB inverter: nmos in the row, pmos above it in an nwell with its own tie."""
+    nmos, pmos = devices["inverter_nmos"], devices["inverter_pmos"]
+    x0 = INVERTER_X
+    left, right = x0 + 0.07, x0 + 0.58
+    draw.place("nmos", {"w": um(nmos["w"]), "l": um(nmos["l"]), "ng": 1}, x0, 0)
+    draw.place("pmos", {"w": um(pmos["w"]), "l": um(pmos["l"]), "ng": 1}, x0, PMOS_Y)
+
+    # Join the two gates and bring out a poly head on the left for EN
+    draw.box("GatPoly", x0 + 0.34, nmos["w"] + 0.18, x0 + 0.34 + nmos["l"], PMOS_Y - 0.18)
+    head_y = (nmos["w"] + PMOS_Y) / 2
+    head_x = x0 - 0.3
+    draw.box("GatPoly", head_x - 0.2, head_y - 0.2, x0 + 0.34 + nmos["l"], head_y + 0.2)
+    draw.box("Cont", head_x - 0.08, head_y - 0.08, head_x + 0.08, head_y + 0.08)
+    draw.via1(head_x, head_y)
+    draw.box("Metal2", head_x - 0.2, en_y - TRACK_WIDTH / 2, head_x + 0.2, head_y)
+
+    # ENB on the right strips, down and across to the clamp's strap contact
+    draw.box("Metal1", right, enb_y[0], right + 0.16, PMOS_Y + pmos["w"])
+    draw.box("Metal1", right, enb_y[0], enb_end, enb_y[1])
+
+    # nmos source to the tie
+    draw.box("Metal1", left, TIE_Y[1], left + 0.16, 0.1)
+
+    # nwell tie left of the pmos, strapped to its source
+    tap_side = 1.0
+    tap_x, tap_y = x0 - 0.6 - tap_side, PMOS_Y
+    draw.box("Activ", tap_x, tap_y, tap_x + tap_side, tap_y + tap_side)
+    draw.box("Metal1", tap_x + 0.1, tap_y + 0.1, tap_x + tap_side - 0.1, tap_y + tap_side - 0.1)
+    for column in (0.25, 0.59):
+        for row in (0.25, 0.59):
+            draw.box("Cont", tap_x + column, tap_y + row, tap_x + column + 0.16, tap_y + row + 0.16)
+    draw.box("Metal1", tap_x + tap_side - 0.2, tap_y + 0.3, left + 0.16, tap_y + 0.7)
+    draw.box("NWell", tap_x - 0.31, PMOS_Y - 0.31, x0 + 1.12, PMOS_Y + max(pmos["w"], tap_side) + 0.31)
+    draw.stub("VDD", tap_x + tap_side / 2, tap_y + tap_side - 0.1)
+    return head_x
 
 
 def draw_gate_head(draw, x, y_edge, l, upward):
@@ -224,6 +299,14 @@ def draw_switch(draw, device):
     centre, y1, y2 = draw_gate_head(draw, SWITCH_X, -0.18, device["l"], False)
     draw.box("Metal1", -1.0, y1, centre + 0.13, y2)
     draw.label("Metal1", "EN", -0.7, (y1 + y2) / 2, size=0.13)
+    return (y1 + y2) / 2
+
+
+def draw_enable(draw, en_y, inverter_x):
+    """Carry EN on Metal2 under the row from the switch to the inverter."""
+    start = SWITCH_X - 0.8
+    draw.via1(start, en_y)
+    draw.box("Metal2", start - 0.2, en_y - TRACK_WIDTH / 2, inverter_x + 0.2, en_y + TRACK_WIDTH / 2)
 
 
 def draw_tie(draw):
@@ -332,9 +415,12 @@ def main():
     draw.stub("shunt_mid", ends["r_shunt"][1], BANK_Y - 0.3)
 
     # Place the transistors, tie and capacitors
-    draw_switch(draw, devices["switch"])
+    en_y = draw_switch(draw, devices["switch"])
     draw_replica(draw, devices["replica"])
-    drain_end, drain_y = draw_main(draw, devices["main"])
+    drain_end, drain_y, strap = draw_main(draw, devices["main"])
+    enb_end, enb_y = draw_clamp(draw, devices["clamp"], strap)
+    inverter_x = draw_inverter(draw, devices, enb_end, enb_y, en_y)
+    draw_enable(draw, en_y, inverter_x)
     draw_tie(draw)
     draw_caps(draw, devices, drain_end, drain_y, ends["r_shunt"][0] - devices["r_shunt"]["w"] / 2)
 

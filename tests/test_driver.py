@@ -19,7 +19,7 @@ LIMITS = ROOT / "signoff" / "classf_driver.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 GENERATOR = ROOT / ".venv-gen" / "bin" / "python"
 MODEL = ROOT / "src" / "gorharmonic" / "models" / "inductor.spice"
-KINDS = {"sg13_lv_nmos", "rppd", "cap_cmim", "inductor", "classf_core"}
+KINDS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "inductor", "classf_core"}
 
 # Agreement of the sizing's estimate with the transient at both ends of the candidate list
 ESTIMATE_DB = 1.5
@@ -255,3 +255,63 @@ def test_committed_choice_matches_the_design():
     found = sizing.read_choice(design)
     print(f"choice: {found['supply_v']} V, {found['r_load_ohm']} ohm, {len(found['table'])} candidates")
     assert len(found["table"]) == len(sizing.load_design(design).supplies) * len(sizing.load_design(design).candidates)
+
+
+# The drain and net benches as each other's second simulation
+
+def test_drain_against_net_at_tt(tmp_path):
+    # The transient de-embedded by C_dev and the AC run with the device replaced by C_dev see the same network
+    header = corner_header("tt", tmp_path)
+    drain = subprocess.run([sys.executable, "benches/tran.py", "--header", str(header), "--netlist",
+                            str(DRIVER / "classf_driver.spice"), "--dir", str(tmp_path / "drain"), "--record",
+                            str(RECORD), "--drain", "--corner", "tt"], cwd=ROOT, capture_output=True, text=True,
+                           timeout=600)
+    assert drain.returncode == 0, drain.stderr
+    net = subprocess.run([sys.executable, "benches/net.py", "--header", str(header), "--netlist",
+                          str(DRIVER / "classf_driver.spice"), "--dir", str(tmp_path / "net"), "--record", str(RECORD),
+                          "--corner", "tt"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert net.returncode == 0, net.stderr
+    transient, ac = device.parse_printed(drain.stdout), device.parse_printed(net.stdout)
+    assert (tmp_path / "drain" / "drain.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    for order in (1, 3):
+        magnitude = transient[f"drain_z{order}_ohm"] / ac[f"z{order}_ohm"] - 1
+        turn = transient[f"drain_z{order}_phase_deg"] - ac[f"z{order}_phase_deg"]
+        print(f"Z at {order} f0: drain {transient[f'drain_z{order}_ohm']:.2f} ohm at "
+              f"{transient[f'drain_z{order}_phase_deg']:.2f} deg, net {ac[f'z{order}_ohm']:.2f} ohm at "
+              f"{ac[f'z{order}_phase_deg']:.2f} deg")
+        assert abs(magnitude) <= 0.10 and abs(turn) <= 10.0
+
+
+def test_net_bench_needs_the_corner_in_the_record(tmp_path):
+    result = subprocess.run([sys.executable, "benches/net.py", "--header", str(corner_header("tt", tmp_path)),
+                             "--netlist", str(DRIVER / "classf_driver.spice"), "--dir", str(tmp_path / "net"),
+                             "--record", str(RECORD), "--corner", "nocorner"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    print(result.stderr.strip())
+    assert result.returncode != 0 and "no C_dev at corner 'nocorner'" in result.stderr
+
+
+def test_choice_carries_the_stabiliser(tmp_path):
+    design = tmp_path / "classf_driver.toml"
+    design.write_bytes((ROOT / "designs" / "classf_driver.toml").read_bytes())
+    head = f'# Written by make choose\ndesign_sha256 = "{sizing.digest(design)}"\n[chosen]\nsupply_v = 0.5\nr_load_ohm = 300\n'
+    sizing.choice_path(design).write_text(head + "[stabiliser]\nr_shunt_ohm = 1800\nc_shunt_f = 2.5e-13\n")
+    found = sizing.read_choice(design)
+    assert found["stabiliser"]["r_shunt_ohm"] == 1800 and found["stabiliser"]["c_shunt_f"] == 2.5e-13
+
+    # A stabiliser without a usable value is refused
+    for broken in ("r_shunt_ohm = -1\nc_shunt_f = 2.5e-13\n", "c_shunt_f = 2.5e-13\n", "r_shunt_ohm = 1800\n"):
+        sizing.choice_path(design).write_text(head + "[stabiliser]\n" + broken)
+        with pytest.raises(sizing.SizingError, match="no usable stabiliser"):
+            sizing.read_choice(design)
+
+
+def test_record_holds_the_stabiliser_of_the_choice(written):
+    _, _, record = written
+    choice = sizing.read_choice(ROOT / "designs" / "classf_driver.toml")
+    stabiliser = record["stabiliser"]
+    print(f"stabiliser: {stabiliser}")
+    assert stabiliser["sized_by"] == "make choose"
+    assert record["classf_core"]["r_shunt"] == choice["stabiliser"]["r_shunt_ohm"] == stabiliser["r_shunt_ohm"]
+    assert record["classf_core"]["c_shunt"] == choice["stabiliser"]["c_shunt_f"]
+    assert stabiliser["mu_min"] >= 1 and stabiliser["k_at_dip"] >= 1.05 and stabiliser["delta_max"] <= 1

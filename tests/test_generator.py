@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "build" / "classf_core"
 DIMENSION = re.compile(r"\b(w|l)='([^']*)'")
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim")
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +28,7 @@ def instances(text):
     for line in joined.splitlines():
         words = line.split()
         if words and words[0].startswith("x"):
-            model = next(word for word in words if word in ("sg13_lv_nmos", "rppd", "cap_cmim"))
+            model = next(word for word in words if word in MODELS)
             found[words[0]] = (model, line)
     return found
 
@@ -109,7 +110,7 @@ def connections(text):
     for line in joined.splitlines():
         words = line.split()
         if words and words[0].startswith("x"):
-            model = next(index for index, word in enumerate(words) if word in ("sg13_lv_nmos", "rppd", "cap_cmim"))
+            model = next(index for index, word in enumerate(words) if word in MODELS)
             nodes[words[0]] = words[1:model]
     return nodes
 
@@ -186,3 +187,89 @@ def test_record_sets_the_shunt(tmp_path):
     text = (tmp_path / "core" / "classf_core.spice").read_text()
     line = instances(text)["xc_shunt"][1]
     assert f"w='{plan['c_shunt']['w']:g}u'" in line, line
+
+
+def clamp_values():
+    """Clamp and inverter sizes the record asks for, or the generator's own (um)."""
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    core = record["classf_core"]
+    return {
+        "clamp": (core.get("clamp_width", 20e-6) * 1e6, core.get("clamp_fingers", 8)),
+        "inverter_nmos": (core.get("inverter_nmos_width", 0.5e-6) * 1e6, 1),
+        "inverter_pmos": (core.get("inverter_pmos_width", 1e-6) * 1e6, 1),
+    }
+
+
+def test_clamp_and_inverter_are_in_the_plan(written):
+    _, plan = written
+    kinds = {"clamp": "nmos", "inverter_nmos": "nmos", "inverter_pmos": "pmos"}
+    for name, (width, fingers) in clamp_values().items():
+        device = plan[name]
+        print(f"{name}: {device}")
+        assert device["kind"] == kinds[name]
+        assert device["w"] == pytest.approx(width, rel=1e-9, abs=0)
+        assert device["l"] == plan["main"]["l"]
+        assert device["ng"] == fingers
+
+
+def test_inverter_drives_the_clamp_from_en(written):
+    text, _ = written
+    nodes = connections(text)
+    found = instances(text)
+    print("clamp: " + ", ".join(f"{name} {nodes[name]}" for name in ("xinverter_pmos", "xinverter_nmos", "xclamp")))
+
+    # Check the inverter sits between VDD and VSS with EN on both gates
+    assert found["xinverter_pmos"][0] == "sg13_lv_pmos"
+    assert found["xinverter_nmos"][0] == "sg13_lv_nmos"
+    pmos_drain, pmos_gate, pmos_source, pmos_bulk = nodes["xinverter_pmos"]
+    nmos_drain, nmos_gate, nmos_source, nmos_bulk = nodes["xinverter_nmos"]
+    assert pmos_gate == nmos_gate == "EN"
+    assert (pmos_source, pmos_bulk) == ("VDD", "VDD")
+    assert (nmos_source, nmos_bulk) == ("VSS", "VSS")
+    assert pmos_drain == nmos_drain
+    enb = pmos_drain
+    assert enb not in ("EN", "VDD", "VSS", "gate")
+
+    # Check ENB reaches the clamp's gate and nothing else
+    users = sorted(name for name, pins in nodes.items() if enb in pins)
+    assert users == ["xclamp", "xinverter_nmos", "xinverter_pmos"], users
+    assert found["xclamp"][0] == "sg13_lv_nmos"
+    assert nodes["xclamp"] == ["gate", enb, "VSS", "VSS"]
+
+
+def test_clamp_is_the_only_new_load_on_the_gate(written):
+    text, _ = written
+    nodes = connections(text)
+    on_gate = sorted(name for name, pins in nodes.items() if "gate" in pins)
+    print(f"gate: {on_gate}")
+    assert "xclamp" in on_gate
+    assert not any(name.startswith("xinverter") for name in on_gate)
+
+
+def test_clamp_and_inverter_have_no_multiplier(written):
+    text, _ = written
+    found = instances(text)
+    for name in ("xclamp", "xinverter_nmos", "xinverter_pmos"):
+        assert re.findall(r"\bm='([^']*)'", found[name][1]) == ["1"], found[name][1]
+
+
+def test_record_sets_the_clamp(tmp_path):
+    import subprocess
+
+    generator = ROOT / ".venv-gen" / "bin" / "python"
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    record["classf_core"].update(clamp_width=12e-6, clamp_fingers=6, inverter_pmos_width=1.5e-6)
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    result = subprocess.run([str(generator), "generators/classf_core.py", "--record", str(path), "--out",
+                             str(tmp_path / "core")], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+
+    # Check the new sizes reach both the plan and the netlist
+    plan = json.loads((tmp_path / "core" / "devices.json").read_text())["devices"]
+    assert (plan["clamp"]["w"], plan["clamp"]["ng"]) == (12.0, 6)
+    assert plan["inverter_pmos"]["w"] == 1.5
+    found = instances((tmp_path / "core" / "classf_core.spice").read_text())
+    assert "w='12u'" in found["xclamp"][1] and "ng='6'" in found["xclamp"][1], found["xclamp"][1]
+    assert "w='1.5u'" in found["xinverter_pmos"][1], found["xinverter_pmos"][1]

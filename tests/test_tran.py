@@ -537,3 +537,122 @@ def test_analyse_without_vdd_fails():
     print("analyse: timing without vdd")
     with pytest.raises(tran.TranError, match="vdd"):
         tran.analyse("vd_peak = 1.85\n", run_table(), timing, RECORD)
+
+
+# The generator behind the device's own capacitance
+
+C_DEV = 33e-15
+
+
+def synthetic_drain():
+    """A drain with known generator current: i_d = i_gen + C_dev dv/dt, over 3 cycles at 128 points."""
+    time = np.arange(3 * 128) * PERIOD / 128
+    angle = 2 * np.pi * F0 * time
+    voltage = 0.5 - 0.4 * np.cos(angle) + 0.05 * np.cos(3 * angle + 0.4)
+    generator = 1e-3 + 2e-3 * np.cos(angle + 0.1) + 0.3e-3 * np.cos(2 * angle - 0.5) + 0.1e-3 * np.cos(3 * angle)
+    slope = 2 * np.pi * F0 * (0.4 * np.sin(angle) - 3 * 0.05 * np.sin(3 * angle + 0.4))
+    return time, voltage, generator + C_DEV * slope, generator
+
+
+def test_generator_phasors_take_c_dev_out():
+    time, voltage, drain, generator = synthetic_drain()
+    vdrain = tran.phasors(time, voltage, F0)
+    idrain = tran.phasors(time, drain, F0)
+    found = tran.generator_phasors(vdrain, idrain, C_DEV, F0)
+    expected = {1: 2e-3 * cmath.exp(0.1j), 2: 0.3e-3 * cmath.exp(-0.5j), 3: 0.1e-3}
+    print("generator: " + ", ".join(f"{order}: {abs(value) * 1e3:.6f} mA at "
+                                    f"{math.degrees(cmath.phase(value)):.4f} deg" for order, value in found.items()))
+    for order, value in expected.items():
+        assert abs(found[order] - value) < 1e-9, order
+
+    # A wrong sign or a factor of 2 on C_dev would leave the third harmonic far off
+    swapped = idrain[3] + 1j * 3 * 2 * math.pi * F0 * C_DEV * vdrain[3]
+    doubled = tran.generator_phasors(vdrain, idrain, 2 * C_DEV, F0)[3]
+    for wrong in (swapped, doubled):
+        assert abs(wrong - expected[3]) > 0.5 * abs(expected[3])
+
+
+def test_generator_current_in_time():
+    time, voltage, drain, generator = synthetic_drain()
+    found = tran.generator_current(time, voltage, drain, C_DEV)
+    inner = slice(1, -1)
+    error = np.max(np.abs(found[inner] - generator[inner]))
+    print(f"generator current in time: worst error {error * 1e6:.3f} uA of 3.4 mA peak")
+    assert error < 0.01 * np.max(np.abs(generator))
+    wrong = tran.generator_current(time, voltage, drain, 2 * C_DEV)
+    assert np.max(np.abs(wrong[inner] - generator[inner])) > 0.05 * np.max(np.abs(generator))
+
+
+def test_drain_figures_by_hand():
+    # 0.4 V against 2 mA in antiphase is a 200 ohm load; the sign makes a resistive load positive
+    vdrain = {1: -0.4, 2: 0.01j, 3: 0.05}
+    generator = {1: 2e-3, 2: 1e-3, 3: -0.1e-3j}
+    found = tran.drain_figures(vdrain, generator)
+    assert found["drain_z1_ohm"] == pytest.approx(200.0, rel=1e-12) and abs(found["drain_z1_phase_deg"]) < 1e-9
+    assert found["drain_z2_ohm"] == pytest.approx(10.0, rel=1e-12)
+    assert found["drain_z2_phase_deg"] == pytest.approx(-90.0, abs=1e-9)
+    assert found["drain_z3_ohm"] == pytest.approx(500.0, rel=1e-12)
+    assert found["drain_z3_phase_deg"] == pytest.approx(-90.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("c_dev, message", [(-1e-15, "not a capacitance"), (float("nan"), "not a capacitance")])
+def test_generator_phasors_refuse_a_bad_c_dev(c_dev, message):
+    with pytest.raises(tran.TranError, match=message):
+        tran.generator_phasors({1: 1, 2: 1, 3: 1}, {1: 1, 2: 1, 3: 1}, c_dev, F0)
+
+
+def test_generator_phasors_need_every_order():
+    with pytest.raises(tran.TranError, match="order 3"):
+        tran.generator_phasors({1: 1, 2: 1}, {1: 1, 2: 1, 3: 1}, C_DEV, F0)
+
+
+def test_drain_figures_refuse_a_generator_without_current():
+    with pytest.raises(tran.TranError, match="no current at 2 f0"):
+        tran.drain_figures({1: 1, 2: 1, 3: 1}, {1: 1e-3, 2: 0, 3: 1e-3})
+
+
+# The device replaced by its capacitance
+
+def test_replace_device_on_the_schematic_form():
+    text = tran.replace_device(SCHEMATIC, 33e-15)
+    print(text)
+    live = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert not any("sg13_lv_nmos" in line and "DRAIN" in line for line in live)
+    assert "Cdev_plane DRAIN VSS 3.300000000e-14" in text and "Iplane VSS DRAIN dc 0 ac 1" in text
+
+
+def test_replace_device_on_extracted_fingers():
+    text = tran.replace_device(EXTRACTED, 33e-15)
+    assert text.count("Cdev_plane") == 1 and text.count("* taken out for the plane:") >= 2
+
+
+@pytest.mark.parametrize("c_dev", [0.0, -1e-15, float("inf")])
+def test_replace_device_refuses_a_bad_c_dev(c_dev):
+    with pytest.raises(tran.TranError, match="not a capacitance"):
+        tran.replace_device(SCHEMATIC, c_dev)
+
+
+def test_replace_device_needs_the_fingers():
+    with pytest.raises(tran.TranError):
+        tran.replace_device(SCHEMATIC.replace("classf_core", "classf_other"), 33e-15)
+
+
+# The off state
+
+def test_analyse_off_reads_the_last_window():
+    found = tran.analyse_off(run_table(), TIMING, RECORD)
+    print("off: " + ", ".join(f"{name} {value:.6g}" for name, value in found.items()))
+    assert found["off_pdc_uw"] == pytest.approx(1000.0, rel=1e-9)
+    assert found["off_pout_dbm"] == pytest.approx(-10.0, abs=1e-9)
+    assert found["off_vgate_amp_v"] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_analyse_off_needs_every_vector():
+    table = run_table().replace("v(rf_out)", "v(rf_other)")
+    with pytest.raises(tran.TranError, match="no vector v\\(rf_out\\)"):
+        tran.analyse_off(table, TIMING, RECORD)
+
+
+def test_analyse_off_needs_the_supplies():
+    with pytest.raises(tran.TranError, match="lacks a usable"):
+        tran.analyse_off(run_table(), {key: value for key, value in TIMING.items() if key != "vdd"}, RECORD)

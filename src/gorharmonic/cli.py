@@ -494,7 +494,7 @@ def size_into(options):
 
 
 def sized_record(design, corners, runs, jobs, staged, out, choice=None):
-    result = sizing.size(design, corners, runs, jobs)
+    result = sizing.size(design, corners, runs, jobs, None if choice is None else choice["stabiliser"])
     if choice is not None and not result.refused:
         result.record["choice"].update({"why": f"make choose picked it by the transient rescore ({choice['path']})",
                                         "rescore": choice["table"]})

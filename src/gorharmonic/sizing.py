@@ -41,6 +41,7 @@ SWEEP_STEP = 0.01
 # stabiliser, feed from the replica node and its decoupling; and the VDD_PA bypass
 GATE_NETWORK = {"c_couple": 1e-12, "r_stab": 150.0, "r_shunt": 1.2e3, "c_shunt": 0.25e-12, "r_feed": 20e3,
                 "c_bias": 0.5e-12}
+CLAMP = {"clamp_width": 20e-6, "clamp_fingers": 8}
 BYPASS = 16e-12
 SOURCE_RESISTANCE = 50.0
 
@@ -290,8 +291,16 @@ def read_choice(design_path):
     if table.get("design_sha256") != found:
         raise SizingError(f"the choice file {path} was made for another version of {design_path} "
                           f"(digest {str(table.get('design_sha256'))[:12]}, the file's {found[:12]}); run make choose")
-    return {"path": str(path), "supply_v": float(chosen["supply_v"]), "r_load_ohm": float(chosen["r_load_ohm"]),
-            "table": table.get("candidate", [])}
+    found = {"path": str(path), "supply_v": float(chosen["supply_v"]), "r_load_ohm": float(chosen["r_load_ohm"]),
+             "table": table.get("candidate", []), "stabiliser": None}
+    stabiliser = table.get("stabiliser")
+    if stabiliser is not None:
+        for key in ("r_shunt_ohm", "c_shunt_f"):
+            value = stabiliser.get(key) if isinstance(stabiliser, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SizingError(f"the choice file {path} gives no usable stabiliser.{key}")
+        found["stabiliser"] = dict(stabiliser)
+    return found
 
 
 # Record
@@ -1010,8 +1019,15 @@ class Result:
     refused: str
 
 
-def size(design, corners, folder, jobs=1):
-    """Size the driver's network; returns the record, the acceptance rows and any refusal."""
+def size(design, corners, folder, jobs=1, stabiliser=None):
+    """Size the driver's network; returns the record, the acceptance rows and any refusal.
+
+    stabiliser, from the choice file, gives the gate shunt that make choose sized for the width;
+    without it the shunt keeps the plan's starting values.
+    """
+    gate = dict(GATE_NETWORK)
+    if stabiliser is not None:
+        gate.update(r_shunt=float(stabiliser["r_shunt_ohm"]), c_shunt=float(stabiliser["c_shunt_f"]))
     folder = Path(folder)
     spice.kit_root(design["kit"])
     for supply in design.supplies:
@@ -1104,9 +1120,12 @@ def size(design, corners, folder, jobs=1):
     rows += termination_rows(final, r_load, chosen.load)
 
     record = make_record(design, process, corners, readings, chosen, passes, sized, mim, table, final, second,
-                         rows)
+                         rows, gate)
+    record["stabiliser"] = ({"sized_by": "make choose", **stabiliser} if stabiliser is not None else
+                            {"sized_by": "none, the plan's starting values", "r_shunt_ohm": gate["r_shunt"],
+                             "c_shunt_f": gate["c_shunt"]})
     say("size: source EMF from the gate network at f0 and tt")
-    record["drive"] = source_emf(design, corners, folder / "drive", width)
+    record["drive"] = source_emf(design, corners, folder / "drive", width, gate)
     record["choice"] = {"supply_v": winner.supply, "r_load_ohm": winner.r_load, "why": why_won(order),
                         "output_dbm": winner.output_dbm, "worst_corner": winner.worst,
                         "dc_power_w": winner.dc_power}
@@ -1125,6 +1144,7 @@ Rfeed gate bias {r_feed}
 Vbias bias 0 dc {gate_bias}
 Vdrain drain 0 dc {supply}
 {instance}
+XCLAMP gate 0 0 0 sg13_lv_nmos w={clamp_width}u l={length}u ng={clamp_fingers}
 .control
 set num_threads=1
 ac lin 1 {frequency} {frequency}
@@ -1140,7 +1160,8 @@ def source_emf(design, corners, folder, width, network=None):
 
     The replica node and the drain are held at their DC levels, which are AC
     grounds at f0 (the replica node is decoupled by C_bias, the drain by the
-    network's resonance and the bypass).
+    network's resonance and the bypass). The off-state clamp sits on the gate
+    with its own gate at VSS, as it does with EN high.
     """
     network = network or GATE_NETWORK
     typical = next((corner for corner in corners if corner.name == "tt"), None)
@@ -1153,7 +1174,10 @@ def source_emf(design, corners, folder, width, network=None):
         header=typical.header(design["kit"]), r_source=device.spice_number(SOURCE_RESISTANCE),
         gate_bias=device.spice_number(design["device"]["gate_bias"]),
         supply=device.spice_number(design["drain"]["supply"]), frequency=device.spice_number(design["f0"]),
-        instance=design.geometry(width).instance().replace(" d g s 0 ", " drain gate 0 0 "), **fields))
+        instance=design.geometry(width).instance().replace(" d g s 0 ", " drain gate 0 0 "),
+        clamp_width=device.spice_number(CLAMP["clamp_width"] * 1e6),
+        length=device.spice_number(design["device"]["length"] * 1e6), clamp_fingers=CLAMP["clamp_fingers"],
+        **fields))
     values = device.parse_printed(spice.run(folder / "drive.sp", folder, kit=design["kit"]))
     gain = values.get("gain")
     if gain is None or not math.isfinite(gain) or not 0.0 < gain < 1.0:
@@ -1196,7 +1220,8 @@ def device_entry(design, readings, chosen, passes):
     }
 
 
-def make_record(design, process, corners, readings, chosen, passes, sized, mim, candidates, final, second, rows):
+def make_record(design, process, corners, readings, chosen, passes, sized, mim, candidates, final, second, rows,
+                gate=None):
     nodes = design.nodes()
     values, section = sized.values, sized.section
     spirals = {name: spiral_entry(coil, design, process) for name, (_, _, coil) in sized.coils.items()}
@@ -1265,7 +1290,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "candidates": candidates,
         "classf_core": {"main_width": chosen.width, "main_length": design["device"]["length"],
                         "main_fingers": design["device"]["fingers"], "replica_ratio": design["device"]["fingers"],
-                        "c_pad": sized.c_pad, **GATE_NETWORK},
+                        "c_pad": sized.c_pad, **(gate or GATE_NETWORK), **CLAMP},
         "bypass_f": BYPASS,
         "acceptance": [{"name": row.name, "value": row.value, "limit": row.limit, "sense": row.sense,
                         "passed": row.passed} for row in rows],

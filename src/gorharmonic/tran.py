@@ -135,6 +135,49 @@ def insert_probes(netlist, cell="classf_core", drain="DRAIN", model=MODEL):
 
 # Table from ngspice wrdata
 
+def replace_device(netlist, c_dev, cell="classf_core", drain="DRAIN", model=MODEL):
+    """Netlist with the main device's fingers taken out of the cell and C_dev and a 1 A AC source in their place.
+
+    The fingers are commented out, and Cdev_plane and Iplane run from the drain net to the net
+    of the fingers' other channel terminal, so v(drain) is the impedance at the current-generator
+    plane with the device's own capacitance in place. Returns the text.
+    """
+    if not (isinstance(c_dev, (int, float)) and math.isfinite(c_dev) and c_dev > 0):
+        raise TranError(f"C_dev {c_dev!r} F is not a capacitance")
+    lines = netlist.splitlines(keepends=True)
+    found = statements(lines)
+    body = cell_statements(found, cell)
+
+    # Find the fingers and the net they return to
+    fingers, returns = [], set()
+    for statement in body:
+        words = statement[1].split()
+        if words[0].startswith(".") or model.lower() not in (word.lower() for word in words):
+            continue
+        side = drain_side(words, drain, model)
+        if side:
+            fingers.append(statement)
+            returns.add(words[1 + TERMINALS.index("s" if side == "d" else "d")])
+    if not fingers:
+        raise TranError(f"no {model} in {cell} has a channel terminal on {drain}")
+    if len(returns) != 1:
+        raise TranError(f"the fingers return to {', '.join(sorted(returns))}, not to one net")
+    taken = {statement[1].split()[0].lower() for statement in found}
+    if {"cdev_plane", "iplane"} & taken:
+        raise TranError("the netlist already holds Cdev_plane or Iplane")
+
+    # Comment the fingers out and put the plane's elements after the first
+    ground = returns.pop()
+    for number, (indices, _) in enumerate(fingers):
+        for index in indices:
+            lines[index] = "* taken out for the plane: " + lines[index]
+        if number == 0:
+            ending = lines[indices[-1]][len(lines[indices[-1]].rstrip("\r\n")):] or "\n"
+            lines[indices[-1]] += (f"Cdev_plane {drain} {ground} {c_dev:.9e}{ending}"
+                                   f"Iplane {ground} {drain} dc 0 ac 1{ending}")
+    return "".join(lines)
+
+
 def read_table(text, names):
     """Time and the named vectors of a wrdata table written with wr_singlescale and wr_vecnames.
 
@@ -405,7 +448,46 @@ def window_readings(time, waves, f0, window, supplies, path):
     return readings
 
 
-def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERENCE, path="xdut"):
+def generator_phasors(vdrain, idrain, c_dev, f0, orders=(1, 2, 3)):
+    """Current of the device's own generator at each order, with C_dev taken out of the drain current.
+
+    vdrain and idrain map orders to phasors (V and A), idrain flowing into the drain, so
+    I_gen,n = I_d,n - j n w0 C_dev V_n.
+    """
+    if not (is_number(c_dev) and c_dev >= 0):
+        raise TranError(f"C_dev {c_dev!r} F is not a capacitance")
+    if not (is_number(f0) and f0 > 0):
+        raise TranError(f"f0 {f0!r} Hz is not a frequency")
+    found = {}
+    for order in orders:
+        if order not in vdrain or order not in idrain:
+            raise TranError(f"no drain phasor of order {order}")
+        found[order] = complex(idrain[order]) - 1j * order * 2 * math.pi * f0 * c_dev * complex(vdrain[order])
+    return found
+
+
+def generator_current(time, vdrain, idrain, c_dev):
+    """The generator's current over time, i_d - C_dev dv_d/dt, on a uniform grid (A)."""
+    time, vdrain, idrain = (np.asarray(values, dtype=float) for values in (time, vdrain, idrain))
+    if not (time.shape == vdrain.shape == idrain.shape) or time.size < 3:
+        raise TranError("the drain waveforms need three or more samples each, on one time scale")
+    return idrain - c_dev * np.gradient(vdrain, time)
+
+
+def drain_figures(vdrain, generator):
+    """V_n / I_gen,n seen by the generator at n = 1, 2, 3, with the sign that makes a resistive load positive."""
+    found = {}
+    for order in (1, 2, 3):
+        current = generator[order]
+        if current == 0:
+            raise TranError(f"the generator carries no current at {order} f0")
+        impedance = -complex(vdrain[order]) / current
+        found[f"drain_z{order}_ohm"] = abs(impedance)
+        found[f"drain_z{order}_phase_deg"] = math.degrees(cmath.phase(impedance))
+    return found
+
+
+def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERENCE, path="xdut", c_dev=None):
     """Figures of one transient run, from its ngspice output and wrdata table.
 
     The run must print vd_peak (the whole-run maximum of the drain voltage) and write, on the
@@ -446,4 +528,27 @@ def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERE
     # Add the gate's amplitude, which the drive was set for, and the settling of the DC power
     found["vgate_amp_v"] = abs(second["vgate"][1])
     found["window_change_pct"] = 100 * change
+
+    # Add what the generator sees, with the device's own C_dev taken out, when it is given
+    if c_dev is not None:
+        found.update(drain_figures(second["vdrain"], generator_phasors(second["vdrain"], second["idrain"], c_dev, f0)))
     return found
+
+
+def analyse_off(table, timing, record, load_ohm=REFERENCE, path="xdut"):
+    """DC power and output power of a run with EN low, over the last window before the drive goes off."""
+    try:
+        f0 = float(record["f0_hz"])
+        settle, cycles = timing["settle"], timing["window"]
+        supplies = [(name, float(timing[key])) for name, key in SUPPLIES]
+    except (KeyError, TypeError, ValueError) as error:
+        raise TranError(f"the timing or sizing record lacks a usable {error}") from None
+    names = ["v(rf_out)", f"v({path}.drain)", "v(rf_in)", f"v({path}.xcore.gate)", "id", "i(vin)",
+             *(name for name, _ in supplies)]
+    time, waves = read_table(table, names)
+    window = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path)
+
+    # The output may carry nothing at all, which reads as the floor of the arithmetic
+    power = abs(window["vout"][1]) ** 2 / (2 * load_ohm)
+    return {"off_pdc_uw": window["psupply"] * 1e6, "off_pout_dbm": dbm(max(power, 1e-30)),
+            "off_vgate_amp_v": abs(window["vgate"][1])}
