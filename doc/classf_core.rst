@@ -101,10 +101,14 @@ point (an ngspice AC run of the main device at V_GS = 0.453 V and V_DS = 0.6 V).
 With ``r_feed`` = 20 kohm, the feed takes 0.4^2/(2 x 20 kohm) = 4 uW from the
 input at the 0.4 V starting drive. By hand, the gate current at that drive is
 0.4 V x omega x 41.6 fF = 0.26 mA, so the 150 ohm stabiliser dissipates about
-5 uW. The time constant is 20 kohm x 1.04 pF = 21 ns, or 51
-cycles at 2.44 GHz, so the transient bench needs about 360 cycles to settle the
-gate to 0.1 %. A 50 kohm feed would halve the input power it takes but raise the
-settling to about 900 cycles, more than doubling every transient run.
+5 uW. C_gg was read on the 40 um device of the first sizing. With the gate
+shunt's C_shunt on the gate as well, the time constant is about
+20 kohm x 1.29 pF = 26 ns, or 63 cycles at 2.44 GHz, so a gate that starts from
+a full step would need about 440 cycles to settle to 0.1 %. The ``tran`` bench
+starts from the settled operating point instead, and its 300 cycles agree with
+a 420-cycle run within 0.1 % in DC power (see the driver's page). A 50 kohm
+feed would halve the input power it takes but raise the settling in
+proportion.
 
 Operating point
 ---------------
@@ -123,15 +127,16 @@ corner on the extracted netlist:
 ============  =============  ========================================
 Row           Limit          Extracted range over the 13 corners
 ============  =============  ========================================
-core_iq       60 to 240 uA   81.2 uA (ss_wcs_cold) to 162.7 uA (ff_bcs_hot)
-core_pbias    at most 10 uW  5.53 uW (ss_wcs_cold) to 8.34 uW (ff_bcs_hot)
-core_pidle    at most 1 uW   at most 0.044 uW (ff_bcs_hot)
+core_iq       60 to 240 uA   86.8 uA (ss_wcs_cold) to 174.4 uA (ff_bcs_hot)
+core_pbias    at most 10 uW  5.69 uW (ss_wcs_cold) to 8.56 uW (ff_bcs_hot)
+core_pidle    at most 1 uW   at most 0.062 uW (ff_bcs_hot)
 ============  =============  ========================================
 
 The range comes from ``signoff run signoff/classf_driver.toml`` on the layout
-of this revision (``build/signoff/classf_driver/spec/values.csv``). At tt the
-extracted core reads C_dev = 26.4 fF from the operating point and 26.5 fF from
-Y22. The schematic reads 23.7 fF and 23.8 fF (``make op``), because the
+of the revision that added the off-state clamp, with the main device at the
+record's 55.4 um (``build/signoff/classf_driver/spec/values.csv``). At tt the
+extracted core reads C_dev = 36.4 fF from the operating point and 36.6 fF from
+Y22. The schematic reads 32.7 fF and 32.8 fF (``make op``), because the
 extracted fingers carry the drain diffusion areas as drawn.
 
 Crossings
@@ -140,8 +145,9 @@ Crossings
 ``make crossings`` runs the ``dc`` bench on the last extracted core over the
 full grid of MOS, resistor and capacitor corners, -40, 27 and 85 C, and VDD and
 DRAIN together at 95 %, 100 % and 105 % (405 points). It is run outside CI,
-before the corners count as closed. The run on the layout of this revision held
-every row:
+before the corners count as closed. It was last run on the earlier layout with
+a 40 um main device and no clamp, before the core followed the sizing record,
+and has not been run on this revision. That run held every row:
 
 ============  ==========================================================
 Row           Range over the grid
