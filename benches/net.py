@@ -3,7 +3,6 @@
 
 import argparse
 import cmath
-import json
 import math
 import os
 import sys
@@ -91,10 +90,7 @@ def main():
 
     folder = Path(options.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        record = json.loads(Path(options.record).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise tran.TranError(f"cannot read the sizing record {options.record}: {error}") from None
+    record = tran.read_record(options.record, ("supply_v", "f0_hz", "r_load_ohm", "c_dev_f"))
 
     # Put the corner's C_dev and a 1 A source in place of the main device
     c_dev = corner_c_dev(record, options.corner)

@@ -2,7 +2,6 @@
 # Stability bench of classf_driver
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import spice, stability  # noqa: E402
+from gorharmonic import spice, stability, tran  # noqa: E402
 
 CELL = "classf_driver"
 PATH = "xdut"
@@ -71,17 +70,6 @@ end
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def load_record(path):
-    try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise stability.StabilityError(f"cannot read the sizing record {path}: {error}") from None
-    for key in ("supply_v", "f0_hz"):
-        if key not in record:
-            raise stability.StabilityError(f"the sizing record {path} lacks {key}")
-    return record
 
 
 def sweep_stop(start=START_HZ, stop=STOP_HZ, per_decade=PER_DECADE):
@@ -197,7 +185,7 @@ def main():
     started = time.monotonic()
     folder = Path(options.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    record = load_record(options.record)
+    record = tran.read_record(options.record, ("supply_v", "f0_hz"))
     settings = supplies(record, options.vdd)
 
     # Force the gate through the replica node of a copy of the netlist
@@ -227,6 +215,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (stability.StabilityError, spice.SpiceError, OSError) as error:
+    except (stability.StabilityError, tran.TranError, spice.SpiceError, OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

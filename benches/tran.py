@@ -2,7 +2,6 @@
 # Transient bench of classf_driver
 
 import argparse
-import json
 import math
 import os
 import sys
@@ -56,17 +55,6 @@ wrdata {table} v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin)
 
 def say(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def load_record(path):
-    try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise tran.TranError(f"cannot read the sizing record {path}: {error}") from None
-    for key in ("supply_v", "f0_hz", "drive"):
-        if key not in record:
-            raise tran.TranError(f"the sizing record {path} lacks {key}")
-    return record
 
 
 def deck(form, header, netlist, probes, record, vdd, enable=None):
@@ -137,7 +125,7 @@ def main():
 
     folder = Path(options.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    record = load_record(options.record)
+    record = tran.read_record(options.record, ("supply_v", "f0_hz", "drive"))
 
     # Probe every main-device finger of a copy of the netlist
     text, probes = tran.insert_probes(Path(options.netlist).read_text())

@@ -170,7 +170,9 @@ sees at f0, 2f0 and 3f0. The ``drain`` bench runs the ``tran`` bench's
 transient and takes C_dev out of the probed drain current, i_gen = i_d - C_dev
 dv/dt, so it reads V_n / I_gen,n and draws the drain voltage and the
 generator current over the last cycle (``drain.png`` in its run folder). At
-tt the two agree within 4 % and 1 degree (``tests/test_driver.py``).
+tt the two agree within 4 % and 1 degree (``tests/test_driver.py``). The table
+comes from the ``net`` and ``drain`` benches of ``signoff run
+signoff/classf_driver.toml`` on the tree of the commit that added them.
 
 =====================  =================  =================  ==============
 At tt                  net                drain              Row

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 import skrf
 
-from gorharmonic import device, spice, stability
+from gorharmonic import device, spice, stability, tran
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "classf_driver" / "classf_driver.spice"
@@ -529,7 +529,7 @@ wrdata ac{drive + 1}.dat v(rf_in) v(rf_out)
 
 def test_sp_against_two_ac_runs(typical):
     folder, _ = typical
-    settings = bench.supplies(bench.load_record(RECORD), 1.2)
+    settings = bench.supplies(tran.read_record(RECORD, ("supply_v", "f0_hz")), 1.2)
     frequency, s = stability.read_sweeps((folder / "run" / bench.TABLE).read_text(), 18)
     setting, level = 1, 0.65
     sweep = setting * len(bench.LEVELS) + bench.LEVELS.index(level)

@@ -656,3 +656,28 @@ def test_analyse_off_needs_every_vector():
 def test_analyse_off_needs_the_supplies():
     with pytest.raises(tran.TranError, match="lacks a usable"):
         tran.analyse_off(run_table(), {key: value for key, value in TIMING.items() if key != "vdd"}, RECORD)
+
+
+# The sizing record of a bench
+
+def test_read_record_gives_the_keys(tmp_path):
+    path = tmp_path / "record.json"
+    path.write_text('{"supply_v": 0.5, "f0_hz": 2.44e9}')
+    assert tran.read_record(path, ("supply_v", "f0_hz"))["supply_v"] == 0.5
+
+
+@pytest.mark.parametrize("text, message", [
+    ('{"supply_v": 0.5}', "lacks f0_hz"),
+    ("not json", "cannot read the sizing record"),
+    ("[1, 2]", "is not a sizing record"),
+])
+def test_read_record_refuses_a_bad_record(tmp_path, text, message):
+    path = tmp_path / "record.json"
+    path.write_text(text)
+    with pytest.raises(tran.TranError, match=message):
+        tran.read_record(path, ("supply_v", "f0_hz"))
+
+
+def test_read_record_refuses_a_missing_file(tmp_path):
+    with pytest.raises(tran.TranError, match="cannot read the sizing record"):
+        tran.read_record(tmp_path / "absent.json", ())

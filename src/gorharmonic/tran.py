@@ -1,11 +1,13 @@
 # Transient bench analysis
 
 import cmath
+import json
 import math
 import numbers
 import re
 from collections.abc import Mapping
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -21,6 +23,22 @@ PROBE = re.compile(r"vprobe_\d+", re.IGNORECASE)
 
 class TranError(Exception):
     pass
+
+
+# Sizing record of a bench
+
+def read_record(path, keys):
+    """The sizing record that a bench reads, refused when it is unreadable or lacks a key the bench needs."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise TranError(f"cannot read the sizing record {path}: {error}") from None
+    if not isinstance(record, dict):
+        raise TranError(f"{path} is not a sizing record")
+    for key in keys:
+        if key not in record:
+            raise TranError(f"the sizing record {path} lacks {key}")
+    return record
 
 
 # Probes on the main device
