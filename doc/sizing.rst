@@ -107,7 +107,10 @@ drain from the knee to the supply's flat top,
 
    I_m = 2 (2/sqrt(3)) (V_DD_PA - V_k) / R_drain
 
-where R_drain is the real part of the f0 load that the drain sees. With lossy
+where R_drain is the real part of the f0 load that the drain sees. The
+current that the device must carry is the pulse's true peak, which the tool
+reads from the theory's class-F point (exactly I_m there, because its pulse
+stays within [0, I_m]). With lossy
 spirals R_drain lies well below R_load, because L3 and Block 1 load the drain
 in parallel with the path to the load node, so the tool iterates:
 

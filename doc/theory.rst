@@ -46,23 +46,39 @@ printed forms, the sympy forms and the integrals.
 No rho can set I_F3 at beta = 56.63 and 84.47 degrees, where the gamma_3 part
 of equation (11) has no third harmonic. The tool fails there.
 
-I_m is the peak current that the device is sized for, so after rho is solved
-the drain current over the conduction window must stay within 0 and
-I_m (1 + 1e-6). The tool finds the extremes from the slope of equation (11),
-which vanishes at theta = 0, at the window's edge and where
-sin^2 theta = (3 - (1 + rho) / (3 rho (1 - cos(beta/2)))) / 4, and it refuses a
-selected point outside these bounds with its conduction angle. Near 84.47
-degrees rho grows without bound (148.36 at 85 degrees, where the pulse peaks
-at 90.7 I_m).
+The tool evaluates equation (11) at every conduction angle in (0, 360]
+degrees and every I_F3 for which rho can be solved, as the paper defines it,
+and returns with each point the least and the greatest drain current over
+the whole cycle in units of I_m (zero while the device is off counts). A
+device sized for I_m can only draw a pulse that stays within 0 and I_m, so a
+point whose pulse leaves [0, I_m] by more than 1e-6 I_m is marked as not
+realisable, with both figures, and its harmonics are still given. The
+extremes come from the slope of equation (11), which vanishes at theta = 0,
+at the window's edge and where
+sin^2 theta = (3 - (1 + rho) / (3 rho (1 - cos(beta/2)))) / 4.
 
-With the third harmonic open the pulse holds from 148.3 to 300.0 degrees and
-from 357.6 to 360 degrees, to the 0.1 degree that ``tests/test_theory.py``
-checks. Between 300 and 357.6 degrees it falls below zero at the window's edge
-(by 7e-5 I_m at 350 degrees). At beta = pi the pulse holds for I_F3 down to
--I_m/16, where rho = 1/8. The harmonics table and its plot take the open
-third. They start at the first angle of their grid above 108 degrees at which
-the pulse holds (150.5 degrees with the default 21 points, as
-``gorharmonic theory`` prints it) and leave the refused angles blank.
+With the third harmonic open the pulse is realisable from 148.5 to 300.0
+degrees and from 358.0 to 360 degrees on a 0.5 degree grid. Below 148.5
+degrees rho rises and the pulse overshoots I_m (1.0048 I_m at 144 degrees,
+1.27 I_m at 120 degrees), and near 84.47 degrees rho grows without bound
+(148.36 at 85 degrees, where the pulse peaks at 90.7 I_m). Between 300 and
+358 degrees the pulse dips below zero at the window's edge (by 7e-5 I_m at
+350 degrees). At beta = pi the pulse holds for I_F3 down to -I_m/16, where
+rho = 1/8.
+
+The harmonics table runs from 90 to 360 degrees, above the angle where no
+rho sets I_F3, for an open third and for I_F3 = -0.05 I_m and -0.1 I_m.
+``gorharmonic theory`` prints the open third every 15 degrees with rho, the
+harmonics, the pulse's least and peak values and the realisable column, and
+for each level the spans of the grid where the pulse is realisable. The plot
+``harmonics_beta.png`` draws the same curves with the pulse's least and peak
+values in two more panels, solid where the pulse is realisable and dotted
+where it is not.
+
+Where a device is sized from the theory, the width is sized for the pulse's
+true peak, which is I_m only for a realisable point. ``gorharmonic size``
+reads it from the class-F point (see the sizing guide), where the peak is
+exactly I_m.
 
 The sweep of section III keeps the paper's I_m, the current at theta = 0,
 because its efficiency and Z_F1 / R_opt figures are quoted on that scale. Where
@@ -107,9 +123,13 @@ Running the tool
 
 Run ``gorharmonic theory`` (or ``make theory``, which keeps the printout and
 the plots in ``build/theory/``). It prints the acceptance table, the selected
-point, the cross-check, the comparison with the paper and the corners of the
-sweep, and it exits with 1 when an acceptance value or the cross-check fails,
-2 on bad input and 3 on an unexpected failure.
+point with its pulse's least and peak values and its mark, the cross-check,
+the comparison with the paper, the corners of the sweep and the harmonics
+table. It exits with 1 when an acceptance value or the cross-check fails or
+when the selected point is not realisable, 2 on bad input and 3 on an
+unexpected failure. The selected point is printed before the sweep at its
+conduction angle is computed, so a sweep that is out of reach (as at 85
+degrees) still shows the point's figures before the command stops with 2.
 
 =================  ==========================================  =========
 Option             Meaning                                     Default
@@ -220,7 +240,8 @@ Timing
 ------
 
 ``make bench`` times the full sweep tables (the delta map, the harmonics
-against beta, the efficiency and load maps and the cross-check) at the default
-21 points. On the 8-core build machine it gave a median of 0.193 s over 7 runs
-(0.192 s to 0.196 s) with 26.5 MiB of traced memory. The goal is under one
+against beta at three levels of I_F3, the efficiency and load maps and the
+cross-check) at the default 21 points. On the 8-core build machine
+``benchmarks/theory_sweeps.py`` gave a median of 0.208 s over 7 runs
+(0.197 s to 0.226 s) with 26.6 MiB of traced memory. The goal is under one
 second.

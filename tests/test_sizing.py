@@ -1,6 +1,7 @@
 # Sizing record and gorharmonic size tests
 
 import cmath
+import dataclasses
 import json
 import math
 import os
@@ -421,6 +422,17 @@ def test_termination_rows_by_hand():
     by_hand = [abs(180 * math.cos(math.radians(5)) - 185) / 185, 5.0, 0.04, 2.25, 25.0]
     assert values == pytest.approx(by_hand, rel=1e-6, abs=0)
     assert all(row.passed for row in sizing.termination_rows(found, 200.0, 185.0))
+
+
+def test_peak_current_reads_the_pulse_peak(monkeypatch):
+    # The class-F pulse peaks at I_m; a point whose pulse overshoots must size for its true peak
+    design = sizing.load_design().pair(0.45, 200.0)
+    held = sizing.peak_current(design, 200.0)
+    assert held == pytest.approx(2 * (2 / math.sqrt(3)) * 0.30 / 200.0, rel=1e-9, abs=0)
+    point = theory.point()
+    raised = dataclasses.replace(point, harmonics=dataclasses.replace(point.harmonics, greatest=1.25))
+    monkeypatch.setattr(sizing, "class_f", lambda: raised)
+    assert sizing.peak_current(design, 200.0) == pytest.approx(1.25 * held, rel=1e-12, abs=0)
 
 
 def test_unknown_row_sense_fails():

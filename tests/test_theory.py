@@ -218,9 +218,9 @@ def test_integrals_match_a_sampled_waveform():
 
 
 def test_requested_third_harmonic_is_met():
-    # Solve rho alone here; at most of these angles the pulse rises above I_m
+    # At most of these angles the pulse rises above I_m, which marks it and changes nothing else
     for beta in BETAS:
-        values = theory.current_harmonics(beta, third=-0.1, peak=PEAK, bounded=False)
+        values = theory.current_harmonics(beta, third=-0.1, peak=PEAK)
         assert values.third == pytest.approx(-0.1, rel=1e-9, abs=0)
 
 
@@ -285,8 +285,9 @@ def test_sweep_rejects_reflections_off_the_paths():
 def test_sweep_tables():
     tables = theory.sweep_tables(points=5)
     assert tables.delta_map.shape == (9, 9)
-    assert tables.harmonics.shape[0] == 1 and tables.harmonics.shape[2] == 4
-    assert tables.harmonics.shape[1] == tables.beta_axis.size <= 20
+    assert tables.harmonics.shape == (len(theory.THIRD_LEVELS), tables.beta_axis.size, 4)
+    assert tables.extremes.shape == (len(theory.THIRD_LEVELS), tables.beta_axis.size, 2)
+    assert tables.beta_axis.size == 37
     assert tables.sweep.efficiency.shape == (5, 5)
     assert not np.any(np.isnan(tables.sweep.efficiency))
 
@@ -319,8 +320,9 @@ def test_beta_outside_the_range_fails(beta):
 
 
 def test_beta_at_both_ends():
-    theory.current_harmonics(2 * math.pi)
-    theory.current_harmonics(1e-3, bounded=False)
+    assert theory.current_harmonics(2 * math.pi).realisable
+    narrow = theory.current_harmonics(1e-3)
+    assert math.isfinite(narrow.dc) and not narrow.realisable
 
 
 # Pulse of equation (11) within [0, I_m]
@@ -347,37 +349,139 @@ def test_pulse_extremes_against_a_sampled_pulse(degrees, rho):
 def test_class_b_pulse_holds_up_to_a_sixteenth():
     # At beta = pi the pulse is (1 + rho) cos - rho cos 3 theta with rho = -2 I_F3 / I_m; its slope
     # first turns at theta = 0 when rho = 1/8, so I_F3 = -I_m/16 is the last that peaks at I_m
-    theory.current_harmonics(math.pi, third=-1 / 16)
-    theory.current_harmonics(math.pi, third=-1 / 16 * (1 - 1e-9))
-    with pytest.raises(theory.TheoryError, match=r"beta = 180 degrees .* peaks at 1\.000"):
-        theory.current_harmonics(math.pi, third=-1 / 16 - 0.002)
+    assert theory.current_harmonics(math.pi, third=-1 / 16).realisable
+    assert theory.current_harmonics(math.pi, third=-1 / 16 * (1 - 1e-9)).realisable
+    past = theory.current_harmonics(math.pi, third=-1 / 16 - 0.002)
+    assert not past.realisable and past.greatest == pytest.approx(1.000, abs=5e-4)
 
 
-def test_pulse_just_past_each_bound_fails():
-    # Above: a peak of I_m (1 + 1e-6) passes and one of I_m (1 + 2e-6) fails; below: -1e-6 I_m and -2e-6 I_m
+def test_pulse_just_inside_and_past_each_bound():
+    # Above: a peak of I_m (1 + 0.9e-6) holds and one of I_m (1 + 1.1e-6) is marked; below: -0.9e-6 and -1.1e-6 I_m
+    from scipy.optimize import brentq
+
     def peak_of(rho):
         return theory.pulse_extremes(math.pi, rho)[1] - 1.0
 
-    from scipy.optimize import brentq
-
     inside = brentq(lambda rho: peak_of(rho) - 0.9e-6, 0.125, 0.2, xtol=1e-15)
     past = brentq(lambda rho: peak_of(rho) - 1.1e-6, 0.125, 0.2, xtol=1e-15)
-    theory.check_pulse(math.pi, inside)
-    with pytest.raises(theory.TheoryError, match="above I_m"):
-        theory.check_pulse(math.pi, past)
+    assert theory.harmonics_at_rho(math.pi, inside).realisable
+    assert not theory.harmonics_at_rho(math.pi, past).realisable
 
     # At beta = 2 pi the pulse falls to -rho at the window's edge for a negative rho
-    theory.check_pulse(2 * math.pi, -0.9e-6)
-    with pytest.raises(theory.TheoryError, match="below zero"):
-        theory.check_pulse(2 * math.pi, -1.1e-6)
+    assert theory.harmonics_at_rho(2 * math.pi, -0.9e-6).realisable
+    below = theory.harmonics_at_rho(2 * math.pi, -1.1e-6)
+    assert not below.realisable and below.least == pytest.approx(-1.1e-6, rel=1e-9, abs=0)
 
 
-@pytest.mark.parametrize("degrees, third, phrase", [(85, 0.0, "peaks at 90.71"), (120, 0.0, "peaks at 1.2716"),
-                                                    (234, -0.05, "below zero"), (180, -0.1, "peaks at 1.0392")])
-def test_point_outside_the_pulse_bounds_is_refused(degrees, third, phrase):
-    with pytest.raises(theory.TheoryError, match=f"beta = {degrees} degrees") as raised:
-        theory.point(math.radians(degrees), third=third, k3=-0.1 if degrees == 234 else theory.CLASS_F_K3)
-    assert phrase in str(raised.value)
+@pytest.mark.parametrize("least, greatest, held", [
+    (0.0, 1.0, True), (-0.9e-6, 1.0, True), (-1.1e-6, 1.0, False), (0.0, 1 + 0.9e-6, True),
+    (0.0, 1 + 1.1e-6, False), (-1.1e-6, 1 + 1.1e-6, False)])
+def test_realisable_at_each_bound(least, greatest, held):
+    assert theory.realisable(least, greatest) == held
+
+
+@pytest.mark.parametrize("least, greatest", [(1 + 1.1e-6, -1.1e-6), (0.5, 0.4), (math.nan, 1.0), (0.0, None)])
+def test_realisable_refuses_swapped_or_garbled_extremes(least, greatest):
+    with pytest.raises(theory.TheoryError):
+        theory.realisable(least, greatest)
+
+
+def test_cycle_extremes_count_the_time_off():
+    # At 120 degrees the window's least is its edge value rho, while the device is off for the rest of the cycle
+    beta = math.radians(120)
+    rho = theory.rho_for_third(beta, 0.0)
+    window = theory.pulse_extremes(beta, rho)
+    assert window[0] == pytest.approx(rho, rel=1e-12, abs=0)
+    assert theory.cycle_extremes(beta, rho) == (0.0, window[1])
+    # With no time off the window's own least stands
+    assert theory.cycle_extremes(2 * math.pi, 0.05) == pytest.approx((0.05, 1.0), rel=1e-12, abs=0)
+
+
+# The calls that used to be refused, with I_m = 2
+ISSUE_CALLS = [
+    # degrees, I_F3, rho, least, greatest
+    (144, 0.0, 0.221351, 0.0, 1.00482),
+    (144, -0.1, 0.35692, 0.0, 1.09598),
+    (216, -0.1, 0.0116533, -0.0094277, 1.0),
+]
+
+
+def integrated_harmonics(beta, rho, peak):
+    """dc and harmonics of equation (11) by plain quadrature of the whole expression."""
+    from scipy import integrate
+
+    half = 0.5 * beta
+
+    def current(theta):
+        return float(theory.drain_current(theta, beta, rho, peak))
+
+    values = []
+    for order in range(4):
+        scale = 1.0 / (2 * math.pi) if order == 0 else 1.0 / math.pi
+        value, _ = integrate.quad(lambda theta: current(theta) * math.cos(order * theta), -half, half,
+                                  epsabs=1e-12, epsrel=1e-12, limit=200)
+        values.append(scale * value)
+    return values
+
+
+@pytest.mark.parametrize("degrees, third, rho, least, greatest", ISSUE_CALLS)
+def test_pulses_outside_the_bound_are_marked_not_refused(degrees, third, rho, least, greatest):
+    beta = math.radians(degrees)
+    values = theory.current_harmonics(beta, third=third, peak=PEAK)
+    print(f"beta {degrees} deg, I_F3 {third}: rho {values.rho:.6g}, pulse {values.least:.6g} to "
+          f"{values.greatest:.6g} I_m, dc {values.dc:.6f}, I_1 {values.first:.6f}, I_2 {values.second:.6f}")
+    assert not values.realisable
+    assert values.rho == pytest.approx(rho, rel=1e-5, abs=0)
+    assert values.least == pytest.approx(least, rel=1e-4, abs=1e-12)
+    assert values.greatest == pytest.approx(greatest, rel=1e-5, abs=0)
+    found = [values.dc, values.first, values.second, values.third]
+    assert all(math.isfinite(value) for value in found)
+    assert found == pytest.approx(integrated_harmonics(beta, values.rho, PEAK), rel=0, abs=1e-6)
+    assert values.third == pytest.approx(third, rel=0, abs=1e-12)
+
+
+@pytest.mark.parametrize("third", [0.0, -0.05])
+def test_class_b_harmonics_hold_with_either_third(third):
+    values = theory.current_harmonics(math.pi, third=third, peak=PEAK)
+    assert values.realisable
+    assert values.greatest == pytest.approx(1.0, rel=1e-12, abs=0)
+
+
+def test_point_outside_the_pulse_bound_carries_its_figures():
+    selected = theory.point(math.radians(85))
+    print(f"85 deg: rho {selected.harmonics.rho:.6f}, peak {selected.harmonics.greatest:.4f} I_m")
+    assert not selected.realisable
+    assert selected.harmonics.greatest == pytest.approx(90.71, abs=0.01)
+    assert selected.harmonics.rho == pytest.approx(148.358807, rel=1e-6, abs=0)
+    assert math.isfinite(selected.efficiency) and math.isfinite(selected.load)
+    marked = theory.point(math.radians(234), third=-0.05, k3=-0.1)
+    assert not marked.realisable and marked.harmonics.least < -theory.PULSE_SLACK
+
+
+def test_sweep_over_the_conduction_angle_returns_every_point():
+    angles = np.radians(np.arange(90.0, 360.5, 0.5))
+    found = [theory.current_harmonics(angle, 0.0) for angle in angles]
+    marks = np.array([values.realisable for values in found])
+    assert len(found) == angles.size
+    assert all(math.isfinite(values.dc) and math.isfinite(values.first) for values in found)
+    spans = [(round(math.degrees(first), 1), round(math.degrees(last), 1))
+             for first, last in theory.realisable_spans(angles, marks)]
+    print(f"open third realisable at {spans} deg")
+    assert spans == [(148.5, 300.0), (358.0, 360.0)]
+
+
+def test_realisable_spans_at_the_ends_and_alone():
+    axis = np.arange(6.0)
+    assert theory.realisable_spans(axis, [True, True, False, True, False, True]) == [(0.0, 1.0), (3.0, 3.0), (5.0, 5.0)]
+    assert theory.realisable_spans(axis, [False] * 6) == []
+    assert theory.realisable_spans(axis, [True] * 6) == [(0.0, 5.0)]
+
+
+def test_realisable_spans_need_one_mark_per_angle():
+    with pytest.raises(theory.TheoryError):
+        theory.realisable_spans(np.arange(3.0), [True, False])
+    with pytest.raises(theory.TheoryError):
+        theory.realisable_spans(np.ones((2, 2)), np.ones((2, 2), dtype=bool))
 
 
 @pytest.mark.parametrize("degrees, holds", [(148.2, False), (148.4, True), (299.9, True), (300.1, False),
@@ -395,24 +499,21 @@ def test_open_third_pulse_below_zero_at_350_degrees():
     assert least == pytest.approx(-7.2e-5, abs=0.1e-5)
 
 
-def test_harmonics_table_starts_where_the_pulse_holds():
+def test_harmonics_table_marks_every_angle():
     tables = theory.sweep_tables(points=21)
-    first = tables.beta_axis[0]
-    print(f"table from {math.degrees(first):.2f} deg, {tables.beta_axis.size} angles")
-    assert np.all(np.isfinite(tables.harmonics[0, 0]))
-    low, high = theory.pulse_extremes(first, theory.rho_for_third(first, 0.0))
-    assert high <= 1 + theory.PULSE_SLACK and low >= -theory.PULSE_SLACK
+    degrees = np.degrees(tables.beta_axis)
+    print(f"table from {degrees[0]:.2f} to {degrees[-1]:.2f} deg, {degrees.size} angles")
+    assert degrees[0] == pytest.approx(90.0) and degrees[-1] == pytest.approx(360.0)
+    assert np.all(np.isfinite(tables.harmonics)) and np.all(np.isfinite(tables.extremes))
 
-    # The grid angle below the first is refused, and every blank is a refused angle
-    step = tables.beta_axis[1] - first
-    below = first - step
-    assert below >= theory.BETA_TABLE_START - 1e-12
-    with pytest.raises(theory.TheoryError, match="above I_m"):
-        theory.current_harmonics(below)
-    for angle, values in zip(tables.beta_axis, tables.harmonics[0]):
-        if np.isnan(values[0]):
-            with pytest.raises(theory.TheoryError):
-                theory.current_harmonics(angle)
+    # Every mark and figure is the one that current_harmonics gives at that angle
+    for i, level in enumerate(tables.third_levels):
+        for j in (0, 40, 60, 90, 160, 180):
+            values = theory.current_harmonics(tables.beta_axis[j], level)
+            assert tables.realisable[i, j] == values.realisable
+            assert tuple(tables.extremes[i, j]) == (values.least, values.greatest)
+            assert tuple(tables.harmonics[i, j]) == (values.dc, values.first, values.second, values.third)
+    assert not tables.realisable[0, 0] and tables.realisable[0, 60]
 
 
 # k2 and k3 where delta is defined
@@ -455,9 +556,9 @@ def test_third_harmonic_region_edges():
     edge = theory.third_region(2 / ROOT3, -1.0 / 6.0)
     assert edge == pytest.approx(-1 / (3 * ROOT3), rel=1e-6, abs=0)
 
-    # Inside the region, the pulse bound refuses the edge at beta = pi
-    with pytest.raises(theory.TheoryError, match="above I_m"):
-        theory.point(third=edge * (1 - 1e-6))
+    # Inside the region the edge at beta = pi is computed, its pulse marked above I_m
+    inside = theory.point(third=edge * (1 - 1e-6))
+    assert not inside.realisable and inside.harmonics.greatest > 1.1
     with pytest.raises(theory.TheoryError, match="region of equation"):
         theory.point(third=edge * (1 + 1e-6))
     with pytest.raises(theory.TheoryError, match="region of equation"):
@@ -504,7 +605,6 @@ def test_command_with_a_positive_k3_refuses_the_sweep():
 @pytest.mark.parametrize("arguments, message", [
     (("--k2", "1e30"), "k2 = 1e+30 lies outside -1 to 1"),
     (("--k3", "1e30"), "k3 = 1e+30 lies outside -1 to 1"),
-    (("--beta", "85"), "at beta = 85 degrees the drain current of equation (11)"),
 ])
 def test_command_refuses_what_it_accepted_silently(arguments, message):
     result = run_cli(*arguments, "--points", "3")
@@ -512,6 +612,35 @@ def test_command_refuses_what_it_accepted_silently(arguments, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert "acceptance passed" not in result.stdout
+
+
+def test_command_prints_the_mark_before_the_sweep_stops_it():
+    # The pulse at 85 degrees peaks at 90.7 I_m, and the section III sweep at that angle is out of reach
+    result = run_cli("--beta", "85", "--points", "3")
+    print(result.stdout[-600:], result.stderr)
+    assert result.returncode != 0
+    assert "pulse peak / I_m        90.712331" in result.stdout
+    assert "realisable                     no  (the pulse leaves [0, I_m])" in result.stdout
+    assert "sweep points are out of reach at beta = 85 degrees" in result.stderr
+    assert "acceptance passed" not in result.stdout
+
+
+def test_command_marks_a_class_ab_point_and_exits_one():
+    result = run_cli("--beta", "144", "--points", "3")
+    assert result.returncode == 1, result.stderr
+    assert "pulse peak / I_m         1.004817" in result.stdout
+    assert "acceptance passed" in result.stdout
+    assert "the selected point is not realisable, its pulse runs from 0 to 1.00482 I_m" in result.stdout
+
+
+def test_command_prints_the_harmonics_table_with_its_marks():
+    result = run_cli("--points", "3")
+    assert result.returncode == 0, result.stderr
+    table = result.stdout[result.stdout.index("Harmonics against the conduction angle"):]
+    assert "90.0 to 360.0 deg (19 angles)" in table
+    assert "   135.00" in table and table.split("   135.00")[1].split("\n")[0].endswith("no")
+    assert table.split("   180.00")[1].split("\n")[0].endswith("yes")
+    assert "I_F3 = +0.000 I_m: realisable at 150.0 to 300.0, 360.0 deg of the grid" in table
 
 
 @pytest.mark.parametrize("arguments, message", [

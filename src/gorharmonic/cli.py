@@ -89,6 +89,13 @@ def parser():
     return top
 
 
+# Step of the printed harmonics table in degrees, and the plots' ranges in units of I_m
+HARMONICS_STEP = 15.0
+HARMONIC_LIMITS = (-0.2, 1.0)
+LEAST_LIMITS = (-0.1, 0.1)
+PEAK_LIMITS = (0.9, 2.0)
+
+
 def shown(value):
     """Value for printing, with rounding residue below 1e-12 shown as zero."""
     return 0.0 if abs(value) < 1e-12 else value
@@ -117,9 +124,17 @@ def print_point(options, selected):
         ("I_3 / I_m", harmonics.third),
         ("drain efficiency", selected.efficiency),
         ("Z_F1 / R_opt", selected.load),
+        ("pulse least / I_m", harmonics.least),
+        ("pulse peak / I_m", harmonics.greatest),
     ]
     for name, value in rows:
         print(f"  {name:<20} {shown(value):>12.6f}")
+    print(f"  {'realisable':<20} {mark(selected.realisable):>12}"
+          + ("" if selected.realisable else "  (the pulse leaves [0, I_m])"))
+
+
+def mark(held):
+    return "yes" if held else "no"
 
 
 def print_cross_check(tables):
@@ -170,10 +185,29 @@ def print_sweep(tables):
 
 def print_harmonics(tables):
     degrees = np.degrees(tables.beta_axis)
-    blank = int(np.count_nonzero(np.isnan(tables.harmonics[0, :, 0])))
     print()
-    print(f"Harmonics against the conduction angle with the third open: {degrees[0]:.1f} to {degrees[-1]:.1f} deg "
-          f"({degrees.size} angles), {blank} left blank where the pulse leaves [0, I_m]")
+    print(f"Harmonics against the conduction angle, {degrees[0]:.1f} to {degrees[-1]:.1f} deg "
+          f"({degrees.size} angles), in units of I_m")
+    print(f"  {'beta':>7} {'rho':>9} {'I_dc':>8} {'I_1':>8} {'I_2':>8} {'I_3':>8} {'least':>9} {'peak':>8}  "
+          "realisable")
+    open_third = tables.third_levels.index(0.0)
+    stride = max(1, round(HARMONICS_STEP / (degrees[1] - degrees[0])))
+    rows = sorted({*range(0, degrees.size, stride), degrees.size - 1})
+    for j in rows:
+        values = theory.current_harmonics(tables.beta_axis[j], 0.0)
+        least, greatest = tables.extremes[open_third, j]
+        print(f"  {degrees[j]:>7.2f} {shown(values.rho):>9.4g} {values.dc:>8.5f} {values.first:>8.5f} "
+              f"{values.second:>8.5f} {shown(values.third):>8.5f} {shown(least):>9.2e} {greatest:>8.4f}  "
+              f"{mark(tables.realisable[open_third, j])}")
+    print("  third open; realisable means the pulse stays within [0, I_m] (1e-6 slack), least and peak over the cycle")
+    for i, level in enumerate(tables.third_levels):
+        spans = theory.realisable_spans(tables.beta_axis, tables.realisable[i])
+        held = ", ".join(f"{math.degrees(first):.1f}" if first == last else
+                         f"{math.degrees(first):.1f} to {math.degrees(last):.1f}" for first, last in spans)
+        held = f"at {held} deg of the grid" if held else "at no angle of the grid"
+        print(f"  I_F3 = {level:+.3f} I_m: realisable {held}, "
+              f"{int(np.count_nonzero(~tables.realisable[i]))} angles marked, peak up to "
+              f"{np.max(tables.extremes[i, :, 1]):.4g} I_m")
 
 
 def plot(tables, folder):
@@ -201,18 +235,24 @@ def plot(tables, folder):
     axes.set_title("Voltage gain function")
     save(figure, "delta_map.png")
 
-    # Current harmonics against conduction angle
-    figure, panels = pyplot.subplots(2, 2, figsize=(8, 6), sharex=True)
-    names = ("I_dc", "I_1", "I_2", "I_3")
+    # Current harmonics and pulse extremes against conduction angle, dotted where not realisable
+    figure, panels = pyplot.subplots(3, 2, figsize=(8, 8.5), sharex=True)
     degrees = np.degrees(tables.beta_axis)
-    for order, axes in enumerate(panels.flat):
-        for level, values in zip(tables.third_levels, tables.harmonics):
-            axes.plot(degrees, values[:, order], label=f"I_F3 = {level:.3f} I_m")
-        axes.set_title(f"{names[order]} / I_m")
+    curves = [(f"{name} / I_m", tables.harmonics[:, :, order], HARMONIC_LIMITS)
+              for order, name in enumerate(("I_dc", "I_1", "I_2", "I_3"))]
+    curves += [("pulse least / I_m", tables.extremes[:, :, 0], LEAST_LIMITS),
+               ("pulse peak / I_m", tables.extremes[:, :, 1], PEAK_LIMITS)]
+    for axes, (title, values, limits) in zip(panels.flat, curves):
+        for i, level in enumerate(tables.third_levels):
+            held = tables.realisable[i]
+            line, = axes.plot(degrees, np.where(held, values[i], np.nan), label=f"I_F3 = {level:.3f} I_m")
+            axes.plot(degrees, np.where(held, np.nan, values[i]), ":", color=line.get_color())
+        axes.set_ylim(*limits)
+        axes.set_title(title)
         axes.grid(True, alpha=0.3)
-    for axes in panels[1]:
+    for axes in panels[-1]:
         axes.set_xlabel("conduction angle (deg)")
-    panels[0, 0].legend(fontsize=7)
+    panels[0, 0].legend(fontsize=7, title="dotted: not realisable", title_fontsize=7)
     save(figure, "harmonics_beta.png")
 
     # Efficiency and fundamental load over the harmonic reflections
@@ -249,7 +289,10 @@ def run_theory(options):
         folder_for(options.plot, "--plot")
     beta = theory.check_beta(math.radians(options.beta))
     selected = theory.point(beta, options.k2, options.k3, options.i3, options.vk_ratio, options.r_opt, options.z0)
-    tables = theory.sweep_tables(options.points, beta, options.k3, options.vk_ratio, options.r_opt, options.z0)
+    try:
+        tables = theory.sweep_tables(options.points, beta, options.k3, options.vk_ratio, options.r_opt, options.z0)
+    except theory.TheoryError as error:
+        tables, refusal = None, error
     compared = theory.comparison(k3=options.k3, r_opt=options.r_opt, z0=options.z0)
     rows = theory.acceptance()
 
@@ -257,6 +300,10 @@ def run_theory(options):
     print()
     print_acceptance(rows)
     print_point(options, selected)
+
+    # Show the selected point before a sweep that is out of reach stops the command
+    if tables is None:
+        raise refusal
     agreed = print_cross_check(tables)
     print_comparison(options, compared)
     print_sweep(tables)
@@ -270,7 +317,10 @@ def run_theory(options):
     passed = all(row.passed for row in rows) and agreed
     print()
     print("theory: acceptance " + ("passed" if passed else "FAILED"))
-    return 0 if passed else 1
+    if not selected.realisable:
+        print(f"theory: the selected point is not realisable, its pulse runs from {selected.harmonics.least:.6g} "
+              f"to {selected.harmonics.greatest:.6g} I_m")
+    return 0 if passed and selected.realisable else 1
 
 
 def femto(value):

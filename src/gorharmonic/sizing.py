@@ -399,10 +399,14 @@ def class_f():
 
 
 def peak_current(design, r_load):
-    """I_m of the class-F point that swings the drain from the knee to the supply's flat top."""
+    """Greatest drain current of the class-F point that swings the drain from the knee to the supply's flat top.
+
+    The device must carry the pulse's true peak, which is I_m only while the
+    pulse stays within [0, I_m].
+    """
     point = class_f()
     first = point.delta * (design["drain"]["supply"] - design["drain"]["knee"]) / r_load
-    return first / point.harmonics.first
+    return first / point.harmonics.first * point.harmonics.greatest
 
 
 def gate_peak(design):
@@ -961,8 +965,8 @@ def third_efficiency(design, load, third):
     """Drain efficiency of the theory's class-F point with the third harmonic on |Z(3f0)| and the knee."""
     point = class_f()
     ratio = 0.0 if math.isinf(abs(third)) else 0.5 * load * theory.CLASS_F_K3 / abs(third)
-    # Leave the pulse unbounded, because the efficiency is a ratio in which I_m cancels
-    harmonics = theory.current_harmonics(theory.CLASS_B_BETA, ratio, bounded=False)
+    # Take the point even where its pulse leaves [0, I_m], because the efficiency is a ratio in which I_m cancels
+    harmonics = theory.current_harmonics(theory.CLASS_B_BETA, ratio)
     return theory.drain_efficiency(point.delta, harmonics, design["drain"]["knee"] / design["drain"]["supply"])
 
 

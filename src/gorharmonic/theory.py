@@ -23,10 +23,11 @@ CROSS_CHECK_LIMIT = 1e-9
 PEAK_BLOCK = 4096
 MAX_SWEEP_POINTS = 101
 
-# The harmonics table is searched from 108 degrees, above 84.5 degrees where no rho sets I_F3
-BETA_TABLE_START = 0.6 * math.pi
+# The harmonics table starts at 90 degrees, above 84.47 degrees where no rho sets I_F3
+BETA_TABLE_START = 0.5 * math.pi
+THIRD_LEVELS = (0.0, -0.05, -0.1)
 
-# Bounds on the drain current of equation (11) in units of I_m, and on k2 and k3
+# Slack of the device bound on the drain current of equation (11), in units of I_m
 PULSE_SLACK = 1e-6
 COEFFICIENT_LIMIT = 1.0
 
@@ -285,6 +286,7 @@ def window_coefficients(beta):
 
 @dataclass
 class Harmonics:
+    """Harmonics of equation (11), with the least and greatest current of its pulse in units of I_m."""
     beta: float
     peak: float
     rho: float
@@ -292,6 +294,12 @@ class Harmonics:
     first: float
     second: float
     third: float
+    least: float
+    greatest: float
+
+    @property
+    def realisable(self):
+        return realisable(self.least, self.greatest)
 
 
 def rho_for_third(beta, third_ratio):
@@ -327,37 +335,58 @@ def pulse_extremes(beta, rho):
     return min(values), max(values)
 
 
-def check_pulse(beta, rho):
-    """Refuse a rho whose pulse leaves [0, I_m], since I_m is the peak the device is sized for."""
+def cycle_extremes(beta, rho):
+    """Least and greatest drain current over the whole cycle, zero outside the window included."""
     least, greatest = pulse_extremes(beta, rho)
-    angle = f"beta = {math.degrees(beta):.6g} degrees"
-    if greatest > 1.0 + PULSE_SLACK:
-        raise TheoryError(f"at {angle} the drain current of equation (11) with rho = {rho:.6g} peaks at "
-                          f"{greatest:.6g} I_m, above I_m")
-    if least < -PULSE_SLACK:
-        raise TheoryError(f"at {angle} the drain current of equation (11) with rho = {rho:.6g} falls to "
-                          f"{least:.6g} I_m, below zero")
+    if beta < 2.0 * math.pi:
+        least, greatest = min(least, 0.0), max(greatest, 0.0)
+    return least, greatest
 
 
-def current_harmonics(beta, third=0.0, peak=1.0, bounded=True):
+def realisable(least, greatest):
+    """True when a pulse stays within [0, I_m], the range of a device sized for I_m."""
+    least, greatest = number(least, "least current"), number(greatest, "greatest current")
+    if least > greatest:
+        raise TheoryError(f"the least current {least:g} I_m lies above the greatest {greatest:g} I_m")
+    return least >= -PULSE_SLACK and greatest <= 1.0 + PULSE_SLACK
+
+
+def current_harmonics(beta, third=0.0, peak=1.0):
     """dc, first, second and third harmonic of equation (11) for a requested I_F3.
 
-    With bounded, a pulse that leaves [0, I_m] is refused.
+    A pulse that leaves [0, I_m] is returned with its extremes and marked as
+    not realisable, never refused.
     """
     beta = check_beta(beta)
     peak = check_positive(peak, "I_m")
     third = number(third, "I_F3")
     rho = rho_for_third(beta, third / peak)
-    if bounded:
-        check_pulse(beta, rho)
     return harmonics_at_rho(beta, rho, peak)
 
 
 def harmonics_at_rho(beta, rho, peak=1.0):
+    beta = check_beta(beta)
     rho = number(rho, "rho")
     p_part, q_part = window_coefficients(beta)
     values = [peak * (p + rho * q) for p, q in zip(p_part, q_part)]
-    return Harmonics(beta, peak, rho, *values)
+    return Harmonics(beta, peak, rho, *values, *cycle_extremes(beta, rho))
+
+
+def realisable_spans(beta_axis, marks):
+    """Runs of neighbouring angles whose pulse is realisable, as (first, last) pairs in radians."""
+    beta_axis = np.asarray(beta_axis, dtype=float)
+    marks = np.asarray(marks, dtype=bool)
+    if beta_axis.ndim != 1 or beta_axis.shape != marks.shape:
+        raise TheoryError("realisable_spans needs one mark per angle")
+    spans, start = [], None
+    for index, held in enumerate(marks):
+        if held and start is None:
+            start = index
+        if start is not None and (not held or index == marks.size - 1):
+            last = index if held else index - 1
+            spans.append((float(beta_axis[start]), float(beta_axis[last])))
+            start = None
+    return spans
 
 
 # Printed closed forms, typed as extracted from the reference paper
@@ -483,6 +512,10 @@ class Point:
     efficiency: float
     load: float
 
+    @property
+    def realisable(self):
+        return self.harmonics.realisable
+
 
 def point(beta=CLASS_B_BETA, k2=CLASS_F_K2, k3=CLASS_F_K3, third=0.0, knee_ratio=0.0,
           r_opt=DEFAULT_R_OPT, z0=REFERENCE_IMPEDANCE):
@@ -514,6 +547,7 @@ class Sweep:
     efficiency: np.ndarray
     load: np.ndarray
     peak: np.ndarray
+    least: np.ndarray
 
 
 def resistive_sweep(gamma2, gamma3, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
@@ -581,10 +615,12 @@ def resistive_sweep(gamma2, gamma3, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio
         load = np.where(reachable, delta * 0.5 / first, np.nan)
     k2, delta, third = (np.where(reachable, values, np.nan) for values in (k2, delta, third))
 
-    # Keep the greatest current of each pulse, which rises above I_m as the third is drawn
-    greatest = np.vectorize(lambda value: pulse_extremes(beta, float(value))[1], otypes=[float])
-    peak = np.where(reachable, greatest(np.where(reachable, rho, 0.0)), np.nan)
-    return Sweep(beta, k3, gamma2, gamma3, k2, delta, third, efficiency, load, peak)
+    # Keep the extremes of each pulse, whose peak rises above I_m as the third is drawn
+    extremes = np.vectorize(lambda value: cycle_extremes(beta, float(value)), otypes=[float, float])
+    least, greatest = extremes(np.where(reachable, rho, 0.0))
+    peak = np.where(reachable, greatest, np.nan)
+    least = np.where(reachable, least, np.nan)
+    return Sweep(beta, k3, gamma2, gamma3, k2, delta, third, efficiency, load, peak, least)
 
 
 # Tables for the command and the plots
@@ -597,7 +633,13 @@ class Tables:
     beta_axis: np.ndarray
     third_levels: tuple
     harmonics: np.ndarray
+    extremes: np.ndarray
     sweep: Sweep
+
+    @property
+    def realisable(self):
+        """Mark of each level and angle of the harmonics table."""
+        return (self.extremes[..., 0] >= -PULSE_SLACK) & (self.extremes[..., 1] <= 1.0 + PULSE_SLACK)
 
 
 def sweep_tables(points=21, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
@@ -609,21 +651,16 @@ def sweep_tables(points=21, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
     k3_axis = np.linspace(-0.5, 0.5, 2 * points - 1)
     delta_map = gain_function(*np.meshgrid(k2_axis, k3_axis, indexing="ij"))
 
-    # Tabulate the open third, blank where the pulse leaves [0, I_m], from the first angle that holds
-    third_levels = (0.0,)
-    beta_axis = np.linspace(BETA_TABLE_START, 2 * math.pi, 4 * points)
-    harmonics = np.full((len(third_levels), beta_axis.size, 4), np.nan)
+    # Tabulate every level from 90 degrees, marking the pulses that leave [0, I_m]
+    third_levels = THIRD_LEVELS
+    beta_axis = np.linspace(BETA_TABLE_START, 2 * math.pi, 9 * (points - 1) + 1)
+    harmonics = np.empty((len(third_levels), beta_axis.size, 4))
+    extremes = np.empty((len(third_levels), beta_axis.size, 2))
     for i, level in enumerate(third_levels):
         for j, angle in enumerate(beta_axis):
-            try:
-                values = current_harmonics(angle, level)
-            except TheoryError:
-                continue
+            values = current_harmonics(angle, level)
             harmonics[i, j] = (values.dc, values.first, values.second, values.third)
-    held = np.flatnonzero(np.all(np.isfinite(harmonics[:, :, 0]), axis=0))
-    if held.size == 0:
-        raise TheoryError("the drain current leaves [0, I_m] at every angle of the harmonics table")
-    beta_axis, harmonics = beta_axis[held[0]:], harmonics[:, held[0]:]
+            extremes[i, j] = (values.least, values.greatest)
 
     # Refuse a sweep with a point out of reach
     gamma2, gamma3 = np.meshgrid(np.linspace(-1.0, 0.0, points), np.linspace(1.0, 0.0, points), indexing="ij")
@@ -636,7 +673,7 @@ def sweep_tables(points=21, beta=CLASS_B_BETA, k3=CLASS_F_K3, knee_ratio=0.0,
             f"{math.degrees(sweep.beta):g} degrees, k3 = {k3:g}, R_opt = {r_opt:g} ohm and Z_o = {z0:g} ohm, "
             f"the first at gamma2 = {gamma2[i, j]:g}, gamma3 = {gamma3[i, j]:g} (Z_F2 needs 0 <= k2 <= 1 and a "
             "positive I_F2, Z_F3 a negative k3, and the current a positive dc and fundamental)")
-    return Tables(k2_axis, k3_axis, delta_map, beta_axis, third_levels, harmonics, sweep)
+    return Tables(k2_axis, k3_axis, delta_map, beta_axis, third_levels, harmonics, extremes, sweep)
 
 
 # Acceptance values and the paper's resistive-harmonic figures
