@@ -19,9 +19,9 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory sizing netlist layout extract shield op test bench signoff crossings fixtures choose characterise clean
+.PHONY: all venvs theory sizing netlist layout extract lindcheck shield op test bench signoff crossings fixtures choose characterise spread clean
 
-all: venvs theory sizing netlist layout extract shield op
+all: venvs theory sizing netlist layout extract lindcheck shield op
 
 venvs: $(VENV)/.done $(GEN)/.done
 
@@ -51,20 +51,22 @@ $(SIZING)/classf_driver.json: designs/classf_driver.toml $(wildcard designs/clas
 	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
 SPIRALS := spiral_l1 spiral_l2 spiral_l3 spiral_lm
+# Every spiral line's lind comes from these
+SPIRAL_MODEL := src/gorharmonic/spiral.py src/gorharmonic/segments.py
 SPIRAL_GDS := $(SPIRALS:%=$(GDS)/%.gds)
 
 DRIVER := $(BUILD)/classf_driver
 
 netlist: $(CORE)/classf_core.spice $(SPIRALS:%=$(BUILD)/spirals/%.spice) $(DRIVER)/classf_driver.spice
 
-$(SPIRALS:%=$(BUILD)/spirals/%.spice) &: generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
+$(SPIRALS:%=$(BUILD)/spirals/%.spice) &: generators/spirals.py $(SPIRAL_MODEL) $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/spirals.py --record $(SIZING)/classf_driver.json --out $(BUILD)/spirals
 
 $(CORE)/classf_core.spice $(CORE)/devices.json &: generators/classf_core.py generators/kit_geometry.py $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/classf_core.py --record $(SIZING)/classf_driver.json --out $(CORE)
 
 # Whole driver from the record, with the core as a subcircuit
-$(DRIVER)/classf_driver.spice $(DRIVER)/elements.json &: generators/classf_driver.py generators/classf_core.py generators/kit_geometry.py generators/spirals.py $(SIZING)/classf_driver.json $(GEN)/.done
+$(DRIVER)/classf_driver.spice $(DRIVER)/elements.json &: generators/classf_driver.py generators/classf_core.py generators/kit_geometry.py generators/spirals.py $(SPIRAL_MODEL) $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/classf_driver.py --record $(SIZING)/classf_driver.json --out $(DRIVER)
 
 layout: $(GDS)/classf_core.gds $(SPIRAL_GDS)
@@ -75,8 +77,12 @@ $(SPIRAL_GDS) &: layout/spirals.py $(SIZING)/classf_driver.json
 # Own extraction of the spiral cells, which Magic cannot extract whole
 extract: $(SPIRALS:%=$(BUILD)/extracted/%.spice)
 
-$(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) $(SIZING)/classf_driver.json src/gorharmonic/extraction.py $(VENV)/.done
-	$(VENV)/bin/python -m gorharmonic.extraction --gds $(SPIRAL_GDS) --record $(SIZING)/classf_driver.json --out $(BUILD)/extracted
+$(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) src/gorharmonic/extraction.py $(SPIRAL_MODEL) $(VENV)/.done
+	$(VENV)/bin/python -m gorharmonic.extraction --gds $(SPIRAL_GDS) --out $(BUILD)/extracted
+
+# Drawn inductance on every spiral line; the extracted folder holds Magic's netlists too, so the cells are named
+lindcheck: netlist extract
+	$(VENV)/bin/python -m gorharmonic.lindcheck $(SPIRALS:%=$(BUILD)/spirals/%.spice) $(DRIVER)/classf_driver.spice $(SPIRALS:%=$(BUILD)/extracted/%.spice)
 
 # Ground shield under every spiral
 shield: $(SPIRAL_GDS)
@@ -102,6 +108,10 @@ choose: venvs
 # Long form of the tran bench at every locked corner, outside CI
 characterise: venvs netlist
 	$(VENV)/bin/python benches/characterise.py --jobs $(or $(JOBS),2)
+
+# Short tran with every spiral's inductance 5 % low and high at the low-C corners, outside CI
+spread: venvs netlist
+	$(VENV)/bin/python benches/spread.py --jobs $(or $(JOBS),2)
 
 # Timing of the theory sweeps and of the sizing, outside CI
 bench: $(VENV)/.done

@@ -15,7 +15,8 @@ tank in series with C3) carries f0 to the load node, and L3 with Block 1 opens
 the drain at 3f0. The L-section (CL at the load node, LM to RF_OUT) takes the
 50 ohm load up to R_load. Each spiral is an instance of the project's
 ``inductor`` subcircuit with its three terminals (the two ends and the
-shield), the geometry of the record and ``freq`` at f0. Every capacitor is a
+shield), the geometry of the record and the ``lind`` that the spiral layer
+computes from that geometry (see the spiral page). Every capacitor is a
 cap_cmim whose side is snapped to the kit's grid.
 
 Ports
@@ -34,12 +35,14 @@ VSS     ground     ground, substrate and spiral shields
 ======  =========  =======================================================
 
 The drain supply and R_load are the pair that ``make choose`` picked
-(``designs/classf_driver.choice.toml``). The estimate of the sizing ranked
-0.40 V with 150 ohm first, 0.50 V with 300 ohm second and 0.45 V with 200 ohm
-third. The short ``tran`` bench at ss_wcs_hot and at ff_wcs_cold with both
-supplies 5 % high gave -9.08 dBm, -8.88 dBm and -9.21 dBm at 560 uW, 567 uW
-and 568 uW, so 0.50 V with 300 ohm won on the transient (``make choose`` on
-the tree of the commit that added the off-state clamp).
+(``designs/classf_driver.choice.toml``). With the segment-sum inductance and
+C2 = 80 fF the estimate of the sizing ranked 0.40 V with 150 ohm first,
+0.50 V with 300 ohm second and 0.45 V with 250 ohm third. The short ``tran``
+bench at ss_wcs_hot and at ff_wcs_cold with both supplies 5 % high gave
+-9.22 dBm, -9.00 dBm and -9.27 dBm at 565 uW, 576 uW and 528 uW, so 0.50 V
+with 300 ohm won on the transient again (``make choose`` of the change that
+brought the segment sums; before it, -9.08 dBm, -8.88 dBm and -9.21 dBm with
+0.45 V and 200 ohm third).
 
 The source EMF is set by ``gorharmonic size`` from an ngspice AC run of the
 core's gate network at f0 and tt, with the main device at its width and bias,
@@ -52,21 +55,22 @@ large drive moves the device's gate capacitance.
 Elements
 --------
 
-The values below are those of the record that ``make sizing`` wrote on the
-tree of the commit that added the driver, with the choice file of that commit.
+The values below are those of the record that ``make sizing`` wrote in the
+change that brought the segment-sum inductance, with C2 = 80 fF and the
+choice file of that change. L is the spiral's DC inductance, its ``lind``.
 
 =========  =========================  ======================================
 Element    Device                     Value
 =========  =========================  ======================================
-core       classf_core                W = 55.4 um, 20 fingers, C_pad 25.7 fF
-L1         inductor, 3 turns          3.782 nH, Q 16.3 at f0
-L2         inductor, 3 turns          4.286 nH, Q 15.2
-L3         inductor, 4 turns          6.768 nH, Q 13.0
-LM         inductor                   8.527 nH, Q 11.4
-C1         cap_cmim, 11.75 um         209.0 fF
-C2         cap_cmim, 8.11 um          100.0 fF
-C3         cap_cmim, 21.695 um        709.5 fF
-CL         cap_cmim, 14.505 um        317.9 fF
+core       classf_core                W = 56.2 um, 20 fingers, C_pad 36.5 fF
+L1         inductor, 3 turns          3.814 nH, Q 15.2 at f0
+L2         inductor, 4 turns          5.270 nH, Q 13.7
+L3         inductor, 5 turns          6.771 nH, Q 12.1
+LM         inductor, 6 turns          8.744 nH, Q 10.3
+C1         cap_cmim, 11.795 um        210.6 fF
+C2         cap_cmim, 7.25 um          80.0 fF
+C3         cap_cmim, 19.94 um         599.6 fF
+CL         cap_cmim, 14.545 um        319.7 fF
 bypass     2 cap_cmim, 72.975 um      2 x 8.0 pF
 =========  =========================  ======================================
 
@@ -128,10 +132,42 @@ Results on the schematic
 ------------------------
 
 The table comes from the ``tran`` bench of ``signoff run
-signoff/classf_driver.toml`` on the tree of the commit that added the
-off-state clamp and the stabiliser's sizing. Each short run
-takes about 10 s of one core, and the 23 runs of one ``signoff run`` about
-4 CPU minutes.
+signoff/classf_driver.toml`` in the change that brought the segment-sum
+inductance (C2 = 80 fF). Each short run takes about 10 s of one core, and
+the 23 runs of one ``signoff run`` about 4 CPU minutes.
+
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
+               (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+tt             -7.17    518     60.7   -48.1  -67.8  0.932  104.7  2.63   0.385
+tt_cold        -6.38    541     62.3   -50.3  -66.0  0.963  104.0  3.45   0.385
+tt_hot         -8.04    491     57.2   -46.3  -67.6  0.898  104.9  1.75   0.386
+tt_wcs_hot     -8.92    506     52.9   -42.4  -60.6  0.869  105.8  0.84   0.386
+tt_bcs_cold    -6.16    568     56.0   -39.2  -54.1  0.980  101.5  3.77   0.385
+ss_wcs_hot     -9.00    499     52.6   -42.2  -59.6  0.869  104.9  0.79   0.388
+ss_wcs_cold    -6.74    541     63.8   -46.5  -68.5  0.948  105.5  3.02   0.385
+ff_bcs_cold    -5.96    587     56.8   -39.6  -54.3  0.982  102.2  3.95   0.383
+ff_bcs_hot     -7.24    521     55.2   -41.1  -58.5  0.918  103.0  2.63   0.385
+ss_bcs_hot     -8.93    496     52.3   -36.1  -56.1  0.865  95.0   1.29   0.388
+ff_wcs_cold    -5.60    522     70.5   -48.7  -68.8  0.986  118.3  3.67   0.379
+sf             -7.18    516     60.7   -48.0  -67.6  0.933  104.3  2.63   0.386
+fs             -7.06    527     61.2   -48.3  -68.3  0.933  105.3  2.72   0.385
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+
+Over 10 mismatch samples at tt the output power runs from -7.29 dBm to
+-6.85 dBm and the DC power from 510 uW to 543 uW. Every binding row of the
+specification is met on the schematic. The worst margins are the output power
+at ss_wcs_hot (3.0 dB over -12 dBm), the drain efficiency at ss_bcs_hot
+(7.3 points over 45 %) and the DC power at ff_bcs_cold (163 uW under
+750 uW). The gain row, a stretch row, reads 0.8 dB to 4.0 dB against 10 dB,
+because the gate shunt stabiliser takes most of the input power.
+
+Before the segment sums, with the current-sheet inductance and C2 = 100 fF,
+the same bench gave the table below (``signoff run`` on the tree of the commit
+that added the off-state clamp and the stabiliser's sizing). The new network
+costs 0.25 dB of output power at ss_wcs_hot and 0.3 points of drain
+efficiency at ss_bcs_hot, and gains 2.5 dB of H2 there.
 
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
@@ -152,13 +188,60 @@ sf             -7.03    509     60.9   -45.8  -67.1  0.927  103.8  2.81   0.386
 fs             -6.90    520     61.4   -46.1  -67.9  0.926  104.6  2.90   0.385
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 
-Over 10 mismatch samples at tt the output power runs from -7.13 dBm to
--6.69 dBm and the DC power from 503 uW to 536 uW. Every binding row of the
-specification is met on the schematic. The worst margins are the output power
-at ss_wcs_hot (3.3 dB over -12 dBm), the drain efficiency at ss_bcs_hot
-(7.6 points over 45 %) and the DC power at ff_bcs_cold (167 uW under
-750 uW). The gain row, a stretch row, reads 1.1 dB to 4.0 dB against 10 dB,
-because the gate shunt stabiliser takes most of the input power.
+Over 10 mismatch samples at tt that design gave -7.13 dBm to -6.69 dBm and
+503 uW to 536 uW.
+
+The spirals' inductance and its spread
+--------------------------------------
+
+The spiral layer now computes each spiral's inductance by Greenhouse's
+segment sums over its drawn turns, underpass and leads (see the spiral page),
+where it used Mohan's current-sheet expression, which read the measured
+octagon 9 % high. The sizing then draws other spirals for the same network,
+and its 2f0 bound covers every spiral's inductance 5 % low and high.
+
+=====  ==========================================  ==========================================
+Coil   Current sheet, C2 = 100 fF (before)          Segment sums, C2 = 80 fF (now)
+=====  ==========================================  ==========================================
+L1     w 13.5, d 201.35, 3 turns, 3.782 nH, Q 16.3  w 13.0, d 211.74, 3 turns, 3.814 nH, Q 15.2
+L2     w 11.5, d 220.41, 3 turns, 4.286 nH, Q 15.2  w 9.5, d 168.98, 4 turns, 5.270 nH, Q 13.7
+L3     w 7.5, d 197.22, 4 turns, 6.768 nH, Q 13.0   w 7.0, d 141.00, 5 turns, 6.771 nH, Q 12.1
+LM     w 5.5, d 119.42, 6 turns, 8.527 nH, Q 11.4   w 5.0, d 127.05, 6 turns, 8.744 nH, Q 10.3
+=====  ==========================================  ==========================================
+
+w and d in um, L the inductance that each model gives the drawn spiral (the
+current sheet before, the segment sums' DC inductance now), Q at f0 and
+27 C; the spirals take 0.289 mm2 before and 0.251 mm2 now (``gorharmonic
+size`` on the old tree with its choice file, and ``make`` of this change).
+The segment sums read the old spirals 4.2 % (LM) to 5.5 % (L2) below the
+current sheet, so the old network was built of spirals about 5 % below the
+inductance it was tuned for; the new spirals are drawn larger for the same
+inductance, and Q falls by 0.9 to 1.5 (L2 also grows, because C2 fell).
+
+``make spread`` (``benches/spread.py``, outside CI) copies the driver's
+netlist with every spiral's ``lind`` scaled and runs the short ``tran`` at the
+four low-C corners. With C2 = 100 fF the bound held (least ratio 3.10, at
+C x 0.9 with every L x 0.95), but H2 missed the -25 dBc row with every
+spiral 5 % low. C2 was then tried at 90 fF and 80 fF with the record's pair,
+and 0.45 V with 250 ohm at C2 = 100 fF, each by the same bench; C2 = 80 fF
+holds with 4 dB to spare, and the output power moves by less than 0.1 dB:
+
+=============  ==========  ==========  ==========  ==========  ==========
+H2 (dBc)       C2 100 fF   C2 90 fF    C2 80 fF    C2 80 fF    C2 80 fF
+               L x 0.95    L x 0.95    L x 0.95    L x 1       L x 1.05
+=============  ==========  ==========  ==========  ==========  ==========
+tt_bcs_cold    -24.0       -25.7       -29.0       -39.2       -50.8
+ss_bcs_hot     -26.7       -27.6       -29.6       -36.1       -42.0
+ff_bcs_cold    -24.4       -26.1       -29.4       -39.6       -51.1
+ff_bcs_hot     -27.9       -29.3       -32.0       -41.1       -50.1
+=============  ==========  ==========  ==========  ==========  ==========
+
+0.45 V with 250 ohm at C2 = 100 fF gave -24.8 dBc at tt_bcs_cold with every
+L 5 % low, so a lower R_load alone does not hold the row. With C2 = 80 fF and
+every L 5 % low the drain efficiency falls to 48.6 % at ss_bcs_hot (52.3 %
+as modelled) and the output power to -9.06 dBm there; with every L 5 % high
+the rows improve. The bench's runs are ``build/spread/table.txt`` of
+``make spread`` in this change.
 
 The network at the plane
 ------------------------
@@ -172,23 +255,25 @@ dv/dt, so it reads V_n / I_gen,n and draws the drain voltage and the
 generator current over the last cycle (``drain.png`` in its run folder). At
 tt the two agree within 4 % and 1 degree (``tests/test_driver.py``). The table
 comes from the ``net`` and ``drain`` benches of ``signoff run
-signoff/classf_driver.toml`` on the tree of the commit that added them.
+signoff/classf_driver.toml`` in the change that brought the segment-sum
+inductance (C2 = 80 fF).
 
 =====================  =================  =================  ==============
 At tt                  net                drain              Row
 =====================  =================  =================  ==============
-Z(f0)                  240.1 ohm, 8.9 d   240.2 ohm, 8.8 d   phase < 10 d
-Z(2f0)                 5.37 ohm           5.37 ohm           < 0.05 R_load
-Z(3f0)                 459 ohm, 63.2 d    476 ohm, 62.3 d    phase < 30 d
+Z(f0)                  236.0 ohm, 8.8 d   236.1 ohm, 8.7 d   phase < 10 d
+Z(2f0)                 5.73 ohm           5.74 ohm           < 0.05 R_load
+Z(3f0)                 456 ohm, 62.0 d    472 ohm, 61.1 d    phase < 30 d
 =====================  =================  =================  ==============
 
 The rows hold at tt only, with the reason written beside them in
 ``signoff/classf_driver.toml``. The 3f0 phase row misses on the schematic,
 because the sizing budgets 40 fF of drain wiring for the layout and the
-schematic has none. With that 40 fF added to a copy of the bench, the plane
-reads 243.0 ohm at 0.45 degrees, 5.37 ohm and 1010 ohm at 6.1 degrees, as the
-sizing does. The miss stands in ``signoff/pending`` until the extracted
-driver carries the wiring.
+schematic has none. The sizing's own AC run, with that 40 fF in place, reads
+238.9 ohm at 0.50 degrees, 5.70 ohm and 969 ohm at 5.6 degrees (before the
+segment sums, a copy of the bench with the 40 fF added read 1010 ohm at
+6.1 degrees, as the sizing then did). The miss stands in ``signoff/pending``
+until the extracted driver carries the wiring.
 
 Stability
 ---------
@@ -200,19 +285,22 @@ VDD 5 % low and high, both fed through 1 nH and 0.5 ohm, at every locked
 corner and sample. It prints the least mu, K and abs(Delta) at the point
 where mu dips least inside the sweep, the least K, and the greatest
 abs(Delta). On the schematic (``signoff sim signoff/classf_driver.toml
-stability``) the least mu is 1.00022 at tt_bcs_cold, at 0.1 GHz where both
-ports reflect nearly fully, the least in-band dip is 1.037 at 3.83 GHz
-(tt_bcs_cold and ff_bcs_cold), K there is at least 1.88, the least K anywhere
-is 1.10 (ff_bcs_cold, 2.15 GHz) and abs(Delta) stays at or below 0.9955. Each
-run takes about 1 s.
+stability``, and the same bench in ``signoff run`` of the change that
+brought the segment-sum inductance) the least mu is 1.00019 at tt_bcs_cold
+and ff_bcs_cold, at 0.1 GHz where both ports reflect nearly fully, the least
+in-band dip is 1.045 at 3.68 GHz (tt_bcs_cold and ff_bcs_cold), K where mu
+dips is at least 1.80 (ff_wcs_cold, 3.40 GHz), the least K anywhere is 1.12
+(ff_bcs_cold, 2.15 GHz) and abs(Delta) stays at or below 0.9956. Each run
+takes about 1 s.
 
 ``make choose`` sizes the gate shunt for the chosen pair's width. It tries
 shunt resistances from 0.8 kohm to 3.3 kohm with C_shunt at 0.25 pF, runs the
 ``stability`` bench at every locked corner for each, and keeps the largest
 that holds mu of at least 1, K of at least 1.05 where mu dips least and
 abs(Delta) of at most 1, because a larger shunt takes less of the input power.
-On the default design 1.2 kohm holds (K 1.88 at the dip, ff_wcs_cold) and
-1.5 kohm fails (mu 0.970 at ff_bcs_cold, 2.15 GHz). The choice file holds the
+On the default design 1.2 kohm holds (K 1.80 at the dip, ff_wcs_cold) and
+1.5 kohm fails (mu 0.985 at ff_bcs_cold, 2.12 GHz), in ``make choose`` of the
+change that brought the segment-sum inductance. The choice file holds the
 shunt and every value tried, ``gorharmonic size`` writes the shunt into the
 record with its worst mu and K and where they occur, and sets the source EMF
 with it in place.
@@ -232,7 +320,7 @@ Planted faults
 =====================  ==============================  ==========================
 Fault                  Entry                           Outcome on the schematic
 =====================  ==============================  ==========================
-``c2_shift``           H3 row                          listed miss: -50.9 dBc at
+``c2_shift``           H3 row                          listed miss: -52.4 dBc at
                                                        tt_bcs_cold against -15
 ``c2_shift``           3f0 phase row at tt             listed miss: the row
                                                        misses without the fault
@@ -244,7 +332,10 @@ Fault                  Entry                           Outcome on the schematic
 ``c2_shift`` raises C2 by 30 % where the driver's generator turns the
 record's C2 into the MIM's side, so L2 and C3 keep their values. The tank
 still blocks most of 3f0 and the L-section filters the rest, so H3 moves only
-from -52.6 dBc to -50.9 dBc. ``l1_missized`` solves Block 1's series
+from -54.1 dBc to -52.4 dBc at tt_bcs_cold and from -67.8 dBc to -54.6 dBc at
+tt, and the 3f0 phase at tt from 62.0 to 42.4 degrees (the short ``tran`` and
+the ``net`` bench on a copy with the patch, on the record of the change that
+brought the segment-sum inductance). ``l1_missized`` solves Block 1's series
 resonance at 3f0 in the network layer. The sizing then finds no L3 that opens
 the drain at 3f0 and refuses the record, so the netlist that the H2 row would
 judge is never written.
@@ -254,13 +345,16 @@ The sizing's estimate against the transient
 
 The estimate that ranks the pairs was compared with the ``tran`` bench at both
 ends of the candidate list, at the corners where each part of it is used
-(``tests/test_driver.py``). At 0.35 V with 150 ohm the output estimate is
-1.63 dB high at ss_wcs_hot and the DC estimate 21.2 % high at ff_wcs_cold with
-the supplies 5 % high. At 0.60 V with 500 ohm they are 1.42 dB and 22.3 %
-high. The plan asks for 1.5 dB and 10 %, so both ends miss on the DC power and
-the first also on the output, and both stand in ``signoff/pending``. The DC estimate is pessimistic here, so the cap that it
+(``tests/test_driver.py``, on the default design with the segment-sum
+inductance and C2 = 80 fF). At 0.35 V with 150 ohm the output estimate is
+1.67 dB high at ss_wcs_hot and the DC estimate 21.7 % high at ff_wcs_cold with
+the supplies 5 % high. The last pair that stands is now 0.60 V with 400 ohm,
+because every 500 ohm pair misses the sized network's 3f0 open; there they are
+0.32 dB and 22.8 % high. The plan asks for 1.5 dB and 10 %, so both ends miss
+on the DC power and the first also on the output, and both stand in
+``signoff/pending``. The DC estimate is pessimistic here, so the cap that it
 sets holds the width below what the 710 uW budget would allow. The chosen
-pair's transient DC power peaks at 583 uW (ff_bcs_cold), 167 uW under the
+pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
 750 uW row.
 
 Open items

@@ -17,7 +17,12 @@ measurement, findings 28 and 33 from a reading of the sizing tool against its
 own output, and findings 29 to 32 from one review of the plan changes that
 followed, with a third feasibility run of the whole driver in hand. Finding 34
 comes from a probe of the shield check with a case it should fail, and
-finding 35 from running the tool as a new user would.
+finding 35 from running the tool as a new user would. Finding 40 comes from
+sensitivity runs of the schematic driver with every spiral's inductance
+scaled, and findings 41 to 45 from one review of the inductance change that
+followed. Findings 36 to 39 and 44 concern the layout, the back-annotation
+and the coupling between spirals; their rows come with those parts, and until
+then they stand in ``signoff/pending`` with the layout's rows.
 
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose covering part is not built yet says so,
@@ -520,13 +525,17 @@ and the part stands in ``signoff/pending`` under the key given.
        written by the generator or the extraction, so at ``--f0 5.8e9`` every
        downstream netlist was 35 % optimistic in Q.
      - medium
-     - ``freq`` has no default and is written from the record into every
-       netlist.
-     - ``tests/test_spiral.py`` (a deck without ``freq`` stops),
-       ``tests/test_sizing.py`` ``test_spirals_take_f0_at_another_band``
-       (every spiral cell written with freq = 5.8e9) and
-       ``tests/test_spiral_cells.py`` (the schematic and the extracted
-       netlists carry the record's f0).
+     - ``freq`` had no default and was written from the record into every
+       netlist. Since finding 45 the subcircuit takes no ``freq`` at all: its
+       series inductor is the DC inductance ``lind`` less the skin ladder's
+       DC inductance, and the ladder follows frequency by itself, so no
+       netlist can carry a frequency from another band.
+     - ``tests/test_spiral.py`` ``test_subcircuit_needs_lind`` (a deck
+       without ``lind`` stops) and ``test_subcircuit_agrees_with_python``
+       (the subcircuit against the Python model at 0.1 GHz, f0, 2f0 and
+       3f0), ``tests/test_sizing.py``
+       ``test_spirals_take_f0_at_another_band`` (at 5.8 GHz every spiral
+       cell carries the ``lind`` of its own drawn geometry).
    * - 34
      - The shield check passed a solid, unslotted Metal1 plate under a spiral,
        because a ring was the only loop it looked for.
@@ -547,3 +556,73 @@ and the part stands in ``signoff/pending`` under the key given.
        staged file gone after every kind of failure, exit statuses 0 to 3),
        with the theory guards and the input ranges in ``tests/test_theory.py``
        and ``tests/test_sizing.py``.
+   * - 40
+     - Mohan's current-sheet expression gave 1.811 nH for the measured
+       octagon against 1.658 nH to 1.661 nH (+9.2 %), and every spiral was
+       sized on it. With every spiral's inductance 5 % lower, H2 of the
+       schematic driver reached -23.4 dBc at ff_bcs_cold and -23.1 dBc at
+       tt_bcs_cold against the -25 dBc row.
+     - high
+     - The spiral layer computes each spiral's DC inductance by Greenhouse's
+       segment sums over its drawn centre lines, underpass and leads, and
+       passes it to the subcircuit as ``lind`` with no default; the sizing's
+       MIM-corner scoring and its 2f0 bound cover every spiral's inductance
+       5 % low and high (nine corners of C x 0.9, 1, 1.1 and L x 0.95, 1,
+       1.05), and a network that fails there is refused with the reason.
+       The bound held at 3.10 with C2 = 100 fF, yet H2 reached -24.0 dBc at
+       tt_bcs_cold with every spiral 5 % low, so C2 moved to 80 fF by the
+       transient (-29.0 dBc there, least ratio 4.77).
+     - ``tests/test_segments.py`` (a circular loop, Maxwell's coaxial loops,
+       the dipole limit, the sign and its flip when mirrored, both orders,
+       Grover's straight bar, garbled geometry) and
+       ``test_octagon_inductance_within_five_percent``;
+       ``tests/test_spiral.py`` ``test_octagon_against_the_measurement``
+       (1.697 nH at 2.455 GHz, +2.2 % to +2.3 %);
+       ``tests/test_network.py`` ``test_c2_150_breaks_the_bound_at_the_low_corner``;
+       H2 at the four low-C corners with every spiral 5 % low and high by
+       ``make spread`` (``benches/spread.py``, its scaling in
+       ``tests/test_spread.py``), with its figures in the user guide's
+       driver page.
+   * - 41
+     - ``signoff``'s LVS reduces the inductor to w, s, d, nr_r and m and
+       drops every other parameter, so a netlist that copied the inductance
+       from the record would simulate a spiral other than the one drawn, and
+       LVS would pass it.
+     - high
+     - Every writer of a netlist (the generators, the spirals' own
+       extraction, the AC bench's coil lines) computes ``lind`` from the w,
+       s, d and nr_r on its own line through one function,
+       ``spiral.line_inductance``; ``make lindcheck``
+       (``python -m gorharmonic.lindcheck``) re-derives it for every inductor
+       line of every written netlist and fails over 0.1 %.
+     - ``tests/test_lindcheck.py`` (a line 1 % off, lines just inside and
+       just past 0.1 % on both sides, a line without ``lind``, garbled and
+       missing files, which must fail); ``make lindcheck`` in ``make all``
+       (12 inductor lines in 9 files).
+   * - 42
+     - A parameter named ``l`` on the spiral instance is kept by LVS as a
+       device size and fails every spiral cell.
+     - medium
+     - The parameter is named ``lind``.
+     - LVS of the four spiral cells in ``signoff run``.
+   * - 43
+     - Segment sums inside the synthesis's bisection on d made one sizing
+       candidate take 159 s against 31 s.
+     - high
+     - The bisection ranks geometries on the current-sheet expression; only
+       the four leading ones are refined to the segment-sum inductance by a
+       secant step on d to 0.1 % of the target, and the sums are cached per
+       snapped geometry.
+     - ``benchmarks/sizing_candidates.py`` (1.87 s per candidate on one
+       core, 42 candidates, against the 2 s goal, median of two runs);
+       ``tests/test_spiral.py`` ``test_synthesis_against_a_brute_force_search``
+       and ``test_refined_geometry_meets_the_target``.
+   * - 45
+     - An inductance passed at ``freq`` and held there reads 0.85 % to 1.23 %
+       high at 2.44 GHz, and more at 5.8 GHz.
+     - low
+     - ``lind`` is the DC inductance, and the series inductor is ``lind``
+       less the ladder's DC inductance; ``freq`` is gone from the
+       subcircuit.
+     - ``tests/test_spiral.py`` ``test_series_inductance_at_dc_is_the_segment_sum``
+       and ``test_subcircuit_agrees_with_python`` (0.1 GHz, f0, 2f0, 3f0).

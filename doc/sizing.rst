@@ -172,8 +172,23 @@ sit at equal and opposite phases.
 At the low corner Block 1 is no longer an exact short at 2f0, and Block 2 with
 the L-section comes near a series resonance. The tool therefore requires the
 2f0 impedance of the path through Block 2 and the L-section to the load to be
-at least three times that of Block 1 at every MIM corner. It checks every
-candidate pair with your C2, and a pair under the bound loses. When every
+at least three times that of Block 1 at every MIM corner. A lower inductance
+of the spirals moves the same path toward the same resonance, and the spiral
+model's inductance is only held to 5 % of one measured inductor (see the
+spiral page), so the bound also covers every spiral's inductance 5 % low and
+5 % high: nine corners of C x 0.9, 1 and 1.1 against L x 0.95, 1 and 1.05.
+At an L corner the series inductor of each spiral moves by its share
+(the ladder keeps its values), and the record's ``mim_corners`` carry the
+``inductance_scale`` of each entry. It checks every candidate pair with your
+C2, and a pair under the bound loses, with the corner that set the least
+ratio named in its reason. With C2 = 100 fF the bound refused every pair at
+400 ohm and 500 ohm (least ratio 2.42 and 2.02 at C x 0.9 with every
+spiral's L x 0.95) and left 3.10 at 300 ohm, yet the short ``tran`` at
+tt_bcs_cold with every spiral's L 5 % low still gave -24.0 dBc of H2
+(``make spread``; see the driver page). The default design therefore takes
+C2 = 80 fF, where the least ratio runs from 6.84 at 100 ohm to 4.77 at 300 ohm
+and 3.15 at 500 ohm (``gorharmonic size --estimate`` in ``make choose`` of
+this change). When every
 pair loses on the bound, the tool refuses to write a record and names the
 largest C2 on a 1 fF grid below yours that would meet it. It walks down in 5 fF steps and refines
 the last one, because with the spirals in the loop the ratio does not fall
@@ -182,8 +197,11 @@ only candidates (``tests/test_sizing.py::test_refusal_names_the_largest_c2``)::
 
    $ gorharmonic size --design narrow.toml --c2 160e-15
    gorharmonic size: refused: no R_load candidate keeps the 2f0 path at 3 times
-   Block 1 over the MIM corners with C2 = 160.0 fF; the largest C2 that meets
-   it is 155 fF
+   Block 1 over the MIM corners and every spiral's inductance 5 % low and high
+   with C2 = 160.0 fF; the largest C2 that meets it is 146 fF
+
+Here the least ratios, 2.36 at 550 ohm and 2.15 at 600 ohm, both fall at
+C x 1.1 with every spiral's L x 1.05.
 
 Choosing the drain supply and R_load
 ------------------------------------
@@ -234,18 +252,28 @@ tries, and C_dev is read at every corner with its Im(Y22) check, so the record
 holds no figure of the shortcut. A test shows the shortcut's blind spot, a
 corner that turns weaker at a wider width.
 
-The default design's 42 pairs take 68.4 s end to end with ``--jobs 1``
-(1.63 s a pair, against a goal of 2 s) and 50.8 s with ``--jobs 4``, the
+The default design's 42 pairs take 78.5 s end to end with ``--jobs 1``
+(1.87 s a pair, against a goal of 2 s) and 70.6 s with ``--jobs 4``, the
 median of two runs each of ``benchmarks/sizing_candidates.py --jobs 1 4
 --runs 2`` (``make bench`` runs three) on an 8-core machine, with at most
-103 MiB resident. The network solves run in Python, one pair after another,
-and more jobs share only the ngspice runs, so four jobs save a quarter.
+104 MiB resident, in the change that brought the segment-sum inductance
+(68.4 s and 1.63 s a pair before it, on the current sheet alone). The network
+solves run in Python, one pair after another, and more jobs share only the
+ngspice runs, so four jobs save little.
+
+The segment sums cost most of the difference. Each synthesis places every
+(turns, width) geometry on the current-sheet expression by bisection on d,
+which is cheap, and then moves only the four leading ones by Q onto the
+segment-sum inductance, by secant steps on d to 0.1 % of the target, with
+the sums cached per snapped geometry. Putting the sums inside the bisection
+instead made one pair take 159 s. A test holds the refined choice against a
+brute-force synthesis on the segment sums over a reduced grid.
 
 ``gorharmonic size`` prints the candidate table after the acceptance rows,
 and the chosen pair with the reason it won last. ``--supply`` and ``--r-load``
 make the value given the only candidate. It is never replaced, and a value
 that fails a bound is refused with the reason, as with ``--r-load 100``,
-where the 2f0 short of the sized network reaches 0.053 R_load.
+where the 2f0 short of the sized network reaches 0.057 R_load.
 
 Running the tool
 ----------------
@@ -337,8 +365,9 @@ The design file
      - Default
      - Meaning
    * - ``f0``, ``c2``
-     - 2.44 GHz, 100 fF
-     - fundamental and tank capacitor
+     - 2.44 GHz, 80 fF
+     - fundamental and tank capacitor (100 fF until the 2f0 bound covered
+       the spirals' inductance spread)
    * - ``section``
      - lowpass
      - L-section form
@@ -401,8 +430,14 @@ designs/classf_driver.toml --jobs 2`` and prints them into
 the pair, before the choice file existed. ``gorharmonic size --design
 designs/classf_driver.toml --estimate`` prints them today. Since then ``make
 choose`` has picked 0.50 V with 300 ohm on the transient, which ``make
-sizing`` now sizes (see the driver's page). The candidate table, in the tool's
-own printout, is:
+sizing`` now sizes (see the driver's page), and the spiral model and C2
+have changed (the current sheet and 100 fF then, the segment sums and 80 fF
+now), so today's printout differs: every 100 ohm pair loses on the 2f0 short
+(0.057 R_load), every 500 ohm pair on the sized network's 3f0 open
+(1.94 R_load), and 0.40 V with 150 ohm (-7.32 dBm), 0.50 V with 300 ohm
+(-7.35 dBm) and 0.45 V with 250 ohm (-7.65 dBm) lead (``make choose`` of the
+change that brought the segment sums). The candidate table of that first
+run, in the tool's own printout, was:
 
 .. code-block:: text
 

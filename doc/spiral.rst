@@ -8,13 +8,13 @@ project models it with its own lumped subcircuit,
 ``src/gorharmonic/models/inductor.spice``::
 
    .subckt inductor p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1
-   + freq=inductor_freq_not_given rsh2=rsh_tm2 rsh1=rsh_tm1 ends=1
+   + lind=inductor_lind_not_given rsh2=rsh_tm2 rsh1=rsh_tm1 ends=1
 
 ``p`` and ``m`` are the PCell's two ends and ``sub`` is the shield. ``w``,
 ``s``, ``d`` and ``nr_r`` are the PCell's parameters in metres, where ``d`` is
-the inner diameter. ``freq`` is the frequency at which the inductance between
-the ends equals the current-sheet value, and you must give it on every
-instance. The sheet resistances default to the corner parameters ``rsh_tm2``
+the inner diameter. ``lind`` is the DC inductance of the drawn spiral in
+henries, and you must give it on every instance (see "The inductance on
+every netlist line"). The sheet resistances default to the corner parameters ``rsh_tm2``
 and ``rsh_tm1``, which every locked corner sets, so a deck without them
 stops. ``ends=0`` drops the capacitance from each end to the shield, for an
 extracted netlist that carries it already. Every bench and ``signoff``
@@ -39,8 +39,8 @@ shield.
    * - Element
      - Value
    * - L
-     - current-sheet inductance of an octagon, less the ladder's own
-       inductance at ``freq``
+     - ``lind``, the DC inductance of the drawn path by segment sums, less
+       the ladder's own DC inductance
    * - R
      - DC resistance of each layer, its sheet resistance times its length
        over w, in series with an R-L ladder per layer for the skin loss
@@ -67,18 +67,106 @@ perimeter of every turn, 8 tan(pi/8)(d_k + w) for the turn of inner diameter
 d_k, plus both leads when there is one turn. With two or more turns the leads
 run on TopMetal1, as the PCell draws them, and each crossing between turns
 adds a TopMetal1 bridge. TopMetal1 passes under a turn 3 (nr_r - 1) times.
+These lengths set the resistance and the capacitances.
+
+For the inductance the model follows the PCell's drawn current path as
+centre lines (``spiral.centre_lines``). The lead of LA runs on TopMetal1 (on
+TopMetal2 for one turn) from the pin up to the innermost turn. Each turn is
+a regular octagon of apothem (d_k + w)/2, drawn as two halves that end
+``via_offset`` from the axis at the top and, from the second turn out, at the
+bottom. The halves are joined across the top or the bottom by a TopMetal2
+crossing, with the TopMetal1 crossing of the other path 5.3 um under it (the
+oxide and layer thicknesses of the kit's process description). The outermost
+turn closes on a TopMetal2 bar, and the path comes back along the other
+halves to LB. Vias are left out. ``tests/test_segments.py`` checks the path
+against the built spiral cells: its TopMetal2 length times w lies within
+0.8 % of the drawn TopMetal2 area of every cell, and its TopMetal1 length
+times w, plus one w by w landing at each end of a TopMetal1 crossing and
+half a landing at each lead, within 1.5 % of the drawn TopMetal1 area.
 
 Inductance
 ~~~~~~~~~~
 
-The inductance is the current-sheet expression of "Simple Accurate
-Expressions for Planar Spiral Inductances" (S. S. Mohan et al., IEEE Journal
-of Solid-State Circuits, 1999) with its octagonal coefficients c1 = 1.07,
-c2 = 2.29, c3 = 0 and c4 = 0.19:
+The inductance is the partial inductance of the drawn path by the method of
+"Design of Planar Rectangular Microelectronic Inductors" (H. M. Greenhouse,
+IEEE Transactions on Parts, Hybrids, and Packaging, 1974): the path is cut
+into straight segments, and L is the sum of every segment's self
+inductance and of the mutual inductance of every pair of segments, both
+ways, with the sign of the angle between their currents.
+``gorharmonic.segments`` computes the sums, and ``spiral.drawn_inductance``
+applies them to a geometry, caching each snapped geometry.
+
+* The self term of a segment of length l is the double integral of Neumann's
+  formula over the segment at the geometric mean distance g of its
+  rectangular cross section, g = 0.2235 (w + t) ("Inductance
+  Calculations", F. W. Grover, 1946):
+  L = (mu0 / 2 pi)(l asinh(l / g) - sqrt(l^2 + g^2) + g).
+* Two parallel segments take Grover's closed form for parallel filaments.
+  Where they lie side by side in one plane with the same width, their
+  distance is the geometric mean distance of two thin strips, which is
+  6 % below the centre distance for neighbouring turns of w = 12 um and
+  s = 3 um.
+* Two segments at an angle take Neumann's integral, closed along one segment
+  and by Gauss-Legendre quadrature along the other.
+* Two segments that meet at a corner belong to one strip, so their kernel
+  is softened by the strips' geometric mean distance, 1 / sqrt(r^2 + g^2),
+  as the self term is. A straight strip cut into two then sums exactly to
+  the self term of the whole.
+
+The current-sheet expression of "Simple Accurate Expressions for Planar
+Spiral Inductances" (S. S. Mohan et al., IEEE Journal of Solid-State
+Circuits, 1999) with its octagonal coefficients c1 = 1.07, c2 = 2.29, c3 = 0
+and c4 = 0.19 is kept as a comparison (``spiral.sheet_inductance``):
 
    L = mu0 n^2 d_avg c1 / 2 (ln(c2 / rho) + c3 rho + c4 rho^2)
 
-with d_avg = (d_out + d_in)/2 and rho = (d_out - d_in)/(d_out + d_in).
+with d_avg = (d_out + d_in)/2 and rho = (d_out - d_in)/(d_out + d_in). It
+reads 4.6 % to 6.4 % above the segment sums for the spirals that the
+synthesis chooses, and 9.0 % above the measured octagon (see "Comparison with
+a measured inductor"), where the segment sums read 2.3 % above it.
+
+``tests/test_segments.py`` holds the segment sums against closed forms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Closed form
+     - Segment sums
+   * - circular loop of R = 100 um, round wire of 1 um radius, as a 64-,
+       128- and 256-gon
+     - mu0 R (ln(8 R / a) - 7/4) = 620.102 pH
+     - 619.620, 620.348 and 621.614 pH (-0.08 %, +0.04 %, +0.24 %)
+   * - coaxial loops of 100 and 80 um, 10 um apart
+     - Maxwell, 168.855 pH
+     - 168.817 pH (-0.02 %)
+   * - coaxial loops of 100 and 100 um, 50 um apart
+     - Maxwell, 111.261 pH
+     - 111.218 pH (-0.04 %)
+   * - coplanar loops of 50 um, 1000 um and 3000 um apart
+     - dipole limit -mu0 A1 A2 / (4 pi r^3)
+     - +0.57 % and +0.06 %, the difference falling with (R / r)^2
+   * - straight strip, 2 mm by 10 um by 3 um
+     - Grover's bar formula, 2492.22 pH
+     - 2491.56 pH (-0.03 %)
+
+The same tests hold the mutual inductance of far segment pairs against a
+double quadrature of Neumann's integral within 1e-6, the strips' mean
+distance against a quadrature within 1e-9, and the sign of two coplanar
+loops side by side (negative) and its flip when one loop is reversed or
+mirrored.
+
+Coupling between spirals
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``spiral.coupling(first, second, offset, mirror_x, turn)`` gives the mutual
+inductance M of two drawn spirals and k = M / sqrt(L1 L2) over their DC
+inductances. The second spiral is mirrored in x, turned about its own
+origin (the middle between its pins) and moved by ``offset`` in the first
+one's frame. The same segment sums give M, so self and mutual inductance
+come from one code. Two spirals of 3 turns (w = 10 um, d = 160 um) placed
+300 um apart side by side couple at k = -0.018, and +0.018 with the second
+one mirrored.
 
 Series resistance
 ~~~~~~~~~~~~~~~~~
@@ -141,15 +229,12 @@ worst error of the hand geometry's ladder (below) to its expression was
 +0.280 % (``tests/test_spiral.py::test_model_ladder_follows_the_expression``).
 
 Each pair also carries an inductance, k R_dc / (2 pi f_k), of which
-1 / (1 + (f/f_k)^2) appears in series at f. The series inductor is the
-current-sheet L less this ladder inductance at ``freq``, so the inductance
-between the ends equals the current-sheet value at ``freq`` and differs from
-it elsewhere (see "Limits of the model"). ``freq`` has no default because the
-right value depends on the use. An instance that took a default would
-silently hold its inductance at a frequency that the bench does not run at,
-so a deck that leaves ``freq`` out stops on the undefined parameter
-``inductor_freq_not_given``
-(``tests/test_spiral.py::test_subcircuit_needs_freq``).
+1 / (1 + (f/f_k)^2) appears in series at f. The series inductor is ``lind``
+less the whole of this ladder inductance, so the inductance between the ends
+equals ``lind`` at DC and falls a little as the skin depth falls (see
+"Limits of the model"). A deck that leaves ``lind`` out stops on the
+undefined parameter ``inductor_lind_not_given``
+(``tests/test_spiral.py::test_subcircuit_needs_lind``).
 
 The R and L of every pair carry the layer's temperature coefficient
 (``tc1``), so the corners stay where the skin depth at the typical
@@ -199,12 +284,27 @@ Synthesis
 ---------
 
 ``gorharmonic.spiral.synthesise`` finds the geometry of the highest Q at f0
-for a target inductance. It tries 1 to 10 turns and widths from 2 um to 30 um
-in 0.5 um steps at the least space of 2.1 um, solves the inner diameter for
-the inductance on the PCell grid, and keeps only geometries whose outer
-diameter fits the limit and whose self-resonance lies above the given
-frequency. The sizing asks for 1.2 times 3f0, because L1, L2 and L3 must still
-be inductors at 3f0. It fails, and names the target, when nothing fits.
+for a target inductance at f0, the working inductance that the network
+asks for. It tries 1 to 10 turns and widths from 2 um to 30 um in 0.5 um
+steps at the least space of 2.1 um. For each it bisects the inner diameter
+on the current-sheet expression, which is cheap, and estimates Q with that
+inductance. The four leading geometries by that estimate are then moved
+onto the segment sums (``spiral.refined``): secant steps on d bring the
+model's working inductance, with the ladder at f0, within 0.1 % of the
+target on the PCell grid. Only these are judged again for the outer
+diameter, Q and the self-resonance, and the best is kept. The sizing asks
+for a self-resonance of 1.2 times 3f0, because L1, L2 and L3 must still be
+inductors at 3f0. The synthesis fails, and names the target, when nothing
+fits.
+
+``tests/test_spiral.py::test_synthesis_against_a_brute_force_search`` places
+every geometry of a reduced grid (widths of 6, 8, 10 and 12 um, 2 to 4 turns)
+on the segment sums alone and keeps the best Q. For 4 nH within 300 um it
+chose 3 turns of 10 um at d = 216.86 um with Q 12.9821, and the synthesis
+3 turns of 10 um at d = 216.89 um with Q 12.9826. For 1.5, 3.6, 6.3 and
+8.5 nH the refined geometry lay within -0.06 % to -0.02 % of the target,
+where the current sheet read 4.6 % to 6.4 % high
+(``tests/test_spiral.py::test_refined_geometry_meets_the_target``).
 
 Hand calculation
 ----------------
@@ -221,8 +321,11 @@ typical corner.
      - 228.44 um
    * - d_avg, rho
      - 194.22 um, 0.17619
-   * - L = 1.2566e-6 x 9 x 194.22e-6 x 0.535 x (ln 12.997 + 0.19 x 0.03104)
+   * - current-sheet L, 1.2566e-6 x 9 x 194.22e-6 x 0.535 x (ln 12.997 +
+       0.19 x 0.03104), a comparison only
      - 3.0209 nH
+   * - ``lind``, the segment sums over 35 segments of the drawn path
+     - 2.8503 nH
    * - TopMetal2 length, 3.3137 x (3 x 170 + 6 x 12.11)
      - 1930.77 um
    * - TopMetal1 length, 2 leads of 65.2 um and 2 bridges of 38.02 um
@@ -243,13 +346,18 @@ typical corner.
      - 36.02 fF
    * - C across, 8.854e-12 x 6 x (10e-6)^2 / 0.683e-6
      - 7.78 fF
-   * - Z at p, 1 / (1/(3.5586 + j 46.31) + j w 43.80 fF)
-     - 3.7907 + j 47.791 ohm
+   * - ladder inductance at DC, series inductor 2.8503 - 0.2385
+     - 2.6118 nH
+   * - working inductance at f0, the series branch's reactance over omega
+     - 2.8173 nH
+   * - Z at p, 1 / (1/(3.5586 + j 43.19) + j w 43.80 fF)
+     - 3.7743 + j 44.472 ohm
    * - Q, effective L at f0
-     - 12.61, 3.117 nH
+     - 11.78, 2.901 nH
 
-``tests/test_spiral.py::test_hand_model`` holds these figures against the
-Python model within 0.1 %, and the ladder's difference from the expression
+The segment sum cannot be followed by hand. The closed-form loops above
+stand in for it. ``tests/test_spiral.py::test_hand_model`` holds these
+figures against the Python model within 0.1 %, and the ladder's difference from the expression
 within 0.01 points (it printed -0.247 %).
 ``tests/test_spiral.py::test_subcircuit_agrees_with_python`` compares the
 Python model with an ngspice AC run of the subcircuit at f0, 2f0 and 3f0 for
@@ -276,8 +384,8 @@ measurements.
 
 ``tests/test_spiral.py::test_octagon_against_the_measurement`` computes the
 model at that geometry (d_out 254.02 um, printed by
-``tests/test_spiral.py::test_fixture_is_the_octagon``) with ``freq`` at the
-measured 2.455 GHz, the typical corner and 27 C, and with the end
+``tests/test_spiral.py::test_fixture_is_the_octagon``) at the measured
+2.455 GHz, the typical corner and 27 C, and with the end
 capacitance off, because the testcase has no shield. With the ends off, -1/Y12 of the model is
 the series branch in parallel with the across capacitance, and the
 single-ended Q from Y11 with the other port grounded is Im Z / Re Z of the
@@ -296,19 +404,19 @@ the worst counts. The figures below were printed by that test.
      - Result
    * - single-ended Q at 2.455 GHz
      - 12.64 to 12.70
-     - 11.98
-     - -5.6 %
+     - 11.23
+     - -11.6 %
      - 15 %
      - met
    * - series L at 2.455 GHz
      - 1.658 nH to 1.661 nH
-     - 1.811 nH
-     - +9.2 %
-     - 10 %
+     - 1.697 nH
+     - +2.3 %
+     - 5 %
      - met
    * - series R at 2.455 GHz
      - 1.850 ohm to 1.883 ohm
-     - 2.332 ohm
+     - 2.331 ohm
      - +26.0 %
      - 15 %
      - missed
@@ -319,7 +427,11 @@ the worst counts. The figures below were printed by that test.
      - 10 %
      - missed
 
-The two misses stand as rows of ``signoff/pending``
+The model's DC inductance there is 1.7147 nH by the segment sums and
+1.8070 nH by the current sheet, which reads the measurement 9.0 % high.
+Before the segment sums the model held the current-sheet value at 2.455 GHz
+(1.811 nH, +9.2 %) and read Q at 11.98, -5.6 %, which was only right because
+that inductance was high. The two misses stand as rows of ``signoff/pending``
 (``gorharmonic:spiral:octagon_r_f0`` and
 ``gorharmonic:spiral:octagon_r_low``). The test requires that each row
 states the figure it computes, and it fails when a bound is met while its row
@@ -331,7 +443,8 @@ up to 0.4 GHz takes the point against the lower die past 10 %.
 
 The same test prints three other skin expressions for contrast, computed
 from the model's DC resistances, skin frequencies, inductance and
-capacitances: the one-face exponential of Yue and Wong,
+capacitances (``lind`` in place of the ladder's inductance): the one-face
+exponential of Yue and Wong,
 t / (delta (1 - exp(-t / delta))), the two-face exponential, which takes
 each face t/2 deep, and the exact symmetric slab with current at both faces,
 Re(x coth x) with x = (1 + j) t / (2 delta).
@@ -354,42 +467,44 @@ Re(x coth x) with x = (1 + j) t / (2 delta).
    * - Dowell, single layer (ladder)
      - 1.624 ohm, +9.8 %
      - 1.646 ohm, +11.2 %
-     - 2.332 ohm, +26.0 %
-     - 1.811 nH, +9.2 %
-     - 11.98, -5.6 %
+     - 2.331 ohm, +26.0 %
+     - 1.697 nH, +2.3 %
+     - 11.23, -11.6 %
    * - Yue and Wong, one face
      - 1.888 ohm, +27.6 %
      - 2.179 ohm, +47.3 %
-     - 3.198 ohm, +72.9 %
-     - 1.811 nH, +9.2 %
-     - 8.735, -31.2 %
+     - 3.198 ohm, +72.8 %
+     - 1.719 nH, +3.7 %
+     - 8.290, -34.7 %
    * - exponential, two faces
      - 1.752 ohm, +18.4 %
      - 1.888 ohm, +27.6 %
      - 2.338 ohm, +26.4 %
-     - 1.811 nH, +9.2 %
-     - 11.95, -5.9 %
+     - 1.719 nH, +3.7 %
+     - 11.34, -10.7 %
    * - symmetric slab
      - 1.623 ohm, +9.7 %
      - 1.625 ohm, +9.8 %
      - 1.685 ohm, -10.5 %
-     - 1.811 nH, +9.3 %
-     - 16.58, +31.2 %
+     - 1.719 nH, +3.7 %
+     - 15.73, +24.5 %
 
 Dowell's single-layer expression was chosen because it is the best named
 expression found that keeps the loss on the pessimistic side above f0. The
 one-face exponential, which the model used before, reads R 73 % high and Q at
-0.69 of the measured value. The two-face exponential reads about the same R
+0.65 of the measured value. The two-face exponential reads about the same R
 at 2.455 GHz, but the excess loss of both exponentials rises in proportion
 to t / delta from DC, whereas that of the exact solutions rises with its
 fourth power, so their loss runs 18 % to 47 % high at 0.1 GHz to 0.4 GHz.
-The symmetric slab meets the bound on R at 2.455 GHz, but it reads Q 31 % above the measurement, which is
+The symmetric slab meets the bound on R at 2.455 GHz, but it reads Q 24 % above the measurement, which is
 optimistic for a sizing that depends on Q.
 
 This 2-turn hollow octagon without a shield is one geometry. It checks
 neither the proximity loss of the multi-turn spirals that the sizing chooses
 (3 to 5 turns on the default design, 5 to 8 turns at 0.6 V and 500 ohm) nor
 the capacitance to the shield, and no field solver has checked the model.
+The inductance of the 3- to 6-turn spirals rests on the segment sums and
+their closed-form checks above, not on a measurement.
 
 The spiral cells
 ----------------
@@ -446,9 +561,8 @@ cell's ``extracted``:
    shield.
 #. The netlist holds the device with ``ends=0``, so the subcircuit drops its
    own end capacitance, and Magic's capacitance split in half between LA and
-   LB, as Yue and Wong split the oxide capacitance. It also carries
-   ``freq``, the record's f0, which ``make extract`` reads from the sizing
-   record (``--record``).
+   LB, as Yue and Wong split the oxide capacitance. Its ``lind`` is computed
+   from the device's own extracted w, s, d and turns.
 
 The plan reduced each spiral to its pins before Magic ran. That would have
 left out the spiral's own capacitance, which ``signoff`` counts when it asks
@@ -463,9 +577,38 @@ inner opening on TopMetal2, which equal the model's d_out and d_in within
 one 5 nm grid step (they agreed exactly).
 
 With the frame and the PCell's 30 um keep-out around the turns, the four
-cells take 0.455 mm2 on the default design (``signoff run``, figures:
-127310, 132400, 112830 and 82748 um2), against the 0.5 mm2 that the
-specification allows the whole driver as a stretch row.
+cells take 0.449 mm2 on the default design (``signoff run`` of the change
+that brought the segment-sum inductance, figures: 132640, 133970, 86289 and
+95735 um2 for L1, L2, L3 and LM; 0.455 mm2 before it), against the 0.5 mm2
+that the specification allows the whole driver as a stretch row.
+
+The inductance on every netlist line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff``'s LVS compares the inductor by w, s, d, nr_r and m and drops
+every other parameter, so it cannot see a wrong ``lind`` (a spiral cell whose
+``lind`` belongs to another geometry passes LVS). A parameter named ``l``
+would be kept as a device size and fail LVS on every spiral cell, which is
+why the inductance is named ``lind``.
+
+So no writer copies the inductance from the sizing record. Every writer of a
+netlist (``generators/spirals.py``, ``generators/classf_driver.py``, the
+spirals' own extraction in ``gorharmonic.extraction`` and the coil lines of
+the AC bench) computes ``lind`` from the w, s, d and nr_r on its own line
+through one function, ``spiral.line_inductance``. The generators run in a
+venv without the package and import the spiral layer by path, as
+``layout/spirals.py`` does.
+
+``make lindcheck`` (part of ``make all``) runs
+``python -m gorharmonic.lindcheck`` on every written netlist: it re-derives
+``lind`` for every inductor line and fails on a difference over 0.1 %, on a
+line without ``lind``, on a line it cannot read, on a missing file and on a
+file with no inductor line. On the default design it read 12 inductor lines
+in 9 files, none failed (``make`` of this change). The KLayout deck extracts
+the space of a drawn 2.1 um spiral as 2.093 um, a 5 nm grid step of the
+octagon's diagonal; ``line_inductance`` reads a space within 10 nm below
+2.1 um as 2.1 um, and refuses one further below, since the PCell cannot draw
+it.
 
 Limits of the model
 -------------------
@@ -478,20 +621,22 @@ The measured 2-turn octagon shows the loss 26 % high at 2.455 GHz (see
 "Comparison with a measured inductor"), and no measurement checks a spiral
 of many turns.
 
-The ladder holds the current-sheet inductance at ``freq`` only. Below
-``freq`` its own inductance adds to the total and above it less remains. For
-the hand geometry with ``freq`` at f0 the series inductance is 3.0540 nH near
-DC, 3.0535 nH at f0/10, 3.0209 nH at f0, 2.9723 nH at 2f0 and 2.9401 nH at
+The ladder's inductance falls with frequency, so the series inductance is
+``lind`` at DC and less above it. For the hand geometry it is 2.8503 nH near
+DC, 2.8499 nH at f0/10, 2.8173 nH at f0, 2.7686 nH at 2f0 and 2.7364 nH at
 3f0 (printed by
-``tests/test_spiral.py::test_series_inductance_at_freq_is_the_current_sheet_value``),
-so a transient sees the harmonics' inductance up to 2.7 % below the
-current-sheet value. The ladder is fitted up to 80 f_s only.
+``tests/test_spiral.py::test_series_inductance_at_dc_is_the_segment_sum``),
+so a transient sees the harmonics' inductance up to 4.0 % below ``lind``. The
+ladder is fitted up to 80 f_s only.
 
 The skin frequency is taken at the typical resistivity and 27 C, so the
 corners of the ladder do not move with the corner's sheet resistance or with
 temperature, although a higher resistivity deepens the skin depth. The model
-also leaves out the resistance of the TopVia2 arrays, the shield's own
-resistance and the coupling between spirals. Its lead and bridge lengths
-follow the PCell's drawing only roughly. The self-resonance of a spiral over
+also leaves out the resistance of the TopVia2 arrays and the shield's own
+resistance. Its lead and bridge lengths for the resistance follow the PCell's
+drawing only roughly. The segment sums take every strip as a filament at its
+centre line, with uniform current, so they leave out the current crowding
+toward the inner edges of a turn at high frequency and any image current in
+the shield. The self-resonance of a spiral over
 the shield is set by the oxide capacitance to Metal1, which is why the
 synthesis stops short of the widest traces.

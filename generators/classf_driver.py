@@ -12,7 +12,7 @@ from ihp_hdl21.primitives import CAP_CMIM
 
 from classf_core import CoreParams, build as build_core
 from kit_geometry import cmim_side
-from spirals import Inductor, InductorParams, microns
+from spirals import Inductor, inductor_params, spiral
 
 PORTS = ("RF_IN", "RF_OUT", "VDD_PA", "VDD", "EN", "VSS")
 
@@ -91,10 +91,12 @@ def build(record):
                name="core")
 
     # Spirals over their shields
-    for role, spiral in layout["spirals"].items():
-        params = InductorParams(w=microns(spiral["w_m"]), s=microns(spiral["s_m"]), d=microns(spiral["d_m"]),
-                                nr_r=spiral["nr_r"], freq=layout["f0_hz"])
-        driver.add(Inductor(params)(p=nets[spiral["p"]], m=nets[spiral["m"]], sub=nets["VSS"]), name=role.lower())
+    for role, coil in layout["spirals"].items():
+        try:
+            params = inductor_params(coil["w_m"], coil["s_m"], coil["d_m"], coil["nr_r"])
+        except spiral.SpiralError as error:
+            raise RecordError(f"spirals.{role}: {error}") from None
+        driver.add(Inductor(params)(p=nets[coil["p"]], m=nets[coil["m"]], sub=nets["VSS"]), name=role.lower())
 
     # Network capacitors and the supply bypass
     for name, mim in layout["mims"].items():
@@ -124,9 +126,9 @@ def main(argv=None):
         h.netlist(driver, netlist, fmt="spice")
     (out / "elements.json").write_text(json.dumps({"cell": "classf_driver", **layout}, indent=2) + "\n")
     print(f"wrote {out / 'classf_driver.spice'} and {out / 'elements.json'}")
-    for role, spiral in layout["spirals"].items():
-        print(f"  {role:<6} {spiral['p']} to {spiral['m']}, w {spiral['w_m'] * 1e6:g} um, "
-              f"d {spiral['d_m'] * 1e6:g} um, {spiral['nr_r']} turns")
+    for role, coil in layout["spirals"].items():
+        print(f"  {role:<6} {coil['p']} to {coil['m']}, w {coil['w_m'] * 1e6:g} um, "
+              f"d {coil['d_m'] * 1e6:g} um, {coil['nr_r']} turns")
     for name, mim in layout["mims"].items():
         print(f"  {name:<8} {mim['p']} to {mim['n']}, {mim['w']:g} um square, {mim['farads'] * 1e15:.2f} fF")
     return 0

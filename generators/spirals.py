@@ -9,6 +9,10 @@ from pathlib import Path
 import hdl21 as h
 from hdl21.prefix import µ
 
+# Take the drawn inductance from the spiral model, which this venv does not install
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+from gorharmonic import spiral  # noqa: E402
+
 CELLS = {"L1": "spiral_l1", "L2": "spiral_l2", "L3": "spiral_l3", "LM": "spiral_lm"}
 
 
@@ -18,7 +22,7 @@ class InductorParams:
     s = h.Param(dtype=h.Prefixed, desc="Trace space")
     d = h.Param(dtype=h.Prefixed, desc="Inner diameter")
     nr_r = h.Param(dtype=int, desc="Turns")
-    freq = h.Param(dtype=h.Scalar, desc="Frequency at which the model's inductance holds")
+    lind = h.Param(dtype=h.Scalar, desc="DC inductance of the drawn spiral")
 
 
 # The project's own spiral model, with the PCell's three terminals
@@ -35,11 +39,16 @@ def microns(metres):
     return Decimal(f"{metres * 1e6:.4f}").normalize() * µ
 
 
-def build(name, role, geometry, frequency):
+def inductor_params(width, space, inner, turns):
+    """Parameters of one spiral line, with lind from the w, s, d and nr_r written on it."""
+    lengths = [microns(value) for value in (width, space, inner)]
+    lind = Decimal(f"{spiral.line_inductance(*(float(length.number) * 1e-6 for length in lengths), turns):.6e}")
+    return InductorParams(w=lengths[0], s=lengths[1], d=lengths[2], nr_r=turns, lind=lind)
+
+
+def build(name, role, params):
     cell = h.Module(name=name)
     la, lb, vss = (cell.add(h.Port(name=port)) for port in ("LA", "LB", "VSS"))
-    params = InductorParams(w=microns(geometry["w_m"]), s=microns(geometry["s_m"]), d=microns(geometry["d_m"]),
-                            nr_r=geometry["nr_r"], freq=frequency)
     cell.add(Inductor(params)(p=la, m=lb, sub=vss), name=role)
     return cell
 
@@ -51,16 +60,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     record = json.loads(Path(args.record).read_text())
-    spirals, frequency = record["spirals"], float(record["f0_hz"])
+    spirals = record["spirals"]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for role, name in CELLS.items():
+        geometry = spirals[role]
+        try:
+            params = inductor_params(geometry["w_m"], geometry["s_m"], geometry["d_m"], geometry["nr_r"])
+        except spiral.SpiralError as error:
+            print(f"spirals: {role}: {error}", file=sys.stderr)
+            return 1
         path = out / f"{name}.spice"
         with open(path, "w") as netlist:
-            h.netlist(build(name, role, spirals[role], frequency), netlist, fmt="spice")
-        geometry = spirals[role]
+            h.netlist(build(name, role, params), netlist, fmt="spice")
         print(f"wrote {path}: w {geometry['w_m'] * 1e6:g} um, s {geometry['s_m'] * 1e6:g} um, "
-              f"d {geometry['d_m'] * 1e6:g} um, {geometry['nr_r']} turns, freq {frequency:g} Hz")
+              f"d {geometry['d_m'] * 1e6:g} um, {geometry['nr_r']} turns, lind {float(params.lind) * 1e9:.7g} nH")
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import pya
 # Paths come from klayout -rd
 GDS = globals().get("gds")
 TOP_METAL2 = (134, 0)
+TOP_METAL1 = (126, 0)
 STEP = 0.25
 
 
@@ -40,7 +41,9 @@ def main():
         if width is not None:
             widest = max(widest, width)
         y += round(STEP / dbu)
-    print(json.dumps({"cell": top.name, "outer_um": bbox.width() * dbu, "inner_um": widest * dbu}))
+    under = pya.Region(top.begin_shapes_rec(layout.layer(*TOP_METAL1))).merged()
+    print(json.dumps({"cell": top.name, "outer_um": bbox.width() * dbu, "inner_um": widest * dbu,
+                      "tm2_area_um2": region.area() * dbu * dbu, "tm1_area_um2": under.area() * dbu * dbu}))
 
 
 try:

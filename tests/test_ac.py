@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from gorharmonic import ac, network, spice
+from gorharmonic import ac, lindcheck, network, spice, spiral
 
 F0 = 2.44e9
 R_LOAD = 550.0
@@ -125,3 +125,42 @@ def test_compare_names_the_worst_harmonic(second, third, harmonic):
     base = terminations(550.0, 0.0, 0.0)
     with pytest.raises(ac.CheckError, match=f"at {harmonic} f0"):
         ac.compare(base, terminations(550.0, second, third), R_LOAD)
+
+
+# Spiral subcircuit lines
+
+def test_coil_line_carries_the_drawn_inductance():
+    shape = spiral.geometry(13.5e-6, 2.1e-6, 201.35e-6, 3)
+    coil = network.Coil(3.7e-9, shape=shape)
+    line = ac.coil_line("L1", "drain", "b1", coil)
+    lind = spiral.drawn_inductance(shape)
+    print(line)
+    assert line == (f"XL1 drain b1 0 inductor w=1.350000e-05 s=2.100000e-06 d=2.013500e-04 nr_r=3 "
+                    f"lind={lind:.9e}")
+    results = lindcheck.check_text(line)
+    print(results[0])
+    assert results[0].passed
+
+
+def test_coil_line_refuses_a_coil_without_geometry():
+    with pytest.raises(ac.CheckError, match="no spiral geometry"):
+        ac.coil_line("L1", "drain", "b1", network.Coil(3.7e-9))
+
+
+def test_coil_line_refuses_a_geometry_the_pcell_would_not_draw():
+    coil = network.Coil(3.7e-9, shape=spiral.Geometry(13.5, 2.0, 201.35, 3))
+    with pytest.raises(ac.CheckError, match="L1: s = 2 um lies below the inductor2 minimum"):
+        ac.coil_line("L1", "drain", "b1", coil)
+
+
+def test_deck_with_a_spiral_runs(tmp_path):
+    # At 10 MHz the spiral reads its lind, which the deck must hand to the subcircuit
+    shape = spiral.geometry(13.5e-6, 2.1e-6, 201.35e-6, 3)
+    elements = (network.Element("Rload", "R", "b1", "0", 1e-3, "Rload"),)
+    coils = {"L1": ("drain", "b1", network.Coil(3.7e-9, shape=shape))}
+    found = ac.ngspice_terminations(elements, 10e6, tmp_path, name="spiral", coils=coils)
+    inductance = found.fundamental.imag / (2 * math.pi * 10e6)
+    lind = spiral.drawn_inductance(shape)
+    print(f"L1 at 10 MHz: {inductance * 1e9:.5f} nH against lind {lind * 1e9:.5f} nH")
+    assert "freq" not in ac.deck(elements, 10e6, coils=coils)
+    assert inductance == pytest.approx(lind, rel=1e-3, abs=0)

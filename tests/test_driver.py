@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from gorharmonic import device, sizing, spice, tran
+from gorharmonic import device, lindcheck, sizing, spice, spiral, tran
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "build" / "classf_driver"
@@ -80,14 +80,19 @@ def test_driver_ports_and_elements(written):
     print("classf_driver instances: " + ", ".join(sorted(found)))
     assert set(found) == {"xcore", "xl1", "xl2", "xl3", "xlm", "xc1", "xc2", "xc3", "xcl", "xbypass_0", "xbypass_1"}
 
-    # Every spiral carries the record's geometry and f0
+    # Every spiral carries the record's geometry and the drawn inductance of that geometry
     for role in ("L1", "L2", "L3", "LM"):
         words, _ = found[f"x{role.lower()}"]
         geometry = record["spirals"][role]
         line = " ".join(words)
         for key in ("w", "s", "d"):
             assert f"{key}='{geometry[f'{key}_m'] * 1e6:.4f}".rstrip("0").rstrip(".") in line, (role, key, line)
-        assert f"nr_r='{geometry['nr_r']}'" in line and "freq='2440000000'" in line
+        assert f"nr_r='{geometry['nr_r']}'" in line and "freq" not in line
+        params = lindcheck.parameters(words[5:])
+        lind = spiral.drawn_inductance(spiral.geometry(*(lindcheck.number(params[key], key) for key in "wsd"),
+                                                       geometry["nr_r"]))
+        print(f"{role}: lind {params['lind']}, drawn {lind * 1e9:.7g} nH")
+        assert lindcheck.number(params["lind"], "lind") == pytest.approx(lind, rel=1e-6, abs=0), (role, line)
         assert words[1:4] == [elements["spirals"][role]["p"], elements["spirals"][role]["m"], "VSS"]
 
     # Each MIM lies within its kit grid of the record's value
@@ -187,11 +192,16 @@ def test_estimate_against_the_transient(end, tmp_path):
     # The sizing's estimate ranks pairs only; a miss stands as a row of signoff/pending with its figure
     design = sizing.load_design()
     standing = [(supply, r_load) for supply in design.supplies for r_load in design.candidates if r_load >= 150.0]
-    supply, r_load = standing[0] if end == "first" else standing[-1]
+    # The last end is the last pair that the sizing lets stand (500 ohm misses the sized network's 3f0 row)
     record = tmp_path / "record.json"
-    sized = subprocess.run([sys.executable, "-m", "gorharmonic.cli", "size", "--supply", str(supply), "--r-load",
-                            str(r_load), "--out", str(record), "--jobs", "2", "--corners", str(LIMITS)], cwd=ROOT,
-                           capture_output=True, text=True, timeout=900)
+    for supply, r_load in (standing if end == "first" else reversed(standing)):
+        sized = subprocess.run([sys.executable, "-m", "gorharmonic.cli", "size", "--supply", str(supply),
+                                "--r-load", str(r_load), "--out", str(record), "--jobs", "2", "--corners",
+                                str(LIMITS)], cwd=ROOT, capture_output=True, text=True, timeout=900)
+        if sized.returncode == 0:
+            break
+        assert sized.returncode == 1 and "refused" in sized.stdout, sized.stderr
+        print(f"{supply:g} V, {r_load:g} ohm refused: {sized.stderr.strip()}")
     assert sized.returncode == 0, sized.stderr
     written = subprocess.run([str(GENERATOR), "generators/classf_driver.py", "--record", str(record), "--out",
                               str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=300)

@@ -273,3 +273,101 @@ def test_record_sets_the_clamp(tmp_path):
     found = instances((tmp_path / "core" / "classf_core.spice").read_text())
     assert "w='12u'" in found["xclamp"][1] and "ng='6'" in found["xclamp"][1], found["xclamp"][1]
     assert "w='1.5u'" in found["xinverter_pmos"][1], found["xinverter_pmos"][1]
+
+
+# Spiral lines of both generators
+
+SPIRAL_PARAMETER = re.compile(r"\b(w|s|d|nr_r|lind|freq)='([^']*)'")
+
+
+def spiral_lines(text):
+    """Parameters of every joined inductor instance, by instance name."""
+    found = {}
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and "inductor" in words:
+            found[words[0]] = dict(SPIRAL_PARAMETER.findall(line))
+    return found
+
+
+def microns(text):
+    assert text.endswith("u"), text
+    return float(text[:-1]) * 1e-6
+
+
+def run_generator(script, record, out):
+    import subprocess
+
+    generator = ROOT / ".venv-gen" / "bin" / "python"
+    result = subprocess.run([str(generator), f"generators/{script}", "--record", str(record), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(result.stdout + result.stderr)
+    return result
+
+
+def test_spiral_lines_carry_their_own_drawn_inductance(tmp_path):
+    from gorharmonic import spiral
+
+    record = ROOT / "build" / "sizing" / "classf_driver.json"
+    assert run_generator("spirals.py", record, tmp_path / "spirals").returncode == 0
+    assert run_generator("classf_driver.py", record, tmp_path / "driver").returncode == 0
+    texts = [path.read_text() for path in sorted((tmp_path / "spirals").glob("*.spice"))]
+    texts.append((tmp_path / "driver" / "classf_driver.spice").read_text())
+
+    # Derive lind again from each line's own w, s, d and nr_r
+    count = 0
+    for text in texts:
+        for name, params in spiral_lines(text).items():
+            assert "freq" not in params and set(params) == {"w", "s", "d", "nr_r", "lind"}, (name, params)
+            shape = spiral.geometry(microns(params["w"]), microns(params["s"]), microns(params["d"]),
+                                    int(params["nr_r"]))
+            drawn = spiral.drawn_inductance(shape)
+            written = float(params["lind"])
+            print(f"{name}: lind {written:.7g} H, drawn {drawn:.7g} H")
+            assert written == pytest.approx(drawn, rel=1e-6, abs=0), name
+            assert len(params["lind"].split("E")[0].replace(".", "").lstrip("-")) == 7, params["lind"]
+            count += 1
+    assert count == 8
+
+
+def test_spiral_cell_runs_in_ngspice(tmp_path):
+    # Well below the ladder's corners the cell reads lind, so a lind that ngspice dropped would show
+    import math
+
+    from gorharmonic import device, spice
+
+    record = ROOT / "build" / "sizing" / "classf_driver.json"
+    assert run_generator("spirals.py", record, tmp_path / "spirals").returncode == 0
+    lind = float(spiral_lines((tmp_path / "spirals" / "spiral_l1.spice").read_text())["xL1"]["lind"])
+    frequency = 10e6
+    deck = tmp_path / "ac.sp"
+    deck.write_text(f"""* spiral_l1 at {frequency:g} Hz
+{spice.corner_header(params={"rsh_tm2": 0.011, "rsh_tm1": 0.018})}.include {ROOT / "src" / "gorharmonic" / "models" / "inductor.spice"}
+.include {tmp_path / "spirals" / "spiral_l1.spice"}
+Iin 0 la dc 0 ac 1
+Vss vss 0 dc 0
+xcell la 0 vss spiral_l1
+.control
+set numdgt=12
+ac lin 1 {frequency:g} {frequency:g}
+let z_im = imag(v(la))
+print z_im
+.endc
+.end
+""")
+    reactance = device.parse_printed(spice.run(deck, tmp_path))["z_im"]
+    inductance = reactance / (2 * math.pi * frequency)
+    print(f"spiral_l1 at {frequency / 1e6:g} MHz: {inductance * 1e9:.5f} nH against lind {lind * 1e9:.5f} nH")
+    assert inductance == pytest.approx(lind, rel=1e-3, abs=0)
+
+
+def test_geometry_the_pcell_would_not_draw_fails(tmp_path):
+    record = json.loads((ROOT / "build" / "sizing" / "classf_driver.json").read_text())
+    record["spirals"]["L2"]["s_m"] = 2.05e-6
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    result = run_generator("classf_driver.py", path, tmp_path / "driver")
+    assert result.returncode != 0 and "spirals.L2" in result.stderr and "below the inductor2 minimum" in result.stderr
+    assert not (tmp_path / "driver" / "classf_driver.spice").exists()
+    result = run_generator("spirals.py", path, tmp_path / "spirals")
+    assert result.returncode != 0 and "L2" in result.stderr and "below the inductor2 minimum" in result.stderr

@@ -230,21 +230,44 @@ def test_scaled_moves_only_mims():
 
 
 def test_c2_150_breaks_the_bound_at_the_low_corner():
-    # The plan's C2 = 150 fF at R_load = 550 ohm puts the 2f0 path near Block 1
+    # The plan's C2 = 150 fF at R_load = 550 ohm puts the 2f0 path near Block 1 on the MIM corners alone
     sized = network.resolve(F0, C_DS, 150e-15, 550.0, C_DEV, NODES, q=15.0)
-    corners = network.mim_corners(sized.elements, F0)
+    corners = network.mim_corners(sized.elements, F0, inductances=(1.0,))
     least = network.least_ratio(corners)
     print(f"C2 150 fF: least ratio {least.ratio:.2f} at C x {least.scale}")
     assert least.scale == 0.9
     assert least.ratio < network.RATIO_BOUND
 
-    # C2 = 100 fF holds it
+    # C2 = 100 fF holds it there, but not with every spiral 5 % low at the low MIM corner
     sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, q=15.0)
+    assert network.least_ratio(network.mim_corners(sized.elements, F0, inductances=(1.0,))).ratio >= 3
+    least = network.least_ratio(network.mim_corners(sized.elements, F0))
+    print(f"C2 100 fF: least ratio {least.ratio:.2f} at C x {least.scale}, L x {least.inductance}")
+    assert (least.scale, least.inductance) == (0.9, 0.95)
+    assert least.ratio < network.RATIO_BOUND
+
+    # C2 = 80 fF holds over both spreads
+    sized = network.resolve(F0, C_DS, 80e-15, 550.0, C_DEV, NODES, q=15.0)
     assert network.least_ratio(network.mim_corners(sized.elements, F0)).ratio >= network.RATIO_BOUND
 
 
-def corner(scale, path):
-    return network.CornerLoad(scale, 550.0, 10.0, path)
+def test_spirals_scaled_moves_each_coil_dc_inductance():
+    # Lossy coils with ladders: the series inductor takes the whole change of lind
+    coil = network.Coil(4e-9, 1.0, 0.0, 0.0, None, ((2.0, 0.2e-9), (8.0, 0.1e-9)), 3.7e-9)
+    elements = network.coil_elements("L1", network.DRAIN, "b1", coil, "block1", "drain", "block1")
+    for scale in (0.95, 1.05):
+        moved = network.spirals_scaled(elements, scale)
+        before = sum(item.value for item in elements if item.kind == "L")
+        after = sum(item.value for item in moved if item.kind == "L")
+        print(f"L x {scale}: DC inductance {before * 1e9:.4f} nH to {after * 1e9:.4f} nH")
+        assert after == pytest.approx(scale * before, rel=1e-12, abs=0)
+        assert [item.value for item in moved if item.kind != "L" or item.name != "L1"] == \
+            [item.value for item in elements if item.kind != "L" or item.name != "L1"]
+    assert network.spirals_scaled(elements, 1.0) == tuple(elements)
+
+
+def corner(scale, path, inductance=1.0):
+    return network.CornerLoad(scale, 550.0, 10.0, path, inductance)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -252,6 +275,13 @@ def test_least_ratio_in_both_orders(order):
     corners = [corner(0.9, 29.0), corner(1.1, 31.0)]
     chosen = network.least_ratio([corners[index] for index in order])
     assert chosen.scale == 0.9
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_least_ratio_over_the_inductance_in_both_orders(order):
+    corners = [corner(0.9, 31.0, 1.0), corner(0.9, 29.5, 0.95), corner(0.9, 30.5, 1.05)]
+    chosen = network.least_ratio([corners[index] for index in order])
+    assert (chosen.scale, chosen.inductance) == (0.9, 0.95)
 
 
 def test_least_ratio_of_nothing_fails():

@@ -126,7 +126,9 @@ def test_resonance_margin_of_one_passes():
 
 def test_design_lacking_a_key_fails(tmp_path):
     path = tmp_path / "design.toml"
-    path.write_text(DESIGN.read_text().replace("c2 = 100e-15\n", ""))
+    text = DESIGN.read_text()
+    assert "c2 = 80e-15\n" in text
+    path.write_text(text.replace("c2 = 80e-15\n", ""))
     with pytest.raises(sizing.SizingError, match="design lacks c2"):
         sizing.load_design(path)
 
@@ -225,7 +227,9 @@ def test_default_sizing(default_run):
 
     # The bound holds over the MIM corners
     assert record["ratio_2f0_least"] >= 3
-    assert [corner["scale"] for corner in record["mim_corners"]] == [0.9, 1.0, 1.1]
+    assert [(corner["scale"], corner["inductance_scale"]) for corner in record["mim_corners"]] == [
+        (scale, inductance) for scale in (0.9, 1.0, 1.1) for inductance in (0.95, 1.0, 1.05)]
+    assert record["ratio_2f0_least"] == min(corner["ratio_2f0"] for corner in record["mim_corners"])
 
 
 def test_default_peak_current_by_hand(default_run):
@@ -297,7 +301,8 @@ def test_default_spirals_against_the_q_target(default_run):
 
 
 def test_refusal_names_the_largest_c2(tmp_path):
-    # At 550 and 600 ohm alone, C2 = 160 fF keeps the 2f0 path under 3 times Block 1 (2.81 and 2.73)
+    # At 550 and 600 ohm alone, C2 = 160 fF keeps the 2f0 path under 3 times Block 1 (2.36 and 2.15, at
+    # C x 1.1 with every spiral's L x 1.05)
     design = tmp_path / "narrow.toml"
     text = DESIGN.read_text()
     narrowed = text.replace("r_load_candidates = [100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0]",
@@ -329,9 +334,10 @@ def test_supply_above_the_rating_fails(tmp_path):
 
 
 def test_spirals_take_f0_at_another_band(tmp_path):
-    # At 5.8 GHz the 3f0 open holds 2 R_load only from 150 ohm, so that candidate is given
+    # At 5.8 GHz, with the segment sums' inductance, the 3f0 open holds 2 R_load only at 100 ohm (150 ohm
+    # gave 1.87 R_load), so that candidate is given
     out = tmp_path / "record.json"
-    result = size("--f0", "5.8e9", "--r-load", "150", "--supply", "0.45", "--out", out, "--jobs", 2,
+    result = size("--f0", "5.8e9", "--r-load", "100", "--supply", "0.45", "--out", out, "--jobs", 2,
                   "--corners", LIMITS)
     print(result.stdout[-1500:])
     assert result.returncode == 0, result.stderr
@@ -345,12 +351,19 @@ def test_spirals_take_f0_at_another_band(tmp_path):
                               str(tmp_path / "spirals")], cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(written.stdout)
     assert written.returncode == 0, written.stderr
-    for name in ("spiral_l1", "spiral_l2", "spiral_l3", "spiral_lm"):
+    # Each line carries the lind of its own geometry, and no reference frequency
+    for role, name in (("L1", "spiral_l1"), ("L2", "spiral_l2"), ("L3", "spiral_l3"), ("LM", "spiral_lm")):
         text = (tmp_path / "spirals" / f"{name}.spice").read_text()
-        assert "freq='5800000000'" in text, text
+        geometry = record["spirals"][role]
+        lind = spiral.line_inductance(geometry["w_m"], geometry["s_m"], geometry["d_m"], geometry["nr_r"])
+        written = float(text.split("lind='")[1].split("'")[0])
+        print(f"{role} at 5.8 GHz: lind {written:.7g} H, drawn {lind:.7g} H")
+        assert written == pytest.approx(lind, rel=1e-6, abs=0)
+        assert "freq" not in text
     lines = extraction.netlist("spiral_l1", extraction.Device(("LA", "LB", "VSS"), 7e-6, 2.1e-6, 138e-6, 5), 86e-15,
-                               "spiral_l1.gds", extraction.frequency_of(out))
-    assert "freq=5.800000e+09" in lines
+                               "spiral_l1.gds")
+    lind = spiral.line_inductance(7e-6, 2.1e-6, 138e-6, 5)
+    assert f"lind={lind:.6e}" in lines and "freq" not in lines
 
 
 def test_unknown_kit_fails(tmp_path):
@@ -470,7 +483,10 @@ def network_terminations(first=500.0, second=0.0, third=1e9):
 ])
 def test_largest_c2_walks_down(predicate, expected, monkeypatch):
     monkeypatch.setattr(sizing, "meets", lambda design, c_dev, make, c2: predicate(c2))
-    found = sizing.largest_c2(sizing.load_design(), 20e-15, None)
+
+    # Walk down from 100 fF, whatever the design file now starts from
+    design = sizing.load_design(overrides={"c2": 100e-15})
+    found = sizing.largest_c2(design, 20e-15, None)
     if expected is None:
         assert found is None
     else:
@@ -746,8 +762,9 @@ def test_candidate_just_over_the_dc_budget_is_refused(over, stands, monkeypatch,
 
 
 def test_candidate_with_a_negative_c_pad_is_refused(kit_parts):
+    # 170 fF: with the segment sums' inductance 200 fF leaves C_pad at its floor, and the 2f0 bound refuses it
     _, process, make = kit_parts
-    design = sizing.load_design(None, {"drain.c_ds": 200e-15})
+    design = sizing.load_design(None, {"drain.c_ds": 170e-15})
     found = sizing.evaluate_candidate(design, table_reader(), process, make, 0.45, 200.0)
     print(found.reason)
     assert "C_pad" in found.reason and found.output is None and found.rank is None
@@ -764,7 +781,7 @@ def test_given_pair_is_the_only_candidate(tmp_path):
 
 
 def test_given_pair_that_fails_a_bound_is_refused_not_replaced(tmp_path):
-    # 100 ohm misses the 2f0 short of the sized network (|Z(2f0)| 0.053 R_load against 0.05)
+    # 100 ohm misses the 2f0 short of the sized network (|Z(2f0)| 0.057 R_load against 0.05)
     result = size("--supply", "0.45", "--r-load", "100", "--out", tmp_path / "record.json", "--jobs", 2,
                   "--corners", LIMITS)
     print(result.stdout[-1500:])

@@ -23,12 +23,13 @@ PENDING = ROOT / "signoff" / "pending"
 GUIDE = ROOT / "doc" / "spiral.rst"
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "octagon_l3_2n0.json"
 
-# The hand calculation of the user guide: w 10 um, s 2.1 um, d 160 um, 3 turns
-HAND = {"outer": 228.44, "tm2": 1930.77, "tm1": 206.44, "inductance": 3.0209e-9,
+# The hand calculation of the user guide: w 10 um, s 2.1 um, d 160 um, 3 turns; the
+# inductance is the segment sum, which the closed-form loops of test_segments.py check
+HAND = {"outer": 228.44, "tm2": 1930.77, "tm1": 206.44, "sheet": 3.0209e-9, "inductance": 2.8503e-9,
         "rdc2": 2.1238, "rdc1": 0.37159, "skin2": 928.78e6, "skin1": 2279.7e6, "factor2": 1.4877, "factor1": 1.0976,
         "expected": 3.5674, "resistance": 3.5586, "ladder_error": -0.247,
-        "end": 36.02e-15, "across": 7.779e-15, "impedance": complex(3.7907, 47.791), "quality": 12.607,
-        "effective": 3.1173e-9}
+        "end": 36.02e-15, "across": 7.779e-15, "impedance": complex(3.7743, 44.472), "quality": 11.783,
+        "effective": 2.9008e-9, "working": 2.8173e-9}
 
 # Three geometries for the comparison with ngspice
 SHAPES = [(10e-6, 2.1e-6, 160e-6, 3), (3e-6, 2.1e-6, 101.72e-6, 8), (20e-6, 3e-6, 120e-6, 1)]
@@ -147,7 +148,9 @@ def test_hand_model():
     print(f"hand geometry: R {expected:.4f} ohm by the expression, {resistance:.4f} ohm by the ladder "
           f"({ladder_error:+.3f} %), Z {lumped.impedance(F0):.5g}, Q {lumped.quality(F0):.4f}, "
           f"L_eff {lumped.effective_inductance(F0) * 1e9:.4f} nH")
+    assert spiral.sheet_inductance(hand_shape()) == pytest.approx(HAND["sheet"], rel=1e-4, abs=0)
     assert lumped.inductance == pytest.approx(HAND["inductance"], rel=1e-4, abs=0)
+    assert lumped.working_inductance == pytest.approx(HAND["working"], rel=1e-4, abs=0)
     assert lumped.tm2 == pytest.approx(HAND["rdc2"], rel=1e-3, abs=0)
     assert lumped.tm1 == pytest.approx(HAND["rdc1"], rel=1e-3, abs=0)
     assert lumped.skin2 == pytest.approx(HAND["skin2"], rel=1e-3, abs=0)
@@ -164,14 +167,17 @@ def test_hand_model():
     assert lumped.effective_inductance(F0) == pytest.approx(HAND["effective"], rel=1e-3, abs=0)
 
 
-def test_series_inductance_at_freq_is_the_current_sheet_value():
+def test_series_inductance_at_dc_is_the_segment_sum():
     lumped = spiral.model(hand_shape(), PROCESS, F0)
     found = {ratio: lumped.series(ratio * F0).imag / (2 * math.pi * ratio * F0) for ratio in (1e-6, 0.1, 1, 2, 3)}
     print("series L " + ", ".join(f"{value * 1e9:.4f} nH at {ratio:g} f0" for ratio, value in found.items())
           + f"; series inductor {lumped.series_inductance * 1e9:.4f} nH")
-    assert found[1] == pytest.approx(lumped.inductance, rel=1e-12, abs=0)
+    assert found[1e-6] == pytest.approx(lumped.inductance, rel=1e-9, abs=0)
+    assert lumped.inductance == pytest.approx(spiral.drawn_inductance(hand_shape()), rel=1e-12, abs=0)
+    assert found[1] == pytest.approx(lumped.working_inductance, rel=1e-12, abs=0)
     assert found[1e-6] > found[0.1] > found[1] > found[2] > found[3]
-    assert lumped.series_inductance < lumped.inductance
+    assert lumped.series_inductance == pytest.approx(
+        lumped.inductance - sum(branch.inductance for branch in lumped.branches), rel=1e-12, abs=0)
 
 
 def test_skin_factor_by_hand():
@@ -308,7 +314,7 @@ def test_model_refuses_a_bad_frequency():
 
 # Python against the SPICE subcircuit
 
-def subckt_deck(shape, temperature=27, rsh_tm2=0.011, rsh_tm1=0.018, ends=1, branch=False, freq=True):
+def subckt_deck(shape, temperature=27, rsh_tm2=0.011, rsh_tm1=0.018, ends=1, branch=False, lind=True):
     """AC run at f0, 2f0 and 3f0 with m and the shield grounded.
 
     With branch set, p is driven by 1 V and the deck reads the current of the
@@ -317,12 +323,12 @@ def subckt_deck(shape, temperature=27, rsh_tm2=0.011, rsh_tm1=0.018, ends=1, bra
     values = shape.parameters()
     source = "V1 a 0 dc 0 ac 1" if branch else "I1 0 a dc 0 ac 1"
     reading = "1/i(l.x1.lseries)" if branch else "v(a)"
-    frequency = f" freq={F0:.6e}" if freq else ""
+    inductance = f" lind={spiral.drawn_inductance(shape):.9e}" if lind else ""
     return f"""* spiral subcircuit, one port
 .param rsh_tm2={rsh_tm2} rsh_tm1={rsh_tm1}
 .temp {temperature}
 .include {spiral.MODEL_FILE}
-X1 a 0 0 inductor w={values['w']:.9e} s={values['s']:.9e} d={values['d']:.9e} nr_r={values['nr_r']}{frequency} ends={ends}
+X1 a 0 0 inductor w={values['w']:.9e} s={values['s']:.9e} d={values['d']:.9e} nr_r={values['nr_r']}{inductance} ends={ends}
 {source}
 .control
 set numdgt=12
@@ -394,18 +400,18 @@ def test_subcircuit_needs_the_corner_parameters(tmp_path):
         spice.run(tmp_path / "spiral.sp", tmp_path)
 
 
-def test_subcircuit_needs_freq(tmp_path):
-    (tmp_path / "spiral.sp").write_text(subckt_deck(hand_shape(), freq=False))
+def test_subcircuit_needs_lind(tmp_path):
+    (tmp_path / "spiral.sp").write_text(subckt_deck(hand_shape(), lind=False))
     with pytest.raises(spice.SpiceError) as caught:
         spice.run(tmp_path / "spiral.sp", tmp_path)
 
     # Check the message and the run's own log, which holds every line that ngspice wrote
     print(f"SpiceError: {str(caught.value)[:300]}")
-    assert "inductor_freq_not_given" in str(caught.value)
+    assert "inductor_lind_not_given" in str(caught.value)
     log = (tmp_path / "spiral.out").read_text()
     first = next(line for line in log.splitlines() if "Undefined parameter" in line)
     print(f"first error of the run: {first}")
-    assert first.strip() == "Undefined parameter [inductor_freq_not_given]"
+    assert first.strip() == "Undefined parameter [inductor_lind_not_given]"
 
 
 def test_guide_shows_the_subcircuit_header():
@@ -423,26 +429,66 @@ def test_guide_shows_the_subcircuit_header():
 
 # Synthesis
 
-def test_synthesis_picks_the_highest_q():
+def brute_inner(target, width, space, turns, largest):
+    """Inner diameter on the grid whose working inductance from the segment sums is nearest the target."""
+    least = spiral.minimum_inner(width, space, turns)
+    most = largest - spiral.Geometry(width, space, 0.0, turns).outer
+
+    def working(inner):
+        shape = spiral.Geometry(width, space, spiral.grid_fix(inner / 2) * 2, turns)
+        return spiral.model(shape, PROCESS, F0).working_inductance, shape
+
+    if most < least or working(least)[0] > target or working(most)[0] < target:
+        return None
+    low, high = least, most
+    while high - low > 0.005:
+        middle = (low + high) / 2
+        low, high = (middle, high) if working(middle)[0] < target else (low, middle)
+    return min((working(low), working(high)), key=lambda item: abs(item[0] - target))[1]
+
+
+def test_synthesis_against_a_brute_force_search():
+    # Every geometry of a reduced grid placed on the segment sums alone, the best Q kept
     grid = [6.0, 8.0, 10.0, 12.0]
     least = 1.2 * 3 * F0
     choice = spiral.synthesise(4e-9, F0, PROCESS, 300e-6, least, width_grid=grid, turns=range(2, 5))
-
-    # Enumerate the same grid by hand
     found = []
     for turns in range(2, 5):
         for width in grid:
-            inner = spiral.inner_for(4e-9, width, 2.1, turns, 300.0)
-            if inner is None:
+            shape = brute_inner(4e-9, width, 2.1, turns, 300.0)
+            if shape is None or shape.outer > 300.0:
                 continue
-            shape = spiral.Geometry(width, 2.1, inner, turns)
             lumped = spiral.model(shape, PROCESS, F0)
-            if shape.outer <= 300.0 and lumped.self_resonance() >= least:
-                found.append(lumped.quality(F0))
-    print(f"synthesis Q {choice.quality:.3f}, over {len(found)} candidates")
-    assert choice.quality == pytest.approx(max(found), rel=1e-6, abs=0)
-    assert choice.model.inductance == pytest.approx(4e-9, rel=1e-3, abs=0)
+            if lumped.self_resonance() >= least:
+                found.append((lumped.quality(F0), shape))
+    best_quality, best_shape = max(found, key=lambda item: item[0])
+    print(f"synthesis {choice.shape} Q {choice.quality:.4f}; brute force {best_shape} Q {best_quality:.4f} "
+          f"over {len(found)} geometries")
+    assert (choice.shape.width, choice.shape.turns) == (best_shape.width, best_shape.turns)
+    assert choice.shape.inner == pytest.approx(best_shape.inner, abs=0.2)
+    assert choice.quality == pytest.approx(best_quality, rel=2e-3, abs=0)
+    assert choice.model.working_inductance == pytest.approx(4e-9, rel=spiral.REFINE_TOLERANCE, abs=0)
     assert choice.shape.outer <= 300.0
+
+
+@pytest.mark.parametrize("target", [1.5e-9, 3.6e-9, 6.3e-9, 8.5e-9])
+def test_refined_geometry_meets_the_target(target):
+    choice = spiral.synthesise(target, F0, PROCESS, 360e-6, 1.2 * 3 * F0)
+    error = choice.model.working_inductance / target - 1
+    sheet = spiral.sheet_inductance(choice.shape) / target - 1
+    print(f"{target * 1e9:.1f} nH: {choice.shape}, segment sums {error * 100:+.4f} %, current sheet {sheet * 100:+.2f} %")
+    assert abs(error) <= spiral.REFINE_TOLERANCE
+    assert sheet > 0.02
+
+
+def test_refined_gives_up_outside_the_outer_limit():
+    # The segment sums read below the current sheet, so they need a larger d for the same 4 nH
+    shape = spiral.Geometry(12.0, 2.1, spiral.inner_for(4e-9, 12.0, 2.1, 3, 400.0), 3)
+    moved = spiral.refined(4e-9, shape, PROCESS, F0, 400.0)
+    print(f"current sheet d {shape.inner:.2f} um, segment sums d {moved.inner:.2f} um, outer {moved.outer:.2f} um")
+    assert moved.inner > shape.inner
+    assert spiral.refined(4e-9, shape, PROCESS, F0, moved.outer) == moved
+    assert spiral.refined(4e-9, shape, PROCESS, F0, moved.outer - 0.5) is None
 
 
 @pytest.mark.parametrize("order", [[6.0, 12.0], [12.0, 6.0]])
@@ -636,12 +682,13 @@ def octagon_model():
 
 
 # Bounds on the octagon, against both dies (%)
-BOUNDS = {"q": ("gorharmonic:spiral:octagon_q", 15.0), "l": ("gorharmonic:spiral:octagon_l", 10.0),
+BOUNDS = {"q": ("gorharmonic:spiral:octagon_q", 15.0), "l": ("gorharmonic:spiral:octagon_l", 5.0),
           "r_f0": ("gorharmonic:spiral:octagon_r_f0", 15.0), "r_low": ("gorharmonic:spiral:octagon_r_low", 10.0)}
 
 # What the model and the contrast expressions read at the octagon's geometry
-OCTAGON = {"q": 11.984, "l": 1.8114e-9, "r_f0": 2.3315, "r_low": [1.6243, 1.6287, 1.6359, 1.6460]}
-CONTRAST = {"one-face exp": (3.1985, 8.735), "two-face exp": (2.3382, 11.948), "symmetric slab": (1.6851, 16.580)}
+OCTAGON = {"q": 11.229, "l": 1.6968e-9, "r_f0": 2.3308, "r_low": [1.6243, 1.6287, 1.6359, 1.6460],
+           "sheet": 1.8070e-9}
+CONTRAST = {"one-face exp": (3.1977, 8.290), "two-face exp": (2.3379, 11.339), "symmetric slab": (1.6848, 15.735)}
 
 
 def test_fixture_is_the_octagon():
@@ -680,6 +727,11 @@ def test_octagon_against_the_measurement():
         print(f"{label:<22}{measured:<16}{cells}")
     print("model R at " + ", ".join(f"{point / 1e9:.1f} GHz {value:.4f} ohm"
                                      for point, value in zip(model["low"], model["r_low"])))
+    shape = spiral.geometry(measurement.width, measurement.space, measurement.inner, measurement.turns)
+    sheet = spiral.sheet_inductance(shape)
+    print(f"DC inductance: segment sums {lumped.inductance * 1e9:.4f} nH, current sheet {sheet * 1e9:.4f} nH "
+          f"({worst_error([sheet], measurement.inductance):+.1f} % against the measured L at 2.455 GHz)")
+    assert sheet == pytest.approx(OCTAGON["sheet"], rel=1e-3, abs=0)
     dc = [(lumped.dc_resistance() / value - 1) * 100 for value in measurement.low_resistance]
     print(f"model R_dc {lumped.dc_resistance():.4f} ohm, {min(dc):+.2f} % to {max(dc):+.2f} % "
           f"against the measured R at low frequency")
@@ -767,3 +819,18 @@ def test_garbled_pending_fails():
     with pytest.raises(ValueError, match="line 3 repeats"):
         pending_rows("a first\n\na second\n")
     assert pending_rows("# heading\n\nkey   a reason  here\n") == {"key": "a reason  here"}
+
+
+# lind of a netlist line
+
+@pytest.mark.parametrize("space", [2.1e-6, 2.097e-6, 2.093e-6, 2.0901e-6])
+def test_line_inductance_reads_the_decks_space_as_the_minimum(space):
+    # The kit's LVS deck reads the PCell's 2.1 um space up to 7 nm short; within 10 nm it stands for 2.1 um
+    found = spiral.line_inductance(7e-6, space, 138.206e-6, 5)
+    assert found == spiral.drawn_inductance(spiral.geometry(7e-6, 2.1e-6, 138.206e-6, 5))
+
+
+@pytest.mark.parametrize("space", [2.0899e-6, 2.0e-6, math.nan])
+def test_line_inductance_refuses_a_space_past_the_slack(space):
+    with pytest.raises(spiral.SpiralError):
+        spiral.line_inductance(7e-6, space, 138.206e-6, 5)

@@ -1,14 +1,13 @@
 # Spiral cell tests
 
 import json
-import math
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from gorharmonic import extraction
+from gorharmonic import extraction, lindcheck, spiral
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -59,14 +58,13 @@ def test_schematic_carries_the_record(role, spirals):
 
 
 @pytest.mark.parametrize("role", sorted(CELLS))
-def test_schematic_and_extraction_carry_f0(role):
-    # Every spiral's model takes its frequency from the record, since the subcircuit has no default
-    frequency = json.loads(built(RECORD).read_text())["f0_hz"]
-    schematic = built(BUILD / "spirals" / f"{CELLS[role]}.spice").read_text()
-    extracted = built(BUILD / "extracted" / f"{CELLS[role]}.spice").read_text()
-    print(f"{role}: f0 {frequency:g} Hz")
-    assert f"freq='{round(frequency)}'" in schematic
-    assert f"freq={frequency:.6e}" in extracted
+def test_schematic_and_extraction_carry_their_own_lind(role):
+    # The subcircuit has no default lind, so each line must carry the drawn inductance of its own geometry
+    for folder in ("spirals", "extracted"):
+        results = lindcheck.check_file(built(BUILD / folder / f"{CELLS[role]}.spice"))
+        for result in results:
+            print(result)
+        assert len(results) == 1 and results[0].passed, results
 
 
 # Own extraction
@@ -124,50 +122,42 @@ def test_no_capacitance_to_the_shield_fails():
 
 
 def test_netlist_splits_the_capacitance():
-    text = extraction.netlist("spiral_l3", extraction.lvs_device(LVS_TEXT), 86e-15, "spiral_l3.gds", 2.44e9)
+    device = extraction.Device(("LA", "LB", "VSS"), 7e-6, 2.1e-6, 138.206e-6, 5)
+    text = extraction.netlist("spiral_l3", device, 86e-15, "spiral_l3.gds")
+    lind = spiral.drawn_inductance(spiral.geometry(7e-6, 2.1e-6, 138.206e-6, 5))
+    print(f"lind {lind * 1e9:.7g} nH")
     assert text.startswith("* spiral_l3 extracted by gorharmonic.extraction")
-    assert "XL LA LB VSS inductor w=7.0000u s=2.0930u d=138.2060u nr_r=5 freq=2.440000e+09 ends=0" in text
+    assert f"XL LA LB VSS inductor w=7.0000u s=2.1000u d=138.2060u nr_r=5 lind={lind:.6e} ends=0" in text
     assert "Cla LA VSS 43.0000f" in text and "Clb LB VSS 43.0000f" in text
+    assert "freq" not in text
+
+
+def test_netlist_passes_the_lind_check():
+    device = extraction.Device(("LB", "LA", "VSS"), 13.5e-6, 2.1e-6, 201.35e-6, 3)
+    results = lindcheck.check_text(extraction.netlist("spiral_l1", device, 136e-15, "spiral_l1.gds"))
+    print(results[0])
+    assert len(results) == 1 and results[0].passed
 
 
 def test_netlist_refuses_other_ends():
     device = extraction.Device(("LA", "n1", "VSS"), 7e-6, 2.1e-6, 138e-6, 5)
     with pytest.raises(extraction.ExtractionError, match="not LA and LB"):
-        extraction.netlist("spiral_l3", device, 86e-15, "spiral_l3.gds", 2.44e9)
+        extraction.netlist("spiral_l3", device, 86e-15, "spiral_l3.gds")
 
 
-@pytest.mark.parametrize("frequency", [0.0, -2.44e9, math.nan, math.inf, "2.44e9", None])
-def test_netlist_refuses_a_bad_frequency(frequency):
-    with pytest.raises(extraction.ExtractionError, match="frequency"):
-        extraction.netlist("spiral_l3", extraction.lvs_device(LVS_TEXT), 86e-15, "spiral_l3.gds", frequency)
-
-
-def test_frequency_from_the_record(tmp_path):
-    path = tmp_path / "record.json"
-    path.write_text(json.dumps({"f0_hz": 5.8e9}))
-    assert extraction.frequency_of(path) == 5.8e9
-
-
-@pytest.mark.parametrize("text, message", [
-    ('{"f0_hz": ', "not valid JSON"),
-    ('{"name": "classf_driver"}', "no f0_hz"),
-    ('{"f0_hz": "2.44e9"}', "gives f0_hz"),
+@pytest.mark.parametrize("device, message", [
+    (extraction.Device(("LA", "LB", "VSS"), 7e-6, 1.5e-6, 138.206e-6, 5), "below the inductor2 minimum"),
+    (extraction.Device(("LA", "LB", "VSS"), 1.9e-6, 2.1e-6, 138.206e-6, 5), "below the TopMetal2 minimum"),
+    (extraction.Device(("LA", "LB", "VSS"), 7e-6, 2.1e-6, 100e-6, 5), "too small for 5 turns"),
 ])
-def test_damaged_record_fails(text, message, tmp_path):
-    path = tmp_path / "record.json"
-    path.write_text(text)
+def test_netlist_refuses_a_geometry_the_pcell_would_not_draw(device, message):
     with pytest.raises(extraction.ExtractionError, match=message):
-        extraction.frequency_of(path)
-
-
-def test_missing_record_fails(tmp_path):
-    with pytest.raises(extraction.ExtractionError, match="cannot read"):
-        extraction.frequency_of(tmp_path / "absent.json")
+        extraction.netlist("spiral_l3", device, 86e-15, "spiral_l3.gds")
 
 
 def test_missing_layout_fails(tmp_path):
     with pytest.raises(extraction.ExtractionError, match="no layout"):
-        extraction.extract(tmp_path / "absent.gds", "spiral_l3", tmp_path, 2.44e9)
+        extraction.extract(tmp_path / "absent.gds", "spiral_l3", tmp_path)
 
 
 @pytest.mark.parametrize("role", sorted(CELLS))

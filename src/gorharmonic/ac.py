@@ -41,13 +41,20 @@ def element_line(item):
     return f"{item.name} {item.first} {item.second} {item.value:.12e}"
 
 
-def coil_line(name, first, second, coil, f0):
-    """Instance of the spiral subcircuit with the PCell's parameters."""
+def coil_line(name, first, second, coil):
+    """Instance of the spiral subcircuit with the PCell's parameters and the drawn inductance of those."""
     if coil.shape is None:
         raise CheckError(f"{name} has no spiral geometry to instantiate")
     values = coil.shape.parameters()
-    return (f"X{name} {first} {second} 0 inductor w={values['w']:.6e} s={values['s']:.6e} "
-            f"d={values['d']:.6e} nr_r={values['nr_r']} freq={f0:.6e}")
+    lengths = [f"{values[key]:.6e}" for key in ("w", "s", "d")]
+
+    # Take lind from the lengths as written on the line
+    try:
+        lind = spiral.line_inductance(*(float(length) for length in lengths), values["nr_r"])
+    except spiral.SpiralError as error:
+        raise CheckError(f"{name}: {error}") from None
+    return (f"X{name} {first} {second} 0 inductor w={lengths[0]} s={lengths[1]} d={lengths[2]} "
+            f"nr_r={values['nr_r']} lind={lind:.9e}")
 
 
 def deck(elements, f0, title="harmonic network, current source at the current-generator plane",
@@ -60,7 +67,7 @@ def deck(elements, f0, title="harmonic network, current source at the current-ge
     f0 = network.positive(f0, "f0")
     coils = coils or {}
     lines = [element_line(item) for item in elements if item.group not in coils]
-    lines += [coil_line(name, first, second, coil, f0) for name, (first, second, coil) in coils.items()]
+    lines += [coil_line(name, first, second, coil) for name, (first, second, coil) in coils.items()]
     header = ""
     if coils:
         params = " ".join(f"{name}={value:g}" for name, value in corner)

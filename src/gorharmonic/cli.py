@@ -405,11 +405,13 @@ def print_record(record):
           f"{drive['corner']}, gain {drive['gate_gain']:.4f}")
     print(f"  theory drain efficiency at |Z(3f0)| {100 * record['efficiency_theory']:.1f} %")
     print()
-    print(f"MIM corners, printed and not held to the rows (2f0 path over Block 1, bound {record['ratio_bound']:g})")
-    print(f"  {'':<8} {'Re Z(f0)':>9} {'phase':>7} {'|Z(2f0)|':>9} {'|Z(3f0)|':>9} {'ratio':>6} {'eff.':>6} "
+    print(f"MIM corners with every spiral's L 5 % low and high, printed and not held to the rows (2f0 path over "
+          f"Block 1, bound {record['ratio_bound']:g} at each)")
+    print(f"  {'':<17} {'Re Z(f0)':>9} {'phase':>7} {'|Z(2f0)|':>9} {'|Z(3f0)|':>9} {'ratio':>6} {'eff.':>6} "
           f"{'output':>6}")
     for corner in record["mim_corners"]:
-        print(f"  C x {corner['scale']:.2f} {corner['z_f0_real_ohm']:9.2f} {corner['z_f0_phase_deg']:7.2f} "
+        print(f"  C x {corner['scale']:.2f}, L x {corner['inductance_scale']:.2f} "
+              f"{corner['z_f0_real_ohm']:9.2f} {corner['z_f0_phase_deg']:7.2f} "
               f"{corner['z_2f0_ohm']:9.2f} {corner['z_3f0_ohm']:9.1f} {corner['ratio_2f0']:6.2f} "
               f"{100 * corner['efficiency_theory']:5.1f}% {100 * corner['delivered']:5.1f}%")
     print("  ohm and deg; eff. is the theory's drain efficiency at |Z(3f0)|, output the f0 power reaching 50 ohm")

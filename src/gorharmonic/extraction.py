@@ -1,7 +1,6 @@
 # Own extraction of the spiral cells
 
 import argparse
-import json
 import math
 import re
 import shutil
@@ -10,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from gorharmonic import spice
+from gorharmonic import spice, spiral
 
 PORTS = ("LA", "LB", "VSS")
 TIMEOUT = 600
@@ -129,41 +128,29 @@ def spiral_capacitance(capacitors, spiral_nets, shield="VSS"):
     return total
 
 
-def netlist(cell, device, capacitance, source, frequency):
+def netlist(cell, device, capacitance, source):
     """The cell with the kit's inductor, its own end capacitance off, and the extracted capacitance split between the ends."""
     nets = dict(zip(("p", "m", "sub"), device.nets))
     if {nets["p"], nets["m"]} != {"LA", "LB"}:
         raise ExtractionError(f"the inductor's ends are {nets['p']} and {nets['m']}, not LA and LB")
-    if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) or not math.isfinite(frequency) \
-            or frequency <= 0.0:
-        raise ExtractionError(f"the spiral model needs a frequency above zero, got {frequency!r}")
+
+    # Take lind from the lengths as written, so the line carries the inductance of its own geometry
+    lengths = [f"{value * 1e6:.4f}" for value in (device.width, device.space, device.inner)]
+    try:
+        lind = spiral.line_inductance(*(float(length) * 1e-6 for length in lengths), device.turns)
+    except spiral.SpiralError as error:
+        raise ExtractionError(f"the extracted inductor of {cell} has no drawn inductance: {error}") from None
     half = capacitance / 2
     return "\n".join([
         f"* {cell} extracted by gorharmonic.extraction from {source}",
         f".subckt {cell} {' '.join(PORTS)}",
-        f"XL {nets['p']} {nets['m']} VSS inductor w={device.width * 1e6:.4f}u s={device.space * 1e6:.4f}u "
-        f"d={device.inner * 1e6:.4f}u nr_r={device.turns} freq={frequency:.6e} ends=0",
+        f"XL {nets['p']} {nets['m']} VSS inductor w={lengths[0]}u s={lengths[1]}u d={lengths[2]}u "
+        f"nr_r={device.turns} lind={lind:.6e} ends=0",
         f"Cla LA VSS {half * 1e15:.4f}f",
         f"Clb LB VSS {half * 1e15:.4f}f",
         f".ends {cell}",
         "",
     ])
-
-
-def frequency_of(record):
-    """f0 of a sizing record."""
-    try:
-        data = json.loads(Path(record).read_text())
-    except OSError as error:
-        raise ExtractionError(f"cannot read the sizing record {record}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise ExtractionError(f"sizing record {record} is not valid JSON: {error}") from None
-    if not isinstance(data, dict) or "f0_hz" not in data:
-        raise ExtractionError(f"sizing record {record} has no f0_hz")
-    frequency = data["f0_hz"]
-    if isinstance(frequency, bool) or not isinstance(frequency, (int, float)) or not frequency > 0:
-        raise ExtractionError(f"sizing record {record} gives f0_hz = {frequency!r}")
-    return float(frequency)
 
 
 def run(command, folder, what, timeout=TIMEOUT):
@@ -179,7 +166,7 @@ def run(command, folder, what, timeout=TIMEOUT):
     return result.stdout + result.stderr
 
 
-def extract(gds, cell, folder, frequency, kit=spice.KIT):
+def extract(gds, cell, folder, kit=spice.KIT):
     """Run the kit's LVS deck and Magic on one spiral cell and write its netlist.
 
     Magic reads the cell flattened, because on the hierarchy it counts the
@@ -214,7 +201,7 @@ def extract(gds, cell, folder, frequency, kit=spice.KIT):
     capacitance = spiral_capacitance(magic_capacitors(magic_out.read_text()), ("LA", "LB"))
 
     path = folder / f"{cell}.spice"
-    path.write_text(netlist(cell, device, capacitance, gds.name, frequency))
+    path.write_text(netlist(cell, device, capacitance, gds.name))
     return path, device, capacitance
 
 
@@ -222,16 +209,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Extract spiral cells: the kit's inductor device and Magic's capacitance")
     parser.add_argument("--gds", required=True, nargs="+", help="layouts, one cell each named as the file")
     parser.add_argument("--out", default="build/extracted", help="output folder")
-    parser.add_argument("--record", required=True, help="sizing record, whose f0 every spiral's model takes")
     args = parser.parse_args(argv)
     try:
-        frequency = frequency_of(args.record)
         for gds in args.gds:
             cell = Path(gds).stem
             print(f"extract: {cell}", flush=True)
-            path, device, capacitance = extract(gds, cell, args.out, frequency)
+            path, device, capacitance = extract(gds, cell, args.out)
             print(f"extract: wrote {path}: w {device.width * 1e6:g} um, s {device.space * 1e6:g} um, "
-                  f"d {device.inner * 1e6:g} um, {device.turns} turns as drawn, "
+                  f"d {device.inner * 1e6:g} um, {device.turns} turns as extracted, "
                   f"{capacitance * 1e15:.2f} fF to the shield")
     except (ExtractionError, spice.SpiceError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)

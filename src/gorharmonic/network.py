@@ -13,6 +13,9 @@ RATIO_BOUND = 3.0
 C3_START = 0.9
 COILS = ("L1", "L2", "L3", "LM")
 MIM_SCALES = (0.9, 1.0, 1.1)
+
+# Every spiral's DC inductance 5 % low and high, the model's own uncertainty
+INDUCTANCE_SCALES = (0.95, 1.0, 1.05)
 FORMS = ("drain-fed", "paper")
 SECTIONS = ("lowpass", "highpass")
 
@@ -131,6 +134,23 @@ class Element:
 def scaled(elements, scale):
     """Every MIM capacitor moved by the same factor, as the kit's capacitor corners do."""
     return tuple(replace(item, value=item.value * scale) if item.mim else item for item in elements)
+
+
+def spirals_scaled(elements, scale):
+    """Every coil's DC inductance moved by the same factor through its series inductor.
+
+    A coil is the group of elements under its series inductor's name; its DC
+    inductance is the sum of its inductors, ladder included, as the spiral
+    subcircuit's lind is.
+    """
+    if scale == 1.0:
+        return tuple(elements)
+    totals = {}
+    for item in elements:
+        if item.kind == "L" and item.group:
+            totals[item.group] = totals.get(item.group, 0.0) + item.value
+    return tuple(replace(item, value=item.value + (scale - 1.0) * totals[item.name])
+                 if item.kind == "L" and item.name == item.group else item for item in elements)
 
 
 def voltages(elements, frequency, port=DRAIN):
@@ -648,6 +668,7 @@ class CornerLoad:
     fundamental: complex
     block1: complex
     path: complex
+    inductance: float = 1.0
 
     @property
     def ratio(self):
@@ -657,18 +678,20 @@ class CornerLoad:
         return abs(self.path) / abs(self.block1)
 
 
-def corner_load(elements, f0, scale):
-    moved = scaled(elements, scale)
+def corner_load(elements, f0, scale, inductance=1.0):
+    moved = spirals_scaled(scaled(elements, scale), inductance)
     return CornerLoad(
         scale=scale,
         fundamental=impedance(moved, f0),
         block1=impedance(branch(moved, ("block1",)), 2.0 * f0),
         path=impedance(branch(moved, PATH_BLOCKS), 2.0 * f0),
+        inductance=inductance,
     )
 
 
-def mim_corners(elements, f0, scales=MIM_SCALES):
-    return tuple(corner_load(elements, f0, scale) for scale in scales)
+def mim_corners(elements, f0, scales=MIM_SCALES, inductances=INDUCTANCE_SCALES):
+    """Loads at every MIM corner, each with every spiral's inductance at each of its scales."""
+    return tuple(corner_load(elements, f0, scale, inductance) for scale in scales for inductance in inductances)
 
 
 def within_bound(ratio):

@@ -78,7 +78,7 @@ DEFAULT_DESIGN = {
     "kit": "ihp-sg13g2",
     "f0": 2.44e9,
     "section": "lowpass",
-    "c2": 100e-15,
+    "c2": 80e-15,
     "drain": {
         "supply_candidates": [0.35, 0.40, 0.45, 0.50, 0.55, 0.60],
         "knee": 0.15,
@@ -753,8 +753,8 @@ def coil_of(lumped, shape, temperature=spiral.NOMINAL_TEMPERATURE):
     rise = temperature - spiral.NOMINAL_TEMPERATURE
     ladder = tuple((branch.resistance * (1.0 + branch.coefficient * rise),
                     branch.inductance * (1.0 + branch.coefficient * rise)) for branch in lumped.branches)
-    return network.Coil(lumped.inductance, lumped.dc_resistance(temperature), lumped.across, lumped.end, shape,
-                        ladder, lumped.series_inductance)
+    return network.Coil(lumped.working_inductance, lumped.dc_resistance(temperature), lumped.across, lumped.end,
+                        shape, ladder, lumped.series_inductance)
 
 
 def solve(design, c_dev, r_load, make, c2=None):
@@ -883,11 +883,13 @@ def evaluate_candidate(design, reader, process, make, supply, r_load, verify=Fal
         found.reason = f"no network: {error}"
         return found
     found.dc_power = max(found.chosen.dc_power.values())
-    found.ratio = network.least_ratio(found.mim).ratio
+    least = network.least_ratio(found.mim)
+    found.ratio = least.ratio
 
     # Refuse a pair that misses the 2f0 bound or a row of its sized network, judged on the model
     if not network.within_bound(found.ratio):
-        found.reason = f"2f0 bound: least ratio {found.ratio:.2f}, under {network.RATIO_BOUND:g}"
+        found.reason = (f"2f0 bound: least ratio {found.ratio:.2f} at C x {least.scale:g} with every spiral's "
+                        f"L x {least.inductance:g}, under {network.RATIO_BOUND:g}")
         return found
     terminations = network.terminations(found.sized.elements, pair["f0"])
     missed = [row for row in termination_rows(terminations, r_load, found.chosen.load) if not row.passed]
@@ -1062,7 +1064,8 @@ def size(design, corners, folder, jobs=1, stabiliser=None):
             named = (f"the largest C2 that meets it is {largest * 1e15:.0f} fF" if largest
                      else f"no C2 down to {C2_FLOOR * 1e15:.0f} fF meets it")
             refusal = (f"no R_load candidate keeps the 2f0 path at {network.RATIO_BOUND:g} times Block 1 over the "
-                       f"MIM corners with C2 = {c2 * 1e15:.1f} fF; {named}")
+                       f"MIM corners and every spiral's inductance 5 % low and high with C2 = {c2 * 1e15:.1f} fF; "
+                       f"{named}")
         return Result({"candidates": table}, [], refusal)
 
     # Size the winner again with every width read at every corner, and C_dev read again at every corner
@@ -1085,7 +1088,8 @@ def size(design, corners, folder, jobs=1, stabiliser=None):
     least = network.least_ratio(mim)
     if not network.within_bound(least.ratio):
         return Result({"candidates": table}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
-                      f"least 2f0 ratio is {least.ratio:.2f}, under {network.RATIO_BOUND:g}")
+                      f"least 2f0 ratio is {least.ratio:.2f} at C x {least.scale:g} with every spiral's L x "
+                      f"{least.inductance:g}, under {network.RATIO_BOUND:g}")
 
     # Check both ideal forms in ngspice and scikit-rf
     rows = []
@@ -1237,10 +1241,10 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
     # Figures at the MIM corners, printed but not held to the rows
     at_mim = []
     for corner in mim:
-        moved = network.scaled(sized.elements, corner.scale)
+        moved = network.spirals_scaled(network.scaled(sized.elements, corner.scale), corner.inductance)
         found = network.terminations(moved, sized.f0)
         at_mim.append({
-            "scale": corner.scale, "z_f0_real_ohm": corner.fundamental.real,
+            "scale": corner.scale, "inductance_scale": corner.inductance, "z_f0_real_ohm": corner.fundamental.real,
             "z_f0_phase_deg": network.phase(corner.fundamental), "ratio_2f0": corner.ratio,
             "z_2f0_ohm": abs(found.second), "z_3f0_ohm": abs(found.third),
             "efficiency_theory": third_efficiency(design, corner.fundamental.real, found.third),

@@ -1,10 +1,13 @@
 # Spiral inductor model
 
+import functools
 import math
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
+
+from gorharmonic import segments
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
@@ -22,6 +25,17 @@ MAX_TURNS = 10
 
 # Current-sheet coefficients of an octagon
 MOHAN_OCTAGON = (1.07, 2.29, 0.0, 0.19)
+TAN_EIGHTH = math.tan(math.pi / 8)
+
+# Strip thicknesses (um) and the depth of the TopMetal1 centre below the TopMetal2
+# centre, from the kit's process description (TopMetal1 2.0 um at the foot of
+# 4.8 um of oxide, TopMetal2 3.0 um above it)
+TM2_THICKNESS = 3.0
+TM1_THICKNESS = 2.0
+TM1_DEPTH = 5.3
+
+# Shortfall of the space that the kit's LVS deck reads at the PCell's crossings (um)
+SPACE_READING_SLACK = 0.01
 
 # Temperature coefficients of the sheet resistance, SG13G2 Process Specification, section 2.13
 TC_TM2 = 3800e-6
@@ -255,9 +269,124 @@ def geometry(width, space, inner, turns):
     return Geometry(drawn_width, drawn_space, drawn_inner, turns)
 
 
+# Drawn centre lines, for the segment sums
+
+def _half_turn(shape, index, side):
+    """Centre line of one half of turn `index`, bottom to top; side is -1 (left) or +1 (right)."""
+    diameter = shape.inner + 2 * index * (shape.space + shape.width + TURN_STEP)
+    bottom = shape.turns * shape.width + (shape.turns - 1) * shape.space + LEAD - shape.width - index * (
+        shape.width + shape.space)
+    centre = bottom + shape.width + diameter / 2
+    apothem = (diameter + shape.width) / 2
+    corner = apothem * TAN_EIGHTH
+    start = shape.lead_offset if index == 0 else shape.via_offset
+    points = [(start, centre - apothem), (corner, centre - apothem), (apothem, centre - corner),
+              (apothem, centre + corner), (corner, centre + apothem), (shape.via_offset, centre + apothem)]
+    return [(side * x, y) for x, y in points]
+
+
+def centre_lines(shape):
+    """Strokes of the drawn current path from LA to LB, each (layer, points in um).
+
+    The turns follow the inductor2 PCell: LA's lead runs up to the innermost
+    turn, each turn is two halves joined across the top or the bottom by a
+    TopMetal2 crossing with a TopMetal1 one under it, and the outermost turn
+    closes on a TopMetal2 bar. Vias are left out.
+    """
+    count = shape.turns
+    lead_layer = "TopMetal2" if count == 1 else "TopMetal1"
+    halves = {(index, side): _half_turn(shape, index, side) for index in range(count) for side in (-1, 1)}
+
+    def up(index, side):
+        return halves[index, side]
+
+    def down(index, side):
+        return halves[index, side][::-1]
+
+    start = halves[0, -1][0]
+    strokes = [(lead_layer, [(start[0], -1.0), start])]
+
+    # Out along the forward halves, L on even turns and R on odd ones
+    for index in range(count):
+        strokes.append(("TopMetal2", up(index, -1) if index % 2 == 0 else down(index, 1)))
+        if index < count - 1:
+            here = strokes[-1][1][-1]
+            there = (down(index + 1, 1) if index % 2 == 0 else up(index + 1, -1))[0]
+            strokes.append(("TopMetal2" if index % 2 == 0 else "TopMetal1", [here, there]))
+
+    # Close the outermost turn, then back along the other halves
+    last = count - 1
+    back = down(last, 1) if last % 2 == 0 else up(last, -1)
+    strokes.append(("TopMetal2", [strokes[-1][1][-1], back[0]]))
+    for index in range(last, -1, -1):
+        strokes.append(("TopMetal2", down(index, 1) if index % 2 == 0 else up(index, -1)))
+        if index > 0:
+            here = strokes[-1][1][-1]
+            there = (up(index - 1, -1) if index % 2 == 0 else down(index - 1, 1))[0]
+            strokes.append(("TopMetal2" if index % 2 == 0 else "TopMetal1", [here, there]))
+    end = strokes[-1][1][-1]
+    strokes.append((lead_layer, [end, (end[0], -1.0)]))
+    return strokes
+
+
+def drawn_segments(shape):
+    """The drawn current path as straight filaments, collinear runs on one layer merged."""
+    depth = {"TopMetal2": 0.0, "TopMetal1": -TM1_DEPTH}
+    thickness = {"TopMetal2": TM2_THICKNESS, "TopMetal1": TM1_THICKNESS}
+    runs = []
+    for layer, points in centre_lines(shape):
+        for start, end in zip(points, points[1:]):
+            step = (end[0] - start[0], end[1] - start[1])
+            if math.hypot(*step) < 1e-9:
+                continue
+            if runs and runs[-1][0] == layer and runs[-1][2] == start:
+                before = (start[0] - runs[-1][1][0], start[1] - runs[-1][1][1])
+                cross = before[0] * step[1] - before[1] * step[0]
+                if abs(cross) < 1e-9 and before[0] * step[0] + before[1] * step[1] > 0.0:
+                    runs[-1] = (layer, runs[-1][1], end)
+                    continue
+            runs.append((layer, start, end))
+    return segments.Segments([(*start, depth[layer]) for layer, start, _ in runs],
+                             [(*end, depth[layer]) for layer, _, end in runs],
+                             [shape.width] * len(runs), [thickness[layer] for layer, _, _ in runs])
+
+
+@functools.lru_cache(maxsize=4096)
+def drawn_inductance(shape):
+    """DC inductance of the drawn spiral by Greenhouse's segment sums, leads and underpass included (H)."""
+    return segments.inductance(drawn_segments(shape))
+
+
+def line_inductance(width, space, inner, turns):
+    """lind of a netlist line from the w, s and d (m) and nr_r written on it (H).
+
+    Every writer and the check of written netlists call this one function.
+    The kit's LVS deck reads the space of the PCell's diagonal crossings a few
+    nm short (2.093 um to 2.097 um for 2.1 um), so a space within
+    SPACE_READING_SLACK below the PCell's minimum is taken at the minimum.
+    """
+    space = finite(space, "s")
+    if MIN_SPACE - SPACE_READING_SLACK - 1e-9 <= space * 1e6 < MIN_SPACE:
+        space = MIN_SPACE * 1e-6
+    return drawn_inductance(geometry(width, space, inner, turns))
+
+
+def coupling(first, second, offset, mirror_x=False, turn=0.0):
+    """Mutual inductance (H) and coupling coefficient of two drawn spirals.
+
+    The second spiral is mirrored in x, turned about its origin (rad) and
+    moved by `offset` (x, y in um) in the first one's frame, the origin of
+    each being the middle of its two pins. k is M over the root of the two
+    drawn inductances.
+    """
+    placed = drawn_segments(second).moved((offset[0], offset[1], 0.0), mirror_x, turn)
+    value = segments.mutual(drawn_segments(first), placed)
+    return value, value / math.sqrt(drawn_inductance(first) * drawn_inductance(second))
+
+
 # Lumped model
 
-def inductance(shape):
+def sheet_inductance(shape):
     """Current-sheet inductance of an octagonal spiral (H)."""
     c1, c2, c3, c4 = MOHAN_OCTAGON
     fill = shape.fill
@@ -314,8 +443,11 @@ def ladder(resistance, skin, coefficient):
 class Model:
     """Series L and the laddered R, the overlap across the terminals and the oxide C of each end.
 
-    The inductance is the current-sheet value and holds at `frequency`; the
-    ladder's own inductance is taken out of the series inductor there.
+    The inductance is the DC value of the segment sums over the drawn path.
+    The ladder's DC inductance is taken out of the series inductor, so the
+    coil reads that value at DC and a little less as the skin depth falls;
+    `frequency` is the one the network works at, where the coil reads its
+    working inductance.
     """
     inductance: float
     frequency: float
@@ -329,8 +461,12 @@ class Model:
 
     @property
     def series_inductance(self):
-        return self.inductance - sum(branch.impedance(self.frequency).imag for branch in self.branches) / (
-            2 * math.pi * self.frequency)
+        return self.inductance - sum(branch.inductance for branch in self.branches)
+
+    @property
+    def working_inductance(self):
+        """Series inductance at the network's frequency, the capacitances apart (H)."""
+        return self.series(self.frequency).imag / (2 * math.pi * self.frequency)
 
     def dc_resistance(self, temperature=NOMINAL_TEMPERATURE):
         rise = temperature - NOMINAL_TEMPERATURE
@@ -388,8 +524,11 @@ class Model:
         return 0.5 * (low + high)
 
 
-def model(shape, process, frequency, rsh_tm2=None, rsh_tm1=None):
-    """Lumped model of one geometry, its inductance held at `frequency`."""
+def model(shape, process, frequency, rsh_tm2=None, rsh_tm1=None, inductance=None):
+    """Lumped model of one geometry, working at `frequency`.
+
+    The inductance is the drawn spiral's segment sum unless one is given.
+    """
     frequency = finite(frequency, "frequency")
     if frequency <= 0.0:
         raise SpiralError(f"frequency must be above zero, got {frequency:g}")
@@ -408,10 +547,19 @@ def model(shape, process, frequency, rsh_tm2=None, rsh_tm1=None):
     # Oxide to the shield, half at each end, and the underpass overlap across
     oxide = EPS0 * shape.tm2_length * shape.width * 1e-12 / process.shield_gap
     across = EPS0 * shape.crossings * (shape.width * 1e-6) ** 2 / process.overlap_gap
-    return Model(inductance(shape), frequency, tm2, tm1, skin2, skin1, branches, across, oxide / 2)
+    inductance = drawn_inductance(shape) if inductance is None else finite(inductance, "inductance")
+    return Model(inductance, frequency, tm2, tm1, skin2, skin1, branches, across, oxide / 2)
 
 
 # Synthesis
+
+# Leading geometries moved onto the segment sums, the tolerance and steps of that
+# move, and the slack on the resonance bound while the current sheet ranks
+REFINED = 4
+REFINE_TOLERANCE = 1e-3
+REFINE_STEPS = 8
+RESONANCE_SLACK = 0.9
+
 
 @dataclass(frozen=True)
 class Choice:
@@ -429,16 +577,16 @@ def inner_for(target, width, space, turns, largest):
     def shape(inner):
         return Geometry(width, space, grid_fix(inner / 2) * 2, turns)
 
-    if most < least or inductance(shape(least)) > target or inductance(shape(most)) < target:
+    if most < least or sheet_inductance(shape(least)) > target or sheet_inductance(shape(most)) < target:
         return None
     low, high = least, most
     for _ in range(60):
         middle = (low + high) / 2
-        if inductance(shape(middle)) < target:
+        if sheet_inductance(shape(middle)) < target:
             low = middle
         else:
             high = middle
-    best = min((shape(low), shape(high)), key=lambda item: abs(inductance(item) - target))
+    best = min((shape(low), shape(high)), key=lambda item: abs(sheet_inductance(item) - target))
     return best.inner
 
 
@@ -447,13 +595,53 @@ def widths(least=MIN_WIDTH, most=30.0, step=0.5):
     return [round(least + index * step, 6) for index in range(count + 1)]
 
 
+def refined(target, shape, process, frequency, largest):
+    """The geometry of the same turns, width and space whose working inductance from the
+    segment sums lies within REFINE_TOLERANCE of the target, by secant steps on d, or None.
+    """
+    least = minimum_inner(shape.width, shape.space, shape.turns)
+    most = largest - Geometry(shape.width, shape.space, 0.0, shape.turns).outer
+
+    def placed(inner):
+        return Geometry(shape.width, shape.space, grid_fix(inner / 2) * 2, shape.turns)
+
+    def error(inner):
+        return model(placed(inner), process, frequency).working_inductance / target - 1.0
+
+    # Start from the current sheet at the target scaled by what the sums read there
+    first = shape.inner
+    first_error = error(first)
+    if abs(first_error) <= REFINE_TOLERANCE:
+        return placed(first)
+    second = inner_for(target / (1.0 + first_error), shape.width, shape.space, shape.turns, largest)
+    if second is None:
+        second = most if first_error < 0.0 else least
+    if placed(second).inner == placed(first).inner:
+        return None
+    second_error = error(second)
+    for _ in range(REFINE_STEPS):
+        if abs(second_error) <= REFINE_TOLERANCE:
+            return placed(second)
+        if second_error == first_error:
+            return None
+        step = second - second_error * (second - first) / (second_error - first_error)
+        step = min(max(step, least), most)
+        if placed(step).inner == placed(second).inner:
+            return None
+        first, first_error, second = second, second_error, step
+        second_error = error(second)
+    return placed(second) if abs(second_error) <= REFINE_TOLERANCE else None
+
+
 def synthesise(target, frequency, process, largest_outer, least_resonance, spaces=(MIN_SPACE * 1e-6,),
-               width_grid=None, turns=range(1, MAX_TURNS + 1)):
-    """Geometry of the highest Q at the frequency for a target inductance within an outer diameter.
+               width_grid=None, turns=range(1, MAX_TURNS + 1), refine=REFINED):
+    """Geometry of the highest Q at the frequency for a target working inductance within an outer diameter.
 
     Widths run over a grid in um (2 um to 30 um in 0.5 um steps unless given),
     spaces are given in metres, and the self-resonance must lie above
-    least_resonance.
+    least_resonance. Every geometry is first placed on the current-sheet
+    inductance, which is cheap; the `refine` leading ones by that estimate
+    of Q are then moved to the segment sums' inductance and judged again.
     """
     target = finite(target, "target inductance")
     largest = finite(largest_outer, "largest outer diameter") * 1e6
@@ -462,7 +650,9 @@ def synthesise(target, frequency, process, largest_outer, least_resonance, space
     spaces = [grid_fix(finite(space, "s") * 1e6) for space in spaces]
     if any(space < MIN_SPACE - 1e-9 for space in spaces):
         raise SpiralError(f"spaces must be at least {MIN_SPACE:g} um")
-    best = None
+
+    # Rank every geometry on the current sheet; keep those near the resonance bound
+    ranked = []
     for count in turns:
         for space in spaces:
             for width in (width_grid or widths()):
@@ -472,13 +662,27 @@ def synthesise(target, frequency, process, largest_outer, least_resonance, space
                 shape = Geometry(width, space, inner, count)
                 if shape.outer > largest:
                     continue
-                lumped = model(shape, process, frequency)
-                resonance = lumped.self_resonance()
-                if resonance < least_resonance:
+                rough = model(shape, process, frequency, inductance=sheet_inductance(shape))
+                if rough.self_resonance() < RESONANCE_SLACK * least_resonance:
                     continue
-                quality = lumped.quality(frequency)
-                if best is None or quality > best.quality:
-                    best = Choice(shape, lumped, quality, resonance)
+                ranked.append((-rough.quality(frequency), shape.width, shape.space, shape.turns, shape))
+
+    # Move the leading ones onto the segment sums and judge them again
+    best, judged = None, 0
+    for *_, shape in sorted(ranked, key=lambda item: item[:4]):
+        if judged >= refine:
+            break
+        moved = refined(target, shape, process, frequency, largest)
+        if moved is None or moved.outer > largest:
+            continue
+        lumped = model(moved, process, frequency)
+        resonance = lumped.self_resonance()
+        if resonance < least_resonance:
+            continue
+        judged += 1
+        quality = lumped.quality(frequency)
+        if best is None or quality > best.quality:
+            best = Choice(moved, lumped, quality, resonance)
     if best is None:
         raise SpiralError(f"no inductor2 geometry within {largest:g} um reaches {target * 1e9:.3f} nH "
                           f"with its self-resonance above {least_resonance / 1e9:.2f} GHz")

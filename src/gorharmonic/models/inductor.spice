@@ -2,18 +2,20 @@
 *
 * Terminals are the PCell's two ends and the shield. w, s and d (inner
 * diameter) are in metres, as a schematic gives them, and are snapped to the
-* PCell grid as the PCell snaps them. The DC resistance carries the corner's
-* sheet resistance at 27 C (rsh_tm2, rsh_tm1 from the corner) and the
-* temperature coefficients of the SG13G2 Process Specification (section
-* 2.13). An R-L ladder on each layer adds the one-face skin loss of P. L.
-* Dowell's single-layer expression, so the resistance follows frequency in AC
-* and transient alike. freq is the frequency at which the series inductance
-* equals the current-sheet value; it has no default, and a deck that leaves
-* it out stops on the undefined parameter inductor_freq_not_given. The stack
-* values come from the kit's process description. An extracted netlist that
-* carries the spiral's own capacitance to the shield sets ends=0. No field
-* solver has checked this model.
-.subckt inductor p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 freq=inductor_freq_not_given rsh2=rsh_tm2 rsh1=rsh_tm1 ends=1
+* PCell grid as the PCell snaps them. lind is the DC inductance of the drawn
+* spiral from Greenhouse's segment sums, which every netlist writer computes
+* from the w, s, d and nr_r on its own line; it has no default, and a deck
+* that leaves it out stops on the undefined parameter inductor_lind_not_given.
+* The DC resistance carries the corner's sheet resistance at 27 C (rsh_tm2,
+* rsh_tm1 from the corner) and the temperature coefficients of the SG13G2
+* Process Specification (section 2.13). An R-L ladder on each layer adds the
+* one-face skin loss of P. L. Dowell's single-layer expression, so the
+* resistance follows frequency in AC and transient alike, and the series
+* inductor holds lind less the ladder's DC inductance. The stack values come
+* from the kit's process description. An extracted netlist that carries the
+* spiral's own capacitance to the shield sets ends=0. No field solver has
+* checked this model.
+.subckt inductor p m sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 lind=inductor_lind_not_given rsh2=rsh_tm2 rsh1=rsh_tm1 ends=1
 
 * Stack of the kit's process description
 .param pi_ = 3.141592653589793
@@ -38,12 +40,6 @@
 .param wd = {2*floor(w*0.5e6/0.005 + 0.001)*0.005}
 .param sd = {floor(s*1e6/0.005 + 0.001)*0.005}
 .param dd = {2*floor(d*0.5e6/0.005 + 0.001)*0.005}
-.param dout = {dd + 2*wd + 2*(nr_r - 1)*(sd + wd + 0.01)}
-.param dmean = {(dout + dd)/2}
-.param fill = {(dout - dd)/(dout + dd)}
-
-* Current-sheet inductance, octagonal coefficients
-.param lsheet = {mu0_*nr_r*nr_r*dmean*1e-6*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
 
 * Trace lengths in um
 .param lead = {nr_r*wd + (nr_r - 1)*sd + 31}
@@ -69,10 +65,8 @@
 .param lb1 = {kb*rdc1/(2*pi_*ub*fs1)}
 .param lc1 = {kc*rdc1/(2*pi_*uc*fs1)}
 
-* Series inductor less the ladder's own inductance at freq
-.param lladder2 = {la2/(1 + pow(freq/(ua*fs2), 2)) + lb2/(1 + pow(freq/(ub*fs2), 2)) + lc2/(1 + pow(freq/(uc*fs2), 2))}
-.param lladder1 = {la1/(1 + pow(freq/(ua*fs1), 2)) + lb1/(1 + pow(freq/(ub*fs1), 2)) + lc1/(1 + pow(freq/(uc*fs1), 2))}
-.param lseries = {lsheet - lladder2 - lladder1}
+* Series inductor less the ladder's DC inductance
+.param lseries = {lind - la2 - lb2 - lc2 - la1 - lb1 - lc1}
 
 * Oxide to the shield, left to an extracted netlist when ends=0, and underpass overlap
 .param cend = {max(ends*eps0_*len2*wd*1e-12/shield_gap/2, 1e-21)}
