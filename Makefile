@@ -69,24 +69,35 @@ $(CORE)/classf_core.spice $(CORE)/devices.json &: generators/classf_core.py gene
 $(DRIVER)/classf_driver.spice $(DRIVER)/elements.json &: generators/classf_driver.py generators/classf_core.py generators/kit_geometry.py generators/spirals.py $(SPIRAL_MODEL) $(SIZING)/classf_driver.json $(GEN)/.done
 	$(GEN)/bin/python generators/classf_driver.py --record $(SIZING)/classf_driver.json --out $(DRIVER)
 
-layout: $(GDS)/classf_core.gds $(SPIRAL_GDS)
+layout: $(GDS)/classf_core.gds $(SPIRAL_GDS) $(GDS)/classf_driver.gds
+
+# Whole driver from the record, the element plan and the drawn cells
+$(GDS)/classf_driver.gds: layout/classf_driver.py $(GDS)/classf_core.gds $(SPIRAL_GDS) $(DRIVER)/elements.json $(SIZING)/classf_driver.json
+	$(KLAYOUT) -r layout/classf_driver.py -rd record=$(SIZING)/classf_driver.json -rd elements=$(DRIVER)/elements.json -rd gds_dir=$(GDS) -rd out=$@
+	$(KLAYOUT) -r layout/picture.py -rd gds=$@ -rd png=$(GDS)/classf_driver.png
 
 $(SPIRAL_GDS) &: layout/spirals.py $(SIZING)/classf_driver.json
 	$(KLAYOUT) -r layout/spirals.py -rd record=$(SIZING)/classf_driver.json -rd out=$(GDS)
 
-# Own extraction of the spiral cells, which Magic cannot extract whole
-extract: $(SPIRALS:%=$(BUILD)/extracted/%.spice)
+# Own extraction of the spiral cells, which Magic cannot extract whole, and of the whole driver
+DRIVER_PEX := $(BUILD)/extracted/classf_driver
+extract: $(SPIRALS:%=$(BUILD)/extracted/%.spice) $(DRIVER_PEX)/classf_driver.spice
 
 $(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) src/gorharmonic/extraction.py $(SPIRAL_MODEL) $(VENV)/.done
 	$(VENV)/bin/python -m gorharmonic.extraction --gds $(SPIRAL_GDS) --out $(BUILD)/extracted
 
+# Magic's RC of the core and capacitance of the top, the top wiring's resistance, the spirals and the MIMs
+$(DRIVER_PEX)/classf_driver.spice: $(GDS)/classf_driver.gds $(DRIVER)/elements.json $(SPIRALS:%=$(BUILD)/extracted/%.spice) src/gorharmonic/driver_extraction.py layout/extraction_copy.py $(VENV)/.done
+	mkdir -p $(DRIVER_PEX)
+	$(VENV)/bin/python -m gorharmonic.driver_extraction --gds $(GDS)/classf_driver.gds --plan $(DRIVER)/elements.json --spirals $(BUILD)/extracted --record $(SIZING)/classf_driver.json --out $(DRIVER_PEX) | tee $(DRIVER_PEX)/extract.txt
+
 # Drawn inductance on every spiral line; the extracted folder holds Magic's netlists too, so the cells are named
 lindcheck: netlist extract
-	$(VENV)/bin/python -m gorharmonic.lindcheck $(SPIRALS:%=$(BUILD)/spirals/%.spice) $(DRIVER)/classf_driver.spice $(SPIRALS:%=$(BUILD)/extracted/%.spice)
+	$(VENV)/bin/python -m gorharmonic.lindcheck $(SPIRALS:%=$(BUILD)/spirals/%.spice) $(DRIVER)/classf_driver.spice $(SPIRALS:%=$(BUILD)/extracted/%.spice) $(DRIVER_PEX)/classf_driver.spice
 
 # Ground shield under every spiral
-shield: $(SPIRAL_GDS)
-	for gds in $(SPIRAL_GDS); do $(KLAYOUT) -r layout/shield_check.py -rd gds=$$gds || exit 1; done
+shield: $(SPIRAL_GDS) $(GDS)/classf_driver.gds
+	for gds in $(SPIRAL_GDS) $(GDS)/classf_driver.gds; do $(KLAYOUT) -r layout/shield_check.py -rd gds=$$gds || exit 1; done
 
 $(GDS)/classf_core.gds: layout/classf_core.py $(CORE)/devices.json
 	$(KLAYOUT) -r layout/classf_core.py -rd plan=$(CORE)/devices.json -rd gds=$@
@@ -98,7 +109,7 @@ op: $(CORE)/classf_core.spice
 	$(VENV)/bin/python benches/dc.py --header $(BUILD)/op/header.spice --netlist $(CORE)/classf_core.spice --dir $(BUILD)/op | tee $(BUILD)/op/dc.txt
 
 test: $(VENV)/.done netlist layout extract
-	$(VENV)/bin/python -m pytest -v tests
+	$(VENV)/bin/python -m pytest -v -n $(or $(TEST_JOBS),auto) --durations=5 tests
 
 # Transient rescore of the sizing's leading pairs, outside CI; it writes the
 # committed choice file that gorharmonic size then reads
@@ -118,7 +129,7 @@ bench: $(VENV)/.done
 	$(VENV)/bin/python benchmarks/theory_sweeps.py
 	$(VENV)/bin/python benchmarks/sizing_candidates.py --jobs 1 4
 
-signoff: netlist layout
+signoff: netlist layout extract
 	signoff run signoff/classf_driver.toml
 
 # Full crossing grid of the dc bench on the last extracted core, outside CI

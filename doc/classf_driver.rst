@@ -6,8 +6,10 @@ the drain-fed harmonic network of four spirals and four cap_cmim, and the
 low-pass L-section to the 50 ohm output. ``generators/classf_driver.py`` writes
 it with hdl21 from the sizing record, so every value below comes from
 ``build/sizing/classf_driver.json``, and ``make`` rebuilds the record, the core
-and the driver in that order. The schematic is built and measured at every
-locked corner. The layout is not built yet.
+and the driver in that order. The driver is drawn whole by
+``layout/classf_driver.py`` from the same record, extracted by the project's
+own extraction and measured after extraction at every locked corner (see
+Layout and extraction below); the schematic tables are kept for comparison.
 
 The drain is fed through L3 from VDD_PA, whose bypass is two 8 pF cap_cmim to
 VSS. Block 1 (L1 with C1 to VSS) shorts the drain at 2f0. Block 2 (the L2-C2
@@ -249,14 +251,17 @@ The network at the plane
 The ``net`` bench takes the main device's fingers out of a copy of the
 netlist and puts the corner's own C_dev from the record and a 1 A AC source
 in their place, so it reads the impedance that the drain's current generator
-sees at f0, 2f0 and 3f0. The ``drain`` bench runs the ``tran`` bench's
-transient and takes C_dev out of the probed drain current, i_gen = i_d - C_dev
-dv/dt, so it reads V_n / I_gen,n and draws the drain voltage and the
-generator current over the last cycle (``drain.png`` in its run folder). At
-tt the two agree within 4 % and 1 degree (``tests/test_driver.py``). The table
-comes from the ``net`` and ``drain`` benches of ``signoff run
-signoff/classf_driver.toml`` in the change that brought the segment-sum
-inductance (C2 = 80 fF).
+sees at f0, 2f0 and 3f0. The ``tran`` bench, run with ``--drain`` in
+``signoff run``, also takes C_dev out of the probed drain current,
+i_gen = i_d - C_dev dv/dt, so it reads V_n / I_gen,n and draws the drain
+voltage and the generator current over the last cycle (``drain.png`` in its
+run folder). That was a bench of its own (``drain``) running the same
+transient again, until the layout made each transient slower. At tt the two
+agree within 4 % and 1 degree (``tests/test_driver.py``). The table comes
+from the ``net`` bench and the ``tran`` bench's drain figures in ``signoff
+run signoff/classf_driver.toml`` of the change that brought the segment-sum
+inductance (C2 = 80 fF), on the schematic; the figures after extraction are
+in the layout section.
 
 =====================  =================  =================  ==============
 At tt                  net                drain              Row
@@ -314,31 +319,204 @@ the schematic (the ``off`` bench of ``signoff run``) the DC power is at most
 0.081 uW (ff_bcs_hot, row 1 uW) and RF_OUT at most -43.0 dBm (ff_wcs_cold,
 row -40 dBm).
 
+Layout and extraction
+---------------------
+
+``make layout`` runs ``layout/classf_driver.py`` under KLayout. It reads the
+sizing record, the element plan that the generator writes
+(``build/classf_driver/elements.json``) and the drawn cells
+(``classf_core.gds`` and the four spiral cells), so the layout and the netlist
+take every value from the same files, and it stops when the plan's spirals
+differ from the record's. The four spiral cells sit in a 2 x 2 grid around a
+vertical routing channel 120 um wide, L1 and L3 on the left, L2 and LM on the
+right, each placed by its own drawn extent, so a changed record or a fault
+that makes a cell larger moves the others. Each cell is turned so that its
+leads face the channel. The orientation of every cell is a parameter
+(``-rd orient=L1=m135,L2=r270,L3=m135,LM=r270``, KLayout's rotation and
+mirror codes), because the coupling between spirals will be set by mirroring
+them. The script also writes ``build/gds/classf_driver.png``.
+
+==============  ===========================================================
+Part            Place
+==============  ===========================================================
+L1, L2          top row, drain leads face to face across the channel
+drain junction  in the channel between those leads; L1's and L2's stubs on
+                TopMetal1 (6 um), the core's C_pad tab entered from below
+core            just above the junction, left of the channel's centre
+C2              between L2's two leads, top plate up to the drain stub
+C3, CL          beside L2's tank lead and LM's load lead; the load wire
+                (TopMetal2, 6 um) runs down the channel's right side
+C1              at L1's block1 lead, on the channel's left edge, 65 um
+                below the drain stub
+L3              bottom left; its drain lead feeds the junction on a 3 um
+                TopMetal2 wire of 357 um, its supply lead the two bypass
+                capacitors at the channel's foot, which carry the VDD_PA
+                label
+LM              bottom right; RF_OUT runs down the channel to the block's
+                lower edge and is labelled there on TopMetal2
+ground          every MIM plate on VSS goes to the nearest shield frame, the
+                frames of each column are bridged across the row gap and the
+                two columns joined above the channel, with a substrate tie
+ports           RF_IN, VDD, EN and VSS labelled on the top cell's metal over
+                the core's own pins
+==============  ===========================================================
+
+The two spirals that carry the 2f0 short and the 3f0 tank therefore meet the
+device within about 60 um, and only L3's branch, which is the supply feed,
+sees a long wire. The drain and block1 wires never run side by side. No RF
+wire runs over a shield, apart from the leads' last 3 um across each cell's
+frame. The block is 807.9 um by 670.1 um, 541,347 um2, against the 0.5 mm2
+stretch row (``classf_driver.area_um2`` in ``signoff run``). The kit's
+KLayout deck holds no rule on the IND marker, so the marker margins of
+neighbouring cells could overlap by up to 60 um and pass DRC, but each cell's
+shield fills its marker and the frames would merge into loops, and nearer
+spirals couple more, so the margins are kept apart and the row stays unmet.
+The kit's DRC deck (not the density rules, because the block is not a
+finished tile) and LVS pass in ``signoff run``, the kit's KLayout deck
+extracting the four inductors. ``make shield`` finds the four shields in the
+driver too.
+
+``make extract`` runs the project's own extraction,
+``python -m gorharmonic.driver_extraction``. Neither extractor on the machine
+takes the spiral cells whole, so it works on copies. ``layout/extraction_copy.py``
+writes the core alone, flat, and the top level without the core and without
+the spirals' own metal, with each lead end labelled apart; the shields and
+the lead ends stay. Magic 8.3 extracts the core's resistance network
+(``extresist``) and, in a second run, its capacitance, which goes to each
+net's main node; metal that reaches no device keeps only the series coupling
+through it. Magic also gives the top level's capacitance to VSS and between
+nets, with every spiral's shield in place. Its resistance extraction stopped
+with a crash on the top level, so the top wiring's resistance is the
+project's own: each TopMetal1, TopMetal2 and Metal5 box of the top cell runs
+along its longer side with a node wherever another box, a via array or a
+terminal meets it, at the sheet resistance of the kit's process description
+(0.011, 0.018 and 0.088 ohm per square), and each via array is one resistor
+of a via's resistance (1.1 ohm for TopVia2, 2.2 ohm for TopVia1) over its
+count. The spirals are the extracted spiral cells, the kit's inductor with
+Magic's capacitance to the shield, and the MIMs are written from the drawn
+cells. The plan's first choice, klayout-pex, is not used, because its probe
+stopped on the spiral cells in the same way and Magic is already on the
+machine. The extraction fails on a missing layout, a garbled line of Magic's
+netlists, a wire that shorts two nets or reaches no terminal, a MIM that the
+plan lacks, and an inductor count other than the layout's
+(``tests/test_driver_extraction.py``, which also holds a 400 um wire against
+its hand-calculated resistance and a lone TopMetal2 wire's capacitance
+against Sakurai and Tamaru's closed form).
+
+``make extract`` prints the node table. The sizing's figures are the design
+file's wiring estimate.
+
+==========  ============  ==========
+Node        To VSS (fF)   Sizing
+==========  ============  ==========
+drain       61.7          40
+block1      5.7           0
+tank        13.0          0
+load        37.8          0
+output      14.4          0
+gate        9.4           not held
+==========  ============  ==========
+
+==============  ==============  ==========
+Pair            Between (fF)    Sizing
+==============  ==============  ==========
+drain-block1    under 0.001     0
+drain-tank      0.74            0
+tank-load       1.72            0
+load-output     under 0.001     0
+==============  ==============  ==========
+
+The drain reads 52.0 fF of top wiring and 9.7 fF inside the core. The load
+node's 37.8 fF is mostly the 300 um load wire and C3's bottom plate. These
+wiring figures, with the spiral cells' own capacitance to the shield beyond
+the model's end capacitance, are what the back-annotation will feed to the
+sizing.
+
+The benches run a reduced netlist (``build/extracted/classf_driver/
+classf_driver.spice``), the full one stays beside it as
+``classf_driver.full.spice``. The reduction takes every coupling under
+0.1 fF to ground at both ends and shorts no resistor. At tt the short ``tran``
+bench gave the same figures on both within 0.01 dB of output power,
+0.02 points of drain efficiency, 0.02 dB of H2 and H3 and 0.1 % of DC power.
+Shorting the resistors under 1 ohm moved the output by 0.18 dB and the DC
+power by 2 %, and under 5 ohm by 0.22 dB and 2.6 %, because the core's
+source bus is a chain of small resistors whose sum matters, so the main
+device's fingers stay apart.
+
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table comes from the ``tran`` bench of ``signoff run
+signoff/classf_driver.toml`` on the extracted driver, in the change that
+brought the layout.
+
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
+               (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+tt             -9.00    477     45.5   -46.5  -68.7  0.837  118.7  0.26   0.347
+tt_cold        -7.98    487     50.8   -49.3  -71.6  0.867  120.4  1.21   0.344
+tt_hot         -10.12   456     40.1   -44.6  -66.4  0.803  116.7  -0.79  0.350
+tt_wcs_hot     -11.53   474     32.2   -39.9  -59.3  0.767  113.5  -2.08  0.354
+tt_bcs_cold    -7.23    467     56.7   -50.0  -69.5  0.889  120.0  1.98   0.342
+ss_wcs_hot     -11.67   464     31.9   -39.7  -58.9  0.765  112.6  -2.18  0.355
+ss_wcs_cold    -8.83    513     43.7   -43.2  -64.1  0.841  117.9  0.45   0.348
+ff_bcs_cold    -7.02    481     57.8   -50.2  -75.0  0.890  121.3  2.14   0.341
+ff_bcs_hot     -8.60    452     49.2   -49.4  -66.9  0.842  119.0  0.64   0.345
+ss_bcs_hot     -10.83   430     40.7   -41.7  -57.4  0.785  108.4  -1.19  0.350
+ff_wcs_cold    -7.53    533     46.8   -44.5  -66.2  0.879  130.7  1.31   0.341
+sf             -9.02    474     45.5   -46.4  -68.4  0.837  118.3  0.25   0.347
+fs             -8.86    486     46.1   -46.6  -69.4  0.839  119.4  0.37   0.346
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+
+Over 10 mismatch samples at tt the output power runs from -9.48 dBm to
+-8.63 dBm and the DC power from 448 uW to 502 uW. Output power (0.33 dB over
+-12 dBm at ss_wcs_hot), DC power, H2, H3, the peak drain voltage, both
+mismatch rows and the off state (at most 0.073 uW and -41.9 dBm, ff_bcs_hot)
+are met after extraction, and so are the stability rows (``stability``
+bench): mu at least 1.00026 (tt_bcs_cold and ff_bcs_cold, at 0.1 GHz, where
+both ports reflect nearly fully), K at the mu dip at least 6.17 (ff_bcs_hot,
+3.58 GHz) and abs(Delta) at most 0.9954 (ff_bcs_cold). The drain efficiency misses at nine corners, down
+to 31.9 % at ss_wcs_hot against 45 %, and the network's own rows at tt miss
+too: at the current-generator plane the f0 load reads 204 ohm at -22.8
+degrees and Z(3f0) 444 ohm at -62.3 degrees (``net`` bench), where the
+schematic gave 236 ohm at 8.8 degrees and 456 ohm at 62.0 degrees. The
+extracted drain and load capacitance that the sizing does not hold turns
+both terminations. The core's extracted resistance matters too: shorting
+its resistors under 5 ohm gives back 0.22 dB and 1.2 points at tt. The design is not weakened to
+hide it. The rows stand in ``signoff/pending`` with these figures until the
+sizing reads the back-annotation. The 2f0 short that the generator sees,
+a stretch row, reads 5.3 ohm to 16.6 ohm (ss_wcs_hot) against 15 ohm.
+
 Planted faults
 --------------
 
-=====================  ==============================  ==========================
-Fault                  Entry                           Outcome on the schematic
-=====================  ==============================  ==========================
-``c2_shift``           H3 row                          listed miss: -52.4 dBc at
-                                                       tt_bcs_cold against -15
+=====================  ==============================  ===========================
+Fault                  Entry                           Outcome after extraction
+=====================  ==============================  ===========================
+``c2_shift``           H3 row                          listed miss: -50.0 dBc at
+                                                       ss_wcs_hot against -15
 ``c2_shift``           3f0 phase row at tt             listed miss: the row
                                                        misses without the fault
 ``l1_missized``        the sizing's own refusal        caught
 ``l1_missized``        H2 row                          listed miss: the sizing
                                                        refuses first
-=====================  ==============================  ==========================
+=====================  ==============================  ===========================
 
 ``c2_shift`` raises C2 by 30 % where the driver's generator turns the
-record's C2 into the MIM's side, so L2 and C3 keep their values. The tank
-still blocks most of 3f0 and the L-section filters the rest, so H3 moves only
-from -54.1 dBc to -52.4 dBc at tt_bcs_cold and from -67.8 dBc to -54.6 dBc at
-tt, and the 3f0 phase at tt from 62.0 to 42.4 degrees (the short ``tran`` and
-the ``net`` bench on a copy with the patch, on the record of the change that
-brought the segment-sum inductance). ``l1_missized`` solves Block 1's series
-resonance at 3f0 in the network layer. The sizing then finds no L3 that opens
-the drain at 3f0 and refuses the record, so the netlist that the H2 row would
-judge is never written.
+record's C2 into the MIM's side, so L2 and C3 keep their values, and the
+layout draws the larger MIM from the same plan. Its entries rebuild the
+layout and the extraction (``make extract``) before the benches run. The
+tank still blocks most of 3f0 and the L-section filters the rest, so on the
+extracted driver H3 moves only from -58.9 dBc to -50.0 dBc at ss_wcs_hot,
+the worst corner with the fault, and Z(3f0) at tt from 444 ohm at -62.3
+degrees to 313 ohm at -71.4 degrees, where the row already misses (``signoff
+run`` of the change that brought the layout). On the schematic it moved from -54.1 dBc to -52.4 dBc at
+tt_bcs_cold and from -67.8 dBc to -54.6 dBc at tt, and the 3f0 phase at tt
+from 62.0 to 42.4 degrees. ``l1_missized`` solves Block 1's series resonance
+at 3f0 in the network layer. The sizing then finds no L3 that opens the drain
+at 3f0 and refuses the record, so the netlist that the H2 row would judge is
+never written.
 
 The sizing's estimate against the transient
 --------------------------------------------
@@ -360,6 +538,7 @@ pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
 Open items
 ----------
 
-The layout of the whole driver and its extraction are not built, so every
-row stands in ``signoff/pending`` with its schematic figure. The 3f0 phase row
-and three fault entries stand as listed misses.
+The drain efficiency row and the network's f0 and 3f0 rows at tt miss after
+extraction, until the sizing reads the back-annotated wiring. The coupling
+between spirals is not modelled yet. These, the stretch rows and three fault
+entries stand in ``signoff/pending`` with their figures.

@@ -20,9 +20,11 @@ comes from a probe of the shield check with a case it should fail, and
 finding 35 from running the tool as a new user would. Finding 40 comes from
 sensitivity runs of the schematic driver with every spiral's inductance
 scaled, and findings 41 to 45 from one review of the inductance change that
-followed. Findings 36 to 39 and 44 concern the layout, the back-annotation
-and the coupling between spirals; their rows come with those parts, and until
-then they stand in ``signoff/pending`` with the layout's rows.
+followed. Findings 36 to 39 come from the review of the layout plan; their
+rows below give what the driver's layout and its own extraction measured, and
+where the fix belongs to the back-annotation or the coupling between spirals,
+the row says so and the part stands in ``signoff/pending``. Finding 44
+concerns the coupling between spirals, and its row comes with that part.
 
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose covering part is not built yet says so,
@@ -96,15 +98,15 @@ and the part stands in ``signoff/pending`` under the key given.
        instead of 313 ohm at -6 degrees.
      - medium
      - The record names C_dev (device, per corner) and C_ds (equations only),
-       and the ``drain`` and ``net`` benches use C_dev.
+       and the ``tran`` bench's drain figures and the ``net`` bench use C_dev.
      - C_dev is read per corner by the ``dc`` bench on the extracted core, and
        ``tests/test_device.py`` tests its reader. The sizing record keeps
        C_dev by corner apart from C_ds. ``tests/test_sizing.py`` checks that
        the reader the benches use returns C_dev and not C_ds
        (``test_bench_reads_c_dev_not_c_ds``), and a planted patch that reads
        C_ds in its place (``tests/faults/c_dev_read_as_c_ds.patch``) makes
-       that test fail (``test_fault_c_dev_read_as_c_ds``). The ``drain`` and
-       ``net`` benches take C_dev of their own corner from the record
+       that test fail (``test_fault_c_dev_read_as_c_ds``). The ``tran`` bench's
+       drain figures and the ``net`` bench take C_dev of their own corner from the record
        (``tests/test_tran.py`` de-embeds a synthetic drain with a known C_dev,
        which a factor of 2 or a wrong sign fails, and ``tests/test_driver.py``
        holds the two benches to each other at tt).
@@ -556,6 +558,52 @@ and the part stands in ``signoff/pending`` under the key given.
        staged file gone after every kind of failure, exit statuses 0 to 3),
        with the theory guards and the input ranges in ``tests/test_theory.py``
        and ``tests/test_sizing.py``.
+   * - 36
+     - The drain node's wiring uses up the slack that the C_ds target leaves
+       for C_pad, because the PCell's leads sit on one side and the third
+       drain spiral reaches the junction over about one cell side; past the
+       slack the width cap shrinks the device instead of refusing.
+     - high
+     - The floorplan puts L1 and L2, which carry the 2f0 short and the 3f0
+       tank, face to face across the channel with the core just above their
+       junction, and L3, whose branch is only the supply feed, reaches it on
+       a 3 um TopMetal2 feed. The back-annotation, the raised C_ds target
+       and the refusal are the next issue's, under
+       ``gorharmonic:size:c_wire``.
+     - ``make extract`` prints the drain node: 61.7 fF to VSS on the
+       extracted driver (52.0 fF of top wiring, 9.7 fF in the core) against
+       the 40 fF that the sizing budgets; the rows after extraction in
+       ``signoff run``.
+   * - 37
+     - Spacing alone cannot hold the 3f0 termination against the coupling
+       between spirals.
+     - medium
+     - Each spiral's orientation is a parameter of the layout script
+       (``orient``, default ``L1=m135,L2=r270,L3=m135,LM=r270``, every lead
+       facing the channel). The estimate of the couplings, the choice of
+       mirroring and the K elements in the extracted netlist are the issue
+       after next, under ``gorharmonic:coupling``.
+     - none yet; the extracted driver carries no mutual inductance.
+   * - 38
+     - Coupling capacitance between network nodes detunes the 3f0 open unseen
+       by a ground-only back-annotation.
+     - medium
+     - The drain and block1 wires never run side by side: L1's block1 lead
+       goes straight to C1 at the channel's left edge, 65 um below the drain
+       stub. The extraction keeps every coupling above 0.1 fF and prints
+       the four pairs; their back-annotation is the next issue's.
+     - ``make extract``: drain to block1 under 0.001 fF, drain to tank
+       0.74 fF, tank to load 1.72 fF, load to output under 0.001 fF.
+   * - 39
+     - The area budget counted the spirals, not the drawn cells.
+     - low
+     - The area stretch row reads ``classf_driver.area_um2``, the drawn
+       cells set the grid, and no spiral is shrunk for the row. The kit's
+       KLayout deck holds no rule on the IND marker, so overlapping margins
+       would pass DRC, but each cell's shield fills its marker and the
+       frames would merge into loops, and closer spirals couple more
+       (finding 37), so the margins do not overlap.
+     - ``signoff run``: 541,350 um2 against the 0.5 mm2 stretch row.
    * - 40
      - Mohan's current-sheet expression gave 1.811 nH for the measured
        octagon against 1.658 nH to 1.661 nH (+9.2 %), and every spiral was
@@ -598,7 +646,7 @@ and the part stands in ``signoff/pending`` under the key given.
      - ``tests/test_lindcheck.py`` (a line 1 % off, lines just inside and
        just past 0.1 % on both sides, a line without ``lind``, garbled and
        missing files, which must fail); ``make lindcheck`` in ``make all``
-       (12 inductor lines in 9 files).
+       (16 inductor lines in 10 files, the extracted driver among them).
    * - 42
      - A parameter named ``l`` on the spiral instance is kept by LVS as a
        device size and fails every spiral cell.

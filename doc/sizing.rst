@@ -63,7 +63,7 @@ The tool fails when C_pad would be negative, and names the capacitances that
 used up C_ds. The design gives the C_ds of the closed form. Once the spirals'
 own capacitance is in, L3 and C_pad are solved for the f0 resonance and the
 3f0 open, so the C_ds that is built differs from it, and the record keeps
-both (``c_ds_f`` and ``c_ds_built_f``). The ``drain`` and ``net`` benches read C_dev of their own corner
+both (``c_ds_f`` and ``c_ds_built_f``). The ``tran`` bench's drain figures and the ``net`` bench read C_dev of their own corner
 from the record, because the probe at the finger terminals carries only the
 device.
 

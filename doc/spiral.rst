@@ -604,7 +604,9 @@ venv without the package and import the spiral layer by path, as
 ``lind`` for every inductor line and fails on a difference over 0.1 %, on a
 line without ``lind``, on a line it cannot read, on a missing file and on a
 file with no inductor line. On the default design it read 12 inductor lines
-in 9 files, none failed (``make`` of this change). The KLayout deck extracts
+in 9 files, none failed (``make`` of the change that brought the segment
+sums), and 16 lines in 10 files once the driver's extracted netlist joined
+them (``make`` of the change that brought the layout). The KLayout deck extracts
 the space of a drawn 2.1 um spiral as 2.093 um, a 5 nm grid step of the
 octagon's diagonal; ``line_inductance`` reads a space within 10 nm below
 2.1 um as 2.1 um, and refuses one further below, since the PCell cannot draw

@@ -681,3 +681,22 @@ def test_read_record_refuses_a_bad_record(tmp_path, text, message):
 def test_read_record_refuses_a_missing_file(tmp_path):
     with pytest.raises(tran.TranError, match="cannot read the sizing record"):
         tran.read_record(tmp_path / "absent.json", ())
+
+
+def test_replace_device_takes_the_net_of_returns_on_pieces():
+    text = tran.replace_device(PIECES, 33e-15)
+    assert "Cdev_plane DRAIN VSS 3.300000000e-14" in text and "Iplane VSS DRAIN" in text
+
+
+def test_replace_device_refuses_returns_on_two_nets():
+    with pytest.raises(tran.TranError, match="not to one net"):
+        tran.replace_device(PIECES.replace("VSS__t7", "VDD__t7"), 33e-15)
+
+
+PIECES = """.subckt classf_core RF_IN DRAIN VDD EN VSS
+X1 DRAIN__t1 gate__t1 VSS__t3 VSS__t4 sg13_lv_nmos w=2.81u l=0.13u
+X2 VSS__t7 gate__t2 DRAIN__t2 VSS__t8 sg13_lv_nmos w=2.81u l=0.13u
+R1 DRAIN DRAIN__t1 0.1
+R2 DRAIN DRAIN__t2 0.1
+.ends classf_core
+"""

@@ -175,7 +175,9 @@ def replace_device(netlist, c_dev, cell="classf_core", drain="DRAIN", model=MODE
         side = drain_side(words, drain, model)
         if side:
             fingers.append(statement)
-            returns.add(words[1 + TERMINALS.index("s" if side == "d" else "d")])
+
+            # An extracted finger returns to a piece of its net (NET__...), so the plane takes the net itself
+            returns.add(words[1 + TERMINALS.index("s" if side == "d" else "d")].split("__")[0])
     if not fingers:
         raise TranError(f"no {model} in {cell} has a channel terminal on {drain}")
     if len(returns) != 1:
