@@ -438,10 +438,13 @@ classf_driver.spice``), the full one stays beside it as
 0.1 fF to ground at both ends and shorts no resistor. At tt the short ``tran``
 bench gave the same figures on both within 0.01 dB of output power,
 0.02 points of drain efficiency, 0.02 dB of H2 and H3 and 0.1 % of DC power.
-Shorting the resistors under 1 ohm moved the output by 0.18 dB and the DC
-power by 2 %, and under 5 ohm by 0.22 dB and 2.6 %, because the core's
-source bus is a chain of small resistors whose sum matters, so the main
-device's fingers stay apart.
+One short run at tt takes 38.2 s on the reduced netlist, 62.1 s on the full
+one and 12.2 s on the schematic (wall time of one process with one ngspice
+thread, median of two runs for the first and the last), so the reduced run
+is 3.1 times the schematic's. Shorting the resistors under 1 ohm moved the
+output by 0.18 dB and the DC power by 2 %, and under 5 ohm by 0.22 dB and
+2.6 %, because the core's source bus is a chain of small resistors whose sum
+matters, so the main device's fingers stay apart.
 
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
