@@ -19,7 +19,7 @@ GDS := $(BUILD)/gds
 KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory sizing netlist layout extract lindcheck shield op test bench signoff crossings fixtures choose characterise spread clean
+.PHONY: all venvs theory sizing netlist layout extract backannotate lindcheck shield op test bench signoff crossings fixtures choose characterise spread clean
 
 all: venvs theory sizing netlist layout extract lindcheck shield op
 
@@ -46,13 +46,13 @@ theory: $(VENV)/.done
 SIZING := $(BUILD)/sizing
 sizing: $(SIZING)/classf_driver.json
 
-$(SIZING)/classf_driver.json: designs/classf_driver.toml $(wildcard designs/classf_driver.choice.toml) signoff/classf_driver.limits.toml $(wildcard src/gorharmonic/*.py) src/gorharmonic/models/inductor.spice $(VENV)/.done
+$(SIZING)/classf_driver.json: designs/classf_driver.toml $(wildcard designs/classf_driver.choice.toml) $(wildcard designs/classf_driver.wiring.toml) signoff/classf_driver.limits.toml $(filter-out src/gorharmonic/drawn.py,$(wildcard src/gorharmonic/*.py)) src/gorharmonic/models/inductor.spice $(VENV)/.done
 	mkdir -p $(SIZING)
 	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
 SPIRALS := spiral_l1 spiral_l2 spiral_l3 spiral_lm
-# Every spiral line's lind comes from these
-SPIRAL_MODEL := src/gorharmonic/spiral.py src/gorharmonic/segments.py
+# Every spiral line's lind comes from these, and every drawn spiral's parameters from drawn.py
+SPIRAL_MODEL := src/gorharmonic/spiral.py src/gorharmonic/segments.py src/gorharmonic/drawn.py
 SPIRAL_GDS := $(SPIRALS:%=$(GDS)/%.gds)
 
 DRIVER := $(BUILD)/classf_driver
@@ -76,7 +76,7 @@ $(GDS)/classf_driver.gds: layout/classf_driver.py $(GDS)/classf_core.gds $(SPIRA
 	$(KLAYOUT) -r layout/classf_driver.py -rd record=$(SIZING)/classf_driver.json -rd elements=$(DRIVER)/elements.json -rd gds_dir=$(GDS) -rd out=$@
 	$(KLAYOUT) -r layout/picture.py -rd gds=$@ -rd png=$(GDS)/classf_driver.png
 
-$(SPIRAL_GDS) &: layout/spirals.py $(SIZING)/classf_driver.json
+$(SPIRAL_GDS) &: layout/spirals.py $(SPIRAL_MODEL) $(SIZING)/classf_driver.json
 	$(KLAYOUT) -r layout/spirals.py -rd record=$(SIZING)/classf_driver.json -rd out=$(GDS)
 
 # Own extraction of the spiral cells, which Magic cannot extract whole, and of the whole driver
@@ -90,6 +90,10 @@ $(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) src/gorharmonic/extract
 $(DRIVER_PEX)/classf_driver.spice: $(GDS)/classf_driver.gds $(DRIVER)/elements.json $(SPIRALS:%=$(BUILD)/extracted/%.spice) src/gorharmonic/driver_extraction.py layout/extraction_copy.py $(VENV)/.done
 	mkdir -p $(DRIVER_PEX)
 	$(VENV)/bin/python -m gorharmonic.driver_extraction --gds $(GDS)/classf_driver.gds --plan $(DRIVER)/elements.json --spirals $(BUILD)/extracted --record $(SIZING)/classf_driver.json --out $(DRIVER_PEX) | tee $(DRIVER_PEX)/extract.txt
+
+# Wiring of the last extraction for the sizing; committed, and run again until no value moves by 10 %
+backannotate: extract
+	$(VENV)/bin/python -m gorharmonic.backannotate --extracted $(BUILD)/extracted --record $(SIZING)/classf_driver.json --plan $(DRIVER)/elements.json --out designs/classf_driver.wiring.toml
 
 # Drawn inductance on every spiral line; the extracted folder holds Magic's netlists too, so the cells are named
 lindcheck: netlist extract

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import device, sizing, spice  # noqa: E402
+from gorharmonic import backannotate, device, sizing, spice  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "classf_driver.limits.toml"
 GENERATOR = ROOT / ".venv-gen" / "bin" / "python"
@@ -49,6 +49,18 @@ def header(corner, vdd, folder):
     return path
 
 
+def bench_netlist(design, place):
+    """The driver netlist that the benches judge: the schematic with the back-annotated wiring, where there is one,
+    since the sizing has made room for that wiring."""
+    netlist = place / "classf_driver.spice"
+    wiring = sizing.read_wiring(design)
+    if wiring is None:
+        return netlist
+    annotated = place / "annotated.spice"
+    annotated.write_text(backannotate.annotated(netlist.read_text(), wiring))
+    return annotated
+
+
 def rescore(design, row, folder, corners):
     """Size one pair, write its core and driver, and run the short transient at the two corners."""
     name = f"{row['supply_v']:g}V_{row['r_load_ohm']:g}ohm"
@@ -57,6 +69,7 @@ def rescore(design, row, folder, corners):
     run([sys.executable, "-m", "gorharmonic.cli", "size", "--design", design, "--supply", row["supply_v"],
          "--r-load", row["r_load_ohm"], "--out", record, "--jobs", 2], f"sizing {name}")
     run([GENERATOR, "generators/classf_driver.py", "--record", record, "--out", place], f"driver netlist {name}")
+    netlist = bench_netlist(design, place)
 
     found = {}
     for corner_name, vdd in ((OUTPUT_CORNER, 1.2), (POWER_CORNER, 1.2 * SUPPLY_RISE)):
@@ -64,7 +77,7 @@ def rescore(design, row, folder, corners):
         runs = place / f"tran_{corner_name}"
         runs.mkdir(parents=True, exist_ok=True)
         printed = run([sys.executable, "benches/tran.py", "--header", header(corner, vdd, runs), "--netlist",
-                       place / "classf_driver.spice", "--dir", runs, "--record", record, "--vdd", vdd],
+                       netlist, "--dir", runs, "--record", record, "--vdd", vdd],
                       f"tran of {name} at {corner_name}")
         found[corner_name] = device.parse_printed(printed)
     return found
@@ -87,13 +100,14 @@ def stabilise(design, row, folder, corners):
         (place / "record.json").write_text(json.dumps(record, indent=2) + "\n")
         run([GENERATOR, "generators/classf_driver.py", "--record", place / "record.json", "--out", place],
             f"driver netlist with a {shunt:g} ohm shunt")
+        netlist = bench_netlist(design, place)
         worst = {"mu": (math.inf, ""), "k": (math.inf, ""), "delta": (-math.inf, "")}
         for corner in corners.values():
             runs = place / corner.name
             runs.mkdir(parents=True, exist_ok=True)
             figures = device.parse_printed(run(
                 [sys.executable, "benches/stability.py", "--header", header(corner, corner.vdd, runs), "--netlist",
-                 place / "classf_driver.spice", "--dir", runs, "--record", place / "record.json", "--vdd", corner.vdd],
+                 netlist, "--dir", runs, "--record", place / "record.json", "--vdd", corner.vdd],
                 f"stability with a {shunt:g} ohm shunt at {corner.name}"))
             where = (f"{corner.name}, {figures['mu_dip_ghz']:.3g} GHz, gate {figures['mu_dip_gate_v']:.2f} V, "
                      f"VDD_PA {figures['mu_dip_vdd_pa_v']:.3f} V")
@@ -156,6 +170,7 @@ def write(design, best, table, budget, shunt, tried):
         "# Written by make choose (benches/choose.py); make choose writes it again, never edit it by hand",
         f'design = "{design.name}"',
         f'design_sha256 = "{sizing.digest(design)}"',
+        f'wiring_sha256 = "{sizing.digest(wiring) if (wiring := sizing.wiring_path(design)).exists() else "none"}"',
         f"dc_budget_uw = {budget * 1e6:g}",
         f'rule = "greatest output at {OUTPUT_CORNER} and {POWER_CORNER} (supplies 5 % high) in the short tran, '
         f'within the DC budget at {POWER_CORNER}"',

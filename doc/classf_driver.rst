@@ -57,24 +57,31 @@ large drive moves the device's gate capacitance.
 Elements
 --------
 
-The values below are those of the record that ``make sizing`` wrote in the
-change that brought the segment-sum inductance, with C2 = 80 fF and the
-choice file of that change. L is the spiral's DC inductance, its ``lind``.
+The values below are those of the record that ``make sizing`` wrote on the
+back-annotated wiring, in the change that brought the back-annotation, with
+the choice file of that change (0.50 V, 300 ohm, gate shunt 1.5 kohm). L is
+the spiral's DC inductance, its ``lind``.
 
 =========  =========================  ======================================
 Element    Device                     Value
 =========  =========================  ======================================
-core       classf_core                W = 56.2 um, 20 fingers, C_pad 36.5 fF
-L1         inductor, 3 turns          3.814 nH, Q 15.2 at f0
-L2         inductor, 4 turns          5.270 nH, Q 13.7
-L3         inductor, 5 turns          6.771 nH, Q 12.1
-LM         inductor, 6 turns          8.744 nH, Q 10.3
-C1         cap_cmim, 11.795 um        210.6 fF
+core       classf_core                W = 55.4 um, 20 fingers, C_pad 47.6 fF
+L1         inductor, 3 turns          3.367 nH, Q 14.0 at f0
+L2         inductor, 4 turns          5.161 nH, Q 14.1
+L3         inductor, 4 turns          5.829 nH, Q 13.1
+LM         inductor, 6 turns          9.108 nH, Q 10.4
+C1         cap_cmim, 12.845 um        249.5 fF
 C2         cap_cmim, 7.25 um          80.0 fF
-C3         cap_cmim, 19.94 um         599.6 fF
-CL         cap_cmim, 14.545 um        319.7 fF
+C3         cap_cmim, 20.25 um         618.3 fF
+CL         cap_cmim, 12.935 um        253.0 fF
 bypass     2 cap_cmim, 72.975 um      2 x 8.0 pF
 =========  =========================  ======================================
+
+Before the back-annotation (C_ds 300 fF, 40 fF of drain wiring, shunt
+1.2 kohm) the record held W = 56.2 um, C_pad 36.5 fF, L1 3.814 nH (Q 15.2),
+L2 5.270 nH (13.7), L3 6.771 nH (5 turns, 12.1), LM 8.744 nH (10.3),
+C1 210.6 fF, C3 599.6 fF and CL 319.7 fF, and the layout, the node table
+and the rows after extraction below were first measured on that record.
 
 The spiral geometries (w, s, d and turns) are printed by ``gorharmonic size``
 and held in the record. The bypass is not part of the sized network, which
@@ -365,7 +372,8 @@ The two spirals that carry the 2f0 short and the 3f0 tank therefore meet the
 device within about 60 um, and only L3's branch, which is the supply feed,
 sees a long wire. The drain and block1 wires never run side by side. No RF
 wire runs over a shield, apart from the leads' last 3 um across each cell's
-frame. The block is 807.9 um by 670.1 um, 541,347 um2, against the 0.5 mm2
+frame. The block was 807.9 um by 670.1 um, 541,347 um2, on the record before
+the back-annotation, and is 527,819 um2 after it, against the 0.5 mm2
 stretch row (``classf_driver.area_um2`` in ``signoff run``). The kit's
 KLayout deck holds no rule on the IND marker, so the marker margins of
 neighbouring cells could overlap by up to 60 um and pass DRC, but each cell's
@@ -403,8 +411,9 @@ plan lacks, and an inductor count other than the layout's
 its hand-calculated resistance and a lone TopMetal2 wire's capacitance
 against Sakurai and Tamaru's closed form).
 
-``make extract`` prints the node table. The sizing's figures are the design
-file's wiring estimate.
+``make extract`` prints the node table. The figures below are those of the
+record sized on the design file's wiring estimate, which is the sizing column
+(pass 0 of the back-annotation loop below).
 
 ==========  ============  ==========
 Node        To VSS (fF)   Sizing
@@ -450,8 +459,8 @@ Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table comes from the ``tran`` bench of ``signoff run
-signoff/classf_driver.toml`` on the extracted driver, in the change that
-brought the layout.
+signoff/classf_driver.toml`` on the extracted driver of the record sized on
+the design file's wiring estimate, in the change that brought the layout.
 
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
@@ -491,16 +500,92 @@ hide it. The rows stand in ``signoff/pending`` with these figures until the
 sizing reads the back-annotation. The 2f0 short that the generator sees,
 a stretch row, reads 5.3 ohm to 16.6 ohm (ss_wcs_hot) against 15 ohm.
 
+Results after back-annotation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make backannotate`` writes the node table, with each spiral's extracted
+capacitance to its shield less the model's end capacitance, into
+``designs/classf_driver.wiring.toml`` (see the sizing page), and the sizing
+reads it. The loop of sizing, layout, extraction and back-annotation was run
+until no value moved by more than 10 %. Pass 0 is the extraction of the
+record sized on the design file's estimate, and each later pass the
+extraction of the record sized on the pass before it.
+
+==============  ========  ========  ========
+Value (fF)      Pass 0    Pass 1    Pass 2
+==============  ========  ========  ========
+drain           76.93     76.91     76.91
+block1          11.96     11.90     11.90
+tank            18.00     18.53     18.53
+load            40.77     41.13     41.14
+output          17.40     18.88     18.89
+gate            9.36      9.35      9.35
+drain-tank      0.743     0.743     0.743
+tank-load       1.724     2.258     2.260
+==============  ========  ========  ========
+
+Drain to block1 and load to output stayed under 0.001 fF. Tank to load moved
+by 31 % from pass 0 to pass 1, because C3 grew, and by 0.1 % after, so the
+committed file is pass 1. ``make choose`` ran on each new file and kept
+0.50 V with 300 ohm (-9.37 dBm and 581 uW in its transient, on the schematic
+with the back-annotated capacitance added), while the gate shunt rose from
+1.2 kohm to 1.5 kohm. The source EMF, set with the gate's 9.35 fF in place,
+is 0.498 V (gain 0.803). The block is now 527,819 um2.
+
+The table comes from the ``tran`` bench of ``signoff run
+signoff/classf_driver.toml`` on the extracted driver of the back-annotated
+record, in the change that brought the back-annotation.
+
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
+               (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+tt             -8.70    463     52.4   -47.8  -70.4  0.852  102.3  1.20   0.355
+tt_cold        -7.78    478     56.1   -49.8  -72.9  0.879  102.6  2.11   0.355
+tt_hot         -9.71    441     47.6   -46.0  -67.5  0.821  101.4  0.23   0.357
+tt_wcs_hot     -10.91   455     40.7   -41.7  -59.9  0.792  101.3  -0.96  0.358
+tt_bcs_cold    -7.31    493     54.4   -41.2  -60.9  0.890  98.7   2.74   0.356
+ss_wcs_hot     -11.01   447     40.4   -41.5  -59.2  0.791  100.4  -1.03  0.359
+ss_wcs_cold    -8.42    487     52.8   -46.0  -67.1  0.862  103.7  1.42   0.355
+ff_bcs_cold    -7.09    509     55.5   -41.4  -61.6  0.890  99.8   2.91   0.355
+ff_bcs_hot     -8.56    458     51.0   -42.7  -65.2  0.847  99.7   1.46   0.356
+ss_bcs_hot     -10.65   432     44.1   -37.5  -57.2  0.794  93.1   -0.34  0.358
+ff_wcs_cold    -7.11    484     59.0   -48.3  -77.1  0.893  114.5  2.30   0.349
+sf             -8.72    461     52.4   -47.7  -69.9  0.853  101.9  1.20   0.356
+fs             -8.57    471     53.0   -47.9  -71.9  0.854  102.9  1.30   0.355
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+
+Over 10 mismatch samples at tt the output runs from -9.05 dBm to -8.40 dBm,
+the DC power from 441 uW to 482 uW and the drain efficiency from 50.6 % to
+53.8 %. At tt the ``net`` bench reads the f0 load as 223 ohm at -0.9
+degrees, |Z(2f0)| as 0.020 R_load and Z(3f0) as 747 ohm at 0.3 degrees, so
+the network's own rows hold again. Output power (1.0 dB over -12 dBm at
+ss_wcs_hot), DC power, H2, H3, the peak drain voltage, both mismatch rows,
+the stability rows (mu at least 1.00025, K at the dip at least 6.0 at
+ff_bcs_hot, abs(Delta) at most 0.9951) and the off state (at most
+0.014 uW and -44.8 dBm) are met. The drain efficiency still misses at three
+hot corners: 40.4 % at ss_wcs_hot, 40.7 % at tt_wcs_hot and 44.1 % at
+ss_bcs_hot against 45 %, up from 31.9 % before the back-annotation. With the
+terminations held, the loss at those corners is the weak device's and the
+hot spirals' and the extracted core's source and drain resistance, on a
+width that the DC budget caps (55.4 um of 57.2 um). The row stands in
+``signoff/pending`` with these figures. The overall efficiency (14.5 % at
+least, stretch row 12 %) and the 2f0 short that the generator sees (12.4 ohm
+at most, ss_bcs_hot) now meet their stretch rows, and the gain reads
+-1.0 dB to 2.9 dB.
+
 Planted faults
 --------------
 
 =====================  ==============================  ===========================
 Fault                  Entry                           Outcome after extraction
 =====================  ==============================  ===========================
-``c2_shift``           H3 row                          listed miss: -50.0 dBc at
+``c2_shift``           H3 row                          listed miss: -49.8 dBc at
                                                        ss_wcs_hot against -15
-``c2_shift``           3f0 phase row at tt             listed miss: the row
-                                                       misses without the fault
+``c2_shift``           3f0 phase row at tt             caught: -38.2 degrees
+``l1_drawn``           2f0 termination row at tt       caught: 0.129 R_load
+``l1_drawn``           H2 row                          listed miss: -27.2 dBc at
+                                                       ss_wcs_hot against -25
 ``l1_missized``        the sizing's own refusal        caught
 ``l1_missized``        H2 row                          listed miss: the sizing
                                                        refuses first
@@ -509,7 +594,16 @@ Fault                  Entry                           Outcome after extraction
 ``c2_shift`` raises C2 by 30 % where the driver's generator turns the
 record's C2 into the MIM's side, so L2 and C3 keep their values, and the
 layout draws the larger MIM from the same plan. Its entries rebuild the
-layout and the extraction (``make extract``) before the benches run. The
+layout and the extraction (``make extract``) before the benches run. On the
+back-annotated driver Z(3f0) at tt moves from 747 ohm at 0.3 degrees to
+601 ohm at -38.2 degrees, past the 30 degree row, and H3 from -59.2 dBc to
+-49.8 dBc at ss_wcs_hot. ``l1_drawn`` draws L1 with its inner diameter 30 %
+larger in ``gorharmonic.drawn``, where the record's spiral geometry becomes
+the PCell's parameters for the netlist generators and the layout scripts
+alike, so LVS still matches and the cell grows by about 60 um, which the
+layout's placement by drawn extent absorbs. |Z(2f0)| at tt rises from
+0.020 to 0.129 R_load, and H2 from -41.5 dBc to -27.2 dBc at ss_wcs_hot,
+still inside the row. The
 tank still blocks most of 3f0 and the L-section filters the rest, so on the
 extracted driver H3 moves only from -58.9 dBc to -50.0 dBc at ss_wcs_hot,
 the worst corner with the fault, and Z(3f0) at tt from 444 ohm at -62.3
@@ -541,7 +635,6 @@ pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
 Open items
 ----------
 
-The drain efficiency row and the network's f0 and 3f0 rows at tt miss after
-extraction, until the sizing reads the back-annotated wiring. The coupling
-between spirals is not modelled yet. These, the stretch rows and three fault
-entries stand in ``signoff/pending`` with their figures.
+The drain efficiency row misses at three hot corners after back-annotation.
+The coupling between spirals is not modelled yet. These, two stretch rows
+and three fault entries stand in ``signoff/pending`` with their figures.

@@ -567,13 +567,21 @@ and the part stands in ``signoff/pending`` under the key given.
      - The floorplan puts L1 and L2, which carry the 2f0 short and the 3f0
        tank, face to face across the channel with the core just above their
        junction, and L3, whose branch is only the supply feed, reaches it on
-       a 3 um TopMetal2 feed. The back-annotation, the raised C_ds target
-       and the refusal are the next issue's, under
-       ``gorharmonic:size:c_wire``.
-     - ``make extract`` prints the drain node: 61.7 fF to VSS on the
-       extracted driver (52.0 fF of top wiring, 9.7 fF in the core) against
-       the 40 fF that the sizing budgets; the rows after extraction in
-       ``signoff run``.
+       a 3 um TopMetal2 feed. ``make backannotate`` writes the drain node
+       (wiring and the spirals' ends beyond the model, 76.9 fF) into
+       ``designs/classf_driver.wiring.toml``, which the sizing reads; C_ds
+       rose from 300 fF to 340 fF, C_pad keeps 10 % of the drain node's
+       wiring above its 10 fF floor, and a pair whose worst-corner output
+       estimate, less its measured 1.7 dB of optimism, falls under -12 dBm
+       is refused.
+     - ``make extract`` prints the drain node (61.5 fF of wiring on the
+       extracted driver, 52 fF of top wiring and 9.7 fF in the core);
+       ``tests/test_sizing.py`` ``test_a_drain_node_past_the_slack_is_refused``
+       (200 fF of drain wiring, refused) and
+       ``test_output_just_past_the_floor_is_refused`` (just inside and just
+       past the floor); ``tests/test_backannotate.py``
+       ``test_the_least_c_pad_keeps_a_tenth_of_the_drain_node``; the
+       committed back-annotation, which the default sizing reads, passes.
    * - 37
      - Spacing alone cannot hold the 3f0 termination against the coupling
        between spirals.
@@ -591,9 +599,15 @@ and the part stands in ``signoff/pending`` under the key given.
      - The drain and block1 wires never run side by side: L1's block1 lead
        goes straight to C1 at the channel's left edge, 65 um below the drain
        stub. The extraction keeps every coupling above 0.1 fF and prints
-       the four pairs; their back-annotation is the next issue's.
+       the four pairs, the back-annotation carries them, and the sizing
+       holds each in its own slot (drain to block1 across L1, drain to tank
+       across L2 and C2, tank to load as part of C3, load to output across
+       a low-pass LM).
      - ``make extract``: drain to block1 under 0.001 fF, drain to tank
-       0.74 fF, tank to load 1.72 fF, load to output under 0.001 fF.
+       0.74 fF, tank to load 2.26 fF, load to output under 0.001 fF;
+       ``tests/test_backannotate.py`` holds the committed file to the last
+       extraction within 10 % at every node and coupling (0.1 fF where both
+       are smaller), with a case just inside and just past in both orders.
    * - 39
      - The area budget counted the spirals, not the drawn cells.
      - low

@@ -58,7 +58,8 @@ name:
 
 C_spiral is the capacitance of the three spiral ends on the drain (L1, L2 and
 L3) and the capacitance across L3, whose far end is at AC ground. C_wire is
-the drain wiring. C_pad is a cap_cmim that is solved last.
+the drain wiring, from the back-annotation where there is one (see Wiring
+below). C_pad is a cap_cmim that is solved last.
 The tool fails when C_pad would be negative, and names the capacitances that
 used up C_ds. The design gives the C_ds of the closed form. Once the spirals'
 own capacitance is in, L3 and C_pad are solved for the f0 resonance and the
@@ -142,8 +143,13 @@ at -40 C with the drain supply 5 % high. There the knee is where the
 device's output curve at the gate peak meets the peak current that a flat
 top from that knee to the raised supply needs on R_drain, the drain draws the
 class-F I_dc of that current (I_m/pi), and the bias network adds its budget
-of 10 uW. The least C_pad (10 fF) is what must be left once C_dev, the spiral
-ends and the wiring are taken out of C_ds. Where a bound binds, the width is
+of 10 uW. The least C_pad is what must be left once C_dev, the spiral ends
+and the wiring are taken out of C_ds: the 10 fF floor, and 10 % of the drain
+node's wiring above it, so a back-annotation that grows the node finds room
+before the width is capped. A pair whose worst-corner output estimate, less
+the estimate's measured optimism (``output.optimism_db``, 1.7 dB), lies below
+``output.floor_dbm`` (-12 dBm, the specification's output row) is refused
+with that reason, so a width that a cap shrank never reaches the record. Where a bound binds, the width is
 the largest on the grid that holds it. The drain swing then falls short of
 the flat top, and the record states the bound (``device.cap``), the swing
 reached at the sizing corner and the shortfall. The DC figure is an estimate
@@ -381,7 +387,7 @@ The design file
      - 0.15 V
      - knee voltage of the flat top that the width is sized for
    * - ``drain.c_ds``
-     - 300 fF
+     - 340 fF
      - total capacitance at the current-generator plane
    * - ``drain.centre``
      - true
@@ -413,12 +419,55 @@ The design file
      - least C_pad that caps the width
    * - ``wiring.drain`` and the other nodes
      - 40 fF, 0
-     - wiring estimate at each node
+     - wiring estimate at each node, where no back-annotation lies beside
+       the design file
+   * - ``output.floor_dbm``, ``output.optimism_db``
+     - -12 dBm, 1.7 dB
+     - least worst-corner output estimate once its measured optimism is off
 
-The drain wiring estimate is the extracted core's drain wiring plus 20 fF of
-routing in the driver. The core's share, about 21 fF, comes from the plan's
-feasibility run on the signed-off core, whose drain port held 165 fF at tt with
-C_pad at 120 fF and C_dev at 24 fF.
+Wiring
+------
+
+Every wiring value that the sizing uses comes from
+``designs/classf_driver.wiring.toml`` when that file lies beside the design
+file, and from the design file's ``[wiring]`` estimate otherwise, with a
+printed notice. ``make backannotate`` writes the file from the last
+``make extract`` (``python -m gorharmonic.backannotate``), and it is
+committed. Its first line names its generator.
+
+==============  ==============================================================
+Value           Source
+==============  ==============================================================
+ground.drain,   the extracted capacitance to VSS of the node's wiring (the
+block1, tank,   driver's top wiring and, at the drain, the core's), plus each
+load, output    spiral end on the node: the spiral cell's extracted
+                capacitance to its shield less the model's end capacitance
+ground.gate     the core's extracted gate wiring; the sizing's AC run of the
+                gate network, which sets the source EMF, holds it at the gate
+coupling.       the extracted capacitance between drain and block1 (across L1
+drain_block1,   in the network), drain and tank (the overlap slot, across L2
+drain_tank,     and C2), tank and load (part of C3) and load and output (across
+tank_load,      a low-pass LM)
+load_output
+[spirals]       empty; the coupling coefficients between spirals join here
+==============  ==============================================================
+
+The sizing names the file it used, and the record keeps its path and digest
+(``wiring``) and the values (``nodes_f``); the choice file keeps the digest
+too, so a changed back-annotation makes ``make choose`` run again. A garbled
+file, an unknown node and a negative or non-finite capacitance stop the
+sizing with exit 2. ``make choose`` judges each pair on the driver's
+schematic with the back-annotated capacitance added to a copy of the netlist
+(``gorharmonic.backannotate.annotated``), since the sizing has made room for
+it. The loop of sizing, layout, extraction and back-annotation runs outside
+CI until no value moves by more than 10 % (0.1 fF where both are smaller),
+and ``tests/test_backannotate.py`` fails when the committed file and the
+last extraction differ by more than that.
+
+Before the back-annotation, the drain estimate was the extracted core's drain
+wiring plus 20 fF of routing in the driver. The core's share, about 21 fF,
+came from the plan's feasibility run on the signed-off core, whose drain port
+held 165 fF at tt with C_pad at 120 fF and C_dev at 24 fF.
 
 The default design
 ------------------

@@ -12,7 +12,7 @@ from ihp_hdl21.primitives import CAP_CMIM
 
 from classf_core import CoreParams, build as build_core
 from kit_geometry import cmim_side
-from spirals import Inductor, inductor_params, spiral
+from spirals import Inductor, drawn, inductor_params, spiral
 
 PORTS = ("RF_IN", "RF_OUT", "VDD_PA", "VDD", "EN", "VSS")
 
@@ -58,9 +58,10 @@ def plan(record):
             "LM": ("load", "RF_OUT") if section == "lowpass" else ("load", "VSS")}
     spirals = {}
     for role, (first, second) in ends.items():
-        geometry = record["spirals"].get(role)
-        if geometry is None:
-            raise RecordError(f"the sizing record lacks spirals.{role}")
+        try:
+            geometry = drawn.spiral(role, record)
+        except drawn.DrawnError as error:
+            raise RecordError(str(error)) from None
         spirals[role] = {"p": first, "m": second, "w_m": value(geometry, "w_m", f"spirals.{role}"),
                          "s_m": value(geometry, "s_m", f"spirals.{role}"),
                          "d_m": value(geometry, "d_m", f"spirals.{role}"), "nr_r": int(geometry["nr_r"])}

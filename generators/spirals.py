@@ -11,7 +11,7 @@ from hdl21.prefix import µ
 
 # Take the drawn inductance from the spiral model, which this venv does not install
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
-from gorharmonic import spiral  # noqa: E402
+from gorharmonic import drawn, spiral  # noqa: E402
 
 CELLS = {"L1": "spiral_l1", "L2": "spiral_l2", "L3": "spiral_l3", "LM": "spiral_lm"}
 
@@ -60,11 +60,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     record = json.loads(Path(args.record).read_text())
-    spirals = record["spirals"]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for role, name in CELLS.items():
-        geometry = spirals[role]
+        try:
+            geometry = drawn.spiral(role, record)
+        except drawn.DrawnError as error:
+            print(f"spirals: {error}", file=sys.stderr)
+            return 1
         try:
             params = inductor_params(geometry["w_m"], geometry["s_m"], geometry["d_m"], geometry["nr_r"])
         except spiral.SpiralError as error:

@@ -6,6 +6,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
+from gorharmonic import drawn as spiral_drawn  # noqa: E402
+
 # Paths and spiral orientations come from klayout -rd
 RECORD = globals().get("record", "build/sizing/classf_driver.json")
 ELEMENTS = globals().get("elements", "build/classf_driver/elements.json")
@@ -250,9 +253,9 @@ def main():
         raise RuntimeError(f"{ELEMENTS} is not the element plan of classf_driver")
     turns = orientations(ORIENT)
 
-    # The plan and the record must be of one sizing
+    # The plan and the record must be of one sizing, drawn alike
     for role, coil in elements["spirals"].items():
-        drawn = record["spirals"][role]
+        drawn = spiral_drawn.spiral(role, record)
         if any(abs(coil[key] - drawn[key]) > 1e-12 for key in ("w_m", "s_m", "d_m")) or coil["nr_r"] != drawn["nr_r"]:
             raise RuntimeError(f"the element plan's {role} differs from the sizing record's; run make netlist")
 

@@ -8,6 +8,7 @@ import pya
 
 # Take the PCell's lead positions from the spiral model
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "src"))
+from gorharmonic import drawn  # noqa: E402
 from gorharmonic.spiral import Geometry  # noqa: E402
 
 # Paths come from klayout -rd
@@ -134,7 +135,7 @@ def main():
         layout = pya.Layout()
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
-        cell = spiral_cell(layout, name, record["spirals"][role])
+        cell = spiral_cell(layout, name, drawn.spiral(role, record))
         path = os.path.join(OUT, f"{name}.gds")
         layout.write(path)
         print(f"wrote {path}: {cell.dbbox().width():.2f} x {cell.dbbox().height():.2f} um")

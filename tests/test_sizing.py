@@ -216,7 +216,7 @@ def test_default_sizing(default_run):
     assert all(row["passed"] for row in record["acceptance"])
 
     # C_dev and C_ds stay apart, and C_pad takes what is left
-    assert record["c_ds_f"] == pytest.approx(300e-15, rel=1e-6, abs=0)
+    assert record["c_ds_f"] == pytest.approx(340e-15, rel=1e-6, abs=0)
     # About 0.6 fF of drain capacitance per um of width (24 fF at 40 um in the feasibility run)
     per_micron = record["c_dev_f"]["tt"] / (record["device"]["width_m"] * 1e6)
     assert 0.4e-15 < per_micron < 0.8e-15
@@ -337,8 +337,9 @@ def test_spirals_take_f0_at_another_band(tmp_path):
     # At 5.8 GHz, with the segment sums' inductance, the 3f0 open holds 2 R_load only at 100 ohm (150 ohm
     # gave 1.87 R_load), so that candidate is given
     out = tmp_path / "record.json"
+    # The 2.44 GHz specification's output row does not bind a 5.8 GHz driver, so its floor is lowered
     result = size("--f0", "5.8e9", "--r-load", "100", "--supply", "0.45", "--out", out, "--jobs", 2,
-                  "--corners", LIMITS)
+                  "--corners", LIMITS, "--output-floor", "-20")
     print(result.stdout[-1500:])
     assert result.returncode == 0, result.stderr
     record = json.loads(out.read_text())
@@ -642,13 +643,15 @@ def test_width_over_the_dc_budget_is_capped(over, monkeypatch, tmp_path):
 
 
 def test_width_that_leaves_too_little_c_pad_is_capped(monkeypatch, tmp_path):
-    # C_pad falls by 0.6 fF per um and reaches 10 fF at 37.1 um
+    # The least C_pad is the 10 fF floor and 10 % of the 40 fF drain wiring; C_pad falls by 0.6 fF per um
+    # and reaches those 14 fF at 37.1 um
     design, found = capped(monkeypatch, tmp_path, lambda width: 500e-6,
-                           lambda width: 10e-15 - (width - 37.1e-6) * 6e-10)
+                           lambda width: 14e-15 - (width - 37.1e-6) * 6e-10)
     print(f"C_pad cap: W {found.width * 1e6:.2f} um of {found.uncapped * 1e6:.2f} um, C_pad {found.c_pad * 1e15:.3f} fF")
+    assert design.least_pad() == pytest.approx(14e-15, rel=1e-12)
     assert found.cap == "C_pad"
     assert found.width == pytest.approx(37e-6, rel=1e-9, abs=0)
-    assert found.c_pad >= 10e-15
+    assert found.c_pad >= 14e-15
 
 
 def test_no_width_within_the_budget_fails(monkeypatch, tmp_path):
@@ -912,3 +915,25 @@ def test_reader_refuses_a_width_off_the_grid(width, monkeypatch, tmp_path):
 @pytest.mark.parametrize("supply, stop", [(0.63, 0.64), (0.6301, 0.65), (0.6299, 0.64)])
 def test_output_sweep_ends_one_step_past_the_raised_supply(supply, stop):
     assert sizing.sweep_stop(supply) == stop
+
+
+# Output floor on the estimate, with its measured optimism taken off
+
+@pytest.mark.parametrize("estimate, refused", [(-10.29, False), (-10.31, True), (-9.0, False), (-11.0, True)])
+def test_output_just_past_the_floor_is_refused(estimate, refused):
+    design = sizing.load_design()
+    assert bool(sizing.output_short(design, estimate)) is refused
+
+
+def test_a_drain_node_past_the_slack_is_refused(tmp_path):
+    """With 200 fF of drain wiring the C_pad cap shrinks the device until the output estimate fails."""
+    design = tmp_path / "classf_driver.toml"
+    design.write_bytes(DESIGN.read_bytes())
+    wiring = (ROOT / "designs" / "classf_driver.wiring.toml").read_text()
+    lines = [("drain = 2.0e-13" if line.startswith("drain = ") else line) for line in wiring.splitlines()]
+    (tmp_path / "classf_driver.wiring.toml").write_text("\n".join(lines) + "\n")
+    result = size("--design", design, "--r-load", "300", "--supply", "0.5", "--out", tmp_path / "record.json",
+                  "--jobs", 2, "--corners", LIMITS)
+    print(result.stdout[-1500:])
+    assert result.returncode == 1
+    assert "refused" in result.stdout and ("C_pad" in result.stdout or "output:" in result.stdout)

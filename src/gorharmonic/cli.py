@@ -77,6 +77,8 @@ def parser():
     command.add_argument("--r-load", type=real, help="R_load in ohm, the only candidate tried")
     command.add_argument("--supply", type=real, help="drain supply VDD_PA in V, the only candidate tried")
     command.add_argument("--section", choices=network.SECTIONS, help="L-section form")
+    command.add_argument("--output-floor", type=real,
+                         help="least worst-corner output in dBm, the estimate's optimism taken off")
     command.add_argument("--corners", type=Path, default=Path("signoff/classf_driver.limits.toml"),
                          help="locked limits file that lists the corners (signoff/classf_driver.limits.toml)")
     command.add_argument("--out", type=Path, default=Path("build/sizing/classf_driver.json"),
@@ -365,7 +367,7 @@ def print_record(record):
     print("Current-generator plane")
     for name, key, note in (("C_ds", "c_ds_f", "equations"), ("C_ds built", "c_ds_built_f", "with C_pad as solved"),
                             ("C_dev", None, "device at tt"), ("C_spiral", "c_spiral_f", "drain ends of L1, L2, L3, and across L3"),
-                            ("C_wire", "c_wire_f", "estimate"), ("C_pad", "c_pad_f", "cap_cmim, solved last")):
+                            ("C_wire", "c_wire_f", wiring_note(record)), ("C_pad", "c_pad_f", "cap_cmim, solved last")):
         value = record["c_dev_f"]["tt"] if key is None else record[key]
         print(f"  {name:<10} {femto(value)}  {note}")
     print()
@@ -421,6 +423,11 @@ def print_record(record):
     for index in range(0, len(table), 3):
         print("  " + "   ".join(f"{name:<12} {value['drain_load_ohm']:7.1f} ohm {100 * value['delivered']:5.1f} %"
                                 for name, value in table[index:index + 3]))
+
+
+def wiring_note(record):
+    source = record.get("wiring", {})
+    return f"back-annotated ({source['path']})" if "path" in source else "design file's estimate"
 
 
 def print_candidates(table):
@@ -514,6 +521,7 @@ def run_size(options):
 def size_into(options):
     """Size the design and write the record; False when a row missed or the bound refused."""
     overrides = {"f0": options.f0, "c2": options.c2, "drain.c_ds": options.c_ds, "section": options.section,
+                 "output.floor_dbm": options.output_floor,
                  "drain.r_load_candidates": None if options.r_load is None else [options.r_load],
                  "drain.supply_candidates": None if options.supply is None else [options.supply]}
     # Take the pair that make choose picked, unless a pair is given or the estimate is asked for
@@ -525,6 +533,16 @@ def size_into(options):
         overrides["drain.r_load_candidates"] = [choice["r_load_ohm"]]
         sizing.say(f"size: {choice['supply_v']:g} V and {choice['r_load_ohm']:g} ohm from {choice['path']}")
     design = sizing.load_design(options.design, overrides)
+
+    # Take the wiring from the back-annotation of the last extraction, where there is one
+    if options.design is not None:
+        wiring = sizing.read_wiring(options.design)
+        if wiring is None:
+            sizing.say(f"size: no back-annotation at {sizing.wiring_path(options.design)}, "
+                       "so the design file's [wiring] estimate stands")
+        else:
+            design = design.with_backannotation(wiring)
+            sizing.say(f"size: wiring from {wiring['path']}")
     corners = device.locked_corners(options.corners)
     spice.check_tools()
     jobs = job_count(options.jobs, len(corners))

@@ -783,13 +783,15 @@ def node_table(top_wiring, core_text):
 
 
 def print_table(ground, pairs, assumed):
+    """The node table beside the record's figures, which hold the spirals' ends beyond the model as well."""
     print(f"{'node':<10} {'to VSS (fF)':>12} {'assumed (fF)':>13}")
     for name, farads in ground.items():
         guess = assumed.get(name)
         print(f"{name:<10} {farads * 1e15:12.2f} {'' if guess is None else f'{guess * 1e15:13.2f}'}")
     print(f"{'pair':<16} {'between (fF)':>13} {'assumed (fF)':>13}")
     for (first, second), farads in pairs.items():
-        guess = assumed.get("overlap") if (first, second) == ("drain", "tank") else 0.0
+        key = "overlap" if (first, second) == ("drain", "tank") else f"{first}_{second}"
+        guess = assumed.get(key, 0.0)
         print(f"{first + '-' + second:<16} {farads * 1e15:13.3f} {guess * 1e15:13.2f}")
 
 
@@ -856,7 +858,13 @@ def extract(gds, plan_path, spirals, folder, short_ohms=0.0, ground_farads=GROUN
                               f"{short_ohms:g} ohm shorted, couplings under {ground_farads * 1e15:g} fF grounded) by", 1)
     path = folder / f"{CELL}.spice"
     path.write_text(reduced)
-    return path, node_table(wiring, core_text), network
+
+    # Node table for the back-annotation
+    ground, pairs = node_table(wiring, core_text)
+    (folder / "nodes.json").write_text(json.dumps({
+        "about": f"node table of {path.name}, written by gorharmonic.driver_extraction", "ground_f": ground,
+        "pairs_f": {f"{first}-{second}": farads for (first, second), farads in pairs.items()}}, indent=1) + "\n")
+    return path, (ground, pairs), network
 
 
 def check_inductors(text, geometry):

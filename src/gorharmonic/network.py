@@ -208,16 +208,21 @@ def branch(elements, blocks):
 
 @dataclass(frozen=True)
 class Nodes:
-    """Fixed capacitance to ground at each node, C_dev and the MIMs apart (F)."""
+    """Fixed capacitance to ground at each node, and between the nodes that the wiring couples,
+    C_dev and the MIMs apart (F). overlap runs from the drain to the tank, across L2 and C2."""
     drain: float = 0.0
     block1: float = 0.0
     tank: float = 0.0
     overlap: float = 0.0
     load: float = 0.0
     output: float = 0.0
+    drain_block1: float = 0.0
+    tank_load: float = 0.0
+    load_output: float = 0.0
 
     def __post_init__(self):
-        for name in ("drain", "block1", "tank", "overlap", "load", "output"):
+        for name in ("drain", "block1", "tank", "overlap", "load", "output", "drain_block1", "tank_load",
+                     "load_output"):
             not_negative(getattr(self, name), f"node capacitance {name}")
 
 
@@ -480,6 +485,18 @@ def _load_solution(f0, needed, lm, nodes, section, r_out, c3_start):
     return min(found, key=lambda pair: abs(math.log(pair[1] / c3_start)))
 
 
+def with_couplings(make, nodes, section):
+    """A coil maker whose L1 carries the drain-to-block1 wiring across it, and whose low-pass LM the
+    load-to-output wiring, so every step that reads a coil's branch sees them."""
+    extra = {"L1": nodes.drain_block1, "LM": nodes.load_output if section == "lowpass" else 0.0}
+
+    def made(role, inductance):
+        coil = make(role, inductance)
+        added = extra.get(role, 0.0)
+        return replace(coil, across=coil.across + added) if added > 0.0 else coil
+    return made
+
+
 def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="lowpass",
             r_out=OUTPUT_RESISTANCE, centre=False, make=None):
     """Drain-fed network re-solved with the coils and the fixed capacitance at each node.
@@ -500,7 +517,7 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
         raise NetworkError("node capacitances must be given as Nodes")
     if section not in SECTIONS:
         raise NetworkError(f"L-section form must be one of {', '.join(SECTIONS)}, got {section!r}")
-    make = make or ideal_coils(f0, q)
+    make = with_couplings(make or ideal_coils(f0, q), nodes, section)
     pad_capacitance(c_ds, c_dev, nodes)
     closed = drain_fed_form(f0, c_ds, c2)
 
@@ -535,8 +552,16 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
         raise NetworkError(f"C1 would be {c1 * 1e15:.2f} fF after the L1-C1 node's "
                            f"{(nodes.block1 + l1.end) * 1e15:.2f} fF")
 
-    # Solve the L-section MIM and C3 for the coil that was made
+    # Solve the L-section MIM and C3 for the coil that was made; the wiring between tank and load is part of C3
     shunt, c3 = _load_solution(f0, needed, lm, nodes, section, r_out, c3_start)
+    c3 -= nodes.tank_load
+    if section == "highpass":
+        shunt -= nodes.load_output
+        if shunt <= 0.0:
+            raise NetworkError("the high-pass MIM would be used up by the wiring between load and output")
+    if c3 <= 0.0:
+        raise NetworkError(f"C3 would be {c3 * 1e15:.2f} fF once the {nodes.tank_load * 1e15:.2f} fF "
+                           f"between tank and load is taken out")
     found = Section(section, lm.inductance, shunt, lm.series(f0).real)
 
     # Solve L3 with C_pad, so the f0 resonance and the 3f0 open both hold with the coils' own capacitance
@@ -636,6 +661,8 @@ def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_out, coils):
         ("Cn_drain", DRAIN, GROUND, nodes.drain, "drain"),
         ("Cn_block1", "b1", GROUND, nodes.block1, "block1"),
         ("Cn_overlap", DRAIN, "tank", nodes.overlap, "block2"),
+        ("Cn_tank_load", "tank", "load", nodes.tank_load, "block2"),
+        ("Cn_load_output", "load", "out", nodes.load_output if section.form == "highpass" else 0.0, "lsection"),
         ("Cn_tank", "tank", GROUND, nodes.tank, "tank"),
         ("Cn_load", "load", GROUND, nodes.load, "lsection"),
         ("Cn_output", "out", GROUND, nodes.output, "output"),

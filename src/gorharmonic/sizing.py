@@ -10,7 +10,7 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from gorharmonic import ac, device, network, spice, spiral, theory
+from gorharmonic import ac, backannotate, device, network, spice, spiral, theory
 
 RECORD_VERSION = 1
 ABOUT = "sizing record written by gorharmonic size; make rebuilds it, never edit it by hand"
@@ -72,6 +72,10 @@ LOAD_REASON = "an L-section to 50 ohm with a loaded Q of at most 6.2"
 SUPPLY_RANGE = (0.2, 5.0)
 SUPPLY_REASON = "a drain supply in volts, which the kit's drain rating then bounds"
 
+# Share of the drain node's wiring that C_pad keeps above its floor, so a
+# back-annotation that grows the node finds room before the width is capped
+PAD_SLACK = 0.10
+
 # The 2.44 GHz driver of the plan, as designs/classf_driver.toml writes it
 DEFAULT_DESIGN = {
     "name": "classf_driver",
@@ -82,7 +86,7 @@ DEFAULT_DESIGN = {
     "drain": {
         "supply_candidates": [0.35, 0.40, 0.45, 0.50, 0.55, 0.60],
         "knee": 0.15,
-        "c_ds": 300e-15,
+        "c_ds": 340e-15,
         "r_load_candidates": [100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0],
         "centre": True,
     },
@@ -96,6 +100,7 @@ DEFAULT_DESIGN = {
     "spirals": {"q_target": 15.0, "largest_outer": 300e-6, "resonance_margin": 1.2},
     "wiring": {"drain": 40e-15, "block1": 0.0, "tank": 0.0, "load": 0.0, "output": 0.0},
     "budget": {"dc_power": 710e-6, "bias_power": 10e-6, "supply_rise": 0.05, "c_pad": 10e-15},
+    "output": {"floor_dbm": -12.0, "optimism_db": 1.7},
 }
 
 SCHEMA = {
@@ -106,6 +111,7 @@ SCHEMA = {
     "spirals": {"q_target": float, "largest_outer": float, "resonance_margin": float},
     "wiring": {"drain": float, "block1": float, "tank": float, "load": float, "output": float},
     "budget": {"dc_power": float, "bias_power": float, "supply_rise": float, "c_pad": float},
+    "output": {"floor_dbm": float, "optimism_db": float},
 }
 
 
@@ -169,11 +175,38 @@ class Design:
         values["drain"]["r_load"] = float(r_load)
         return Design(values)
 
+    def with_backannotation(self, wiring):
+        """The design with the back-annotation file's values in place of its own wiring estimate."""
+        values = json.loads(json.dumps(self.values))
+        values["backannotation"] = wiring
+        return Design(values)
+
+    @property
+    def backannotation(self):
+        return self.values.get("backannotation")
+
     def nodes(self):
-        """Wiring at each node of the drain-fed network; the spirals bring their own."""
+        """Wiring at each node of the drain-fed network, from the back-annotation where there is one;
+        the spirals bring their model's own."""
+        found = self.backannotation
+        if found is not None:
+            ground, coupling = found["ground"], found["coupling"]
+            return network.Nodes(drain=ground["drain"], block1=ground["block1"], tank=ground["tank"],
+                                 load=ground["load"], output=ground["output"], overlap=coupling["drain_tank"],
+                                 drain_block1=coupling["drain_block1"], tank_load=coupling["tank_load"],
+                                 load_output=coupling["load_output"])
         wiring = self["wiring"]
         return network.Nodes(drain=wiring["drain"], block1=wiring["block1"], tank=wiring["tank"],
                              load=wiring["load"], output=wiring["output"])
+
+    def gate_wiring(self):
+        """Capacitance at the gate that the schematic does not hold (F)."""
+        found = self.backannotation
+        return found["ground"]["gate"] if found is not None else 0.0
+
+    def least_pad(self):
+        """Least C_pad: the budget's floor, and 10 % of the drain node's wiring above it."""
+        return self["budget"]["c_pad"] + PAD_SLACK * self.nodes().drain
 
     def geometry(self, width):
         return device.Geometry(width, self["device"]["length"], self["device"]["fingers"])
@@ -209,6 +242,9 @@ def make_design(values):
         for key, value in values[group].items():
             if value < 0.0:
                 raise SizingError(f"{group}.{key} must not be negative, got {value:g}")
+
+    if values["output"]["optimism_db"] < 0.0:
+        raise SizingError(f"output.optimism_db must not be negative, got {values['output']['optimism_db']:g}")
 
     # Refuse values outside the plausible ranges
     for name, bound, unit, reason in BOUNDS:
@@ -257,6 +293,26 @@ def load_design(path=None, overrides=None):
     return make_design(values)
 
 
+# Back-annotation of the extracted driver
+
+def wiring_path(design_path):
+    """The back-annotation file that make backannotate writes beside a design file."""
+    design_path = Path(design_path)
+    return design_path.with_name(design_path.stem + ".wiring.toml")
+
+
+def read_wiring(design_path):
+    """The back-annotation beside a design file, with its path and digest, or None when there is none."""
+    path = wiring_path(design_path)
+    if not path.exists():
+        return None
+    try:
+        found = backannotate.read(path)
+    except backannotate.BackannotationError as error:
+        raise SizingError(str(error)) from None
+    return {"path": str(path), "sha256": digest(path), **found}
+
+
 # Choice of the pair by the transient rescore
 
 def choice_path(design_path):
@@ -291,6 +347,11 @@ def read_choice(design_path):
     if table.get("design_sha256") != found:
         raise SizingError(f"the choice file {path} was made for another version of {design_path} "
                           f"(digest {str(table.get('design_sha256'))[:12]}, the file's {found[:12]}); run make choose")
+    wiring = wiring_path(design_path)
+    found = digest(wiring) if wiring.exists() else "none"
+    if table.get("wiring_sha256", "none") != found:
+        raise SizingError(f"the choice file {path} was made for another back-annotation than {wiring} "
+                          f"(digest {str(table.get('wiring_sha256', 'none'))[:12]}, now {found[:12]}); run make choose")
     found = {"path": str(path), "supply_v": float(chosen["supply_v"]), "r_load_ohm": float(chosen["r_load_ohm"]),
              "table": table.get("candidate", []), "stabiliser": None}
     stabiliser = table.get("stabiliser")
@@ -685,7 +746,7 @@ def capped_width(design, reader, load, r_load, make, start, verify=True):
         return max(dc_power(design, reader, width, load).values()) <= budget["dc_power"]
 
     def holds_pad(width):
-        return pad_at(design, reader, width, r_load, make) >= budget["c_pad"]
+        return pad_at(design, reader, width, r_load, make) >= design.least_pad()
 
     least_width = design["device"]["fingers"] * device.MIN_FINGER_WIDTH
     limits = {"": uncapped}
@@ -904,7 +965,23 @@ def evaluate_candidate(design, reader, process, make, supply, r_load, verify=Fal
     found.estimate = output_estimate(pair, reader, process, found.sized, found.chosen.width)
     found.worst = min(found.estimate, key=lambda name: (found.estimate[name]["output_w"], name))
     found.output = found.estimate[found.worst]["output_w"]
+
+    # Refuse a width that leaves too little output once the estimate's measured optimism is taken off
+    short = output_short(design, dbm(found.output))
+    if short:
+        capped = f", capped by the {found.chosen.cap}" if found.chosen.cap else ""
+        found.reason = (f"output: {dbm(found.output):.2f} dBm estimated at {found.worst} with W = "
+                        f"{found.chosen.width * 1e6:.2f} um{capped}, {short}")
     return found
+
+
+def output_short(design, estimate_dbm):
+    """Why an estimated worst-corner output is too little once its measured optimism is off, or ''."""
+    floor, optimism = design["output"]["floor_dbm"], design["output"]["optimism_db"]
+    kept = estimate_dbm - optimism
+    if kept < floor:
+        return f"{kept:.2f} dBm less the estimate's {optimism:g} dB of measured optimism, under {floor:g} dBm"
+    return ""
 
 
 def ranked(candidates, tie=TIE_DB):
@@ -1153,6 +1230,7 @@ Vbias bias 0 dc {gate_bias}
 Vdrain drain 0 dc {supply}
 {instance}
 XCLAMP gate 0 0 0 sg13_lv_nmos w={clamp_width}u l={length}u ng={clamp_fingers}
+Cgate_wiring gate 0 {gate_wiring}
 .control
 set num_threads=1
 ac lin 1 {frequency} {frequency}
@@ -1185,7 +1263,7 @@ def source_emf(design, corners, folder, width, network=None):
         instance=design.geometry(width).instance().replace(" d g s 0 ", " drain gate 0 0 "),
         clamp_width=device.spice_number(CLAMP["clamp_width"] * 1e6),
         length=device.spice_number(design["device"]["length"] * 1e6), clamp_fingers=CLAMP["clamp_fingers"],
-        **fields))
+        gate_wiring=device.spice_number(max(design.gate_wiring(), 1e-21)), **fields))
     values = device.parse_printed(spice.run(folder / "drive.sp", folder, kit=design["kit"]))
     gain = values.get("gain")
     if gain is None or not math.isfinite(gain) or not 0.0 < gain < 1.0:
@@ -1193,6 +1271,7 @@ def source_emf(design, corners, folder, width, network=None):
     emf = design["device"]["gate_amplitude"] / gain
     available = emf ** 2 / (8.0 * SOURCE_RESISTANCE)
     return {"emf_v": emf, "gate_gain": gain, "gate_amplitude_v": design["device"]["gate_amplitude"],
+            "gate_wiring_f": design.gate_wiring(),
             "source_ohm": SOURCE_RESISTANCE, "available_w": available, "available_dbm": dbm(available),
             "corner": typical.name}
 
@@ -1222,7 +1301,7 @@ def device_entry(design, readings, chosen, passes):
         "swing_shortfall": 1.0 - reached,
         "dc_power_estimate_w": chosen.dc_power,
         "dc_budget_w": design["budget"]["dc_power"],
-        "c_pad_least_f": design["budget"]["c_pad"],
+        "c_pad_least_f": design.least_pad(),
         "passes": passes,
         "quiescent_a": {reading.corner: reading.drain_current for reading in readings},
     }
@@ -1270,7 +1349,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "c_ds_f": sized.c_ds,
         "c_ds_built_f": sized.c_ds_built,
         "c_spiral_f": drain_ends,
-        "c_wire_f": design["wiring"]["drain"],
+        "c_wire_f": nodes.drain,
         "c_pad_f": sized.c_pad,
         "c2_f": sized.c2,
         "supply_v": design["drain"]["supply"],
@@ -1278,7 +1357,10 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "drain_load_ohm": drain_load,
         "sized_for_ohm": chosen.load,
         "efficiency_theory": third_efficiency(design, drain_load, final.third),
-        "nodes_f": {name: getattr(nodes, name) for name in ("drain", "block1", "tank", "overlap", "load", "output")},
+        "nodes_f": {name: getattr(nodes, name) for name in ("drain", "block1", "tank", "overlap", "load", "output",
+                                                            "drain_block1", "tank_load", "load_output")},
+        "wiring": (dict(design.backannotation) if design.backannotation is not None
+                   else {"source": "the design file's [wiring] estimate"}),
         "closed_form": {"l1_h": sized.closed.l1, "c1_f": sized.closed.c1, "l2_h": sized.closed.l2,
                         "c2_f": sized.closed.c2, "c3_f": sized.closed.c3, "l3_h": sized.closed.l3},
         "network": {

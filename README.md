@@ -17,7 +17,7 @@ make
 make test
 ```
 
-`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver into `build/sizing/` (on the drain supply and R_load of the committed choice file), writes the `classf_core` netlist and layout and the `classf_driver` netlist from that record and the four spiral cells (`spiral_l1`, `spiral_l2`, `spiral_l3`, `spiral_lm`) with their ground shields under `build/`, draws the whole driver and extracts the spiral cells and the driver (`make layout`, `make extract`, which also prints the capacitance of every RF node beside what the sizing assumed), re-derives the `lind` of every inductor line of every written netlist from its own geometry and fails on a difference over 0.1 % (`make lindcheck`), runs the shield check on the spiral cells and on the driver (`make shield`), and prints the operating point of the schematic at the typical corner. `make test` runs the pytest suites in parallel with pytest-xdist (one worker per core, or `TEST_JOBS=N`) and names the five slowest tests. `make choose` rescores the sizing's three leading pairs with the transient bench, sizes the gate shunt stabiliser for the chosen pair with the stability bench, and writes the committed choice file, and `make characterise` runs the long form of the transient at every locked corner; both take minutes and run outside CI. `make bench` times the theory sweeps and the default `gorharmonic size` (end to end and per candidate, with one and with four ngspice runs at once) and is not part of either.
+`make` creates the two virtual environments (`.venv` for the tool and tests, `.venv-gen` for hdl21 and ihp-hdl21), prints the theory's acceptance table and writes its plots to `build/theory/`, sizes the driver into `build/sizing/` (on the drain supply and R_load of the committed choice file), writes the `classf_core` netlist and layout and the `classf_driver` netlist from that record and the four spiral cells (`spiral_l1`, `spiral_l2`, `spiral_l3`, `spiral_lm`) with their ground shields under `build/`, draws the whole driver and extracts the spiral cells and the driver (`make layout`, `make extract`, which also prints the capacitance of every RF node beside what the sizing assumed), re-derives the `lind` of every inductor line of every written netlist from its own geometry and fails on a difference over 0.1 % (`make lindcheck`), runs the shield check on the spiral cells and on the driver (`make shield`), and prints the operating point of the schematic at the typical corner. `make backannotate` writes the extracted wiring of every RF node into the committed `designs/classf_driver.wiring.toml`, which `gorharmonic size` reads in place of the design file's wiring estimate; it runs outside CI, in the loop of sizing, layout and extraction, until no value moves by more than 10 %. `make test` runs the pytest suites in parallel with pytest-xdist (one worker per core, or `TEST_JOBS=N`) and names the five slowest tests. `make choose` rescores the sizing's three leading pairs with the transient bench, sizes the gate shunt stabiliser for the chosen pair with the stability bench, and writes the committed choice file, and `make characterise` runs the long form of the transient at every locked corner; both take minutes and run outside CI. `make bench` times the theory sweeps and the default `gorharmonic size` (end to end and per candidate, with one and with four ngspice runs at once) and is not part of either.
 
 The `gorharmonic` command is installed in the tool's venv as `.venv/bin/gorharmonic`. Run it by that path, or run `source .venv/bin/activate` once in your shell and then `gorharmonic size` or `gorharmonic theory`. Both commands exit with 0 on success, 1 when an acceptance or sized-network row misses, 2 on bad input or a missing tool or kit, and 3 on an unexpected failure (see `doc/sizing.rst`).
 
