@@ -937,3 +937,17 @@ def test_a_drain_node_past_the_slack_is_refused(tmp_path):
     print(result.stdout[-1500:])
     assert result.returncode == 1
     assert "refused" in result.stdout and ("C_pad" in result.stdout or "output:" in result.stdout)
+
+
+def test_the_committed_drain_node_is_inside_the_slack(tmp_path):
+    """The committed back-annotation (77 fF at the drain) sizes the chosen pair without a refusal."""
+    design = tmp_path / "classf_driver.toml"
+    design.write_bytes(DESIGN.read_bytes())
+    (tmp_path / "classf_driver.wiring.toml").write_bytes((ROOT / "designs" / "classf_driver.wiring.toml").read_bytes())
+    result = size("--design", design, "--r-load", "300", "--supply", "0.5", "--out", tmp_path / "record.json",
+                  "--jobs", 2, "--corners", LIMITS)
+    print(result.stdout[-800:])
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "record.json").read_text())
+    assert record["c_pad_f"] >= record["device"]["c_pad_least_f"] == pytest.approx(10e-15 + 0.1 * record["nodes_f"]["drain"])
+    assert record["wiring"]["path"].endswith("classf_driver.wiring.toml")
