@@ -221,7 +221,8 @@ LM     w 5.5, d 119.42, 6 turns, 8.527 nH, Q 11.4   w 5.0, d 127.05, 6 turns, 8.
 w and d in um, L the inductance that each model gives the drawn spiral (the
 current sheet before, the segment sums' DC inductance now), Q at f0 and
 27 C; the spirals take 0.289 mm2 before and 0.251 mm2 now (``gorharmonic
-size`` on the old tree with its choice file, and ``make`` of this change).
+size`` on the old tree with its choice file, and ``make`` of the change that
+brought the segment-sum inductance).
 The segment sums read the old spirals 4.2 % (LM) to 5.5 % (L2) below the
 current sheet, so the old network was built of spirals about 5 % below the
 inductance it was tuned for; the new spirals are drawn larger for the same
@@ -250,7 +251,8 @@ L 5 % low, so a lower R_load alone does not hold the row. With C2 = 80 fF and
 every L 5 % low the drain efficiency falls to 48.6 % at ss_bcs_hot (52.3 %
 as modelled) and the output power to -9.06 dBm there; with every L 5 % high
 the rows improve. The bench's runs are ``build/spread/table.txt`` of
-``make spread`` in this change.
+``make spread`` in the change that brought the segment-sum inductance, on
+the record of that change, before the back-annotation.
 
 The network at the plane
 ------------------------
@@ -565,10 +567,11 @@ the stability rows (mu at least 1.00025, K at the dip at least 6.0 at
 ff_bcs_hot, abs(Delta) at most 0.9951) and the off state (at most
 0.014 uW and -44.8 dBm) are met. The drain efficiency still misses at three
 hot corners: 40.4 % at ss_wcs_hot, 40.7 % at tt_wcs_hot and 44.1 % at
-ss_bcs_hot against 45 %, up from 31.9 % before the back-annotation. With the
-terminations held, the loss at those corners is the weak device's and the
-hot spirals' and the extracted core's source and drain resistance, on a
-width that the DC budget caps (55.4 um of 57.2 um). The row stands in
+ss_bcs_hot against 45 %, up from 31.9 % before the back-annotation. No run
+has split the loss at those corners yet. With the terminations held at tt,
+the candidates are the weak device, the hot spirals' resistance and the
+extracted core's source and drain resistance, on a width that the DC budget
+caps (55.4 um of 57.2 um, as ``gorharmonic size`` prints). The row stands in
 ``signoff/pending`` with these figures. The overall efficiency (14.5 % at
 least, stretch row 12 %) and the 2f0 short that the generator sees (12.4 ohm
 at most, ss_bcs_hot) now meet their stretch rows, and the gain reads

@@ -194,7 +194,7 @@ tt_bcs_cold with every spiral's L 5 % low still gave -24.0 dBc of H2
 (``make spread``; see the driver page). The default design therefore takes
 C2 = 80 fF, where the least ratio runs from 6.84 at 100 ohm to 4.77 at 300 ohm
 and 3.15 at 500 ohm (``gorharmonic size --estimate`` in ``make choose`` of
-this change). When every
+the change that brought the segment-sum inductance). When every
 pair loses on the bound, the tool refuses to write a record and names the
 largest C2 on a 1 fF grid below yours that would meet it. It walks down in 5 fF steps and refines
 the last one, because with the spirals in the loop the ratio does not fall
