@@ -11,17 +11,24 @@ export PDK_ROOT
 
 VENV := .venv
 GEN := .venv-gen
-BUILD := build
+# A design and its committed choice, back-annotation and drive files; make choose
+# builds each pair it judges from a design copy into a folder of its own
+DESIGN ?= designs/classf_driver.toml
+DESIGN_BASE := $(basename $(DESIGN))
+CHOICE := $(DESIGN_BASE).choice.toml
+WIRING := $(DESIGN_BASE).wiring.toml
+DRIVE := $(DESIGN_BASE).drive.toml
+BUILD ?= build
 CORE := $(BUILD)/classf_core
 GDS := $(BUILD)/gds
 # The kit's PCell library writes its preprocessed modules to the temporary
 # folder under fixed names, so parallel runs get a folder each
-KLAYOUT_TMP := $(CURDIR)/$(BUILD)/klayout-tmp
+KLAYOUT_TMP := $(abspath $(BUILD))/klayout-tmp
 KLAYOUT := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 
-.PHONY: all venvs theory sizing netlist layout extract backannotate lindcheck shield op test bench signoff crossings fixtures choose characterise spread clean
+.PHONY: all venvs theory sizing netlist layout extract backannotate drive drivecheck lindcheck shield op test bench signoff crossings fixtures choose characterise spread losses clean
 
-all: venvs theory sizing netlist layout extract lindcheck shield op
+all: venvs theory sizing netlist layout extract lindcheck shield op drivecheck
 
 venvs: $(VENV)/.done $(GEN)/.done
 
@@ -46,9 +53,9 @@ theory: $(VENV)/.done
 SIZING := $(BUILD)/sizing
 sizing: $(SIZING)/classf_driver.json
 
-$(SIZING)/classf_driver.json: designs/classf_driver.toml $(wildcard designs/classf_driver.choice.toml) $(wildcard designs/classf_driver.wiring.toml) signoff/classf_driver.limits.toml $(filter-out src/gorharmonic/drawn.py,$(wildcard src/gorharmonic/*.py)) src/gorharmonic/models/inductor.spice $(VENV)/.done
+$(SIZING)/classf_driver.json: $(DESIGN) $(wildcard $(CHOICE)) $(wildcard $(WIRING)) signoff/classf_driver.limits.toml $(filter-out src/gorharmonic/drawn.py src/gorharmonic/drive.py,$(wildcard src/gorharmonic/*.py)) src/gorharmonic/models/inductor.spice $(VENV)/.done
 	mkdir -p $(SIZING)
-	$(VENV)/bin/gorharmonic size --design designs/classf_driver.toml --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
+	$(VENV)/bin/gorharmonic size --design $(DESIGN) --out $@ --jobs $(or $(JOBS),2) | tee $(SIZING)/size.txt
 
 SPIRALS := spiral_l1 spiral_l2 spiral_l3 spiral_lm
 # Every spiral line's lind comes from these, and every drawn spiral's parameters from drawn.py
@@ -93,7 +100,16 @@ $(DRIVER_PEX)/classf_driver.spice: $(GDS)/classf_driver.gds $(DRIVER)/elements.j
 
 # Wiring of the last extraction for the sizing; committed, and run again until no value moves by 10 %
 backannotate: extract
-	$(VENV)/bin/python -m gorharmonic.backannotate --extracted $(BUILD)/extracted --record $(SIZING)/classf_driver.json --plan $(DRIVER)/elements.json --out designs/classf_driver.wiring.toml
+	$(VENV)/bin/python -m gorharmonic.backannotate --extracted $(BUILD)/extracted --record $(SIZING)/classf_driver.json --plan $(DRIVER)/elements.json --out $(WIRING)
+
+# Source EMF closed on the extracted driver at tt; committed, and closed again
+# whenever the design, choice or back-annotation file or the gate's values move
+drive: extract
+	$(VENV)/bin/python -m gorharmonic.drive close --design $(DESIGN) --record $(SIZING)/classf_driver.json --netlist $(DRIVER_PEX)/classf_driver.spice --runs $(BUILD)/drive
+
+# The benches read the drive file, so a missing or stale one stops the build here
+drivecheck: $(SIZING)/classf_driver.json
+	$(VENV)/bin/python -m gorharmonic.drive check --design $(DESIGN) --record $(SIZING)/classf_driver.json
 
 # Drawn inductance on every spiral line; the extracted folder holds Magic's netlists too, so the cells are named
 lindcheck: netlist extract
@@ -115,10 +131,12 @@ op: $(CORE)/classf_core.spice
 test: $(VENV)/.done netlist layout extract
 	$(VENV)/bin/python -m pytest -v -n $(or $(TEST_JOBS),auto) --durations=5 tests
 
-# Transient rescore of the sizing's leading pairs, outside CI; it writes the
-# committed choice file that gorharmonic size then reads
+# Choice of the pair on each leading pair's own layout and extraction with its
+# drive closed, outside CI; it writes the committed choice file that gorharmonic
+# size then reads, and the net rows' margins of the faults on the choice kept
 choose: venvs
-	$(VENV)/bin/python benches/choose.py --design designs/classf_driver.toml
+	$(VENV)/bin/python benches/choose.py --design $(DESIGN) --jobs $(or $(JOBS),$(shell nproc))
+	$(VENV)/bin/python benches/fault_margins.py --design $(DESIGN)
 
 # Long form of the tran bench at every locked corner, outside CI
 characterise: venvs netlist
@@ -127,6 +145,10 @@ characterise: venvs netlist
 # Short tran with every spiral's inductance 5 % low and high at the low-C corners, outside CI
 spread: venvs netlist
 	$(VENV)/bin/python benches/spread.py --jobs $(or $(JOBS),2)
+
+# Split of the extracted driver's loss at equal gate amplitude, outside CI
+losses: venvs netlist extract drivecheck
+	$(VENV)/bin/python benches/losses.py --jobs $(or $(JOBS),2)
 
 # Timing of the theory sweeps and of the sizing, outside CI
 bench: $(VENV)/.done

@@ -19,7 +19,9 @@ CELL = "classf_driver"
 PATH = "xdut"
 NOMINAL_VDD = 1.2
 Z0 = 50.0
-LEVELS = tuple(round(0.45 + 0.05 * step, 2) for step in range(9))
+FIRST_LEVEL = 0.45
+LEVEL_STEP = 0.05
+LEVELS = tuple(round(FIRST_LEVEL + LEVEL_STEP * step, 2) for step in range(9))
 SUPPLY_SCALES = (0.95, 1.05)
 BOND_H = 1e-9
 BOND_OHM = 0.5
@@ -58,6 +60,9 @@ alter @ven[dc] = {vdd}
 foreach level {levels}
 alter @v.{path}.xcore.vforce[dc] = $level
 op
+let force_v = 2 * $level - v({path}.xcore.gate)
+alter @v.{path}.xcore.vforce[dc] = $&force_v
+op
 let gate_v = v({path}.xcore.gate)
 let drain_a = -i(vvddpa)
 echo point {setting} $level $&gate_v $&drain_a
@@ -88,12 +93,27 @@ def supplies(record, vdd):
     return [(vdd_pa * scale, vdd * scale) for scale in SUPPLY_SCALES]
 
 
-def deck(header, netlist, settings, per_decade=PER_DECADE):
-    """One deck that sweeps every gate level at every supply setting."""
+def levels_for(record):
+    """Forced gate levels from 0.45 V up to the record's gate peak (bias plus amplitude), in 0.05 V steps."""
+    peak = record.get("device", {}).get("gate_peak_v") if isinstance(record.get("device"), dict) else None
+    if isinstance(peak, bool) or not isinstance(peak, (int, float)):
+        raise stability.StabilityError(f"the sizing record gives device.gate_peak_v as {peak!r}, not a number")
+    if not math.isfinite(peak) or peak <= FIRST_LEVEL:
+        raise stability.StabilityError(f"a gate peak of {peak} V leaves no level above {FIRST_LEVEL} V")
+    steps = math.ceil((peak - FIRST_LEVEL) / LEVEL_STEP - 1e-9)
+    return tuple(round(FIRST_LEVEL + LEVEL_STEP * step, 2) for step in range(steps + 1))
+
+
+def deck(header, netlist, settings, per_decade=PER_DECADE, levels=LEVELS):
+    """One deck that sweeps every gate level at every supply setting.
+
+    The clamp's leakage drops a millivolt or so across the gate feed at the hot, fast corners, so
+    each level is forced once, and then again with that drop added back.
+    """
     blocks = []
     for number, (vdd_pa, vdd) in enumerate(settings):
         blocks.append(BLOCK.format(vdd_pa=f"{vdd_pa:.9g}", vdd=f"{vdd:.9g}", setting=number + 1,
-                                   levels=" ".join(f"{level:g}" for level in LEVELS), path=PATH,
+                                   levels=" ".join(f"{level:g}" for level in levels), path=PATH,
                                    per_decade=per_decade, start=f"{START_HZ:.9g}",
                                    stop=f"{sweep_stop(per_decade=per_decade):.12g}", table=TABLE))
     vdd_pa, vdd = settings[0]
@@ -101,14 +121,14 @@ def deck(header, netlist, settings, per_decade=PER_DECADE):
                        bond_ohm=BOND_OHM, z0=Z0, path=PATH, cell=CELL, blocks="".join(blocks))
 
 
-def analyse(frequency, s, points, settings, f0):
+def analyse(frequency, s, points, settings, f0, levels=LEVELS):
     """Printed figures over every sweep; s has shape (sweeps, frequencies, 2, 2)."""
     if frequency[0] > START_HZ * (1 + 1e-6) or frequency[-1] < STOP_HZ * (1 - 1e-6):
         raise stability.StabilityError(f"the sweep covers {frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz, "
                                        f"not {START_HZ:.6g} Hz to {STOP_HZ:.6g} Hz")
 
     # Check that every forced level reached the gate
-    order = [(setting, level) for setting in range(1, len(settings) + 1) for level in LEVELS]
+    order = [(setting, level) for setting in range(1, len(settings) + 1) for level in levels]
     if len(points) != len(order) or len(s) != len(order):
         raise stability.StabilityError(f"{len(points)} operating points and {len(s)} sweeps, not {len(order)}")
     for (setting, level, gate, _), (expected_setting, expected) in zip(points, order):
@@ -146,13 +166,13 @@ def analyse(frequency, s, points, settings, f0):
         "mu_min": mu[sweep, point],
         "mu_min_ghz": frequency[point] / 1e9,
         "mu_min_gate_v": points[sweep][1],
-        "mu_min_vdd_pa_v": settings[sweep // len(LEVELS)][0],
+        "mu_min_vdd_pa_v": settings[sweep // len(levels)][0],
         "k_at_mu_min": k[sweep, point],
         "delta_at_mu_min": delta[sweep, point],
         "mu_dip_min": mu[dip_sweep, dip_point],
         "mu_dip_ghz": frequency[dip_point] / 1e9,
         "mu_dip_gate_v": points[dip_sweep][1],
-        "mu_dip_vdd_pa_v": settings[dip_sweep // len(LEVELS)][0],
+        "mu_dip_vdd_pa_v": settings[dip_sweep // len(levels)][0],
         "k_at_mu_dip": k[dip_sweep, dip_point],
         "k_min": k[k_sweep, k_point],
         "k_min_ghz": frequency[k_point] / 1e9,
@@ -185,27 +205,28 @@ def main():
     started = time.monotonic()
     folder = Path(options.dir)
     folder.mkdir(parents=True, exist_ok=True)
-    record = tran.read_record(options.record, ("supply_v", "f0_hz"))
+    record = tran.read_record(options.record, ("supply_v", "f0_hz", "device"))
     settings = supplies(record, options.vdd)
+    levels = levels_for(record)
 
     # Force the gate through the replica node of a copy of the netlist
     forced = folder / "forced.spice"
-    forced.write_text(stability.force_gate(Path(options.netlist).read_text(), LEVELS[0]))
+    forced.write_text(stability.force_gate(Path(options.netlist).read_text(), levels[0]))
     say(f"stability: gate forced through the replica node in {forced}")
 
     # Sweep every level at both supply settings in one run
     (folder / TABLE).unlink(missing_ok=True)
     (folder / "stability.sp").write_text(deck(Path(options.header).resolve(), forced.resolve(), settings,
-                                              options.per_decade))
-    count = len(settings) * len(LEVELS)
-    say(f"stability: {count} sweeps, VDD_PA {' and '.join(f'{vdd_pa:.4f}' for vdd_pa, _ in settings)} V")
+                                              options.per_decade, levels))
+    count = len(settings) * len(levels)
+    say(f"stability: {count} sweeps, gate {levels[0]:g} V to {levels[-1]:g} V, VDD_PA {' and '.join(f'{vdd_pa:.4f}' for vdd_pa, _ in settings)} V")
     output = spice.run(folder / "stability.sp", folder)
     if not (folder / TABLE).exists():
         raise stability.StabilityError(f"ngspice wrote no {TABLE}")
     frequency, s = stability.read_sweeps((folder / TABLE).read_text(), count)
     points = stability.read_points(output, count)
 
-    figures = analyse(frequency, s, points, settings, float(record["f0_hz"]))
+    figures = analyse(frequency, s, points, settings, float(record["f0_hz"]), levels)
     say(f"stability: {len(frequency)} frequencies, done in {time.monotonic() - started:.2f} s")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

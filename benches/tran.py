@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import spice, tran  # noqa: E402
+from gorharmonic import drive, spice, tran  # noqa: E402
 
 CELL = "classf_driver"
 PATH = "xdut"
@@ -43,11 +43,11 @@ tran {step} {stop} 0 {step}
 let vd_peak = vecmax(v({path}.drain))
 print vd_peak
 let id = {drain_current}
-linearize v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven)
+linearize v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven){gates}
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-wrdata {table} v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven)
+wrdata {table} v(rf_out) v({path}.drain) v(rf_in) v({path}.xcore.gate) id i(vin) i(vvddpa) i(vvdd) i(ven){gates}
 .endc
 .end
 """
@@ -57,8 +57,12 @@ def say(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def deck(form, header, netlist, probes, record, vdd, enable=None):
-    """The deck of one run, and its timing: settle, two analysis windows, then the drive off and the ring-down."""
+def deck(form, header, netlist, probes, record, vdd, enable=None, emf=None, gates=None):
+    """The deck of one run, and its timing: settle, two analysis windows, then the drive off and the ring-down.
+
+    emf is the source's peak EMF (V), the record's own when it is not given; gates names the vector of
+    each finger gate net that the table must carry besides the cell's gate.
+    """
     shape = FORMS[form]
     f0 = float(record["f0_hz"])
     period = 1.0 / f0
@@ -69,9 +73,11 @@ def deck(form, header, netlist, probes, record, vdd, enable=None):
     # Scale VDD_PA with VDD, so a corner's supply rise raises both
     vdd_pa = float(record["supply_v"]) * vdd / NOMINAL_VDD
     current = " + ".join(f"i(v.{PATH}.xcore.{probe.lower()})" for probe in probes)
+    extra = "".join(f" {name}" for name in (gates or {}) if name != f"v({PATH}.xcore.gate)")
+    emf = float(record["drive"]["emf_v"]) if emf is None else emf
     text = DECK.format(form=form, header=header, netlist=netlist, vdd_pa=f"{vdd_pa:.9g}", vdd=f"{vdd:.9g}",
                        enable=f"{vdd if enable is None else enable:.9g}",
-                       emf=f"{float(record['drive']['emf_v']):.9g}", f0=f"{f0:.9g}", off=f"{driven * period:.17g}",
+                       emf=f"{emf:.12g}", f0=f"{f0:.9g}", off=f"{driven * period:.17g}", gates=extra,
                        source_ohm=SOURCE_OHM, load_ohm=LOAD_OHM, path=PATH, cell=CELL, step=f"{step:.17g}",
                        stop=f"{stop:.17g}", drain_current=current, table=TABLE)
     return text, {"period": period, "step": step, "settle": shape["settle"], "window": shape["window"],
@@ -118,6 +124,9 @@ def main():
     parser.add_argument("--drain", action="store_true",
                         help="also de-embed the drain by the corner's C_dev and draw one cycle")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), help="corner of C_dev")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "classf_driver.toml"),
+                        help="design file, beside which the drive file lies")
+    parser.add_argument("--emf", type=float, help="source EMF in V peak, in place of the drive file's")
     options = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(options, name):
@@ -127,21 +136,36 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     record = tran.read_record(options.record, ("supply_v", "f0_hz", "drive"))
 
+    # Take the EMF that make drive closed on the extracted driver, unless one is given
+    if options.emf is None:
+        closed = drive.load(options.design, record)
+        emf = closed["emf_v"]
+        say(f"tran: EMF {emf:.6f} V from {closed['path']}")
+    elif math.isfinite(options.emf) and options.emf > 0:
+        emf = options.emf
+        say(f"tran: EMF {emf:.6f} V as given")
+    else:
+        raise tran.TranError(f"an EMF of {options.emf} V is not a drive")
+    record = dict(record, drive=dict(record["drive"], emf_v=emf))
+
     # Probe every main-device finger of a copy of the netlist
-    text, probes = tran.insert_probes(Path(options.netlist).read_text())
+    source = Path(options.netlist).read_text()
+    text, probes = tran.insert_probes(source)
+    gates = tran.gate_vectors(tran.finger_gates(source), PATH)
     probed = folder / "probed.spice"
     probed.write_text(text)
-    say(f"tran: {len(probes)} drain probes in {probed}")
+    say(f"tran: {len(probes)} drain probes in {probed}, gate read on {', '.join(gates)}")
 
     # Run once, then analyse the last two windows before the drive goes off
     (folder / TABLE).unlink(missing_ok=True)
     written, timing = deck(options.form, Path(options.header).resolve(), probed.resolve(), probes, record,
-                           options.vdd, enable=0.0 if options.off else None)
+                           options.vdd, enable=0.0 if options.off else None, emf=emf, gates=gates)
     (folder / "tran.sp").write_text(written)
     output = spice.run(folder / "tran.sp", folder)
     say(f"tran: {options.form} form done, VDD_PA {timing['vdd_pa']:.4f} V")
     if options.off:
-        for name, found in tran.analyse_off((folder / TABLE).read_text(), timing, record, LOAD_OHM, PATH).items():
+        off = tran.analyse_off((folder / TABLE).read_text(), timing, record, LOAD_OHM, PATH, gates)
+        for name, found in {**off, "emf_v": emf}.items():
             print(f"{name} = {found:.6g}")
         return 0
     c_dev = None
@@ -150,7 +174,9 @@ def main():
         if options.corner not in table:
             raise tran.TranError(f"the sizing record holds no C_dev at corner {options.corner!r}")
         c_dev = float(table[options.corner])
-    figures = tran.analyse(output, (folder / TABLE).read_text(), timing, record, SOURCE_OHM, LOAD_OHM, PATH, c_dev)
+    figures = tran.analyse(output, (folder / TABLE).read_text(), timing, record, SOURCE_OHM, LOAD_OHM, PATH, c_dev,
+                           gates)
+    figures["emf_v"] = emf
     if options.drain:
         draw(folder, timing, c_dev, options.corner)
     for name, found in figures.items():
@@ -161,6 +187,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (tran.TranError, spice.SpiceError, OSError) as error:
+    except (tran.TranError, drive.DriveError, spice.SpiceError, OSError) as error:
         print(f"tran: {error}", file=sys.stderr)
         sys.exit(1)

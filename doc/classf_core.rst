@@ -64,9 +64,13 @@ overridden by the ``classf_core`` entry of the sizing record, which the
 Makefile passes with ``--record``. The record that ``make sizing`` wrote for
 this revision (``build/sizing/classf_driver.json``) sets the main device to
 W = 55.4 um with 20 fingers, and so the replica to 2.77 um, and C_pad to
-25.7 fF. It leaves the clamp and the inverter at their defaults. Their sizes
-are the fields ``clamp_width``, ``clamp_fingers``, ``inverter_nmos_width`` and
-``inverter_pmos_width``, and the three devices take the main device's length.
+25.7 fF. The clamp's size comes from the choice file, whose ``[clamp]``
+table ``make choose`` writes: in the change that closed the drive the clamp
+grew to 40 um in 16 fingers, because the larger EMF left the EN-low output
+inside its budget (see the driver page). The inverter stays at its defaults.
+The sizes are the fields ``clamp_width``, ``clamp_fingers``,
+``inverter_nmos_width`` and ``inverter_pmos_width``, and the three devices
+take the main device's length.
 
 The resistors are split into straight segments of at most 40 um, so that the
 bank is a row of equal bars joined in series on Metal1. Every resistor in the
@@ -230,6 +234,10 @@ the pmos above the nmos on a shared gate. The pmos has an nwell of its own,
 tied to VDD by an n+ tap beside it, and the tap drops to the VDD track. EN runs
 on Metal2 below the row from the switch's EN wire to the inverter's gate
 contact, and ENB reaches the clamp's strap contact on Metal1. The VSS drop from
-the tie to the channel is placed left of the inverter. The script refuses a
-clamp with an odd finger count, whose outer strip would be a drain, and a clamp
-wide enough to reach the inverter.
+the tie to the channel is placed 2.5 um left of the inverter. The inverter
+sits at x = 32 um, or 2 um left of a clamp that has grown past 34 um, so a
+16-finger clamp moves the inverter and the VSS drop left into the empty part
+of the row (the 40 um clamp passed the kit's DRC and LVS in ``signoff run``
+of the change that closed the drive). The script refuses a clamp with an odd
+finger count, whose outer strip would be a drain, and a clamp that would
+start within 25 um of the tie's left end, near the replica.

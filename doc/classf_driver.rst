@@ -27,8 +27,8 @@ Ports
 ======  =========  =======================================================
 Port    Direction  Description
 ======  =========  =======================================================
-RF_IN   input      RF drive from a 50 ohm source of 0.5062 V peak EMF
-                   (-1.93 dBm available), the same at every corner
+RF_IN   input      RF drive from a 50 ohm source of 0.5623 V peak EMF
+                   (-1.02 dBm available), the same at every corner
 RF_OUT  output     50 ohm output, no DC
 VDD_PA  supply     drain supply, 0.50 V, fed to the drain through L3
 VDD     supply     1.2 V supply of the bias network
@@ -37,30 +37,23 @@ VSS     ground     ground, substrate and spiral shields
 ======  =========  =======================================================
 
 The drain supply and R_load are the pair that ``make choose`` picked
-(``designs/classf_driver.choice.toml``). With the segment-sum inductance and
-C2 = 80 fF the estimate of the sizing ranked 0.40 V with 150 ohm first,
-0.50 V with 300 ohm second and 0.45 V with 250 ohm third. The short ``tran``
-bench at ss_wcs_hot and at ff_wcs_cold with both supplies 5 % high gave
--9.22 dBm, -9.00 dBm and -9.27 dBm at 565 uW, 576 uW and 528 uW, so 0.50 V
-with 300 ohm won on the transient again (``make choose`` of the change that
-brought the segment sums; before it, -9.08 dBm, -8.88 dBm and -9.21 dBm with
-0.45 V and 200 ohm third).
+(``designs/classf_driver.choice.toml``), judged on each leading pair's own
+layout and extraction with its drive closed (see Drive and choice on the
+extracted block below).
 
-The source EMF is set by ``gorharmonic size`` from an ngspice AC run of the
-core's gate network at f0 and tt, with the main device at its width and bias,
-so that the gate sees the sizing's 0.4 V amplitude. The off-state clamp sits
-on the gate in that run with its own gate at VSS. The AC run gives a gain of
-0.790 from the EMF to the gate. In the transient the gate reaches 0.380 V to
-0.388 V over the corners (``vgate_amp_v`` of the ``tran`` bench), because the
-large drive moves the device's gate capacitance.
+The block needs 0.5623 V peak behind 50 ohm at RF_IN (-1.02 dBm
+available), which ``make drive`` closes on the extracted driver so that the
+main gate swings by the sizing's 0.4 V at tt. The drive file
+``designs/classf_driver.drive.toml`` holds it, and the ``tran`` and ``off``
+benches read it at every corner and sample.
 
 Elements
 --------
 
-The values below are those of the record that ``make sizing`` wrote on the
-back-annotated wiring, in the change that brought the back-annotation, with
-the choice file of that change (0.50 V, 300 ohm, gate shunt 1.5 kohm). L is
-the spiral's DC inductance, its ``lind``.
+The values below are those of the record that ``make sizing`` wrote in the
+change that closed the drive, with that change's choice file (0.50 V,
+300 ohm, L3 x 0.95, gate shunt 1.8 kohm, clamp 40 um). L is the spiral's DC
+inductance, its ``lind``.
 
 =========  =========================  ======================================
 Element    Device                     Value
@@ -68,14 +61,20 @@ Element    Device                     Value
 core       classf_core                W = 55.4 um, 20 fingers, C_pad 47.6 fF
 L1         inductor, 3 turns          3.367 nH, Q 14.0 at f0
 L2         inductor, 4 turns          5.161 nH, Q 14.1
-L3         inductor, 4 turns          5.829 nH, Q 13.1
+L3         inductor, 4 turns          5.534 nH, Q 13.4
 LM         inductor, 6 turns          9.108 nH, Q 10.4
 C1         cap_cmim, 12.845 um        249.5 fF
 C2         cap_cmim, 7.25 um          80.0 fF
-C3         cap_cmim, 20.25 um         618.3 fF
-CL         cap_cmim, 12.935 um        253.0 fF
+C3         cap_cmim, 20.24 um         617.7 fF
+CL         cap_cmim, 12.94 um         253.2 fF
 bypass     2 cap_cmim, 72.975 um      2 x 8.0 pF
 =========  =========================  ======================================
+
+L3 is 0.95 times the 5.829 nH that the solve gives with C_pad held, which
+moves the drain's f0 resonance toward the high-C corner (see Drive and choice
+on the extracted block). In the change that brought the back-annotation the
+record held L3 at 5.829 nH (Q 13.1), C3 at 618.3 fF and CL at 253.0 fF, with
+the 1.5 kohm shunt and the 20 um clamp.
 
 Before the back-annotation (C_ds 300 fF, 40 fF of drain wiring, shunt
 1.2 kohm) the record held W = 56.2 um, C_pad 36.5 fF, L1 3.814 nH (Q 15.2),
@@ -96,8 +95,10 @@ corner and each mismatch sample. It copies the netlist that ``signoff`` gives
 it, puts a 0 V probe in series with the drain terminal of every main-device
 finger (``gorharmonic.tran.insert_probes``, which finds the fingers drawn
 either way round in an extracted netlist), and runs one ngspice transient with
-one thread. The EMF behind 50 ohm is read from the record, and VDD_PA scales
-with the corner's VDD, so a supply rise raises both.
+one thread. The EMF behind 50 ohm is read from the drive file, and VDD_PA
+scales with the corner's VDD, so a supply rise raises both. The bench stops
+when the drive file is missing or was closed on other inputs. ``--emf``
+replaces the drive file's EMF for a single run.
 
 The run starts from the operating point, which settles every coupling and
 stabiliser capacitor at its DC level, drives 300 cycles to settle, then two
@@ -128,7 +129,9 @@ Figure                  Definition
 ``gain_db``             ``pout`` over ``pin``
 ``overall_eff_pct``     ``pout`` over the DC power plus ``pin``
 ``pavail_dbm``          available power of the source, EMF^2 / 400 ohm
-``vgate_amp_v``         fundamental amplitude at the main gate
+``vgate_amp_v``         fundamental amplitude at the main gate, the mean over
+                        the fingers' gate terminals
+``emf_v``               peak EMF of the source
 ``window_change_pct``   change of the DC power between the two windows
 ======================  =======================================================
 
@@ -209,14 +212,14 @@ where it used Mohan's current-sheet expression, which read the measured
 octagon 9 % high. The sizing then draws other spirals for the same network,
 and its 2f0 bound covers every spiral's inductance 5 % low and high.
 
-=====  ==========================================  ==========================================
-Coil   Current sheet, C2 = 100 fF (before)          Segment sums, C2 = 80 fF (now)
-=====  ==========================================  ==========================================
-L1     w 13.5, d 201.35, 3 turns, 3.782 nH, Q 16.3  w 13.0, d 211.74, 3 turns, 3.814 nH, Q 15.2
-L2     w 11.5, d 220.41, 3 turns, 4.286 nH, Q 15.2  w 9.5, d 168.98, 4 turns, 5.270 nH, Q 13.7
-L3     w 7.5, d 197.22, 4 turns, 6.768 nH, Q 13.0   w 7.0, d 141.00, 5 turns, 6.771 nH, Q 12.1
-LM     w 5.5, d 119.42, 6 turns, 8.527 nH, Q 11.4   w 5.0, d 127.05, 6 turns, 8.744 nH, Q 10.3
-=====  ==========================================  ==========================================
+=====  ============================================  ============================================
+Coil   Current sheet, C2 = 100 fF (before)            Segment sums, C2 = 80 fF (now)
+=====  ============================================  ============================================
+L1     w 13.5, d 201.35, 3 turns, 3.782 nH, Q 16.3   w 13.0, d 211.74, 3 turns, 3.814 nH, Q 15.2
+L2     w 11.5, d 220.41, 3 turns, 4.286 nH, Q 15.2   w 9.5, d 168.98, 4 turns, 5.270 nH, Q 13.7
+L3     w 7.5, d 197.22, 4 turns, 6.768 nH, Q 13.0    w 7.0, d 141.00, 5 turns, 6.771 nH, Q 12.1
+LM     w 5.5, d 119.42, 6 turns, 8.527 nH, Q 11.4    w 5.0, d 127.05, 6 turns, 8.744 nH, Q 10.3
+=====  ============================================  ============================================
 
 w and d in um, L the inductance that each model gives the drawn spiral (the
 current sheet before, the segment sums' DC inductance now), Q at f0 and
@@ -565,17 +568,216 @@ the network's own rows hold again. Output power (1.0 dB over -12 dBm at
 ss_wcs_hot), DC power, H2, H3, the peak drain voltage, both mismatch rows,
 the stability rows (mu at least 1.00025, K at the dip at least 6.0 at
 ff_bcs_hot, abs(Delta) at most 0.9951) and the off state (at most
-0.014 uW and -44.8 dBm) are met. The drain efficiency still misses at three
+0.071 uW and -42.01 dBm, both at ff_bcs_hot, the second also read again by
+the ``off`` bench on that extracted netlist in the change that closed the
+drive) are met. The drain efficiency still missed at three
 hot corners: 40.4 % at ss_wcs_hot, 40.7 % at tt_wcs_hot and 44.1 % at
-ss_bcs_hot against 45 %, up from 31.9 % before the back-annotation. No run
-has split the loss at those corners yet. With the terminations held at tt,
-the candidates are the weak device, the hot spirals' resistance and the
-extracted core's source and drain resistance, on a width that the DC budget
-caps (55.4 um of 57.2 um, as ``gorharmonic size`` prints). The row stands in
-``signoff/pending`` with these figures. The overall efficiency (14.5 % at
+ss_bcs_hot against 45 %, up from 31.9 % before the back-annotation. The
+split of that loss and its repair follow below. The overall efficiency (14.5 % at
 least, stretch row 12 %) and the 2f0 short that the generator sees (12.4 ohm
 at most, ss_bcs_hot) now meet their stretch rows, and the gain reads
 -1.0 dB to 2.9 dB.
+
+Drive and choice on the extracted block
+---------------------------------------
+
+The loss at the hot corners was split by runs of the ``tran`` bench on that
+extracted netlist with one corner setting moved at a time (tt transistors,
+85 C unless stated). These runs were made on the tree of the change that
+brought the back-annotation, with the EMF of 0.498 V, and were not run again
+here.
+
+==========================================  ==========  ======================
+Setting                                     eta_D (%)   f0 load at the plane
+==========================================  ==========  ======================
+tt at 27 C, typical passives                52.4        223 ohm, -1.4 deg
+tt_hot, typical passives                    47.6        215 ohm, -6.0 deg
+MIM at the high corner only                 44.3        204 ohm, -19.1 deg
+TopMetal at the high corner only            44.8        196 ohm, -8.4 deg
+rppd at the high corner only                46.9        215 ohm, -6.0 deg
+tt_wcs_hot (all three)                      40.7        186 ohm, -20.0 deg
+ss transistors, typical passives            47.3        215 ohm, -6.1 deg
+==========================================  ==========  ======================
+
+The transistor corner costs 0.3 points. At those corners the device runs
+current-limited, so the drain efficiency follows the real part of the f0
+load, which the lossier spirals and the detuned MIMs pull down together. The
+larger cause lies at the input. The sizing sets its EMF from an AC run of
+the gate network (gain 0.803 with the gate's back-annotated 9.35 fF), but
+the large drive moves the device's gate capacitance, and the extracted gate
+network adds its own loss: at 0.4983 V the ``tran`` bench on the extracted
+driver read 0.355 V at the gate at tt (a run of the change that closed the
+drive, on the extracted netlist of the back-annotated record), where 0.4 V
+was meant.
+
+``make drive`` (``python -m gorharmonic.drive``) therefore closes the EMF on
+the extracted driver. It runs the short ``tran`` bench at tt on the extracted
+netlist, starting from the EMF of the sizing's AC run, and reads
+``vgate_amp_v``, the fundamental amplitude at the main device's gate taken as
+the mean over the fingers' gate terminals (the extracted core holds the
+fingers on two pieces of the gate net). The first correction scales the EMF
+by the ratio of the wanted to the read amplitude, and later ones are secant
+steps. The loop stops within 1 % of the sizing's 0.4 V and fails after four
+runs, or on a bench output that it cannot read. On the committed design it
+closed in two runs:
+
+=====  ==========  ============
+Run    EMF (V)     Gate (V)
+=====  ==========  ============
+1      0.49818     0.35438
+2      0.56231     0.39983
+=====  ==========  ============
+
+The drive file ``designs/classf_driver.drive.toml`` holds the EMF, each run,
+the digests of the design, choice and back-annotation files and the record's
+values that set the gate drive (width, length and fingers, gate bias and
+amplitude, the gate's back-annotated wiring, C_couple, the series and shunt
+stabiliser, R_feed and the clamp). ``make`` runs ``make drivecheck`` and stops
+when the file is missing, garbled, or closed on other inputs, and the
+``tran`` bench makes the same check before every run. The record's values
+are compared within a relative 1e-6 and never by a digest of the record,
+because the record's last digits move with the BLAS kernel, and the tool's
+numerical packages are pinned. The
+``gate_drive`` row of ``signoff run`` holds the amplitude at tt within 2 % of
+0.4 V. The drive is closed once, on the clean block, and the faults' copies
+run with it, because a drive closed again on a fault would hide it.
+``tests/test_drive.py`` also holds the bench's amplitude against a second
+deck whose ngspice ``fourier`` reads each finger gate net over the last
+cycle of a run that ends driven (0.39983 V against 0.39984 V at tt), and
+reads a record sized with ``OPENBLAS_CORETYPE=Prescott``, which differs from
+the built one byte for byte, as fresh against the committed drive file.
+
+``make choose`` then judges the pairs on this block (see the sizing page for
+its rule). On the committed back-annotation it gave the trials below (``make
+choose`` of the change that closed the drive, 16.8 minutes of wall time on
+8 cores). Each row gives the trial's least margin in units of the budget's
+headroom and the worst figure of each row over the seven runs.
+
+===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
+Pair         L3    Clamp  Shunt   EMF     Pout    P_DC  eta_D  H2     V_D   EN-low  Least
+                   (um)   (kohm)  (V)     (dBm)   (uW)  (%)    (dBc)  (V)   (dBm)   margin
+===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
+0.40 V, 150  1     20     1.8     0.5471  -10.00  548   40.9   -36.2  0.73  -41.76  -0.829
+0.40 V, 150  1     40     1.8     0.5618  -10.01  548   40.8   -36.2  0.73  -45.53  -0.839
+0.50 V, 300  1     20     1.8     0.5513  -9.79   616   46.5   -37.7  0.96  -40.74  0.246
+0.50 V, 300  1     40     1.8     0.5661  -9.79   615   46.5   -37.7  0.96  -44.45  0.304
+0.45 V, 250  1     20     1.8     0.5500  -10.01  554   46.1   -37.7  0.85  -40.88  0.227
+0.45 V, 250  1     40     1.8     0.5648  -10.01  553   46.1   -37.7  0.85  -44.61  0.226
+0.50 V, 300  0.95  40     1.8     0.5623  -9.76   640   48.1   -37.4  0.96  -44.86  0.622
+===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
+
+Pout and eta_D are the least over the runs (ss_wcs_hot or tt_wcs_hot), P_DC
+and V_D the greatest (ff_bcs_cold and ff_wcs_cold with the supplies 5 %
+high), H2 the greatest (ss_bcs_hot) and EN-low the ``off`` bench at
+ff_bcs_hot with VDD 1.14 V. 0.40 V with 150 ohm misses the drain efficiency
+row and stands refused with its figures.
+
+0.50 V with 300 ohm leads on every count. With the 20 um clamp its EN-low
+output reads -40.74 dBm at ff_bcs_hot with VDD 1.14 V, inside the 3 dB
+budget, so the clamp grows to 40 um in 16 fingers, which brings it to
+-44.45 dBm for a 2 % larger EMF. L3 x 0.95 then moves the drain's f0
+resonance toward the high-C corner and lifts the drain efficiency at
+ss_wcs_hot from 46.5 % to 48.1 %, so it is kept
+(``gorharmonic:size:high_c_resonance`` is closed). The gate shunt sized for
+that record is 1.8 kohm, as before (K 1.087 at its dip, ff_wcs_cold, 1.93 GHz, gate 0.70 V, on the
+schematic with the back-annotated capacitance), and the choice was judged
+again with it. The gate amplitude stays at the sizing's 0.4 V, so the
+``stability`` bench forces the gate from 0.45 V to 0.85 V, the record's gate
+peak.
+
+For the choice kept, ``make choose`` ran the ``net`` rows at tt on the
+copies of the faults caught there:
+
+=================  =================  ========  ========  ==========
+Entry              Row                Clean     Fault     Past limit
+=================  =================  ========  ========  ==========
+``c2_shift_3f0``   ``net_3f0_phase``  3.9 deg   35.7 deg  5.7 deg
+``l1_drawn_2f0``   ``net_2f0_short``  0.020     0.128     0.078
+=================  =================  ========  ========  ==========
+
+Both catches lie beyond 5 degrees and 0.01 R_load of their rows, so no
+second entry was added.
+
+Results with the closed drive
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table comes from the ``tran`` bench of ``signoff run
+signoff/classf_driver.toml`` on the extracted driver of the committed
+choice, with the EMF of the drive file (the change that closed the drive).
+
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
+               (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+tt             -7.82    520     57.7   -47.9  -75.8  0.874  130.5  1.02   0.400
+tt_cold        -6.99    539     60.4   -49.8  -72.2  0.895  130.8  1.84   0.399
+tt_hot         -8.75    494     53.6   -46.1  -73.3  0.849  129.5  0.12   0.401
+tt_wcs_hot     -9.73    511     48.1   -42.0  -63.4  0.825  131.5  -0.92  0.401
+tt_bcs_cold    -6.59    567     56.4   -41.0  -58.6  0.901  124.8  2.45   0.402
+ss_wcs_hot     -9.76    507     48.1   -41.9  -62.8  0.825  130.2  -0.91  0.402
+ss_wcs_cold    -7.50    542     59.4   -46.3  -77.7  0.884  133.7  1.24   0.398
+ff_bcs_cold    -6.43    581     57.1   -41.2  -58.4  0.900  126.3  2.56   0.400
+ff_bcs_hot     -7.92    510     53.5   -42.4  -63.7  0.865  125.6  1.09   0.402
+ss_bcs_hot     -9.64    497     49.0   -37.4  -60.0  0.822  120.0  -0.43  0.402
+ff_wcs_cold    -6.39    522     65.3   -48.7  -71.4  0.913  144.6  2.01   0.394
+sf             -7.83    518     57.8   -47.8  -75.5  0.875  129.9  1.04   0.400
+fs             -7.73    526     58.1   -48.0  -76.4  0.874  131.3  1.08   0.399
+=============  =======  ======  =====  =====  =====  =====  =====  =====  =====
+
+Over 10 mismatch samples at tt the output runs from -7.98 dBm to -7.57 dBm,
+the DC power from 508 uW to 538 uW and the drain efficiency from 56.9 % to
+59.0 %. Every binding row of the specification is met after extraction at
+every locked corner and sample. The drain efficiency row, which missed before
+the drive was closed, reads 48.1 % at its worst corner (ss_wcs_hot), 3.1
+points over 45 % and 1.9 points under the 50 % budget. The output power is
+2.24 dB over -12 dBm (ss_wcs_hot), the DC power 169 uW under 750 uW
+(ff_bcs_cold), H2 12.4 dB under -25 dBc (ss_bcs_hot) and the peak drain
+voltage 0.41 V under 1.32 V (ff_wcs_cold). The gate amplitude at tt reads
+0.3998 V against the ``gate_drive`` row's 0.392 V to 0.408 V. The off state
+reads at most 0.061 uW (ff_bcs_hot) and -44.65 dBm (ff_wcs_cold) with the
+40 um clamp, the stability rows mu at least 1.0003, K at the dip at least
+6.36 (ff_bcs_hot) and abs(Delta) at most 0.99495, and at tt the ``net``
+bench reads the f0 load as 219 ohm at 6.1 degrees, the 2f0 short as 0.020
+R_load and Z(3f0) as 743 ohm at 3.9 degrees. The overall efficiency (16.6 %
+at least) and the 2f0 short that the generator sees (12.4 ohm at most) meet
+their stretch rows, and the gain reads -0.92 dB to 2.56 dB against its
+10 dB stretch row. The input takes 120 uW to 145 uW, up from 93 uW to
+115 uW before the drive was closed, because the EMF is 13 % larger.
+
+The rest of the loss
+~~~~~~~~~~~~~~~~~~~~
+
+``make losses`` (``benches/losses.py``) splits what the extracted driver
+still loses against the schematic with the back-annotated capacitance, each
+netlist with its own EMF closed to 0.4 V at the gate at tt, so every case runs
+at equal gate amplitude. Each case sets one group of the extraction's
+resistors to 1 mohm: the core's source and drain nets (DRAIN and VSS), the
+rest of the core (the gate network, RF_IN and the bias nets), and the top
+wiring. The table comes from ``make losses`` of the change that closed the
+drive.
+
+=========================================  =====  =====  =====  ==========  ==========
+Case                                       EMF    Pout   eta_D  Pout        eta_D
+                                           (V)    tt     tt     ss_wcs_hot  ss_wcs_hot
+=========================================  =====  =====  =====  ==========  ==========
+schematic with back-annotated capacitance  0.520  -6.92  62.9   -8.90       52.9
+extracted                                  0.562  -7.82  57.7   -9.76       48.1
+extracted, core source and drain shorted   0.562  -7.27  61.7   -9.27       51.1
+extracted, core gate and bias shorted      0.534  -7.82  57.8   -9.76       48.2
+extracted, top wiring shorted              0.562  -7.48  59.0   -9.43       49.4
+extracted, every group shorted             0.535  -6.92  63.3   -8.91       52.7
+=========================================  =====  =====  =====  ==========  ==========
+
+Pout is in dBm and eta_D in percent. With every group shorted the extracted
+driver comes back to the schematic within 0.4 points and 0.01 dB, so the
+three groups hold the whole loss. The core's source and drain resistance
+costs the most (4.0 points at tt and 3.0 at ss_wcs_hot), because the source
+bus is a chain of small resistors that carries every finger's current, and
+the top wiring costs 1.3 points (the 3 um feed from the drain junction to L3
+is its largest piece on the drain, 1.9 ohm in the extracted netlist). The
+gate network costs 0.1 point at equal gate amplitude, but 5 % of the EMF.
+The same runs split the loss at tt_wcs_hot as 3.1, 0.1 and 1.2 points and at
+ss_bcs_hot as 3.1, -0.1 and 0.9 points (``build/losses/table.txt``).
 
 Planted faults
 --------------
@@ -583,11 +785,11 @@ Planted faults
 =====================  ==============================  ===========================
 Fault                  Entry                           Outcome after extraction
 =====================  ==============================  ===========================
-``c2_shift``           H3 row                          listed miss: -49.8 dBc at
+``c2_shift``           H3 row                          listed miss: -53.2 dBc at
                                                        ss_wcs_hot against -15
-``c2_shift``           3f0 phase row at tt             caught: -38.2 degrees
-``l1_drawn``           2f0 termination row at tt       caught: 0.129 R_load
-``l1_drawn``           H2 row                          listed miss: -27.2 dBc at
+``c2_shift``           3f0 phase row at tt             caught: -35.7 degrees
+``l1_drawn``           2f0 termination row at tt       caught: 0.128 R_load
+``l1_drawn``           H2 row                          listed miss: -27.8 dBc at
                                                        ss_wcs_hot against -25
 ``l1_missized``        the sizing's own refusal        caught
 ``l1_missized``        H2 row                          listed miss: the sizing
@@ -598,20 +800,22 @@ Fault                  Entry                           Outcome after extraction
 record's C2 into the MIM's side, so L2 and C3 keep their values, and the
 layout draws the larger MIM from the same plan. Its entries rebuild the
 layout and the extraction (``make extract``) before the benches run. On the
-back-annotated driver Z(3f0) at tt moves from 747 ohm at 0.3 degrees to
-601 ohm at -38.2 degrees, past the 30 degree row, and H3 from -59.2 dBc to
--49.8 dBc at ss_wcs_hot. ``l1_drawn`` draws L1 with its inner diameter 30 %
+driver of the change that closed the drive (L3 x 0.95, the closed EMF) Z(3f0)
+at tt moves from 743 ohm at 3.9 degrees to 618 ohm at -35.7 degrees, past
+the 30 degree row, and H3 from -62.8 dBc to -53.2 dBc at ss_wcs_hot
+(``signoff run`` of that change; on the back-annotated driver before it,
+-38.2 degrees and -49.8 dBc). ``l1_drawn`` draws L1 with its inner diameter 30 %
 larger in ``gorharmonic.drawn``, where the record's spiral geometry becomes
 the PCell's parameters for the netlist generators and the layout scripts
 alike, so LVS still matches and the cell grows by about 60 um, which the
 layout's placement by drawn extent absorbs. |Z(2f0)| at tt rises from
-0.020 to 0.129 R_load, and H2 from -41.5 dBc to -27.2 dBc at ss_wcs_hot,
-still inside the row. The
-tank still blocks most of 3f0 and the L-section filters the rest, so on the
-extracted driver H3 moves only from -58.9 dBc to -50.0 dBc at ss_wcs_hot,
-the worst corner with the fault, and Z(3f0) at tt from 444 ohm at -62.3
-degrees to 313 ohm at -71.4 degrees, where the row already misses (``signoff
-run`` of the change that brought the layout). On the schematic it moved from -54.1 dBc to -52.4 dBc at
+0.020 to 0.128 R_load, and H2 from -41.9 dBc to -27.8 dBc at ss_wcs_hot,
+still inside the row (the same run). Before the back-annotation the
+tank still blocked most of 3f0 and the L-section filtered the rest, so on
+the extracted driver H3 moved only from -58.9 dBc to -50.0 dBc at
+ss_wcs_hot, the worst corner with the fault, and Z(3f0) at tt from 444 ohm
+at -62.3 degrees to 313 ohm at -71.4 degrees, where the row already missed
+(``signoff run`` of the change that brought the layout). On the schematic it moved from -54.1 dBc to -52.4 dBc at
 tt_bcs_cold and from -67.8 dBc to -54.6 dBc at tt, and the 3f0 phase at tt
 from 62.0 to 42.4 degrees. ``l1_missized`` solves Block 1's series resonance
 at 3f0 in the network layer. The sizing then finds no L3 that opens the drain
@@ -638,6 +842,6 @@ pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
 Open items
 ----------
 
-The drain efficiency row misses at three hot corners after back-annotation.
-The coupling between spirals is not modelled yet. These, two stretch rows
-and three fault entries stand in ``signoff/pending`` with their figures.
+Every binding row is met after extraction with the closed drive. The
+coupling between spirals is not modelled yet. It, two stretch rows and three
+fault entries stand in ``signoff/pending`` with their figures.

@@ -25,6 +25,8 @@ rows below give what the driver's layout and its own extraction measured, and
 where the fix belongs to the back-annotation or the coupling between spirals,
 the row says so and the part stands in ``signoff/pending``. Finding 44
 concerns the coupling between spirals, and its row comes with that part.
+Findings 46 to 48 come from one review of the plan's drive closure and the
+choice on the extracted block, held with the built extracted driver in hand.
 
 Each finding below gives the failing case, its severity, the fix, and the test
 or run that covers it. A finding whose covering part is not built yet says so,
@@ -688,3 +690,50 @@ and the part stands in ``signoff/pending`` under the key given.
        subcircuit.
      - ``tests/test_spiral.py`` ``test_series_inductance_at_dc_is_the_segment_sum``
        and ``test_subcircuit_agrees_with_python`` (0.1 GHz, f0, 2f0, 3f0).
+   * - 46
+     - A drive file keyed to the digest of the sizing record reads as stale
+       on another machine: with ``OPENBLAS_CORETYPE=Prescott`` 140 lines of
+       the record differ in their last digits, so every ``tran`` and ``off``
+       run and every fault trial would fail on a stale drive file.
+     - high
+     - The drive file keeps the digests of the committed design, choice and
+       back-annotation files and the record's values that set the gate drive
+       (width, length, fingers, bias, gate amplitude and wiring, the
+       coupling, series, shunt and feed elements, the clamp), compared within
+       a relative 1e-6. The tool's numerical packages are pinned in
+       ``pyproject.toml``, and a row of ``signoff run`` holds the gate
+       amplitude at tt within 2 % of the sizing's 0.4 V.
+     - ``tests/test_drive.py``: ``test_record_rebuilt_with_another_blas_kernel_reads_fresh``
+       (a record sized with ``OPENBLAS_CORETYPE=Prescott`` against the
+       committed drive file), ``test_record_values_within_a_relative_1e6``
+       (the width 1 % off and 1.1e-6 off read as stale, 0.9e-6 off as
+       fresh), ``test_check_command_fails_on_a_stale_file``; the
+       ``gate_drive`` row in ``signoff run``.
+   * - 47
+     - The EN-low output is linear feedthrough of the drive, so the larger
+       EMF that the extracted gate needs erodes it first: -40.62 dBm at
+       ff_bcs_hot with VDD 1.14 V at a 0.561 V EMF, against the -40 dBm row.
+     - medium
+     - ``make choose`` runs the ``off`` bench at ff_bcs_hot with VDD 5 % low
+       and counts both EN-low rows in each pair's least margin; where the
+       output lies inside its 3 dB budget the off-state clamp is built twice
+       as wide (40 um in 16 fingers) and the drive closed again.
+     - ``make choose`` of the change that closed the drive (0.50 V with
+       300 ohm: -40.74 dBm with the 20 um clamp, -44.45 dBm with 40 um); the
+       ``off`` bench at every locked corner
+       in ``signoff run``; ``tests/test_choice.py``
+       ``test_off_output_inside_its_budget_grows_the_clamp``.
+   * - 48
+     - L3 scaled by 0.95 moves the clean Z(3f0) at tt to 9.0 degrees and
+       the ``c2_shift`` copy to -31.6 degrees against the 30 degree row, so
+       the drain-resonance trial erodes the fault's only catch.
+     - low
+     - For the choice kept, ``make choose`` builds each fault caught on a
+       ``net`` row in a patched copy of the tree, runs the ``net`` bench at
+       tt and adds the catch's margin to the choice file; a catch within
+       5 degrees or 0.01 R_load asks for a second catching entry. The
+       variant is never rejected to keep a fault caught.
+     - ``benches/fault_margins.py`` in ``make choose`` of the change that
+       closed the drive, with L3 x 0.95 kept: ``c2_shift_3f0`` reads
+       35.7 degrees against 30 (clean 3.9), ``l1_drawn_2f0`` 0.128 R_load
+       against 0.05 (clean 0.020); the faults' entries in ``signoff run``.

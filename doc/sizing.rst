@@ -242,15 +242,58 @@ the ngspice AC checks.
 The estimate is optimistic. A review against the transient found it 0.9 dB
 high at 140 ohm and 3.4 dB high at 500 ohm, with its DC power 10 % to 12 %
 low, so it only prunes. The record marks the three leading pairs, and
-``make choose`` rescores them with the short ``tran`` bench at ss_wcs_hot and
-at ff_wcs_cold with both supplies 5 % high. It takes the pair with the
-greatest output at the worse of the two corners among those within the DC
-budget, and writes the choice file ``designs/classf_driver.choice.toml`` with
-the pair, the candidate table with the transient figures and a digest of the
-design file. ``gorharmonic size --design designs/classf_driver.toml`` then
-sizes that pair alone, and refuses to run when the digest no longer matches
-the design file. ``--estimate`` leaves the choice file aside and ranks every
-pair again, and ``--supply`` or ``--r-load`` always win over the choice.
+``make choose`` judges each of them on its own layout and extraction.
+Each pair is sized from a copy of the design file whose provisional choice
+file names the pair, built by ``make extract`` into a folder of its own, and
+its drive is closed on that extraction as ``make drive`` does (see the driver
+page). The short ``tran`` bench then runs at the worst corners of the
+binding rows, and the ``off`` bench at ff_bcs_hot with VDD 5 % low:
+
+==============  ========  ===================================================
+Corner          VDD (V)   Rows that bind there
+==============  ========  ===================================================
+ss_wcs_hot      1.2       output power, drain efficiency
+tt_wcs_hot      1.2       output power, drain efficiency
+ss_bcs_hot      1.2       drain efficiency, H2
+tt_bcs_cold     1.2       H2
+ff_bcs_cold     1.26      DC power, peak drain voltage
+ff_wcs_cold     1.26      DC power, peak drain voltage
+ff_bcs_hot      1.14      EN-low output and DC power (``off`` bench)
+==============  ========  ===================================================
+
+Every run is judged on every row that its bench prints. A pair stands when
+it meets every binding row and both EN-low rows at every run, and among
+those the pair with the greatest least margin wins. Each margin is counted in
+units of the budget's headroom over the limit: 5 points of drain
+efficiency, 3 dB of output power, 40 uW of DC power, 3 dB of H2, 0.07 V of
+peak drain voltage, 3 dB of EN-low output and 0.5 uW of EN-low DC power. H3
+has no budget and only gates. Margins within 0.001 count as equal, and the
+lower supply, then the lower R_load, wins the tie. The limits come from the
+locked limits file and ``signoff/classf_driver.toml``
+(``gorharmonic.choice``). A pair whose EN-low output lies inside its 3 dB
+budget is built again with the off-state clamp twice as wide (40 um in 16
+fingers, which the core's layout holds by moving the ENB inverter left), and
+its drive closed again, since the wider clamp loads the gate.
+
+The chosen pair is then tried with each further L3 scale of the design file
+(``[drain] l3_scales``), and a scale is kept where the least margin grows.
+The scale multiplies L3 after C_pad is solved, so the drain's f0 resonance
+moves toward the high-C corner, and the spiral is synthesised for the
+scaled inductance. Last, the gate shunt is sized for the chosen width (see
+the driver page), and the choice is judged again when the shunt moves. The
+choice file ``designs/classf_driver.choice.toml`` holds the pair, the L3
+scale, the shunt, the clamp, the closed EMF and least margin of the winner,
+every trial with its worst figure of each row and the run it came from, the
+candidate table of the estimate and the digests of the design and
+back-annotation files. ``make choose`` then runs ``benches/fault_margins.py``,
+which builds the faults caught on the ``net`` rows in patched copies of the
+tree and adds each catch's margin at tt to the choice file.
+
+``gorharmonic size --design designs/classf_driver.toml`` sizes the chosen
+pair alone, with its L3 scale, shunt and clamp, and refuses to run when a
+digest no longer matches. ``--estimate`` leaves the choice file aside and
+ranks every pair again, and ``--supply`` or ``--r-load`` always win over the
+choice. ``make choose`` runs outside CI.
 While the pairs are compared, the width search reads
 only the corner that was weakest at the design's start width (ss_wcs_cold).
 The chosen pair is then sized again with every corner read at every width it
@@ -392,6 +435,10 @@ The design file
    * - ``drain.centre``
      - true
      - centre L3 between the MIM corners
+   * - ``drain.l3_scales``
+     - 1.0, 0.95
+     - L3 scales that ``make choose`` tries on the chosen pair, the first
+       taken without a choice file (0.8 to 1.2)
    * - ``device.length``, ``device.fingers``
      - 0.13 um, 20
      - main device
@@ -456,10 +503,10 @@ The sizing names the file it used, and the record keeps its path and digest
 (``wiring``) and the values (``nodes_f``); the choice file keeps the digest
 too, so a changed back-annotation makes ``make choose`` run again. A garbled
 file, an unknown node and a negative or non-finite capacitance stop the
-sizing with exit 2. ``make choose`` judges each pair on the driver's
-schematic with the back-annotated capacitance added to a copy of the netlist
-(``gorharmonic.backannotate.annotated``), since the sizing has made room for
-it. The loop of sizing, layout, extraction and back-annotation runs outside
+sizing with exit 2. ``make choose`` judges each pair on its own extraction,
+and sizes the gate shunt on the schematic with the back-annotated capacitance
+added to a copy of the netlist (``gorharmonic.backannotate.annotated``). The
+loop of sizing, layout, extraction and back-annotation runs outside
 CI until no value moves by more than 10 % (0.1 fF where both are smaller),
 and ``tests/test_backannotate.py`` fails when the committed file and the
 last extraction differ by more than that.

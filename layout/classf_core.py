@@ -33,10 +33,11 @@ STACK_Y = -3.2
 SWITCH_X = 2.0
 REPLICA_X = 4.5
 INVERTER_X = 32.0
+INVERTER_GAP = 2.0
 CLAMP_GAP = 1.0
 PMOS_Y = 2.0
 MAIN_X = 40.0
-VSS_DROP_X = 29.5
+VSS_DROP_GAP = 2.5
 TIE_X = (4.0, 57.5)
 
 
@@ -199,8 +200,8 @@ def draw_clamp(draw, device, strap):
         raise ValueError("the clamp needs an even finger count so both outer strips are sources")
     pitch = 0.51
     x0 = snap(MAIN_X - CLAMP_GAP - pitch * fingers - 0.3)
-    if x0 < INVERTER_X + 2.0:
-        raise ValueError(f"a clamp of {fingers} fingers starts at {x0:.2f} um, on top of the inverter")
+    if x0 < TIE_X[0] + 25.0:
+        raise ValueError(f"a clamp of {fingers} fingers starts at {x0:.2f} um, too near the replica")
     draw.place("nmos", {"w": um(device["w"]), "l": um(device["l"]), "ng": fingers}, x0, 0)
     strap_x, strap_bottom, strap_top = strap
 
@@ -221,13 +222,12 @@ def draw_clamp(draw, device, strap):
         else:
             draw.box("Metal1", left - 0.025, 0, left + 0.185, strap_top)
     draw.box("Metal1", first_drain - 0.025, strap_bottom, strap_x + 0.1, strap_top)
-    return head_x + 0.15, enb_y
+    return head_x + 0.15, enb_y, x0
 
 
-def draw_inverter(draw, devices, enb_end, enb_y, en_y):
+def draw_inverter(draw, devices, enb_end, enb_y, en_y, x0=INVERTER_X):
     """ENB inverter: nmos in the row, pmos above it in an nwell with its own tie."""
     nmos, pmos = devices["inverter_nmos"], devices["inverter_pmos"]
-    x0 = INVERTER_X
     left, right = x0 + 0.07, x0 + 0.58
     draw.place("nmos", {"w": um(nmos["w"]), "l": um(nmos["l"]), "ng": 1}, x0, 0)
     draw.place("pmos", {"w": um(pmos["w"]), "l": um(pmos["l"]), "ng": 1}, x0, PMOS_Y)
@@ -309,8 +309,8 @@ def draw_enable(draw, en_y, inverter_x):
     draw.box("Metal2", start - 0.2, en_y - TRACK_WIDTH / 2, inverter_x + 0.2, en_y + TRACK_WIDTH / 2)
 
 
-def draw_tie(draw):
-    """Substrate tie along the transistor row."""
+def draw_tie(draw, drop_x):
+    """Substrate tie along the transistor row, with its drop to the VSS track at drop_x."""
     x1, x2 = TIE_X
     y1, y2 = TIE_Y
     draw.box("Activ", x1, y1, x2, y2)
@@ -321,9 +321,9 @@ def draw_tie(draw):
     while x + 0.16 <= x2 - 0.1:
         draw.box("Cont", x, (y1 + y2) / 2 - 0.08, x + 0.16, (y1 + y2) / 2 + 0.08)
         x += 0.36
-    draw.box("Metal1", VSS_DROP_X - 0.15, y2, VSS_DROP_X + 0.15, TRACK_Y["VSS"])
-    draw.via1(VSS_DROP_X, TRACK_Y["VSS"])
-    draw.tracks.setdefault("VSS", []).append(VSS_DROP_X)
+    draw.box("Metal1", drop_x - 0.15, y2, drop_x + 0.15, TRACK_Y["VSS"])
+    draw.via1(drop_x, TRACK_Y["VSS"])
+    draw.tracks.setdefault("VSS", []).append(drop_x)
     draw.label("Metal1", "VSS", x1 + 0.5, (y1 + y2) / 2, size=0.2)
 
 
@@ -418,10 +418,13 @@ def main():
     en_y = draw_switch(draw, devices["switch"])
     draw_replica(draw, devices["replica"])
     drain_end, drain_y, strap = draw_main(draw, devices["main"])
-    enb_end, enb_y = draw_clamp(draw, devices["clamp"], strap)
-    inverter_x = draw_inverter(draw, devices, enb_end, enb_y, en_y)
-    draw_enable(draw, en_y, inverter_x)
-    draw_tie(draw)
+    enb_end, enb_y, clamp_x = draw_clamp(draw, devices["clamp"], strap)
+
+    # Move the inverter and the tie's drop left of a clamp that has grown past the default row
+    inverter_x = min(INVERTER_X, snap(clamp_x - INVERTER_GAP))
+    inverter_head = draw_inverter(draw, devices, enb_end, enb_y, en_y, inverter_x)
+    draw_enable(draw, en_y, inverter_head)
+    draw_tie(draw, inverter_x - VSS_DROP_GAP)
     draw_caps(draw, devices, drain_end, drain_y, ends["r_shunt"][0] - devices["r_shunt"]["w"] / 2)
 
     # Finish the channel and the supply pin

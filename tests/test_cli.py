@@ -41,7 +41,7 @@ class Sized:
         self.error = error
         self.calls = []
 
-    def __call__(self, design, corners, folder, jobs=1, stabiliser=None):
+    def __call__(self, design, corners, folder, jobs=1, stabiliser=None, clamp=None):
         self.calls.append((design, corners, Path(folder), jobs))
         if self.error:
             raise self.error

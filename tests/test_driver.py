@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from gorharmonic import device, lindcheck, sizing, spice, spiral, tran
+from gorharmonic.choice import choice_path, read_choice
 
 ROOT = Path(__file__).resolve().parent.parent
 DRIVER = ROOT / "build" / "classf_driver"
@@ -60,11 +61,13 @@ def corner_header(name, folder, vdd=1.2):
     return path
 
 
-def bench(netlist, record, folder, corner="tt", form="short", vdd=1.2):
-    """Run the tran bench as signoff does and return its figures."""
+def bench(netlist, record, folder, corner="tt", form="short", vdd=1.2, emf=None):
+    """Run the tran bench as signoff does and return its figures; without an EMF it reads the drive file."""
     folder.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "benches/tran.py", "--header", str(corner_header(corner, folder, vdd)), "--netlist",
                str(netlist), "--dir", str(folder), "--record", str(record), "--form", form, "--vdd", str(vdd)]
+    if emf is not None:
+        command += ["--emf", repr(emf)]
     print(f"tran at {corner}, {form} form, VDD {vdd} V")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stderr
@@ -142,11 +145,14 @@ def test_drive_in_the_record(written):
 
 @pytest.fixture(scope="module")
 def typical(written, tmp_path_factory):
-    return bench(DRIVER / "classf_driver.spice", RECORD, tmp_path_factory.mktemp("tran_tt"))
+    # The schematic at the EMF of the sizing's AC run; the drive file's EMF is closed on the extracted driver
+    return bench(DRIVER / "classf_driver.spice", RECORD, tmp_path_factory.mktemp("tran_tt"),
+                 emf=written[2]["drive"]["emf_v"])
 
 
 def test_gate_amplitude_in_the_transient(typical, written):
-    # The AC run that set the EMF and the large-signal transient at tt are two simulations of the gate
+    # The AC run that set the starting EMF and the large-signal transient on the schematic at tt are two
+    # simulations of the gate
     _, _, record = written
     print(f"gate amplitude {typical['vgate_amp_v']:.4f} V in the transient, "
           f"{record['drive']['gate_amplitude_v']} V asked of the AC run")
@@ -155,7 +161,8 @@ def test_gate_amplitude_in_the_transient(typical, written):
 
 
 def test_short_form_against_a_420_cycle_run(typical, tmp_path):
-    reference = bench(DRIVER / "classf_driver.spice", RECORD, tmp_path, form="reference")
+    reference = bench(DRIVER / "classf_driver.spice", RECORD, tmp_path, form="reference",
+                      emf=json.loads(RECORD.read_text())["drive"]["emf_v"])
     change = abs(typical["pdc_uw"] - reference["pdc_uw"]) / reference["pdc_uw"]
     print(f"DC power {typical['pdc_uw']:.3f} uW short, {reference['pdc_uw']:.3f} uW over 420 cycles, "
           f"{100 * change:.3f} %; output {typical['pout_dbm']:.3f} and {reference['pout_dbm']:.3f} dBm")
@@ -208,8 +215,11 @@ def test_estimate_against_the_transient(end, tmp_path):
     assert written.returncode == 0, written.stderr
     row = json.loads(record.read_text())["candidates"][0]
 
-    output = bench(tmp_path / "classf_driver.spice", record, tmp_path / "hot", corner="ss_wcs_hot")
-    power = bench(tmp_path / "classf_driver.spice", record, tmp_path / "cold", corner="ff_wcs_cold", vdd=1.26)
+    # Drive each pair's schematic at the EMF of its own record, since the drive file is closed on another
+    emf = json.loads(record.read_text())["drive"]["emf_v"]
+    output = bench(tmp_path / "classf_driver.spice", record, tmp_path / "hot", corner="ss_wcs_hot", emf=emf)
+    power = bench(tmp_path / "classf_driver.spice", record, tmp_path / "cold", corner="ff_wcs_cold", vdd=1.26,
+                  emf=emf)
     output_error = row["output_dbm"] - output["pout_dbm"]
     power_error = row["dc_power_w"] * 1e6 / power["pdc_uw"] - 1
     figure = (f"{supply:g} V, {r_load:g} ohm: output {row['output_dbm']:.2f} dBm estimated, "
@@ -232,7 +242,7 @@ def test_estimate_against_the_transient(end, tmp_path):
 def test_stale_choice_file_fails(tmp_path):
     design = tmp_path / "classf_driver.toml"
     design.write_bytes((ROOT / "designs" / "classf_driver.toml").read_bytes())
-    choice = sizing.choice_path(design)
+    choice = choice_path(design)
     choice.write_text('# Written by make choose\ndesign_sha256 = "0123456789abcdef"\n'
                       "[chosen]\nsupply_v = 0.4\nr_load_ohm = 150\n")
     result = subprocess.run([sys.executable, "-m", "gorharmonic.cli", "size", "--design", str(design), "--out",
@@ -246,23 +256,23 @@ def test_stale_choice_file_fails(tmp_path):
 def test_choice_file_names_its_pair(tmp_path):
     design = tmp_path / "classf_driver.toml"
     design.write_bytes((ROOT / "designs" / "classf_driver.toml").read_bytes())
-    sizing.choice_path(design).write_text(f'# Written by make choose\ndesign_sha256 = "{sizing.digest(design)}"\n'
+    choice_path(design).write_text(f'# Written by make choose\ndesign_sha256 = "{sizing.digest(design)}"\n'
                                           "[chosen]\nsupply_v = 0.45\nr_load_ohm = 200\n")
-    found = sizing.read_choice(design)
+    found = read_choice(design)
     assert (found["supply_v"], found["r_load_ohm"]) == (0.45, 200.0)
 
     # A choice without its pair is refused
-    sizing.choice_path(design).write_text(f'design_sha256 = "{sizing.digest(design)}"\n[chosen]\nsupply_v = 0.45\n')
+    choice_path(design).write_text(f'design_sha256 = "{sizing.digest(design)}"\n[chosen]\nsupply_v = 0.45\n')
     with pytest.raises(sizing.SizingError, match="names no chosen"):
-        sizing.read_choice(design)
+        read_choice(design)
 
 
 def test_committed_choice_matches_the_design():
     design = ROOT / "designs" / "classf_driver.toml"
-    choice = sizing.choice_path(design)
+    choice = choice_path(design)
     assert choice.exists(), "run make choose"
     assert choice.read_text().startswith("# Written by make choose")
-    found = sizing.read_choice(design)
+    found = read_choice(design)
     print(f"choice: {found['supply_v']} V, {found['r_load_ohm']} ohm, {len(found['table'])} candidates")
     assert len(found["table"]) == len(sizing.load_design(design).supplies) * len(sizing.load_design(design).candidates)
 
@@ -274,7 +284,9 @@ def test_drain_against_net_at_tt(tmp_path):
     header = corner_header("tt", tmp_path)
     drain = subprocess.run([sys.executable, "benches/tran.py", "--header", str(header), "--netlist",
                             str(DRIVER / "classf_driver.spice"), "--dir", str(tmp_path / "drain"), "--record",
-                            str(RECORD), "--drain", "--corner", "tt"], cwd=ROOT, capture_output=True, text=True,
+                            str(RECORD), "--drain", "--corner", "tt", "--emf",
+                            repr(json.loads(RECORD.read_text())["drive"]["emf_v"])], cwd=ROOT, capture_output=True,
+                           text=True,
                            timeout=600)
     assert drain.returncode == 0, drain.stderr
     net = subprocess.run([sys.executable, "benches/net.py", "--header", str(header), "--netlist",
@@ -305,20 +317,51 @@ def test_choice_carries_the_stabiliser(tmp_path):
     design = tmp_path / "classf_driver.toml"
     design.write_bytes((ROOT / "designs" / "classf_driver.toml").read_bytes())
     head = f'# Written by make choose\ndesign_sha256 = "{sizing.digest(design)}"\n[chosen]\nsupply_v = 0.5\nr_load_ohm = 300\n'
-    sizing.choice_path(design).write_text(head + "[stabiliser]\nr_shunt_ohm = 1800\nc_shunt_f = 2.5e-13\n")
-    found = sizing.read_choice(design)
+    choice_path(design).write_text(head + "[stabiliser]\nr_shunt_ohm = 1800\nc_shunt_f = 2.5e-13\n")
+    found = read_choice(design)
     assert found["stabiliser"]["r_shunt_ohm"] == 1800 and found["stabiliser"]["c_shunt_f"] == 2.5e-13
 
     # A stabiliser without a usable value is refused
     for broken in ("r_shunt_ohm = -1\nc_shunt_f = 2.5e-13\n", "c_shunt_f = 2.5e-13\n", "r_shunt_ohm = 1800\n"):
-        sizing.choice_path(design).write_text(head + "[stabiliser]\n" + broken)
+        choice_path(design).write_text(head + "[stabiliser]\n" + broken)
         with pytest.raises(sizing.SizingError, match="no usable stabiliser"):
-            sizing.read_choice(design)
+            read_choice(design)
+
+
+def test_choice_carries_the_l3_scale_and_the_clamp(tmp_path):
+    design = tmp_path / "classf_driver.toml"
+    design.write_bytes((ROOT / "designs" / "classf_driver.toml").read_bytes())
+    head = (f'# Written by make choose\ndesign_sha256 = "{sizing.digest(design)}"\n[chosen]\nsupply_v = 0.5\n'
+            "r_load_ohm = 300\n")
+    choice_path(design).write_text(head + "l3_scale = 0.95\n[clamp]\nclamp_width_m = 4e-5\nclamp_fingers = 16\n")
+    found = read_choice(design)
+    print(f"choice: L3 x {found['l3_scale']}, clamp {found['clamp']}")
+    assert found["l3_scale"] == 0.95 and found["clamp"] == {"clamp_width": 4e-5, "clamp_fingers": 16}
+
+    # An L3 scale past its range, or a clamp without a usable width or an even finger count, is refused
+    for broken, message in (("l3_scale = 0.7\n", "chosen.l3_scale = 0.7 lies outside"),
+                            ("l3_scale = true\n", "not a number"),
+                            ("[clamp]\nclamp_width_m = -4e-5\nclamp_fingers = 16\n", "clamp.clamp_width_m"),
+                            ("[clamp]\nclamp_width_m = 4e-5\nclamp_fingers = 15\n", "clamp.clamp_fingers"),
+                            ("[clamp]\nclamp_fingers = 16\n", "clamp.clamp_width_m")):
+        choice_path(design).write_text(head + broken)
+        with pytest.raises(sizing.SizingError, match=message):
+            read_choice(design)
+
+
+def test_record_holds_the_clamp_and_l3_scale_of_the_choice(written):
+    _, _, record = written
+    choice = read_choice(ROOT / "designs" / "classf_driver.toml")
+    print(f"record: clamp {record['clamp']}, L3 x {record['network']['l3_scale']}")
+    assert record["clamp"]["sized_by"] == "make choose"
+    assert record["classf_core"]["clamp_width"] == choice["clamp"]["clamp_width"] == record["clamp"]["clamp_width"]
+    assert record["classf_core"]["clamp_fingers"] == choice["clamp"]["clamp_fingers"]
+    assert record["network"]["l3_scale"] == choice["l3_scale"]
 
 
 def test_record_holds_the_stabiliser_of_the_choice(written):
     _, _, record = written
-    choice = sizing.read_choice(ROOT / "designs" / "classf_driver.toml")
+    choice = read_choice(ROOT / "designs" / "classf_driver.toml")
     stabiliser = record["stabiliser"]
     print(f"stabiliser: {stabiliser}")
     assert stabiliser["sized_by"] == "make choose"

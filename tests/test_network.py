@@ -364,3 +364,26 @@ def test_scaled_coil_keeps_its_q():
     for frequency in (F0, 3 * F0):
         assert stretched.loss(frequency) == pytest.approx(LADDER_COIL.loss(frequency), rel=1e-12, abs=0)
     assert stretched.across == LADDER_COIL.across and stretched.shape is None
+
+
+# L3 scaled after the solve
+
+def test_drain_shifted_holds_c_pad_and_moves_the_resonance():
+    sized = network.resolve(F0, C_DS, 100e-15, 550.0, C_DEV, NODES, 15.0, "lowpass", centre=True)
+    shifted = network.drain_shifted(sized, network.ideal_coils(F0, 15.0)("L3", 0.95 * sized.values.l3))
+    assert shifted.c_pad == sized.c_pad and shifted.values.l3 == pytest.approx(0.95 * sized.values.l3, rel=1e-12)
+    for name in ("l1", "c1", "l2", "c2", "c3"):
+        assert getattr(shifted.values, name) == getattr(sized.values, name), name
+
+    # A smaller L3 raises the drain's resonance, so f0 sees it inductive and the high-C corner comes nearer
+    before = {scale: network.phase(network.corner_load(sized.elements, F0, scale).fundamental) for scale in (1.0, 1.1)}
+    after = {scale: network.phase(network.corner_load(shifted.elements, F0, scale).fundamental) for scale in (1.0, 1.1)}
+    print(f"f0 phase: {before[1.0]:.2f} to {after[1.0]:.2f} deg at tt, {before[1.1]:.2f} to {after[1.1]:.2f} deg "
+          f"at C x 1.1")
+    assert after[1.0] > before[1.0] + 1.0 and abs(after[1.1]) < abs(before[1.1])
+
+    # The drain's admittance moves by exactly the change of L3's own branch
+    coil = shifted.coils["L3"][2]
+    moved = 1 / network.impedance(shifted.elements, F0) - 1 / network.impedance(sized.elements, F0)
+    expected = 1 / coil.series(F0) - 1 / sized.coils["L3"][2].series(F0)
+    assert moved == pytest.approx(expected, rel=1e-9, abs=0)

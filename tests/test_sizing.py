@@ -79,6 +79,10 @@ def test_nodes_of_the_design():
     ({"spirals.resonance_margin": 0.99}, "resonance_margin must be at least 1"),
     ({"budget.dc_power": 0.0}, "budget.dc_power must be above zero"),
     ({"budget.c_pad": -1e-15}, "budget.c_pad must not be negative"),
+    ({"drain.l3_scales": []}, "l3_scales must list numbers"),
+    ({"drain.l3_scales": [1.0, "0.95"]}, "l3_scales must list numbers"),
+    ({"drain.l3_scales": [1.0, math.nan]}, "l3_scales must list numbers"),
+    ({"drain.l3_scales": [0.95, 0.95]}, "l3_scales lists a value twice"),
 ])
 def test_bad_design_fails(overrides, message):
     with pytest.raises(sizing.SizingError, match=message):
@@ -93,6 +97,7 @@ def test_bad_design_fails(overrides, message):
     ("drain.supply_candidates", [5.0], [5.001]), ("drain.supply_candidates", [0.2], [0.1999]),
     ("device.length", 10e-6, 10.01e-6), ("device.length", 0.13e-6, 0.129e-6),
     ("device.fingers", 100, 101), ("device.fingers", 1, 0),
+    ("drain.l3_scales", [0.8], [0.799]), ("drain.l3_scales", [1.0, 1.2], [1.0, 1.201]),
 ])
 def test_plausible_ranges_just_inside_and_past(key, inside, past):
     sizing.load_design(None, {key: inside})

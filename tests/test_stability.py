@@ -516,6 +516,9 @@ set num_threads=1
 set wr_singlescale
 set numdgt=15
 alter @v.xdut.xcore.vforce[dc] = {level}
+op
+let force_v = 2 * {level} - v(xdut.xcore.gate)
+alter @v.xdut.xcore.vforce[dc] = $&force_v
 ac lin 1 {frequency:.15e} {frequency:.15e}
 wrdata ac{drive + 1}.dat v(rf_in) v(rf_out)
 .endc
@@ -560,3 +563,24 @@ def test_bench_fails_when_ngspice_fails(tmp_path):
     result = run_bench(tmp_path, header=header)
     print(result.stderr.strip()[-300:])
     assert result.returncode != 0 and "stability: ngspice" in result.stderr
+
+
+# Forced gate levels follow the record's gate peak
+
+@pytest.mark.parametrize("peak, last", [(0.85, 0.85), (0.851, 0.9), (0.88, 0.9), (0.9, 0.9), (0.5, 0.5)])
+def test_levels_reach_the_gate_peak(peak, last):
+    levels = bench.levels_for({"device": {"gate_peak_v": peak}})
+    print(f"gate peak {peak} V: levels {levels}")
+    assert levels[0] == 0.45 and levels[-1] == last
+    assert all(second - first == pytest.approx(0.05, abs=1e-12) for first, second in zip(levels, levels[1:]))
+
+
+def test_levels_of_the_plan_at_0_85():
+    assert bench.levels_for({"device": {"gate_peak_v": 0.85}}) == bench.LEVELS
+
+
+@pytest.mark.parametrize("record", [{}, {"device": {}}, {"device": {"gate_peak_v": "0.85"}},
+                                    {"device": {"gate_peak_v": math.nan}}, {"device": {"gate_peak_v": 0.45}}])
+def test_levels_refuse_a_garbled_peak(record):
+    with pytest.raises(stability.StabilityError):
+        bench.levels_for(record)

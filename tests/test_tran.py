@@ -96,6 +96,35 @@ def test_probes_on_extracted_fingers():
     assert all(line in text.splitlines() for line in untouched)
 
 
+# Gate nets of the fingers
+
+def test_finger_gates_of_both_forms():
+    print(f"finger_gates: schematic {tran.finger_gates(SCHEMATIC)}, extracted {tran.finger_gates(EXTRACTED)}")
+    assert tran.finger_gates(SCHEMATIC) == {"gate": 20}
+    assert tran.finger_gates(EXTRACTED) == {"gate": 3, "gate__2": 1}
+    assert tran.gate_vectors({"gate__2": 1}) == {"v(xdut.xcore.gate__2)": 1}
+
+
+@pytest.mark.parametrize("finger, message", [("ng='x'", "not a whole number"), ("ng='0'", "ng = 0")])
+def test_finger_gates_refuse_a_garbled_count(finger, message):
+    with pytest.raises(tran.TranError, match=message):
+        tran.finger_gates(SCHEMATIC.replace("ng='20'", finger))
+
+
+def test_finger_gates_need_a_finger():
+    with pytest.raises(tran.TranError, match="no sg13_lv_nmos"):
+        tran.finger_gates(SCHEMATIC.replace("+ DRAIN gate VSS VSS", "+ drain2 gate VSS VSS"))
+
+
+def test_gate_amplitude_is_the_mean_over_fingers():
+    # Three fingers at 0.40 V and one at 0.36 V, in either order of the nets
+    for gates in ({"a": 3, "b": 1}, {"b": 1, "a": 3}):
+        found = tran.mean_gate_amplitude({"a": 0.4j, "b": -0.36}, gates)
+        assert found == pytest.approx(0.39, rel=1e-12, abs=0)
+    with pytest.raises(tran.TranError, match="no finger"):
+        tran.mean_gate_amplitude({}, {})
+
+
 def test_second_pass_fails():
     text = tran.insert_probes(SCHEMATIC)[0]
     print("insert_probes: a second pass over a probed netlist")

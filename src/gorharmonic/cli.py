@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from gorharmonic import ac, device, network, sizing, spice, spiral, theory
+from gorharmonic.choice import read_choice
 
 # Exit status of both commands
 PASSED = 0
@@ -527,10 +528,12 @@ def size_into(options):
     # Take the pair that make choose picked, unless a pair is given or the estimate is asked for
     choice = None
     if options.design is not None and not options.estimate and options.supply is None and options.r_load is None:
-        choice = sizing.read_choice(options.design)
+        choice = read_choice(options.design)
     if choice is not None:
         overrides["drain.supply_candidates"] = [choice["supply_v"]]
         overrides["drain.r_load_candidates"] = [choice["r_load_ohm"]]
+        if choice["l3_scale"] is not None:
+            overrides["drain.l3_scales"] = [choice["l3_scale"]]
         sizing.say(f"size: {choice['supply_v']:g} V and {choice['r_load_ohm']:g} ohm from {choice['path']}")
     design = sizing.load_design(options.design, overrides)
 
@@ -564,7 +567,8 @@ def size_into(options):
 
 
 def sized_record(design, corners, runs, jobs, staged, out, choice=None):
-    result = sizing.size(design, corners, runs, jobs, None if choice is None else choice["stabiliser"])
+    result = sizing.size(design, corners, runs, jobs, None if choice is None else choice["stabiliser"],
+                         None if choice is None else choice["clamp"])
     if choice is not None and not result.refused:
         result.record["choice"].update({"why": f"make choose picked it by the transient rescore ({choice['path']})",
                                         "rescore": choice["table"]})

@@ -635,6 +635,14 @@ def _centred_pad(build, f0, start, spread=0.1):
     return brentq(imbalance, low, high, xtol=1e-20)
 
 
+def drain_shifted(sized, coil):
+    """A sized network with another L3 in place and C_pad held, so the drain's f0 resonance moves."""
+    coils = dict(sized.coils)
+    coils["L3"] = (DRAIN, GROUND, coil)
+    shifted = replace(sized, values=replace(sized.values, l3=coil.inductance), coils=coils)
+    return replace(shifted, elements=with_coils(shifted, coils))
+
+
 def with_coils(sized, coils):
     """Elements of a sized network with other coils in place of its own."""
     return _drain_fed_elements(sized.values, sized.c_dev, sized.c_pad, sized.nodes, sized.section, sized.r_out, coils)

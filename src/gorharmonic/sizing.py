@@ -72,6 +72,10 @@ LOAD_REASON = "an L-section to 50 ohm with a loaded Q of at most 6.2"
 SUPPLY_RANGE = (0.2, 5.0)
 SUPPLY_REASON = "a drain supply in volts, which the kit's drain rating then bounds"
 
+# Scales of L3 that make choose may try, the first taken when no choice names one
+L3_SCALE_RANGE = (0.8, 1.2)
+L3_SCALE_REASON = "a move of the drain's f0 resonance within the MIM corners' spread"
+
 # Share of the drain node's wiring that C_pad keeps above its floor, so a
 # back-annotation that grows the node finds room before the width is capped
 PAD_SLACK = 0.10
@@ -89,6 +93,7 @@ DEFAULT_DESIGN = {
         "c_ds": 340e-15,
         "r_load_candidates": [100.0, 150.0, 200.0, 250.0, 300.0, 400.0, 500.0],
         "centre": True,
+        "l3_scales": [1.0, 0.95],
     },
     "device": {
         "length": 0.13e-6,
@@ -105,7 +110,8 @@ DEFAULT_DESIGN = {
 
 SCHEMA = {
     "name": str, "kit": str, "f0": float, "section": str, "c2": float,
-    "drain": {"supply_candidates": list, "knee": float, "c_ds": float, "r_load_candidates": list, "centre": bool},
+    "drain": {"supply_candidates": list, "knee": float, "c_ds": float, "r_load_candidates": list, "centre": bool,
+              "l3_scales": list},
     "device": {"length": float, "fingers": int, "gate_bias": float, "gate_amplitude": float,
                "start_width": float},
     "spirals": {"q_target": float, "largest_outer": float, "resonance_margin": float},
@@ -236,6 +242,14 @@ def make_design(values):
             raise SizingError(f"drain.{key} must list {unit} above zero")
         if len(set(listed)) != len(listed):
             raise SizingError(f"drain.{key} lists a value twice")
+    scales = drain["l3_scales"]
+    if not scales or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                         for value in scales):
+        raise SizingError("drain.l3_scales must list numbers")
+    if len(set(scales)) != len(scales):
+        raise SizingError("drain.l3_scales lists a value twice")
+    for value in scales:
+        within(value, "drain.l3_scales", L3_SCALE_RANGE, "", L3_SCALE_REASON)
     if drain["knee"] < 0.0:
         raise SizingError(f"drain.knee must not be negative, got {drain['knee']:g} V")
     for group in ("wiring", "budget"):
@@ -313,55 +327,10 @@ def read_wiring(design_path):
     return {"path": str(path), "sha256": digest(path), **found}
 
 
-# Choice of the pair by the transient rescore
-
-def choice_path(design_path):
-    """The choice file that make choose writes beside a design file."""
-    design_path = Path(design_path)
-    return design_path.with_name(design_path.stem + ".choice.toml")
-
-
 def digest(path):
     import hashlib
 
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-
-
-def read_choice(design_path):
-    """The pair that make choose picked for a design file, or None when it has not run.
-
-    A choice made for another version of the design file is refused, so a
-    changed design is never sized on a stale pair.
-    """
-    path = choice_path(design_path)
-    if not path.exists():
-        return None
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"cannot read the choice file {path}: {error}") from None
-    chosen = table.get("chosen")
-    if not isinstance(chosen, dict) or "supply_v" not in chosen or "r_load_ohm" not in chosen:
-        raise SizingError(f"the choice file {path} names no chosen supply_v and r_load_ohm")
-    found = digest(design_path)
-    if table.get("design_sha256") != found:
-        raise SizingError(f"the choice file {path} was made for another version of {design_path} "
-                          f"(digest {str(table.get('design_sha256'))[:12]}, the file's {found[:12]}); run make choose")
-    wiring = wiring_path(design_path)
-    found = digest(wiring) if wiring.exists() else "none"
-    if table.get("wiring_sha256", "none") != found:
-        raise SizingError(f"the choice file {path} was made for another back-annotation than {wiring} "
-                          f"(digest {str(table.get('wiring_sha256', 'none'))[:12]}, now {found[:12]}); run make choose")
-    found = {"path": str(path), "supply_v": float(chosen["supply_v"]), "r_load_ohm": float(chosen["r_load_ohm"]),
-             "table": table.get("candidate", []), "stabiliser": None}
-    stabiliser = table.get("stabiliser")
-    if stabiliser is not None:
-        for key in ("r_shunt_ohm", "c_shunt_f"):
-            value = stabiliser.get(key) if isinstance(stabiliser, dict) else None
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-                raise SizingError(f"the choice file {path} gives no usable stabiliser.{key}")
-        found["stabiliser"] = dict(stabiliser)
-    return found
 
 
 # Record
@@ -1102,15 +1071,17 @@ class Result:
     refused: str
 
 
-def size(design, corners, folder, jobs=1, stabiliser=None):
+def size(design, corners, folder, jobs=1, stabiliser=None, clamp=None):
     """Size the driver's network; returns the record, the acceptance rows and any refusal.
 
-    stabiliser, from the choice file, gives the gate shunt that make choose sized for the width;
-    without it the shunt keeps the plan's starting values.
+    stabiliser and clamp, from the choice file, give the gate shunt and the off-state clamp that make
+    choose sized; without them both keep the plan's starting values.
     """
     gate = dict(GATE_NETWORK)
     if stabiliser is not None:
         gate.update(r_shunt=float(stabiliser["r_shunt_ohm"]), c_shunt=float(stabiliser["c_shunt_f"]))
+    sized_by = "make choose" if clamp is not None else "none, the plan's starting values"
+    clamp = dict(CLAMP if clamp is None else clamp)
     folder = Path(folder)
     spice.kit_root(design["kit"])
     for supply in design.supplies:
@@ -1162,6 +1133,16 @@ def size(design, corners, folder, jobs=1, stabiliser=None):
     c_dev = next(reading.c_dev for reading in readings if reading.corner == "tt")
 
     sized, mim = solve(design, c_dev, r_load, make)
+
+    # Move the drain's f0 resonance with a scaled L3, C_pad held as solved
+    l3_scale = design["drain"]["l3_scales"][0]
+    if l3_scale != 1.0:
+        say(f"size: L3 x {l3_scale:g} with C_pad held at {sized.c_pad * 1e15:.2f} fF")
+        try:
+            sized = network.drain_shifted(sized, make("L3", sized.values.l3 * l3_scale))
+        except (network.NetworkError, spiral.SpiralError) as error:
+            return Result({"candidates": table}, [], f"L3 x {l3_scale:g} gives no spiral: {error}")
+        mim = network.mim_corners(sized.elements, f0)
     least = network.least_ratio(mim)
     if not network.within_bound(least.ratio):
         return Result({"candidates": table}, [], f"with C_dev re-read at W = {width * 1e6:.2f} um the "
@@ -1205,12 +1186,14 @@ def size(design, corners, folder, jobs=1, stabiliser=None):
     rows += termination_rows(final, r_load, chosen.load)
 
     record = make_record(design, process, corners, readings, chosen, passes, sized, mim, table, final, second,
-                         rows, gate)
+                         rows, gate, clamp)
+    record["network"]["l3_scale"] = l3_scale
+    record["clamp"] = {"sized_by": sized_by, **clamp}
     record["stabiliser"] = ({"sized_by": "make choose", **stabiliser} if stabiliser is not None else
                             {"sized_by": "none, the plan's starting values", "r_shunt_ohm": gate["r_shunt"],
                              "c_shunt_f": gate["c_shunt"]})
     say("size: source EMF from the gate network at f0 and tt")
-    record["drive"] = source_emf(design, corners, folder / "drive", width, gate)
+    record["drive"] = source_emf(design, corners, folder / "drive", width, gate, clamp)
     record["choice"] = {"supply_v": winner.supply, "r_load_ohm": winner.r_load, "why": why_won(order),
                         "output_dbm": winner.output_dbm, "worst_corner": winner.worst,
                         "dc_power_w": winner.dc_power}
@@ -1241,7 +1224,7 @@ print gain
 """
 
 
-def source_emf(design, corners, folder, width, network=None):
+def source_emf(design, corners, folder, width, network=None, clamp=None):
     """EMF behind 50 ohm that gives the sizing's gate amplitude at f0 and tt, from an AC run of the gate network.
 
     The replica node and the drain are held at their DC levels, which are AC
@@ -1250,6 +1233,7 @@ def source_emf(design, corners, folder, width, network=None):
     with its own gate at VSS, as it does with EN high.
     """
     network = network or GATE_NETWORK
+    clamp = clamp or CLAMP
     typical = next((corner for corner in corners if corner.name == "tt"), None)
     if typical is None:
         raise SizingError("the locked corners hold no tt corner to set the drive at")
@@ -1261,8 +1245,8 @@ def source_emf(design, corners, folder, width, network=None):
         gate_bias=device.spice_number(design["device"]["gate_bias"]),
         supply=device.spice_number(design["drain"]["supply"]), frequency=device.spice_number(design["f0"]),
         instance=design.geometry(width).instance().replace(" d g s 0 ", " drain gate 0 0 "),
-        clamp_width=device.spice_number(CLAMP["clamp_width"] * 1e6),
-        length=device.spice_number(design["device"]["length"] * 1e6), clamp_fingers=CLAMP["clamp_fingers"],
+        clamp_width=device.spice_number(clamp["clamp_width"] * 1e6),
+        length=device.spice_number(design["device"]["length"] * 1e6), clamp_fingers=clamp["clamp_fingers"],
         gate_wiring=device.spice_number(max(design.gate_wiring(), 1e-21)), **fields))
     values = device.parse_printed(spice.run(folder / "drive.sp", folder, kit=design["kit"]))
     gain = values.get("gain")
@@ -1308,7 +1292,7 @@ def device_entry(design, readings, chosen, passes):
 
 
 def make_record(design, process, corners, readings, chosen, passes, sized, mim, candidates, final, second, rows,
-                gate=None):
+                gate=None, clamp=None):
     nodes = design.nodes()
     values, section = sized.values, sized.section
     spirals = {name: spiral_entry(coil, design, process) for name, (_, _, coil) in sized.coils.items()}
@@ -1380,7 +1364,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "candidates": candidates,
         "classf_core": {"main_width": chosen.width, "main_length": design["device"]["length"],
                         "main_fingers": design["device"]["fingers"], "replica_ratio": design["device"]["fingers"],
-                        "c_pad": sized.c_pad, **(gate or GATE_NETWORK), **CLAMP},
+                        "c_pad": sized.c_pad, **(gate or GATE_NETWORK), **(clamp or CLAMP)},
         "bypass_f": BYPASS,
         "acceptance": [{"name": row.name, "value": row.value, "limit": row.limit, "sense": row.sense,
                         "passed": row.passed} for row in rows],

@@ -151,6 +151,50 @@ def insert_probes(netlist, cell="classf_core", drain="DRAIN", model=MODEL):
     return text, probes
 
 
+def finger_gates(netlist, cell="classf_core", drain="DRAIN", model=MODEL):
+    """Gate net of the main device's fingers, each with its finger count, in netlist order.
+
+    A schematic instance carries its fingers as ng, an extracted netlist one
+    instance per finger, so the count is the sum of ng over the instances on
+    each gate net.
+    """
+    found = statements(netlist.splitlines(keepends=True))
+    counts = {}
+    for statement in cell_statements(found, cell):
+        words = statement[1].split()
+        if words[0].startswith(".") or model.lower() not in (word.lower() for word in words):
+            continue
+        if not drain_side(words, drain, model):
+            continue
+        fingers = 1
+        for word in words[6:]:
+            key, _, value = word.partition("=")
+            if key.lower() == "ng":
+                try:
+                    fingers = int(value.strip("'\""))
+                except ValueError:
+                    raise TranError(f"{words[0]} gives ng as {value!r}, not a whole number") from None
+                if fingers < 1:
+                    raise TranError(f"{words[0]} gives ng = {fingers}")
+        counts[words[2]] = counts.get(words[2], 0) + fingers
+    if not counts:
+        raise TranError(f"no {model} in {cell} has a channel terminal on {drain}")
+    return counts
+
+
+def gate_vectors(gates, path="xdut", cell_path="xcore"):
+    """ngspice vector of each finger gate net, with its finger count."""
+    return {f"v({path}.{cell_path}.{net.lower()})": count for net, count in gates.items()}
+
+
+def mean_gate_amplitude(phasor_by_vector, gates):
+    """Fundamental amplitude at the main gate, the mean over every finger's gate terminal (V)."""
+    total = sum(gates.values())
+    if total < 1:
+        raise TranError("no finger to take the gate amplitude over")
+    return sum(abs(phasor_by_vector[name]) * count for name, count in gates.items()) / total
+
+
 # Table from ngspice wrdata
 
 def replace_device(netlist, c_dev, cell="classf_core", drain="DRAIN", model=MODEL):
@@ -453,8 +497,8 @@ def figures(measured):
 SUPPLIES = (("i(vvddpa)", "vdd_pa"), ("i(vvdd)", "vdd"), ("i(ven)", "vdd"))
 
 
-def window_readings(time, waves, f0, window, supplies, path):
-    """DC powers (W) and phasors (V and A) over one window."""
+def window_readings(time, waves, f0, window, supplies, path, gates=None):
+    """DC powers (W) and phasors (V and A) over one window, with the fundamental at each finger gate net."""
     drain = waves[f"v({path}.drain)"]
     readings = {
         "psupply": sum(-voltage * phasors(time[window], waves[name][window], f0, (0,))[0]
@@ -465,6 +509,8 @@ def window_readings(time, waves, f0, window, supplies, path):
     for name, vector in (("vout", "v(rf_out)"), ("vdrain", f"v({path}.drain)"), ("idrain", "id"),
                          ("vin", "v(rf_in)"), ("iin", "i(vin)"), ("vgate", f"v({path}.xcore.gate)")):
         readings[name] = phasors(time[window], waves[vector][window], f0)
+    readings["gates"] = {vector: phasors(time[window], waves[vector][window], f0, (1,))[1]
+                         for vector in (gates or {})}
     return readings
 
 
@@ -507,7 +553,8 @@ def drain_figures(vdrain, generator):
     return found
 
 
-def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERENCE, path="xdut", c_dev=None):
+def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERENCE, path="xdut", c_dev=None,
+            gates=None):
     """Figures of one transient run, from its ngspice output and wrdata table.
 
     The run must print vd_peak (the whole-run maximum of the drain voltage) and write, on the
@@ -516,8 +563,10 @@ def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERE
     i(vvdd) and i(ven).
     timing gives the cycles to settle and per window, and the supply voltages vdd_pa and vdd (V).
     record gives f0_hz and drive.emf_v. The two windows after the settling cycles are compared,
-    and the figures come from the second.
+    and the figures come from the second. gates maps the vector of each finger gate net to its
+    finger count (gate_vectors); without it the gate amplitude is read at <path>.xcore.gate.
     """
+    gates = gates or {f"v({path}.xcore.gate)": 1}
     try:
         f0 = float(record["f0_hz"])
         emf = float(record["drive"]["emf_v"])
@@ -532,11 +581,12 @@ def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERE
         raise TranError("ngspice printed no vd_peak")
     names = ["v(rf_out)", f"v({path}.drain)", "v(rf_in)", f"v({path}.xcore.gate)", "id", "i(vin)",
              *(name for name, _ in supplies)]
-    time, waves = read_table(table, names)
+    time, waves = read_table(table, [*names, *(name for name in gates if name not in names)])
 
     # Compare the two windows
     first = window_readings(time, waves, f0, cycle_window(time, f0, settle, cycles), supplies, path)
-    second = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path)
+    second = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path,
+                             gates)
     change = check_settled(first["psupply"], second["psupply"])
 
     found = figures(Measured(
@@ -545,8 +595,8 @@ def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERE
         vd_peak=printed["vd_peak"], emf=emf, load=load_ohm, source=source_ohm,
     ))
 
-    # Add the gate's amplitude, which the drive was set for, and the settling of the DC power
-    found["vgate_amp_v"] = abs(second["vgate"][1])
+    # Add the gate's amplitude over the fingers, which the drive is closed on, and the settling of the DC power
+    found["vgate_amp_v"] = mean_gate_amplitude(second["gates"], gates)
     found["window_change_pct"] = 100 * change
 
     # Add what the generator sees, with the device's own C_dev taken out, when it is given
@@ -555,8 +605,9 @@ def analyse(output, table, timing, record, source_ohm=REFERENCE, load_ohm=REFERE
     return found
 
 
-def analyse_off(table, timing, record, load_ohm=REFERENCE, path="xdut"):
+def analyse_off(table, timing, record, load_ohm=REFERENCE, path="xdut", gates=None):
     """DC power and output power of a run with EN low, over the last window before the drive goes off."""
+    gates = gates or {f"v({path}.xcore.gate)": 1}
     try:
         f0 = float(record["f0_hz"])
         settle, cycles = timing["settle"], timing["window"]
@@ -565,10 +616,11 @@ def analyse_off(table, timing, record, load_ohm=REFERENCE, path="xdut"):
         raise TranError(f"the timing or sizing record lacks a usable {error}") from None
     names = ["v(rf_out)", f"v({path}.drain)", "v(rf_in)", f"v({path}.xcore.gate)", "id", "i(vin)",
              *(name for name, _ in supplies)]
-    time, waves = read_table(table, names)
-    window = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path)
+    time, waves = read_table(table, [*names, *(name for name in gates if name not in names)])
+    window = window_readings(time, waves, f0, cycle_window(time, f0, settle + cycles, cycles), supplies, path,
+                             gates)
 
     # The output may carry nothing at all, which reads as the floor of the arithmetic
     power = abs(window["vout"][1]) ** 2 / (2 * load_ohm)
     return {"off_pdc_uw": window["psupply"] * 1e6, "off_pout_dbm": dbm(max(power, 1e-30)),
-            "off_vgate_amp_v": abs(window["vgate"][1])}
+            "off_vgate_amp_v": mean_gate_amplitude(window["gates"], gates)}
