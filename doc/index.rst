@@ -3,8 +3,8 @@ gorharmonic-sizer
 
 gorharmonic-sizer sizes class-F PA driver stages on IHP SG13G2 and is proved on
 one 2.44 GHz driver. This guide describes the class-F theory that the tool
-reproduces, how you size the output network with it, the blocks that are built
-and the design review of the plan.
+reproduces, how you size the output network with it, the blocks that are built,
+the steps that build them and the design review of the plan.
 
 .. toctree::
    :maxdepth: 1
@@ -14,4 +14,5 @@ and the design review of the plan.
    spiral
    classf_core
    classf_driver
+   build
    design_review
