@@ -94,7 +94,7 @@ $(SPIRALS:%=$(BUILD)/extracted/%.spice) &: $(SPIRAL_GDS) src/gorharmonic/extract
 	$(VENV)/bin/python -m gorharmonic.extraction --gds $(SPIRAL_GDS) --out $(BUILD)/extracted
 
 # Magic's RC of the core and capacitance of the top, the top wiring's resistance, the spirals and the MIMs
-$(DRIVER_PEX)/classf_driver.spice: $(GDS)/classf_driver.gds $(DRIVER)/elements.json $(SPIRALS:%=$(BUILD)/extracted/%.spice) src/gorharmonic/driver_extraction.py layout/extraction_copy.py $(VENV)/.done
+$(DRIVER_PEX)/classf_driver.spice: $(GDS)/classf_driver.gds $(DRIVER)/elements.json $(SPIRALS:%=$(BUILD)/extracted/%.spice) src/gorharmonic/driver_extraction.py src/gorharmonic/coupling.py $(SPIRAL_MODEL) layout/extraction_copy.py $(VENV)/.done
 	mkdir -p $(DRIVER_PEX)
 	$(VENV)/bin/python -m gorharmonic.driver_extraction --gds $(GDS)/classf_driver.gds --plan $(DRIVER)/elements.json --spirals $(BUILD)/extracted --record $(SIZING)/classf_driver.json --out $(DRIVER_PEX) | tee $(DRIVER_PEX)/extract.txt
 
@@ -145,6 +145,10 @@ characterise: venvs netlist
 # Short tran with every spiral's inductance 5 % low and high at the low-C corners, outside CI
 spread: venvs netlist
 	$(VENV)/bin/python benches/spread.py --jobs $(or $(JOBS),2)
+
+# Couplings and terminations at tt for every spiral orientation, outside CI
+floorplan: venvs netlist layout
+	$(VENV)/bin/python benches/floorplan.py --build $(BUILD) --design $(DESIGN) --out $(BUILD)/floorplan --jobs $(or $(JOBS),$(shell nproc))
 
 # Split of the extracted driver's loss at equal gate amplitude, outside CI
 losses: venvs netlist extract drivecheck

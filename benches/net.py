@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import device, spice, tran  # noqa: E402
+from gorharmonic import backannotate, device, spice, tran  # noqa: E402
 
 CELL = "classf_driver"
 PATH = "xdut"
@@ -69,7 +69,7 @@ def figures(found, r_load):
     return {
         "z1_ohm": abs(first), "z1_real_ohm": first.real, "z1_phase_deg": math.degrees(cmath.phase(first)),
         "z1_phase_abs_deg": abs(math.degrees(cmath.phase(first))),
-        "z2_ohm": abs(second), "z2_ratio": abs(second) / r_load,
+        "z2_ohm": abs(second), "z2_phase_deg": math.degrees(cmath.phase(second)), "z2_ratio": abs(second) / r_load,
         "z3_ohm": abs(third), "z3_phase_deg": math.degrees(cmath.phase(third)),
         "z3_phase_abs_deg": abs(math.degrees(cmath.phase(third))),
     }
@@ -83,6 +83,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), help="corner of C_dev")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", NOMINAL_VDD)))
     parser.add_argument("--record", default=str(ROOT / "build" / "sizing" / "classf_driver.json"), help="sizing record")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "classf_driver.toml"),
+                        help="design file, beside which the back-annotation lies")
+    parser.add_argument("--as-given", action="store_true",
+                        help="add no spiral couplings, so the netlist's own K lines or none stand")
     options = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(options, name):
@@ -92,10 +96,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     record = tran.read_record(options.record, ("supply_v", "f0_hz", "r_load_ohm", "c_dev_f"))
 
-    # Put the corner's C_dev and a 1 A source in place of the main device
+    # Put the corner's C_dev and a 1 A source in place of the main device, and couple the spirals
     c_dev = corner_c_dev(record, options.corner)
+    couplings, origin = ({}, "no couplings added, the netlist taken as given") if options.as_given else \
+        backannotate.bench_couplings(options.design)
+    print(f"net: {origin}", file=sys.stderr)
     planed = folder / "plane.spice"
-    planed.write_text(tran.replace_device(Path(options.netlist).read_text(), c_dev))
+    planed.write_text(tran.with_couplings(tran.replace_device(Path(options.netlist).read_text(), c_dev), couplings,
+                                          PATH, CELL))
 
     # Run Z at f0, 2f0 and 3f0
     f0 = float(record["f0_hz"])
@@ -115,6 +123,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (tran.TranError, spice.SpiceError, device.DeviceError, OSError, KeyError, ValueError) as error:
+    except (tran.TranError, backannotate.BackannotationError, spice.SpiceError, device.DeviceError, OSError, KeyError,
+            ValueError) as error:
         print(f"net: {error}", file=sys.stderr)
         sys.exit(1)

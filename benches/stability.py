@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import spice, stability, tran  # noqa: E402
+from gorharmonic import backannotate, spice, stability, tran  # noqa: E402
 
 CELL = "classf_driver"
 PATH = "xdut"
@@ -193,6 +193,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", NOMINAL_VDD)))
     parser.add_argument("--record", default=str(ROOT / "build" / "sizing" / "classf_driver.json"), help="sizing record")
     parser.add_argument("--per-decade", type=int, default=PER_DECADE, help=f"points per decade ({PER_DECADE})")
+    parser.add_argument("--design", default=str(ROOT / "designs" / "classf_driver.toml"),
+                        help="design file, beside which the back-annotation lies")
     options = parser.parse_args()
     for name in ("header", "netlist", "dir"):
         if not getattr(options, name):
@@ -209,10 +211,12 @@ def main():
     settings = supplies(record, options.vdd)
     levels = levels_for(record)
 
-    # Force the gate through the replica node of a copy of the netlist
+    # Force the gate through the replica node of a copy of the netlist, and couple its spirals
+    couplings, origin = backannotate.bench_couplings(options.design)
     forced = folder / "forced.spice"
-    forced.write_text(stability.force_gate(Path(options.netlist).read_text(), levels[0]))
-    say(f"stability: gate forced through the replica node in {forced}")
+    forced.write_text(tran.with_couplings(stability.force_gate(Path(options.netlist).read_text(), levels[0]),
+                                          couplings, PATH, CELL))
+    say(f"stability: gate forced through the replica node in {forced}, {origin}")
 
     # Sweep every level at both supply settings in one run
     (folder / TABLE).unlink(missing_ok=True)
@@ -236,6 +240,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (stability.StabilityError, tran.TranError, spice.SpiceError, OSError) as error:
+    except (stability.StabilityError, tran.TranError, backannotate.BackannotationError, spice.SpiceError,
+            OSError) as error:
         print(f"stability: {error}", file=sys.stderr)
         sys.exit(1)

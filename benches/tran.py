@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
-from gorharmonic import drive, spice, tran  # noqa: E402
+from gorharmonic import backannotate, drive, spice, tran  # noqa: E402
 
 CELL = "classf_driver"
 PATH = "xdut"
@@ -148,12 +148,14 @@ def main():
         raise tran.TranError(f"an EMF of {options.emf} V is not a drive")
     record = dict(record, drive=dict(record["drive"], emf_v=emf))
 
-    # Probe every main-device finger of a copy of the netlist
+    # Probe every main-device finger of a copy of the netlist, and couple its spirals
     source = Path(options.netlist).read_text()
     text, probes = tran.insert_probes(source)
     gates = tran.gate_vectors(tran.finger_gates(source), PATH)
+    couplings, origin = backannotate.bench_couplings(options.design)
+    say(f"tran: {origin}")
     probed = folder / "probed.spice"
-    probed.write_text(text)
+    probed.write_text(tran.with_couplings(text, couplings, PATH, CELL))
     say(f"tran: {len(probes)} drain probes in {probed}, gate read on {', '.join(gates)}")
 
     # Run once, then analyse the last two windows before the drive goes off
@@ -187,6 +189,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (tran.TranError, drive.DriveError, spice.SpiceError, OSError) as error:
+    except (tran.TranError, drive.DriveError, backannotate.BackannotationError, spice.SpiceError,
+            OSError) as error:
         print(f"tran: {error}", file=sys.stderr)
         sys.exit(1)

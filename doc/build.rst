@@ -25,7 +25,8 @@ Step                      What it does
                           and the whole driver, and a picture of the driver
 ``make extract``          extracts the spiral cells and the driver with the
                           project's own extraction and prints the capacitance
-                          of every RF node beside what the sizing assumed
+                          of every RF node beside what the sizing assumed,
+                          and M and k of every pair of spirals as drawn
 ``make lindcheck``        derives the ``lind`` of every inductor line of every
                           written netlist again from its own geometry and
                           fails on a difference over 0.1 %
@@ -46,7 +47,8 @@ value of the back-annotation moves by more than 10 %.
 ========================  ===================================================
 Step                      What it does
 ========================  ===================================================
-``make backannotate``     writes the extracted wiring of every RF node into
+``make backannotate``     writes the extracted wiring of every RF node and
+                          the coupling of every pair of spirals into
                           ``designs/classf_driver.wiring.toml``
 ``make choose``           judges the three leading pairs on their own layout
                           and extraction with the drive closed, sizes the
@@ -55,6 +57,9 @@ Step                      What it does
                           net-row margins of the faults
 ``make drive``            closes the source EMF on the extracted driver at tt
                           and writes ``designs/classf_driver.drive.toml``
+``make floorplan``        lays the driver out in every spiral orientation and
+                          writes the couplings and the terminations at tt of
+                          each into ``build/floorplan/table.txt``
 ``make losses``           splits the extracted driver's loss at equal gate
                           amplitude into ``build/losses/table.txt``
 ``make characterise``     runs the long form of the transient at every locked

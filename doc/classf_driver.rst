@@ -345,8 +345,9 @@ right, each placed by its own drawn extent, so a changed record or a fault
 that makes a cell larger moves the others. Each cell is turned so that its
 leads face the channel. The orientation of every cell is a parameter
 (``-rd orient=L1=m135,L2=r270,L3=m135,LM=r270``, KLayout's rotation and
-mirror codes), because the coupling between spirals will be set by mirroring
-them. The script also writes ``build/gds/classf_driver.png``.
+mirror codes), because the coupling between spirals is set by mirroring
+them (see "Coupling between the spirals" below). The script also writes
+``build/gds/classf_driver.png``.
 
 ==============  ===========================================================
 Part            Place
@@ -388,6 +389,57 @@ The kit's DRC deck (not the density rules, because the block is not a
 finished tile) and LVS pass in ``signoff run``, the kit's KLayout deck
 extracting the four inductors. ``make shield`` finds the four shields in the
 driver too.
+
+Coupling between the spirals
+----------------------------
+
+The spirals sit a row gap of 12 um and a channel of 120 um apart, so each
+couples to the others. ``make extract`` estimates M and k for every pair from
+the segment sums over the drawn layout (see the spiral page, "Coupling between
+spirals"), ``make backannotate`` writes k into the ``[spirals]`` table of the
+back-annotation file, and from there the couplings enter the sizing's
+network and every bench that runs the driver.
+
+Each column allows two orientations that keep the leads facing the channel,
+one the mirror image of the other, and mirroring a cell reverses the sense of
+its current against its neighbours. Swapping a spiral's two leads instead
+gives the same two senses with the same lead positions, so the floorplan
+keeps the element plan's lead assignment (the network's first node on LA)
+and chooses the mirroring. ``benches/floorplan.py`` lays the driver out in
+all 16 orientations, estimates the couplings of each and runs the ``net``
+bench at tt on the schematic with the back-annotated capacitance and those
+couplings, with nothing re-sized. It keeps the orientation that moves Z(f0),
+Z(2f0) and Z(3f0) least (the largest of the three distances, R_load the
+floor), and a tie keeps the drawn one. Mirroring every cell leaves every k
+as it was, so the 16 orientations give eight sign patterns. On the sizing
+before the couplings (the run of this change, ``build/floorplan/table.txt``),
+the uncoupled network reads Z(f0) = 230.6 ohm at 7.9 degrees, Z(2f0) at
+0.018 R_load in magnitude and Z(3f0) = 795.6 ohm at 8.6 degrees:
+
+==================================  =======  =======  =======  =======  ===========  ===========  =====
+Orientation                         L1, L2   L1, L3   L2, LM   L3, LM   Z(f0)        Z(3f0)       Moved
+                                                                        (ohm, deg)   (ohm, deg)
+==================================  =======  =======  =======  =======  ===========  ===========  =====
+L1=m135,L2=r270,L3=m135,LM=r270     +0.0026  -0.0198  -0.0123  +0.0036  231, 4.5     733, 20.4    0.087
+L1=m135,L2=r270,L3=m135,LM=m45      +0.0026  -0.0198  +0.0123  -0.0036  234, 6.4     733, 20.4    0.087
+L1=m135,L2=r270,L3=r90,LM=r270      +0.0026  +0.0198  -0.0123  -0.0036  222, 10.5    827, -8.2    0.110
+L1=m135,L2=r270,L3=r90,LM=m45       +0.0026  +0.0198  +0.0123  +0.0036  233, 9.9     826, -8.2    0.109
+L1=m135,L2=m45,L3=m135,LM=r270      -0.0026  -0.0198  +0.0123  +0.0036  236, 5.3     697, 25.3    0.129
+L1=m135,L2=m45,L3=m135,LM=m45       -0.0026  -0.0198  -0.0123  -0.0036  227, 5.5     698, 25.3    0.128
+L1=m135,L2=m45,L3=r90,LM=r270       -0.0026  +0.0198  +0.0123  -0.0036  230, 11.6    824, -5.5    0.092
+L1=m135,L2=m45,L3=r90,LM=m45        -0.0026  +0.0198  -0.0123  +0.0036  230, 9.0     825, -5.6    0.092
+==================================  =======  =======  =======  =======  ===========  ===========  =====
+
+The first row is the drawn orientation, and its mirror twin
+(L1=r90,L2=m45,L3=r90,LM=m45) reads the same. The sixth row has no cell
+mirrored against another, as the plan's first estimate had. L1 with LM and L2 with L3, which the table leaves out, follow the same
+pattern at +-0.0020 and +-0.0024. L1 with L3 sets Z(3f0): at -0.0198 it
+turns the phase by about +12 degrees and at +0.0198 by about -14 degrees,
+and the other pairs add at most 5 degrees. The drawn orientation ties with
+its mirror twin for the least movement, so the layout keeps it. The spacing
+stays at what the routing needs (the 12 um row gap and the 120 um channel),
+because no sign pattern cancels L1 with L3, and the sizing re-solves L3 and
+C_pad with the couplings in place (see "Rows with the couplings").
 
 ``make extract`` runs the project's own extraction,
 ``python -m gorharmonic.driver_extraction``. Neither extractor on the machine
@@ -563,7 +615,7 @@ fs             -8.57    471     53.0   -47.9  -71.9  0.854  102.9  1.30   0.355
 Over 10 mismatch samples at tt the output runs from -9.05 dBm to -8.40 dBm,
 the DC power from 441 uW to 482 uW and the drain efficiency from 50.6 % to
 53.8 %. At tt the ``net`` bench reads the f0 load as 223 ohm at -0.9
-degrees, |Z(2f0)| as 0.020 R_load and Z(3f0) as 747 ohm at 0.3 degrees, so
+degrees, the magnitude of Z(2f0) as 0.020 R_load and Z(3f0) as 747 ohm at 0.3 degrees, so
 the network's own rows hold again. Output power (1.0 dB over -12 dBm at
 ss_wcs_hot), DC power, H2, H3, the peak drain voltage, both mismatch rows,
 the stability rows (mu at least 1.00025, K at the dip at least 6.0 at
@@ -648,22 +700,24 @@ reads a record sized with ``OPENBLAS_CORETYPE=Prescott``, which differs from
 the built one byte for byte, as fresh against the committed drive file.
 
 ``make choose`` then judges the pairs on this block (see the sizing page for
-its rule). On the committed back-annotation it gave the trials below (``make
-choose`` of the change that closed the drive, 16.8 minutes of wall time on
-8 cores). Each row gives the trial's least margin in units of the budget's
-headroom and the worst figure of each row over the seven runs.
+its rule). On the committed back-annotation, with the spirals coupled, it
+gave the trials below (``make choose`` of the change that coupled the
+spirals, 17.2 minutes of wall time for the trials and 0.7 minutes for the
+fault margins on 7 workers of 8 cores). Each row gives the trial's least
+margin in units of the budget's headroom and the worst figure of each row
+over the seven runs.
 
 ===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
 Pair         L3    Clamp  Shunt   EMF     Pout    P_DC  eta_D  H2     V_D   EN-low  Least
                    (um)   (kohm)  (V)     (dBm)   (uW)  (%)    (dBc)  (V)   (dBm)   margin
 ===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
-0.40 V, 150  1     20     1.8     0.5471  -10.00  548   40.9   -36.2  0.73  -41.76  -0.829
-0.40 V, 150  1     40     1.8     0.5618  -10.01  548   40.8   -36.2  0.73  -45.53  -0.839
-0.50 V, 300  1     20     1.8     0.5513  -9.79   616   46.5   -37.7  0.96  -40.74  0.246
-0.50 V, 300  1     40     1.8     0.5661  -9.79   615   46.5   -37.7  0.96  -44.45  0.304
-0.45 V, 250  1     20     1.8     0.5500  -10.01  554   46.1   -37.7  0.85  -40.88  0.227
-0.45 V, 250  1     40     1.8     0.5648  -10.01  553   46.1   -37.7  0.85  -44.61  0.226
-0.50 V, 300  0.95  40     1.8     0.5623  -9.76   640   48.1   -37.4  0.96  -44.86  0.622
+0.40 V, 150  1     20     1.8     0.5457  -10.07  548   40.3   -36.9  0.73  -41.88  -0.933
+0.40 V, 150  1     40     1.8     0.5604  -10.07  547   40.3   -36.9  0.73  -45.61  -0.940
+0.50 V, 300  1     20     1.8     0.5501  -9.83   618   46.1   -38.4  0.96  -40.83  0.217
+0.50 V, 300  1     40     1.8     0.5649  -9.83   617   46.1   -38.3  0.96  -44.50  0.222
+0.45 V, 250  1     20     1.8     0.5502  -9.99   557   46.0   -38.4  0.85  -40.84  0.207
+0.45 V, 250  1     40     1.8     0.5650  -9.99   557   46.0   -38.4  0.85  -44.54  0.205
+0.50 V, 300  0.95  40     1.8     0.5610  -9.80   641   47.7   -38.1  0.95  -44.92  0.542
 ===========  ====  =====  ======  ======  ======  ====  =====  =====  ====  ======  ======
 
 Pout and eta_D are the least over the runs (ss_wcs_hot or tt_wcs_hot), P_DC
@@ -672,77 +726,121 @@ high), H2 the greatest (ss_bcs_hot) and EN-low the ``off`` bench at
 ff_bcs_hot with VDD 1.14 V. 0.40 V with 150 ohm misses the drain efficiency
 row and stands refused with its figures.
 
-0.50 V with 300 ohm leads on every count. With the 20 um clamp its EN-low
-output reads -40.74 dBm at ff_bcs_hot with VDD 1.14 V, inside the 3 dB
-budget, so the clamp grows to 40 um in 16 fingers, which brings it to
--44.45 dBm for a 2 % larger EMF. L3 x 0.95 then moves the drain's f0
-resonance toward the high-C corner and lifts the drain efficiency at
-ss_wcs_hot from 46.5 % to 48.1 %, so it is kept
-(``gorharmonic:size:high_c_resonance`` is closed). The gate shunt sized for
-that record is 1.8 kohm, as before (K 1.087 at its dip, ff_wcs_cold, 1.93 GHz, gate 0.70 V, on the
-schematic with the back-annotated capacitance), and the choice was judged
-again with it. The gate amplitude stays at the sizing's 0.4 V, so the
-``stability`` bench forces the gate from 0.45 V to 0.85 V, the record's gate
-peak.
+0.50 V with 300 ohm leads on every count, as it did before the spirals were
+coupled, and the shunt stays at 1.8 kohm, so neither the pair nor the shunt
+moved. With the 20 um clamp its EN-low output reads -40.83 dBm at ff_bcs_hot
+with VDD 1.14 V, inside the 3 dB budget, so the clamp grows to 40 um in 16
+fingers, which brings it to -44.50 dBm for a 2.7 % larger EMF. L3 x 0.95
+then moves the drain's f0 resonance toward the high-C corner and lifts the
+drain efficiency at ss_wcs_hot from 46.1 % to 47.7 %, so it is kept. The
+least margin fell from 0.622 without the couplings to 0.542, both at the
+drain efficiency at ss_wcs_hot. The gate shunt sized for that record is
+1.8 kohm, as before (K 2.16 at its dip, ff_wcs_cold, 3.4 GHz, gate 0.65 V,
+on the schematic with the back-annotated capacitance and the couplings,
+against 1.087 without the couplings), and the choice was judged again with
+it. The gate amplitude stays at the sizing's 0.4 V, so the ``stability``
+bench forces the gate from 0.45 V to 0.85 V, the record's gate peak.
 
 For the choice kept, ``make choose`` ran the ``net`` rows at tt on the
 copies of the faults caught there:
 
-=================  =================  ========  ========  ==========
-Entry              Row                Clean     Fault     Past limit
-=================  =================  ========  ========  ==========
-``c2_shift_3f0``   ``net_3f0_phase``  3.9 deg   35.7 deg  5.7 deg
-``l1_drawn_2f0``   ``net_2f0_short``  0.020     0.128     0.078
-=================  =================  ========  ========  ==========
+=================  =================  ========  =========  ==========
+Entry              Row                Clean     Fault      Past limit
+=================  =================  ========  =========  ==========
+``c2_shift_3f0``   ``net_3f0_phase``  4.2 deg   -34.1 deg  4.1 deg
+``l1_drawn_2f0``   ``net_2f0_short``  0.020     0.126      0.076
+=================  =================  ========  =========  ==========
 
-Both catches lie beyond 5 degrees and 0.01 R_load of their rows, so no
-second entry was added.
+With the couplings the ``c2_shift`` catch lies within 5 degrees of its row
+(it was 5.7 degrees past it without them), so the fault has a second
+catching entry, ``c2_shift_plan``, in which ``make netlist`` writes the
+shifted C2 and ``tests/test_driver.py`` ``test_driver_ports_and_elements``
+fails on the element plan's C2 against the record's. The ``l1_drawn`` catch
+lies beyond 0.01 R_load of its row.
 
 Results with the closed drive
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The table comes from the ``tran`` bench of ``signoff run
 signoff/classf_driver.toml`` on the extracted driver of the committed
-choice, with the EMF of the drive file (the change that closed the drive).
+choice, with the EMF of the drive file and the spirals coupled (the change
+that coupled the spirals).
 
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 Corner         Pout     P_DC    eta_D  H2     H3     V_D    P_in   Gain   V_g
                (dBm)    (uW)    (%)    (dBc)  (dBc)  (V)    (uW)   (dB)   (V)
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
-tt             -7.82    520     57.7   -47.9  -75.8  0.874  130.5  1.02   0.400
-tt_cold        -6.99    539     60.4   -49.8  -72.2  0.895  130.8  1.84   0.399
-tt_hot         -8.75    494     53.6   -46.1  -73.3  0.849  129.5  0.12   0.401
-tt_wcs_hot     -9.73    511     48.1   -42.0  -63.4  0.825  131.5  -0.92  0.401
-tt_bcs_cold    -6.59    567     56.4   -41.0  -58.6  0.901  124.8  2.45   0.402
-ss_wcs_hot     -9.76    507     48.1   -41.9  -62.8  0.825  130.2  -0.91  0.402
-ss_wcs_cold    -7.50    542     59.4   -46.3  -77.7  0.884  133.7  1.24   0.398
-ff_bcs_cold    -6.43    581     57.1   -41.2  -58.4  0.900  126.3  2.56   0.400
-ff_bcs_hot     -7.92    510     53.5   -42.4  -63.7  0.865  125.6  1.09   0.402
-ss_bcs_hot     -9.64    497     49.0   -37.4  -60.0  0.822  120.0  -0.43  0.402
-ff_wcs_cold    -6.39    522     65.3   -48.7  -71.4  0.913  144.6  2.01   0.394
-sf             -7.83    518     57.8   -47.8  -75.5  0.875  129.9  1.04   0.400
-fs             -7.73    526     58.1   -48.0  -76.4  0.874  131.3  1.08   0.399
+tt             -7.85    519     57.3   -48.5  -76.0  0.873  129.1  1.04   0.400
+tt_cold        -7.02    539     59.9   -50.5  -74.8  0.894  129.4  1.86   0.399
+tt_hot         -8.79    493     53.1   -46.7  -72.4  0.847  128.1  0.14   0.401
+tt_wcs_hot     -9.77    509     47.7   -42.5  -61.3  0.823  130.1  -0.91  0.401
+tt_bcs_cold    -6.63    567     55.7   -41.8  -62.0  0.901  123.4  2.45   0.402
+ss_wcs_hot     -9.80    505     47.7   -42.4  -60.7  0.823  128.9  -0.91  0.402
+ss_wcs_cold    -7.52    541     58.9   -46.8  -73.9  0.882  132.3  1.26   0.398
+ff_bcs_cold    -6.46    582     56.5   -42.0  -61.9  0.899  124.9  2.57   0.400
+ff_bcs_hot     -7.97    510     52.9   -43.1  -66.9  0.863  124.2  1.09   0.402
+ss_bcs_hot     -9.68    496     48.6   -38.1  -61.9  0.821  118.6  -0.42  0.402
+ff_wcs_cold    -6.41    523     64.8   -49.2  -68.7  0.910  143.2  2.04   0.394
+sf             -7.86    517     57.3   -48.4  -75.6  0.874  128.5  1.05   0.400
+fs             -7.76    526     57.7   -48.6  -76.8  0.873  129.9  1.10   0.399
 =============  =======  ======  =====  =====  =====  =====  =====  =====  =====
 
-Over 10 mismatch samples at tt the output runs from -7.98 dBm to -7.57 dBm,
-the DC power from 508 uW to 538 uW and the drain efficiency from 56.9 % to
-59.0 %. Every binding row of the specification is met after extraction at
-every locked corner and sample. The drain efficiency row, which missed before
-the drive was closed, reads 48.1 % at its worst corner (ss_wcs_hot), 3.1
-points over 45 % and 1.9 points under the 50 % budget. The output power is
-2.24 dB over -12 dBm (ss_wcs_hot), the DC power 169 uW under 750 uW
-(ff_bcs_cold), H2 12.4 dB under -25 dBc (ss_bcs_hot) and the peak drain
-voltage 0.41 V under 1.32 V (ff_wcs_cold). The gate amplitude at tt reads
-0.3998 V against the ``gate_drive`` row's 0.392 V to 0.408 V. The off state
-reads at most 0.061 uW (ff_bcs_hot) and -44.65 dBm (ff_wcs_cold) with the
-40 um clamp, the stability rows mu at least 1.0003, K at the dip at least
-6.36 (ff_bcs_hot) and abs(Delta) at most 0.99495, and at tt the ``net``
-bench reads the f0 load as 219 ohm at 6.1 degrees, the 2f0 short as 0.020
-R_load and Z(3f0) as 743 ohm at 3.9 degrees. The overall efficiency (16.6 %
-at least) and the 2f0 short that the generator sees (12.4 ohm at most) meet
-their stretch rows, and the gain reads -0.92 dB to 2.56 dB against its
-10 dB stretch row. The input takes 120 uW to 145 uW, up from 93 uW to
-115 uW before the drive was closed, because the EMF is 13 % larger.
+Over 10 mismatch samples at tt the output runs from -8.01 dBm to -7.65 dBm,
+the DC power from 508 uW to 534 uW and the drain efficiency from 56.4 % to
+58.2 %. Every binding row of the specification is met after extraction at
+every locked corner and sample. The drain efficiency reads 47.7 % at its
+worst corner (ss_wcs_hot), 2.7 points over 45 % and 2.3 points under the
+50 % budget. The output power is 2.20 dB over -12 dBm (ss_wcs_hot), the DC
+power 168 uW under 750 uW (ff_bcs_cold), H2 13.1 dB under -25 dBc
+(ss_bcs_hot) and the peak drain voltage 0.41 V under 1.32 V (ff_wcs_cold).
+The gate amplitude at tt reads 0.3998 V against the ``gate_drive`` row's
+0.392 V to 0.408 V. The off state reads at most 0.061 uW (ff_bcs_hot) and
+-44.68 dBm (ff_wcs_cold) with the 40 um clamp, the stability rows mu at
+least 1.0002, K at the dip at least 6.57 (ff_bcs_hot) and abs(Delta) at most
+0.99494, and at tt the ``net`` bench reads the f0 load as 218 ohm at 6.2
+degrees, the 2f0 short as 0.020 R_load and Z(3f0) as 713 ohm at 4.2
+degrees. The overall efficiency (16.5 % at least) and the 2f0 short that
+the generator sees (12.2 ohm at most) meet their stretch rows, and the gain
+reads -0.91 dB to 2.57 dB against its 10 dB stretch row. The input takes
+119 uW to 143 uW.
+
+Rows with the couplings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table sets the worst figure of each row over the 13 locked corners with
+the couplings (``signoff run`` of the change that coupled the spirals, on its
+re-sized and re-extracted driver) beside the same figures without them
+(``signoff run`` in the clean-clone ``.ci/run`` of the change before, which
+closed the drive, on the same pair, L3 scale, clamp and shunt).
+
+==========================  =============  =====================  =====================
+Row                         Limit          Without couplings      With couplings
+==========================  =============  =====================  =====================
+Output power                -12 dBm min    -9.76 (ss_wcs_hot)     -9.80 (ss_wcs_hot)
+DC power                    750 uW max     581 (ff_bcs_cold)      582 (ff_bcs_cold)
+Drain efficiency            45 % min       48.1 (ss_wcs_hot)      47.7 (ss_wcs_hot)
+H2                          -25 dBc max    -37.4 (ss_bcs_hot)     -38.1 (ss_bcs_hot)
+H3                          -15 dBc max    -58.4 (ff_bcs_cold)    -60.7 (ss_wcs_hot)
+Peak drain voltage          1.32 V max     0.913 (ff_wcs_cold)    0.910 (ff_wcs_cold)
+EN-low output               -40 dBm max    -44.65 (ff_wcs_cold)   -44.68 (ff_wcs_cold)
+EN-low power                1 uW max       0.061 (ff_bcs_hot)     0.061 (ff_bcs_hot)
+Least mu                    1 min          1.0003 (tt_bcs_cold)   1.0002 (tt_bcs_cold)
+K at the mu dip             1.05 min       6.36 (ff_bcs_hot)      6.57 (ff_bcs_hot)
+f0 load phase at tt         10 deg max     6.1                    6.2
+Z(2f0) over R_load at tt    0.05 max       0.020                  0.020
+Z(3f0) phase at tt          30 deg max     3.9                    4.2
+==========================  =============  =====================  =====================
+
+The sizing re-solves L3 and C_pad with the couplings in place, so the
+terminations at tt hardly move. The output loses 0.04 dB, the drain
+efficiency 0.4 points and the DC power margin 1.3 uW at their worst corners,
+and H2 and H3 move away from their rows. The width fell from 55.4 um to
+54.8 um. The
+couplings themselves are not small: on the committed driver the ``net``
+bench at tt reads Z(f0) as 216 ohm at 9.4 degrees and Z(3f0) as 729 ohm at
+-7.9 degrees with them taken out (``benches/net.py --as-given``), so a
+sizing that ignored them would put the 3f0 open 12 degrees off. The
+3f0 phase row at tt is met at 4.2 degrees.
 
 The rest of the loss
 ~~~~~~~~~~~~~~~~~~~~
@@ -808,7 +906,7 @@ the 30 degree row, and H3 from -62.8 dBc to -53.2 dBc at ss_wcs_hot
 larger in ``gorharmonic.drawn``, where the record's spiral geometry becomes
 the PCell's parameters for the netlist generators and the layout scripts
 alike, so LVS still matches and the cell grows by about 60 um, which the
-layout's placement by drawn extent absorbs. |Z(2f0)| at tt rises from
+layout's placement by drawn extent absorbs. The magnitude of Z(2f0) at tt rises from
 0.020 to 0.128 R_load, and H2 from -41.9 dBc to -27.8 dBc at ss_wcs_hot,
 still inside the row (the same run). Before the back-annotation the
 tank still blocked most of 3f0 and the L-section filtered the rest, so on
@@ -827,21 +925,21 @@ The sizing's estimate against the transient
 
 The estimate that ranks the pairs was compared with the ``tran`` bench at both
 ends of the candidate list, at the corners where each part of it is used
-(``tests/test_driver.py``, on the default design with the segment-sum
-inductance and C2 = 80 fF). At 0.35 V with 150 ohm the output estimate is
-1.67 dB high at ss_wcs_hot and the DC estimate 21.7 % high at ff_wcs_cold with
-the supplies 5 % high. The last pair that stands is now 0.60 V with 400 ohm,
-because every 500 ohm pair misses the sized network's 3f0 open; there they are
-0.32 dB and 22.8 % high. The plan asks for 1.5 dB and 10 %, so both ends miss
-on the DC power and the first also on the output, and both stand in
-``signoff/pending``. The DC estimate is pessimistic here, so the cap that it
-sets holds the width below what the 710 uW budget would allow. The chosen
-pair's transient DC power peaks at 587 uW (ff_bcs_cold), 163 uW under the
-750 uW row.
+(``tests/test_driver.py``, on the default design, run in ``make test`` of the
+change that coupled the spirals). At 0.35 V with 150 ohm the output estimate
+is 1.67 dB high at ss_wcs_hot and the DC estimate 21.5 % high at ff_wcs_cold
+with the supplies 5 % high. The last pair that stands is 0.55 V with
+400 ohm, because 500 ohm misses the sized network's 3f0 open and every
+0.6 V pair falls under the output floor once the estimate's optimism is
+taken off; there they are 1.58 dB and 22.4 % high. The plan asks for 1.5 dB
+and 10 %, so both ends miss on both, and both stand in ``signoff/pending``.
+The DC estimate is pessimistic here, so the cap that it sets holds the width
+below what the 710 uW budget would allow. The chosen pair's transient DC
+power peaks at 582 uW (ff_bcs_cold), 168 uW under the 750 uW row.
 
 Open items
 ----------
 
-Every binding row is met after extraction with the closed drive. The
-coupling between spirals is not modelled yet. It, two stretch rows and three
-fault entries stand in ``signoff/pending`` with their figures.
+Every binding row is met after extraction with the closed drive and the
+spirals coupled. Two stretch rows, the estimate's two ends and three fault
+entries stand in ``signoff/pending`` with their figures.

@@ -22,9 +22,9 @@ sensitivity runs of the schematic driver with every spiral's inductance
 scaled, and findings 41 to 45 from one review of the inductance change that
 followed. Findings 36 to 39 come from the review of the layout plan; their
 rows below give what the driver's layout and its own extraction measured, and
-where the fix belongs to the back-annotation or the coupling between spirals,
-the row says so and the part stands in ``signoff/pending``. Finding 44
-concerns the coupling between spirals, and its row comes with that part.
+where the fix belonged to the back-annotation or the coupling between
+spirals, the row gives the part that was built for it. Finding 44 concerns
+the coupling between spirals too.
 Findings 46 to 48 come from one review of the plan's drive closure and the
 choice on the extracted block, held with the built extracted driver in hand.
 
@@ -496,7 +496,7 @@ and the part stands in ``signoff/pending`` under the key given.
        (``test_estimate_against_the_transient``, listed in
        ``signoff/pending``).
    * - 31
-     - At 150 ohm the MIM corners put |Z(2f0)| at 10.5 ohm to 12.5 ohm
+     - At 150 ohm the MIM corners put the magnitude of Z(2f0) at 10.5 ohm to 12.5 ohm
        against 7.5 ohm and turn the f0 load by up to 16.2 degrees, so tuning
        rows held over the corners fail on process spread alone.
      - medium
@@ -588,12 +588,33 @@ and the part stands in ``signoff/pending`` under the key given.
      - Spacing alone cannot hold the 3f0 termination against the coupling
        between spirals.
      - medium
-     - Each spiral's orientation is a parameter of the layout script
-       (``orient``, default ``L1=m135,L2=r270,L3=m135,LM=r270``, every lead
-       facing the channel). The estimate of the couplings, the choice of
-       mirroring and the K elements in the extracted netlist are the issue
-       after next, under ``gorharmonic:coupling``.
-     - none yet; the extracted driver carries no mutual inductance.
+     - ``make extract`` estimates M and k of every pair from the segment
+       sums over the drawn layout, placed by each cell's orientation and
+       position and checked against its LA and LB labels; ``make
+       backannotate`` writes k into the back-annotation file; the sizing's
+       whole-network solves of L3 and C_pad include the mutual inductances;
+       and the ``tran``, ``net`` and ``stability`` benches write the same K
+       elements at their decks' top level, where ngspice reaches the
+       series inductors inside the schematic's and the extracted driver's
+       spiral instances. ``benches/floorplan.py`` (``make floorplan``) lays
+       the driver out in all 16 orientations and keeps the one whose
+       couplings move the terminations least; the drawn one ties with its
+       mirror twin and is kept. In the drawn grid the two cells of a column
+       couple most (L1 with L3 at -0.0198, L2 with LM at -0.0123), and no
+       sign pattern cancels L1 with L3.
+     - ``make floorplan`` of the change that coupled the spirals (Z(3f0) at
+       tt from 796 ohm at 8.6 degrees to 733 ohm at 20.4 degrees with the
+       drawn orientation, to 827 ohm at -8.2 degrees at best with L1 and L3
+       opposed, before any re-solve); ``tests/test_coupling.py`` (the
+       drawn table, mirroring that turns the sign, both orders, a label
+       0.02 um off, garbled and missing inputs); ``tests/test_network.py``
+       ``test_series_pair_carries_two_m`` and
+       ``test_loaded_secondary_by_hand`` (the sizing's network against
+       L1 + L2 + 2M and a loaded secondary by hand, to 1e-12) and
+       ``test_resolve_holds_the_open_and_the_resonance_with_couplings``;
+       ``tests/test_ac.py``
+       ``test_coupled_network_in_ngspice_against_its_own_solve``; the 3f0
+       row in ``signoff run`` on the extracted driver with the couplings.
    * - 38
      - Coupling capacitance between network nodes detunes the 3f0 open unseen
        by a ground-only back-annotation.
@@ -681,6 +702,21 @@ and the part stands in ``signoff/pending`` under the key given.
        core, 42 candidates, against the 2 s goal, median of two runs);
        ``tests/test_spiral.py`` ``test_synthesis_against_a_brute_force_search``
        and ``test_refined_geometry_meets_the_target``.
+   * - 44
+     - A coupling coefficient written against the total inductance carries
+       5 % to 8 % less mutual inductance, because the subcircuit's series
+       inductor holds ``lind`` less the skin ladder's share.
+     - low
+     - k is written against the two series inductors (each ``lind`` less
+       its ladder's DC inductance at the typical sheet resistance), in the
+       back-annotation file, the sizing's network and the benches' K
+       elements.
+     - ``tests/test_coupling.py``
+       ``test_ngspice_carries_the_estimated_mutual_inductance`` (four
+       spiral cells placed as drawn, L1 driven at 10 MHz: M from each open
+       secondary within 0.01 % of the estimate, against a 1 % bar) and
+       ``test_k_written_against_lind_would_miss_by_more_than_the_bar``
+       (0.930 of the estimate for L1 with L3).
    * - 45
      - An inductance passed at ``freq`` and held there reads 0.85 % to 1.23 %
        high at 2.44 GHz, and more at 5.8 GHz.

@@ -496,14 +496,27 @@ drain_block1,   in the network), drain and tank (the overlap slot, across L2
 drain_tank,     and C2), tank and load (part of C3) and load and output (across
 tank_load,      a low-pass LM)
 load_output
-[spirals]       empty; the coupling coefficients between spirals join here
+spirals.L1_L2,  k of every pair of spirals from the segment sums over the
+L1_L3, L1_LM,   drawn layout, against the two series inductors (each
+L2_L3, L2_LM,   ``lind`` less its ladder), current from LA to LB in each
+L3_LM
 ==============  ==============================================================
 
 The sizing names the file it used, and the record keeps its path and digest
 (``wiring``) and the values (``nodes_f``); the choice file keeps the digest
 too, so a changed back-annotation makes ``make choose`` run again. A garbled
-file, an unknown node and a negative or non-finite capacitance stop the
-sizing with exit 2. ``make choose`` judges each pair on its own extraction,
+file, an unknown node or spiral pair, a missing pair, a negative or
+non-finite capacitance and a k that is not finite or not under 1 in size stop
+the sizing with exit 2. The couplings become K elements between the coils'
+series inductors in the sizing's network, whose nodal solve stamps the
+coupled inductors together as the inverse of their inductance matrix. L1,
+L2 and LM and the L-section are made block by block without them, and the
+whole-network solves of L3 (the 3f0 open) and C_pad (the f0 resonance) take
+them in, so the drain's terminations hold with the couplings in place. The
+AC check of the sized network then holds ngspice, with the spiral
+subcircuits and K lines between their series inductors, to the network's own
+nodal solve, because scikit-rf's circuit has no coupled inductors; the
+record prints the terminations with the couplings taken out beside it. ``make choose`` judges each pair on its own extraction,
 and sizes the gate shunt on the schematic with the back-annotated capacitance
 added to a copy of the netlist (``gorharmonic.backannotate.annotated``). The
 loop of sizing, layout, extraction and back-annotation runs outside
@@ -634,7 +647,7 @@ transient for 0.40 V, 150 ohm and 62.0 um, 0.7 dB under this estimate.
      - 5.219 nH, 424.18 fF
    * - Z(f0), Z(2f0), Z(3f0) with the spiral subcircuits
      - 134.3 ohm at 0.60 deg, 5.36 ohm, 993 ohm at 13.41 deg
-   * - theory drain efficiency at that |Z(3f0)|, with the knee
+   * - theory drain efficiency at that magnitude of Z(3f0), with the knee
      - 56.3 %
    * - f0 power reaching the 50 ohm output at tt, at ss_wcs_hot
      - 78.4 %, 68.1 %
@@ -772,7 +785,7 @@ admittances are compared with 1/R_load as the floor, so an exact short or open
 compares too.
 
 At 0.6 V and 550 ohm, the design of the first sizing, the sized network shows
-|Z(3f0)| of 1018 ohm, 1.85 R_load, so the row stops the record there
+the magnitude of Z(3f0), 1018 ohm, 1.85 R_load, so the row stops the record there
 (``gorharmonic size`` with ``drain.supply = 0.6``, ``drain.r_load = 550``
 and the candidates 450 ohm to 650 ohm, on the tree of this guide). The 3f0
 open is set by C_ds and the spirals' loss at 3f0, and it hardly moves with

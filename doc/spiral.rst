@@ -159,14 +159,70 @@ mirrored.
 Coupling between spirals
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``spiral.coupling(first, second, offset, mirror_x, turn)`` gives the mutual
-inductance M of two drawn spirals and k = M / sqrt(L1 L2) over their DC
-inductances. The second spiral is mirrored in x, turned about its own
-origin (the middle between its pins) and moved by ``offset`` in the first
-one's frame. The same segment sums give M, so self and mutual inductance
-come from one code. Two spirals of 3 turns (w = 10 um, d = 160 um) placed
-300 um apart side by side couple at k = -0.018, and +0.018 with the second
-one mirrored.
+The same segment sums give the mutual inductance M between two spirals, so
+self and mutual inductance come from one code. ``gorharmonic.coupling`` takes
+each spiral's drawn centre lines in the PCell's own frame, moves them by the
+orientation and position at which the driver layout places the cell, and sums
+Neumann's mutual terms between every filament of one spiral and every
+filament of the other. The current runs from LA to LB in each spiral, so a
+positive M means that currents entering both LA pins link the same way. Before
+it sums, the estimate places the model's two lead ends and requires them to
+fall within 0.01 um of the layout's LA and LB labels, so a model frame that
+differs from the drawn cell fails instead of giving a wrong sign.
+
+The coupling coefficient is written against the two series inductors, each
+``lind`` less its skin ladder's DC inductance at the typical sheet
+resistance, because that is the inductor that a K element couples in the
+subcircuit:
+
+   k = M / sqrt(L_series,1 L_series,2)
+
+A k written against ``lind`` would carry 5 % to 8 % less M. At a TopMetal
+corner the ladder moves with the sheet resistance, so the series inductor and
+with it the M that a fixed k carries move by under 0.5 %.
+
+``make extract`` prints M and k for every pair as drawn. The driver as
+drawn gives (the extraction of this change, in ``build/extracted/classf_driver/extract.txt``):
+
+========  ========  ========  ===========
+Pair      M (pH)    k         k on lind
+========  ========  ========  ===========
+L1, L2    +10.11    +0.0026   +0.0024
+L1, L3    -79.61    -0.0198   -0.0184
+L1, LM    +10.26    +0.0020   +0.0019
+L2, L3    +11.72    +0.0024   +0.0022
+L2, LM    -77.51    -0.0123   -0.0113
+L3, LM    +23.74    +0.0036   +0.0033
+========  ========  ========  ===========
+
+The two cells of one column sit 12 um apart, so L1 with L3 and L2 with LM
+couple most. ngspice reaches an inductor inside a subcircuit instance only
+from the deck's top level (a K line inside ``classf_driver`` that names
+``xl1.xl.lseries`` stops with "coupling to non-existent inductor"), and
+``signoff`` hands the benches a copy of the extracted netlist that keeps its
+subcircuits and drops any top-level line. The ``tran``, ``net`` and
+``stability`` benches therefore write the K elements at the top level of
+their own decks, from the ``[spirals]`` table of the back-annotation file
+beside the design, and find each series inductor by its expanded name in the
+netlist they were given: ``l.xdut.xl1.lseries`` in the schematic and
+``l.xdut.xl1.xl.lseries`` in the extracted driver. A netlist in which a
+spiral cannot be found, or whose spiral model does not start at its cell's
+first port, stops the bench. The schematic and the extracted driver
+therefore carry the same couplings, and so does the sizing, which reads the
+same table.
+
+No field solver has checked the couplings. They rest on the segment sums
+(checked against Maxwell's coaxial-loop form and the coplanar dipole limit in
+``tests/test_segments.py``) and on the drawn placement. The shields under the
+spirals and the substrate are not in the estimate; a patterned shield is
+slotted so that it carries little eddy current, and the estimate is taken
+as it is. ``tests/test_coupling.py``
+``test_ngspice_carries_the_estimated_mutual_inductance`` drives L1 of four
+extracted-style spiral cells placed as the driver places them with 1 A at
+10 MHz and reads M from each open secondary's voltage: L1 with L2, L3 and LM
+read +10.110 pH, -79.608 pH and +10.259 pH, within 0.01 % of the estimate,
+and the same deck with k written against ``lind`` reads L1 with L3 at 0.930
+of the estimate, which the 1 % bar fails.
 
 Series resistance
 ~~~~~~~~~~~~~~~~~

@@ -57,12 +57,19 @@ def main():
     os.makedirs(OUT, exist_ok=True)
 
     # Terminals: spiral leads, core pins and MIM plates, in the top cell's coordinates
-    pads, core_pins, mims, core_at = [], [], [], None
+    pads, core_pins, mims, spirals, core_at = [], [], [], [], None
     for instance in top.each_inst():
         child = instance.cell
         trans = instance.dcplx_trans
         if child.name.startswith(SPIRAL):
             role = child.name[len(SPIRAL):].upper()
+
+            # Orientation and position, for the coupling estimate
+            origin = trans * pya.DPoint(0, 0)
+            along_x, along_y = trans * pya.DPoint(1, 0) - origin, trans * pya.DPoint(0, 1) - origin
+            spirals.append({"role": role, "cell": child.name,
+                            "matrix": [[round(along_x.x, 9), round(along_y.x, 9)], [round(along_x.y, 9), round(along_y.y, 9)]],
+                            "shift": [round(origin.x, 4), round(origin.y, 4)]})
             for text, layer, _, point in texts(layout, child, ("LA", "LB")):
                 end = trans * point
                 pads.append({"name": f"{role}_{text}", "role": role, "end": text, "layer": layer,
@@ -139,7 +146,7 @@ def main():
 
     path = os.path.join(OUT, "geometry.json")
     with open(path, "w") as out:
-        json.dump({"gds": GDS, "pads": pads, "core_pins": core_pins, "mims": mims, "labels": labels,
+        json.dump({"gds": GDS, "pads": pads, "spirals": spirals, "core_pins": core_pins, "mims": mims, "labels": labels,
                    "boxes": boxes}, out, indent=1)
     print(f"wrote {OUT}: core_flat.gds, top_flat.gds and geometry.json with {len(boxes)} wiring boxes, "
           f"{len(mims)} MIMs and {len(pads)} spiral leads")

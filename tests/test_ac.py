@@ -164,3 +164,31 @@ def test_deck_with_a_spiral_runs(tmp_path):
     print(f"L1 at 10 MHz: {inductance * 1e9:.5f} nH against lind {lind * 1e9:.5f} nH")
     assert "freq" not in ac.deck(elements, 10e6, coils=coils)
     assert inductance == pytest.approx(lind, rel=1e-3, abs=0)
+
+
+def test_coupled_network_in_ngspice_against_its_own_solve(tmp_path):
+    # A resolved network with three couplings; ngspice reads the K lines between the series inductors
+    nodes = network.Nodes(drain=190e-15, block1=50e-15, tank=50e-15, overlap=3e-15, load=50e-15, output=50e-15)
+    couplings = {("L1", "L3"): -0.02, ("L2", "LM"): -0.012, ("L1", "L2"): 0.003}
+    sized = network.resolve(F0, 300e-15, 150e-15, 300.0, 24e-15, nodes, 15.0, couplings=couplings)
+    deck = ac.deck(sized.elements, F0)
+    assert deck.count("\nKL") == 3
+    found = ac.ngspice_terminations(sized.elements, F0, tmp_path, name="coupled")
+    own = network.terminations(sized.elements, F0)
+    worst = ac.compare(found, own, 300.0)
+    print(f"coupled network: ngspice against the network's own solve within {worst:.2e}")
+
+
+def test_scikit_rf_refuses_a_coupled_network():
+    elements = (network.Element("L1", "L", "drain", "0", 1e-9, "block1"),
+                network.Element("L2", "L", "drain", "0", 1e-9, "block2"),
+                network.Element("KL1_L2", "K", "L1", "L2", 0.1, "coupling"))
+    with pytest.raises(ac.CheckError, match="no coupled inductors"):
+        ac.skrf_terminations(elements, F0)
+
+
+def test_coupling_line_reaches_inside_a_spiral_instance():
+    item = network.Element("KL1_L3", "K", "L1", "L3", -0.02, "coupling")
+    assert ac.coupling_line(item, {"L1": None}) == "KL1_L3 l.xL1.lseries L3 -2.000000000000e-02"
+    with pytest.raises(ac.CheckError, match="no usable k"):
+        ac.coupling_line(network.Element("KL1_L3", "K", "L1", "L3", 1.5, "coupling"))

@@ -27,6 +27,12 @@ tank_load = 1.7e-15
 load_output = 0.0
 
 [spirals]
+L1_L2 = 2.6e-3
+L1_L3 = -1.98e-2
+L1_LM = 2.0e-3
+L2_L3 = 2.3e-3
+L2_LM = -1.23e-2
+L3_LM = 3.6e-3
 """
 
 
@@ -40,6 +46,7 @@ def test_the_reader_takes_every_value(tmp_path):
     found = ba.read(written(tmp_path, GOOD))
     assert found["ground"]["drain"] == pytest.approx(77e-15)
     assert found["coupling"]["tank_load"] == pytest.approx(1.7e-15)
+    assert found["spirals"]["L1_L3"] == pytest.approx(-1.98e-2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -50,7 +57,15 @@ def test_the_reader_takes_every_value(tmp_path):
     (GOOD.replace("gate = 9.4e-15\n", ""), "lacks ground.gate"),
     (GOOD.replace("[coupling]", "[couplings]"), "unknown table couplings"),
     (GOOD.replace("[ground]", "[ground"), "not TOML"),
-    (GOOD + "L1_L2 = -0.02\n", "spiral couplings"),
+    (GOOD.replace("L1_L3 = -1.98e-2", "L1_L3 = -1.0"), "under 1 in size"),
+    (GOOD.replace("L1_L3 = -1.98e-2", "L1_L3 = 1.0"), "under 1 in size"),
+    (GOOD.replace("L1_L3 = -1.98e-2", "L1_L3 = nan"), "not a finite coupling"),
+    (GOOD.replace("L1_L3 = -1.98e-2", "L1_L3 = inf"), "not a finite coupling"),
+    (GOOD.replace("L1_L3 = -1.98e-2", 'L1_L3 = "-0.02"'), "not a finite coupling"),
+    (GOOD.replace("L1_L3 = -1.98e-2", "L3_L1 = -1.98e-2"), "unknown spiral pair L3_L1"),
+    (GOOD + "L1_L5 = 0.01\n", "unknown spiral pair L1_L5"),
+    (GOOD.replace("L3_LM = 3.6e-3\n", ""), "lacks the spiral pair L3_LM"),
+    (GOOD.split("[spirals]")[0], "no \\[spirals\\] table"),
 ])
 def test_a_garbled_file_fails(tmp_path, text, message):
     with pytest.raises(ba.BackannotationError, match=message):
@@ -95,10 +110,11 @@ def test_the_least_c_pad_keeps_a_tenth_of_the_drain_node(tmp_path):
 
 # Agreement with the extraction
 
-def agreement(value, other):
-    committed = {"ground": {name: 1e-15 for name in ba.GROUND}, "coupling": {name: 0.0 for name in ba.COUPLING}}
+def agreement(value, other, group="ground", name="drain"):
+    committed = {"ground": {name: 1e-15 for name in ba.GROUND}, "coupling": {name: 0.0 for name in ba.COUPLING},
+                 "spirals": {key: 0.0 for key in ba.PAIR_KEYS}}
     current = json.loads(json.dumps(committed))
-    committed["ground"]["drain"], current["ground"]["drain"] = value, other
+    committed[group][name], current[group][name] = value, other
     return ba.differences(committed, current)
 
 
@@ -110,6 +126,13 @@ def test_a_value_that_moves_past_ten_percent_is_named(value, other, moved):
     assert bool(agreement(value, other)) is moved
 
 
+@pytest.mark.parametrize("value, other, moved", [
+    (-0.020, -0.0222, False), (-0.020, -0.0223, True), (-0.0223, -0.020, True), (-0.0222, -0.020, False),
+    (0.0, 0.99e-4, False), (0.0, 1.01e-4, True), (0.002, -0.002, True),
+])
+def test_a_coupling_that_moves_past_ten_percent_is_named(value, other, moved):
+    assert bool(agreement(value, other, "spirals", "L1_L3")) is moved
+
 def test_the_committed_file_agrees_with_the_extraction():
     """The committed back-annotation against one computed now from the last make extract."""
     nodes = BUILD / "extracted" / "classf_driver" / "nodes.json"
@@ -118,9 +141,9 @@ def test_the_committed_file_agrees_with_the_extraction():
     for path in (COMMITTED, nodes, record, plan):
         if not path.is_file():
             pytest.fail(f"{path} is missing; run make backannotate")
-    total, pairs, _ = ba.annotation(json.loads(nodes.read_text()), BUILD / "extracted",
-                                    json.loads(record.read_text()), json.loads(plan.read_text()))
-    lines = ba.differences(ba.read(COMMITTED), {"ground": total, "coupling": pairs})
+    total, pairs, spirals, _ = ba.annotation(json.loads(nodes.read_text()), BUILD / "extracted",
+                                             json.loads(record.read_text()), json.loads(plan.read_text()))
+    lines = ba.differences(ba.read(COMMITTED), {"ground": total, "coupling": pairs, "spirals": spirals})
     for line in lines:
         print(line)
     assert not lines

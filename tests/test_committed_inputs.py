@@ -38,6 +38,16 @@ GARBLED = [
      r"coupling\.tank_load in .*classf_driver\.wiring\.toml is not a finite capacitance"),
 ]
 
+# Garbled spiral couplings, which the sizing reads from the same file
+GARBLED_K = [
+    (lambda text: re.sub(r"^L1_L3 = \S+", "L1_L3 = -1.0", text, count=1, flags=re.MULTILINE),
+     r"classf_driver\.wiring\.toml, pair L1_L3, is -1, but a coupling coefficient lies under 1"),
+    (lambda text: re.sub(r"^L2_LM = \S+", "L2_LM = nan", text, count=1, flags=re.MULTILINE),
+     r"classf_driver\.wiring\.toml, pair L2_LM, is not a finite coupling coefficient"),
+    (lambda text: re.sub(r"^L3_LM = ", "L3_L5 = ", text, count=1, flags=re.MULTILINE),
+     r"classf_driver\.wiring\.toml names an unknown spiral pair L3_L5"),
+]
+
 
 def garble(design, edit, digest_follows):
     """Garble the back-annotation beside a design copy; with digest_follows the choice is made for the garbled file,
@@ -53,6 +63,19 @@ def garble(design, edit, digest_follows):
 @pytest.mark.parametrize("digest_follows", [False, True], ids=["choice stale too", "choice made for it"])
 @pytest.mark.parametrize("edit, message", GARBLED, ids=["broken header", "negative drain", "nan tank_load"])
 def test_sizing_names_the_garbled_back_annotation(tmp_path, edit, message, digest_follows):
+    design = copy_of_designs(tmp_path)
+    garble(design, edit, digest_follows)
+    result = subprocess.run([sys.executable, "-m", "gorharmonic.cli", "size", "--design", str(design), "--out",
+                             str(tmp_path / "record.json"), "--corners", str(LIMITS)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    print(result.stderr.strip()[-400:])
+    assert result.returncode == 2
+    assert re.search(message, result.stderr) and "make choose" not in result.stderr
+
+
+@pytest.mark.parametrize("digest_follows", [False, True], ids=["choice stale too", "choice made for it"])
+@pytest.mark.parametrize("edit, message", GARBLED_K, ids=["k of -1", "nan k", "unknown pair"])
+def test_sizing_names_the_garbled_coupling(tmp_path, edit, message, digest_follows):
     design = copy_of_designs(tmp_path)
     garble(design, edit, digest_follows)
     result = subprocess.run([sys.executable, "-m", "gorharmonic.cli", "size", "--design", str(design), "--out",

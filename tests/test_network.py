@@ -387,3 +387,91 @@ def test_drain_shifted_holds_c_pad_and_moves_the_resonance():
     moved = 1 / network.impedance(shifted.elements, F0) - 1 / network.impedance(sized.elements, F0)
     expected = 1 / coil.series(F0) - 1 / sized.coils["L3"][2].series(F0)
     assert moved == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+# Coupled coils
+
+def coupled_pair(k, load=None):
+    """L1 from the drain to a middle node, L2 from there to ground, or L2 alone across a resistor."""
+    l1, l2 = 3.6e-9, 5.1e-9
+    if load is None:
+        elements = [network.Element("L1", "L", network.DRAIN, "mid", l1, "block1"),
+                    network.Element("L2", "L", "mid", network.GROUND, l2, "block2")]
+    else:
+        elements = [network.Element("L1", "L", network.DRAIN, network.GROUND, l1, "block1"),
+                    network.Element("L2", "L", "sec", network.GROUND, l2, "block2"),
+                    network.Element("Rsec", "R", "sec", network.GROUND, load, "block2")]
+    return l1, l2, elements + network.coupling_elements(network.coupling_table({("L1", "L2"): k}))
+
+
+@pytest.mark.parametrize("k", [0.02, -0.02, 0.3])
+def test_series_pair_carries_two_m(k):
+    l1, l2, elements = coupled_pair(k)
+    mutual = k * math.sqrt(l1 * l2)
+    found = network.impedance(elements, F0)
+    print(f"coupled series pair, k {k:+g}: {found.imag / W0 * 1e9:.4f} nH against L1 + L2 + 2M")
+    assert found == pytest.approx(1j * W0 * (l1 + l2 + 2 * mutual), rel=1e-12)
+
+
+def test_loaded_secondary_by_hand():
+    k, load = 0.4, 30.0
+    l1, l2, elements = coupled_pair(k, load)
+    mutual = k * math.sqrt(l1 * l2)
+    expected = 1j * W0 * l1 + (W0 * mutual) ** 2 / (load + 1j * W0 * l2)
+    found = network.impedance(elements, F0)
+    print(f"loaded secondary: {found:.4f} ohm against {expected:.4f} ohm")
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_sign_of_k_moves_the_pair_both_ways():
+    aiding = network.impedance(coupled_pair(0.05)[2], F0).imag
+    opposing = network.impedance(coupled_pair(-0.05)[2], F0).imag
+    alone = network.impedance(coupled_pair(0.0)[2], F0).imag
+    assert opposing < alone < aiding
+
+
+@pytest.mark.parametrize("k, words", [(1.0, "under 1"), (-1.2, "under 1"), (math.nan, "under 1"),
+                                      (math.inf, "under 1"), ("0.1", "under 1")])
+def test_bad_coupling_is_refused(k, words):
+    with pytest.raises(network.NetworkError, match=words):
+        network.coupling_table({("L1", "L2"): k})
+
+
+@pytest.mark.parametrize("pair, words", [(("L1", "L5"), "two of"), (("L2", "L2"), "two of")])
+def test_unknown_coupled_pair_is_refused(pair, words):
+    with pytest.raises(network.NetworkError, match=words):
+        network.coupling_table({pair: 0.01})
+
+
+def test_pair_given_twice_is_refused():
+    with pytest.raises(network.NetworkError, match="twice"):
+        network.coupling_table((("L1", "L2", 0.01), ("L2", "L1", 0.02)))
+
+
+def test_coupling_to_a_missing_inductor_is_refused():
+    elements = coupled_pair(0.1)[2][:1] + coupled_pair(0.1)[2][2:]
+    elements = elements + [network.Element("R2", "R", "mid", network.GROUND, 10.0, "block2")]
+    with pytest.raises(network.NetworkError, match="no inductor"):
+        network.impedance(elements, F0)
+
+
+def test_branch_drops_a_coupling_it_cuts():
+    elements = coupled_pair(0.3, 30.0)[2]
+    alone = network.branch(elements, ("block1",))
+    assert [item.kind for item in alone] == ["L"]
+    both = network.branch(elements, ("block1", "block2"))
+    assert sum(item.kind == "K" for item in both) == 1
+
+
+def test_resolve_holds_the_open_and_the_resonance_with_couplings():
+    couplings = {("L1", "L3"): -0.02, ("L2", "LM"): -0.012, ("L1", "L2"): 0.003}
+    plain = network.resolve(F0, C_DS, 150e-15, 300.0, C_DEV, NODES, 15.0)
+    held = network.resolve(F0, C_DS, 150e-15, 300.0, C_DEV, NODES, 15.0, couplings=couplings)
+    moved = network.with_couplings_of(plain, couplings)
+    print(f"3f0 phase: {network.phase(network.impedance(plain.elements, 3 * F0)):.2f} deg uncoupled, "
+          f"{network.phase(network.impedance(moved.elements, 3 * F0)):.2f} deg coupled as sized, "
+          f"{network.phase(network.impedance(held.elements, 3 * F0)):.2f} deg re-solved")
+    assert sum(item.kind == "K" for item in held.elements) == 3
+    assert abs((1 / network.impedance(held.elements, 3 * F0)).imag) < 1e-9
+    assert abs(network.impedance(held.elements, F0).imag) < 1e-6 * 300.0
+    assert held.values.l3 != pytest.approx(plain.values.l3, rel=1e-4)

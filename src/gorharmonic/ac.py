@@ -31,6 +31,16 @@ class CheckError(Exception):
     pass
 
 
+def coupling_line(item, coils=()):
+    """K element between two series inductors; a coil written as a spiral instance is reached inside it."""
+    if not item.name.upper().startswith("K"):
+        raise CheckError(f"{item.name} must start with K to be read as a coupling by ngspice")
+    if not (math.isfinite(item.value) and abs(item.value) < 1.0):
+        raise CheckError(f"{item.name} has no usable k ({item.value!r})")
+    names = [f"l.x{name}.lseries" if name in coils else name for name in (item.first, item.second)]
+    return f"{item.name} {names[0]} {names[1]} {item.value:.12e}"
+
+
 def element_line(item):
     if item.kind not in ("R", "L", "C"):
         raise CheckError(f"{item.name} is of unknown kind {item.kind!r}")
@@ -66,8 +76,9 @@ def deck(elements, f0, title="harmonic network, current source at the current-ge
     """
     f0 = network.positive(f0, "f0")
     coils = coils or {}
-    lines = [element_line(item) for item in elements if item.group not in coils]
+    lines = [element_line(item) for item in elements if item.group not in coils and item.kind != "K"]
     lines += [coil_line(name, first, second, coil) for name, (first, second, coil) in coils.items()]
+    lines += [coupling_line(item, coils) for item in elements if item.kind == "K"]
     header = ""
     if coils:
         params = " ".join(f"{name}={value:g}" for name, value in corner)
@@ -110,6 +121,8 @@ def skrf_terminations(elements, f0, port=network.DRAIN):
     media = DefinedGammaZ0(frequency=frequency, z0=50.0)
     makers = {"R": media.resistor, "L": media.inductor, "C": media.capacitor}
     nodes = {port: [(Circuit.Port(frequency, "port", z0=50.0), 0)], network.GROUND: [(Circuit.Ground(frequency, "ground"), 0)]}
+    if any(item.kind == "K" for item in elements):
+        raise CheckError("scikit-rf's circuit has no coupled inductors; compare a coupled network with the network's own solve")
     for item in elements:
         if item.kind not in makers:
             raise CheckError(f"{item.name} is of unknown kind {item.kind!r}")

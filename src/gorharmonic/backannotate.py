@@ -7,6 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from gorharmonic.coupling import PAIR_KEYS
 from gorharmonic.extraction import ExtractionError, magic_capacitors
 
 GROUND = ("drain", "block1", "tank", "load", "output", "gate")
@@ -19,6 +20,7 @@ SPIRAL_CELLS = {"L1": "spiral_l1", "L2": "spiral_l2", "L3": "spiral_l3", "LM": "
 # Values apart by more than this share, or this much where both are small, count as moved
 AGREEMENT = 0.10
 AGREEMENT_FLOOR = 0.1e-15
+K_FLOOR = 1e-4
 
 FIRST_LINE = "# Written by make backannotate (python -m gorharmonic.backannotate); make backannotate writes it again, never edit it by hand"
 
@@ -61,6 +63,28 @@ def spiral_ends(extracted, record, plan):
     return extra, parts
 
 
+def coupling_k(value, where):
+    """A coupling coefficient: finite and under 1 in size."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BackannotationError(f"{where} is not a finite coupling coefficient: {value!r}")
+    if abs(value) >= 1.0:
+        raise BackannotationError(f"{where} is {value:g}, but a coupling coefficient lies under 1 in size")
+    return float(value)
+
+
+def spiral_couplings(table, where):
+    """k of every pair of spirals from a table keyed L1_L2 and so on; every pair must be there."""
+    if not isinstance(table, dict):
+        raise BackannotationError(f"{where} gives no table of spiral couplings")
+    strange = sorted(set(table) - set(PAIR_KEYS))
+    if strange:
+        raise BackannotationError(f"{where} names an unknown spiral pair {strange[0]}")
+    missing = [key for key in PAIR_KEYS if key not in table]
+    if missing:
+        raise BackannotationError(f"{where} lacks the spiral pair {missing[0]}")
+    return {key: coupling_k(table[key], f"{where}, pair {key},") for key in PAIR_KEYS}
+
+
 def annotation(nodes, extracted, record, plan):
     """Ground and coupling capacitance that the schematic does not hold, with its parts."""
     try:
@@ -68,15 +92,20 @@ def annotation(nodes, extracted, record, plan):
         pairs = {key: finite_farads(nodes["pairs_f"][pair], f"pairs_f.{pair}") for pair, key in PAIRS.items()}
     except (KeyError, TypeError):
         raise BackannotationError("the node table lacks a node or a pair; run make extract") from None
+    if "spirals" not in nodes:
+        raise BackannotationError("the node table gives no spiral couplings; run make extract")
+    spirals = spiral_couplings({key: entry.get("k") if isinstance(entry, dict) else entry
+                                for key, entry in nodes["spirals"].items()}, "the node table")
+    mutual = {key: nodes["spirals"][key].get("mutual_h") for key in PAIR_KEYS}
     extra, parts = spiral_ends(extracted, record, plan)
     total = {name: ground[name] + extra[name] for name in GROUND}
     for name, value in total.items():
         if value < 0.0:
             raise BackannotationError(f"the {name} node would carry {value * 1e15:.2f} fF, less than nothing")
-    return total, pairs, {"wiring": ground, "spiral_ends": extra, "ends": parts}
+    return total, pairs, spirals, {"wiring": ground, "spiral_ends": extra, "ends": parts, "mutual": mutual}
 
 
-def write(path, total, pairs, parts, source):
+def write(path, total, pairs, spirals, parts, source):
     lines = [FIRST_LINE, f"# from {source}", "",
              "# Capacitance to VSS that the schematic does not hold (F): the extracted wiring, and at the",
              "# network's nodes each spiral's extracted capacitance to its shield less the model's end capacitance",
@@ -86,8 +115,13 @@ def write(path, total, pairs, parts, source):
                      f"spiral ends {parts['spiral_ends'][name] * 1e15:+.2f} fF")
     lines += ["", "# Capacitance between the network's nodes (F)", "[coupling]"]
     lines += [f"{name} = {pairs[name]:.6e}" for name in COUPLING]
-    lines += ["", "# Coupling coefficients between the spirals, which the coupling estimate will add", "[spirals]", ""]
-    Path(path).write_text("\n".join(lines))
+    lines += ["", "# Coupling coefficients between the spirals' series inductors (each lind less its ladder), from",
+              "# the segment sums over the drawn layout, current from LA to LB in each", "[spirals]"]
+    for key in PAIR_KEYS:
+        mutual = parts["mutual"].get(key)
+        note = f"  # M {mutual * 1e12:+.2f} pH" if isinstance(mutual, (int, float)) else ""
+        lines.append(f"{key} = {spirals[key]:+.6e}{note}")
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def read(path):
@@ -119,9 +153,24 @@ def read(path):
             if value < 0.0:
                 raise BackannotationError(f"{group}.{name} in {path} is negative: {value:g} F")
             found[group][name] = value
-    if table.get("spirals"):
-        raise BackannotationError(f"the back-annotation {path} gives spiral couplings, which the sizing does not read yet")
+    if "spirals" not in table:
+        raise BackannotationError(f"the back-annotation {path} has no [spirals] table")
+    found["spirals"] = spiral_couplings(table["spirals"], f"the back-annotation {path}")
     return found
+
+
+def beside(design_path):
+    """The back-annotation file that make backannotate writes beside a design file."""
+    design_path = Path(design_path)
+    return design_path.with_name(design_path.stem + ".wiring.toml")
+
+
+def bench_couplings(design_path):
+    """k of every spiral pair for a bench, from the back-annotation beside the design; none without one."""
+    path = beside(design_path)
+    if not path.exists():
+        return {}, f"no back-annotation at {path}, so no spiral couplings"
+    return read(path)["spirals"], f"spiral couplings from {path}"
 
 
 def differences(committed, current):
@@ -132,6 +181,10 @@ def differences(committed, current):
             now = current[group][name]
             if abs(now - value) > max(AGREEMENT * max(abs(now), abs(value)), AGREEMENT_FLOOR):
                 lines.append(f"{group}.{name}: {value * 1e15:.3f} fF committed, {now * 1e15:.3f} fF extracted")
+    for name, value in committed["spirals"].items():
+        now = current["spirals"][name]
+        if abs(now - value) > max(AGREEMENT * max(abs(now), abs(value)), K_FLOOR):
+            lines.append(f"spirals.{name}: k {value:+.5f} committed, {now:+.5f} extracted")
     return lines
 
 
@@ -147,8 +200,8 @@ def main(argv=None):
         nodes = json.loads((folder / "classf_driver" / "nodes.json").read_text())
         record = json.loads(Path(args.record).read_text())
         plan = json.loads(Path(args.plan).read_text())
-        total, pairs, parts = annotation(nodes, folder, record, plan)
-        write(args.out, total, pairs, parts, folder / "classf_driver")
+        total, pairs, spirals, parts = annotation(nodes, folder, record, plan)
+        write(args.out, total, pairs, spirals, parts, folder / "classf_driver")
     except (OSError, json.JSONDecodeError, BackannotationError) as error:
         print(f"backannotate: {error}", file=sys.stderr)
         return 1
@@ -158,6 +211,8 @@ def main(argv=None):
               f"spiral ends {parts['spiral_ends'][name] * 1e15:+.2f})")
     for name in COUPLING:
         print(f"  {name:<14} {pairs[name] * 1e15:8.3f} fF")
+    for name in PAIR_KEYS:
+        print(f"  k {name:<12} {spirals[name]:+9.5f}")
     return 0
 
 

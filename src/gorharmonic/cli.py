@@ -395,12 +395,19 @@ def print_record(record):
     print(f"  um, nH, ohm, fF, GHz; 'short' is the Q missing to {entry['q_target']:g}, 'Q 707um' the best Q "
           f"of a spiral given the whole 0.5 mm2; spirals take {record['spirals_area_m2'] * 1e6:.3f} mm2")
     print()
-    print("Sized network at the current-generator plane (ngspice, scikit-rf)")
+    print(f"Sized network at the current-generator plane (ngspice, {record['terminations']['second_by']})")
     for label in ("f0", "2f0", "3f0"):
         first = complex(*record["terminations"]["ngspice"][label])
-        second = complex(*record["terminations"]["skrf"][label])
+        second = complex(*record["terminations"]["second"][label])
         print(f"  Z({label:<3}) {abs(first):10.2f} ohm {network.phase(first):8.2f} deg   "
               f"{abs(second):10.2f} ohm {network.phase(second):8.2f} deg")
+    couplings = record.get("couplings", {})
+    if couplings.get("k"):
+        print("  spiral couplings (k against the series inductors): "
+              + ", ".join(f"{key} {k:+.4f}" for key, k in couplings["k"].items()))
+        for label in ("f0", "2f0", "3f0"):
+            value = complex(*couplings["uncoupled"][label])
+            print(f"  Z({label:<3}) {abs(value):10.2f} ohm {network.phase(value):8.2f} deg with the couplings taken out")
     print(f"  f0 power reaching the 50 ohm output {100 * record['delivered']:.1f} %")
     drive = record["drive"]
     print(f"  source EMF           {drive['emf_v']:.4f} V peak behind {drive['source_ohm']:g} ohm "

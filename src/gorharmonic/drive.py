@@ -289,8 +289,12 @@ def header_file(corner_name, folder, limits=LIMITS, vdd=None):
     return path
 
 
-def bench_amplitude(netlist, record_path, folder, bench=BENCH, corner=CORNER, form=FORM, python=sys.executable):
-    """A function that runs the tran bench at one EMF and returns the gate amplitude it prints."""
+def bench_amplitude(netlist, record_path, folder, bench=BENCH, corner=CORNER, form=FORM, python=sys.executable,
+                    design=None):
+    """A function that runs the tran bench at one EMF and returns the gate amplitude it prints.
+
+    The bench couples the spirals from the back-annotation beside the design.
+    """
     folder = Path(folder)
     header = header_file(corner, folder)
     count = [0]
@@ -300,6 +304,8 @@ def bench_amplitude(netlist, record_path, folder, bench=BENCH, corner=CORNER, fo
         place = folder / f"step_{count[0]}"
         command = [python, str(bench), "--header", str(header), "--netlist", str(netlist), "--dir", str(place),
                    "--record", str(record_path), "--form", form, "--emf", repr(emf)]
+        if design is not None:
+            command += ["--design", str(design)]
         result = subprocess.run(command, capture_output=True, text=True)
         if result.returncode != 0:
             raise DriveError(f"the tran bench failed at an EMF of {emf:.6g} V:\n{result.stderr[-1500:]}")
@@ -325,7 +331,7 @@ def close(design_path, record_path, netlist, folder, measure=None):
     values = drive_values(record)
     start = record.get("drive", {}).get("emf_v")
     target = values["gate_amplitude_v"]
-    measure = measure or bench_amplitude(netlist, record_path, folder)
+    measure = measure or bench_amplitude(netlist, record_path, folder, design=design_path)
     say(f"drive: closing the EMF on {netlist} at {CORNER} for {target:g} V at the gate, from {start!r} V")
     emf, taken = secant(measure, target, start)
     path = drive_path(design_path)

@@ -9,7 +9,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from gorharmonic import spice, spiral
+from gorharmonic import coupling, spice, spiral
 from gorharmonic.extraction import ExtractionError, number, run
 
 CELL = "classf_driver"
@@ -859,12 +859,20 @@ def extract(gds, plan_path, spirals, folder, short_ohms=0.0, ground_farads=GROUN
     path = folder / f"{CELL}.spice"
     path.write_text(reduced)
 
+    # Mutual inductance of every spiral pair as drawn, from the spiral layer's segment sums
+    try:
+        mutual = coupling.drawn(geometry, plan)
+    except (coupling.CouplingError, spiral.SpiralError) as error:
+        raise ExtractionError(f"no coupling estimate of the drawn spirals: {error}") from None
+
     # Node table for the back-annotation
     ground, pairs = node_table(wiring, core_text)
     (folder / "nodes.json").write_text(json.dumps({
         "about": f"node table of {path.name}, written by gorharmonic.driver_extraction", "ground_f": ground,
-        "pairs_f": {f"{first}-{second}": farads for (first, second), farads in pairs.items()}}, indent=1) + "\n")
-    return path, (ground, pairs), network
+        "pairs_f": {f"{first}-{second}": farads for (first, second), farads in pairs.items()},
+        "spirals": {key: {"mutual_h": pair.mutual, "k": pair.k, "k_lind": pair.k_total}
+                    for key, pair in mutual.items()}}, indent=1) + "\n")
+    return path, (ground, pairs), network, mutual
 
 
 def check_inductors(text, geometry):
@@ -889,8 +897,8 @@ def main(argv=None):
                         help=f"take couplings under this to ground (F; {GROUND_FARADS:g})")
     args = parser.parse_args(argv)
     try:
-        path, (ground, pairs), network = extract(args.gds, args.plan, args.spirals, args.out, args.short_ohms,
-                                                 args.ground_farads)
+        path, (ground, pairs), network, mutual = extract(args.gds, args.plan, args.spirals, args.out,
+                                                         args.short_ohms, args.ground_farads)
         assumed = {}
         try:
             assumed = json.loads(Path(args.record).read_text()).get("nodes_f", {})
@@ -898,6 +906,8 @@ def main(argv=None):
             print(f"extract: no sizing record at {args.record}, so the table has no assumed figures")
         print(f"extract: wrote {path}: {len(network.resistors)} wiring resistors in the top cell")
         print_table(ground, pairs, assumed)
+        print("extract: spiral couplings as drawn, current from LA to LB, k against the series inductors")
+        print("\n".join(coupling.table_lines(mutual)))
     except (ExtractionError, spice.SpiceError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1

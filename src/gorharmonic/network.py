@@ -122,6 +122,8 @@ class Element:
 
     def admittance(self, frequency):
         w = 2.0 * math.pi * frequency
+        if self.kind == "K":
+            raise NetworkError(f"{self.name} is a coupling, which has no admittance of its own")
         if self.kind == "R":
             return 1.0 / self.value
         if self.kind == "L":
@@ -153,22 +155,70 @@ def spirals_scaled(elements, scale):
                  if item.kind == "L" and item.name == item.group else item for item in elements)
 
 
+def couplings(elements):
+    """The K elements, checked: each joins two distinct inductors of the list with |k| under 1."""
+    inductors = {item.name: item for item in elements if item.kind == "L"}
+    found = [item for item in elements if item.kind == "K"]
+    for item in found:
+        for name in (item.first, item.second):
+            if name not in inductors:
+                raise NetworkError(f"{item.name} couples {name}, which is no inductor of the network")
+        if item.first == item.second:
+            raise NetworkError(f"{item.name} couples {item.first} with itself")
+        if not (math.isfinite(item.value) and abs(item.value) < 1.0):
+            raise NetworkError(f"{item.name} has k = {item.value!r}, not a finite value under 1 in size")
+    return found
+
+
+def _stamp(matrix, ends, admittance):
+    """Add a branch admittance between two node indices (None is ground)."""
+    for end in ends:
+        if end is not None:
+            matrix[end, end] += admittance
+    if None not in ends:
+        matrix[ends[0], ends[1]] -= admittance
+        matrix[ends[1], ends[0]] -= admittance
+
+
 def voltages(elements, frequency, port=DRAIN):
-    """Node voltages for 1 A driven into the port, by nodal analysis."""
-    nodes = sorted({node for item in elements for node in (item.first, item.second)} - {GROUND})
+    """Node voltages for 1 A driven into the port, by nodal analysis.
+
+    Inductors that a K element couples are stamped together, as the inverse
+    of their inductance matrix with M = k sqrt(L1 L2) off the diagonal.
+    """
+    coupled = couplings(elements)
+    nodes = sorted({node for item in elements if item.kind != "K" for node in (item.first, item.second)} - {GROUND})
     if port not in nodes:
         raise NetworkError(f"no element reaches {port}")
     index = {node: number for number, node in enumerate(nodes)}
     matrix = np.zeros((len(nodes), len(nodes)), dtype=complex)
+    joined = sorted({name for item in coupled for name in (item.first, item.second)})
     for item in elements:
-        admittance = item.admittance(frequency)
-        ends = [index.get(item.first), index.get(item.second)]
-        for end in ends:
-            if end is not None:
-                matrix[end, end] += admittance
-        if None not in ends:
-            matrix[ends[0], ends[1]] -= admittance
-            matrix[ends[1], ends[0]] -= admittance
+        if item.kind != "K" and item.name not in joined:
+            _stamp(matrix, [index.get(item.first), index.get(item.second)], item.admittance(frequency))
+    if joined:
+        inductors = {item.name: item for item in elements if item.kind == "L"}
+        position = {name: number for number, name in enumerate(joined)}
+        inductance = np.diag([inductors[name].value for name in joined]).astype(float)
+        for item in coupled:
+            first, second = position[item.first], position[item.second]
+            mutual = item.value * math.sqrt(inductors[item.first].value * inductors[item.second].value)
+            inductance[first, second] += mutual
+            inductance[second, first] += mutual
+        try:
+            branches = np.linalg.inv(2j * math.pi * frequency * inductance)
+        except np.linalg.LinAlgError:
+            return None
+        ends = [[index.get(inductors[name].first), index.get(inductors[name].second)] for name in joined]
+        for row, (plus, minus) in enumerate(ends):
+            for column, (other_plus, other_minus) in enumerate(ends):
+                value = branches[row, column]
+                for node, sign in ((plus, 1.0), (minus, -1.0)):
+                    if node is None:
+                        continue
+                    for other, other_sign in ((other_plus, 1.0), (other_minus, -1.0)):
+                        if other is not None:
+                            matrix[node, other] += sign * other_sign * value
     current = np.zeros(len(nodes), dtype=complex)
     current[index[port]] = 1.0
     try:
@@ -203,7 +253,11 @@ def delivered(elements, frequency, resistor="Rout", port=DRAIN):
 
 
 def branch(elements, blocks):
-    return tuple(item for item in elements if item.block in blocks)
+    """The elements of some blocks, with the couplings whose two inductors both lie in them."""
+    kept = tuple(item for item in elements if item.block in blocks and item.kind != "K")
+    names = {item.name for item in kept if item.kind == "L"}
+    return kept + tuple(item for item in elements
+                        if item.kind == "K" and item.first in names and item.second in names)
 
 
 @dataclass(frozen=True)
@@ -433,6 +487,7 @@ class Sized:
     section: Section
     coils: dict
     elements: tuple
+    couplings: tuple = ()
 
     @property
     def c_ds_built(self):
@@ -497,8 +552,31 @@ def with_couplings(make, nodes, section):
     return made
 
 
+def coupling_table(couplings):
+    """Couplings as sorted (first, second, k) triples, from a mapping of coil pairs or triples."""
+    items = couplings.items() if isinstance(couplings, dict) else (((first, second), k) for first, second, k in couplings)
+    found = {}
+    for (first, second), k in items:
+        if first not in COILS or second not in COILS or first == second:
+            raise NetworkError(f"a coupling must join two of {', '.join(COILS)}, not {first} and {second}")
+        if isinstance(k, bool) or not isinstance(k, (int, float)) or not (math.isfinite(k) and abs(k) < 1.0):
+            raise NetworkError(f"the coupling of {first} and {second} is {k!r}, not a finite k under 1 in size")
+        pair = tuple(sorted((first, second), key=COILS.index))
+        if pair in found:
+            raise NetworkError(f"{pair[0]} and {pair[1]} are coupled twice")
+        found[pair] = float(k)
+    return tuple((first, second, k) for (first, second), k in sorted(found.items(), key=lambda entry: (
+        COILS.index(entry[0][0]), COILS.index(entry[0][1]))))
+
+
+def coupling_elements(couplings):
+    """K elements between the coils' series inductors, which carry the coils' names."""
+    return [Element(f"K{first}_{second}", "K", first, second, k, "coupling") for first, second, k in couplings
+            if k != 0.0]
+
+
 def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="lowpass",
-            r_out=OUTPUT_RESISTANCE, centre=False, make=None):
+            r_out=OUTPUT_RESISTANCE, centre=False, make=None, couplings=()):
     """Drain-fed network re-solved with the coils and the fixed capacitance at each node.
 
     The coils come from `make(role, inductance)`, which gives ideal inductors
@@ -507,7 +585,9 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
     lossy L-section. The MIMs then absorb the rest. C1 sets the 2f0 short of
     Block 1, the L-section MIM and C3 make the drain see R_load through the tank
     and the tank node, and C_pad is solved last for the f0 resonance, or to
-    centre it between the MIM corners.
+    centre it between the MIM corners. The couplings between the coils (k
+    against their series inductors) enter the whole-network solves of L3 and
+    C_pad, so the 3f0 open and the f0 resonance hold with them in place.
     """
     w0 = angular(f0)
     c_ds, c2 = positive(c_ds, "C_ds"), positive(c2, "C2")
@@ -518,6 +598,7 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
     if section not in SECTIONS:
         raise NetworkError(f"L-section form must be one of {', '.join(SECTIONS)}, got {section!r}")
     make = with_couplings(make or ideal_coils(f0, q), nodes, section)
+    couplings = coupling_table(couplings)
     pad_capacitance(c_ds, c_dev, nodes)
     closed = drain_fed_form(f0, c_ds, c2)
 
@@ -571,7 +652,7 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
     def build(coil, c_pad):
         values = Values(l1=l1.inductance, c1=c1, l2=l2.inductance, c2=c2, c3=c3, l3=coil.inductance)
         coils = {name: (DRAIN, GROUND, coil) if name == "L3" else sides[name] for name in COILS}
-        return _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_out, coils)
+        return _drain_fed_elements(values, c_dev, c_pad, nodes, found, r_out, coils, couplings)
 
     def resonant_pad(coil):
         return -(1.0 / impedance(build(coil, 0.0), f0)).imag / w0
@@ -593,7 +674,8 @@ def resolve(f0, c_ds, c2, r_load, c_dev, nodes=Nodes(), q=math.inf, section="low
         c_pad = _centred_pad(lambda value: build(l3, value), f0, c_pad)
         if c_pad < 0.0:
             raise NetworkError(f"C_pad would be negative ({c_pad * 1e15:.2f} fF) once centred on the MIM corners")
-    return Sized(f0, c_ds, c_dev, c_pad, c2, r_load, r_out, nodes, closed, values, found, coils, build(l3, c_pad))
+    return Sized(f0, c_ds, c_dev, c_pad, c2, r_load, r_out, nodes, closed, values, found, coils, build(l3, c_pad),
+                 couplings)
 
 
 def _open_coil(make, coil, build, resonant_pad, f0, rounds=4):
@@ -645,10 +727,17 @@ def drain_shifted(sized, coil):
 
 def with_coils(sized, coils):
     """Elements of a sized network with other coils in place of its own."""
-    return _drain_fed_elements(sized.values, sized.c_dev, sized.c_pad, sized.nodes, sized.section, sized.r_out, coils)
+    return _drain_fed_elements(sized.values, sized.c_dev, sized.c_pad, sized.nodes, sized.section, sized.r_out, coils,
+                               sized.couplings)
 
 
-def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_out, coils):
+def with_couplings_of(sized, couplings):
+    """A sized network with other couplings between its coils, nothing re-solved."""
+    moved = replace(sized, couplings=coupling_table(couplings))
+    return replace(moved, elements=with_coils(moved, moved.coils))
+
+
+def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_out, coils, couplings=()):
     elements = [
         Element("Cdev", "C", DRAIN, GROUND, c_dev, "device"),
         Element("Cpad", "C", DRAIN, GROUND, c_pad, "drain", mim=True),
@@ -679,6 +768,7 @@ def _drain_fed_elements(values, c_dev, c_pad, nodes, section, r_out, coils):
         if value > 0.0:
             elements.append(Element(name, "C", first, second, value, block))
     elements.append(Element("Rout", "R", "out", GROUND, r_out, "output"))
+    elements += coupling_elements(couplings)
     return tuple(elements)
 
 

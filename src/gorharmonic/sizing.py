@@ -205,6 +205,13 @@ class Design:
         return network.Nodes(drain=wiring["drain"], block1=wiring["block1"], tank=wiring["tank"],
                              load=wiring["load"], output=wiring["output"])
 
+    def couplings(self):
+        """k of every spiral pair against the series inductors, from the back-annotation; none without one."""
+        found = self.backannotation
+        if found is None:
+            return {}
+        return {tuple(key.split("_")): k for key, k in found.get("spirals", {}).items()}
+
     def gate_wiring(self):
         """Capacitance at the gate that the schematic does not hold (F)."""
         found = self.backannotation
@@ -791,7 +798,8 @@ def solve(design, c_dev, r_load, make, c2=None):
     """Re-solved network at one R_load with the spirals in the loop, and its MIM corners."""
     c2 = design["c2"] if c2 is None else c2
     sized = network.resolve(design["f0"], design["drain"]["c_ds"], c2, r_load, c_dev, design.nodes(),
-                            section=design["section"], centre=design["drain"]["centre"], make=make)
+                            section=design["section"], centre=design["drain"]["centre"], make=make,
+                            couplings=design.couplings())
     return sized, network.mim_corners(sized.elements, design["f0"])
 
 
@@ -1176,13 +1184,19 @@ def size(design, corners, folder, jobs=1, stabiliser=None, clamp=None):
     rows.append(agreement_row("re-solve against the ideal drain-fed form", found, ideal["drain-fed"], r_load,
                               RESOLVE_LIMIT))
 
-    # Run the sized network with the spiral subcircuits
+    # Run the sized network with the spiral subcircuits; scikit-rf has no coupled inductors, so a
+    # coupled network is held to the network's own nodal solve instead
     say("size: AC check of the sized network with the spiral subcircuits")
     final = ac.ngspice_terminations(sized.elements, f0, folder / "ac_sized", kit=design["kit"], name="sized",
                                     coils=coils)
-    second = ac.skrf_terminations(sized.elements, f0)
-    rows.append(agreement_row("sized: scikit-rf model against ngspice subcircuits", final, second, r_load,
-                              ac.AGREEMENT_LIMIT))
+    if sized.couplings:
+        second = network.terminations(sized.elements, f0)
+        rows.append(agreement_row("sized: the network's own solve with the spiral couplings against ngspice "
+                                  "subcircuits", final, second, r_load, ac.AGREEMENT_LIMIT))
+    else:
+        second = ac.skrf_terminations(sized.elements, f0)
+        rows.append(agreement_row("sized: scikit-rf model against ngspice subcircuits", final, second, r_load,
+                                  ac.AGREEMENT_LIMIT))
     rows += termination_rows(final, r_load, chosen.load)
 
     record = make_record(design, process, corners, readings, chosen, passes, sized, mim, table, final, second,
@@ -1355,7 +1369,13 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         },
         "spirals": spirals,
         "spirals_area_m2": sum(entry["outer_m"] ** 2 for entry in spirals.values()),
-        "terminations": {"ngspice": terminations_table(final), "skrf": terminations_table(second)},
+        "terminations": {"ngspice": terminations_table(final), "second": terminations_table(second),
+                         "second_by": ("the network's own solve with the spiral couplings" if sized.couplings
+                                       else "scikit-rf")},
+        "couplings": {"k": {f"{first}_{second_coil}": k for first, second_coil, k in sized.couplings},
+                      "against": "the series inductors, each lind less its ladder",
+                      "uncoupled": terminations_table(network.terminations(
+                          network.with_couplings_of(sized, ()).elements, sized.f0))},
         "delivered": network.delivered(sized.elements, sized.f0),
         "mim_corners": at_mim,
         "locked_corners": by_corner,

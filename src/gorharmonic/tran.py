@@ -86,6 +86,80 @@ def cell_statements(found, cell):
     return body
 
 
+# Couplings between the spirals
+
+SPIRAL_MODEL = "inductor"
+SERIES_INDUCTOR = "lseries"
+
+
+def instance_model(words):
+    """Subcircuit name of an instance statement: its last word that is no parameter."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise TranError(f"cannot read the subcircuit of {' '.join(words)!r}")
+    return names[-1]
+
+
+def series_inductor_paths(netlist, path="xdut", cell="classf_driver", roles=("L1", "L2", "L3", "LM")):
+    """Expanded name of each spiral's series inductor from the deck's top level.
+
+    A spiral is the cell's instance X<role>, either of the spiral model itself
+    (the schematic) or of a subcircuit that holds one instance of it (the
+    extracted cells), whose first terminal must be the subcircuit's first port,
+    so that the current runs from LA to LB as the coupling estimate takes it.
+    """
+    found = statements(netlist.splitlines())
+    body = cell_statements(found, cell)
+    ports = {}
+    for _, text in found:
+        words = text.split()
+        if words[0].lower() == ".subckt" and len(words) > 2:
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    paths = {}
+    for role in roles:
+        name = f"x{role}".lower()
+        matches = [text.split() for _, text in body if text.split()[0].lower() == name]
+        if len(matches) != 1:
+            raise TranError(f"{cell} holds {len(matches)} instances {name}, not one")
+        model = instance_model(matches[0]).lower()
+        if model == SPIRAL_MODEL:
+            paths[role] = f"l.{path}.{name}.{SERIES_INDUCTOR}"
+            continue
+        inner = [text.split() for _, text in cell_statements(found, model)
+                 if text.split()[0].lower().startswith("x") and instance_model(text.split()).lower() == SPIRAL_MODEL]
+        if len(inner) != 1:
+            raise TranError(f"{model}, the subcircuit of {name}, holds {len(inner)} spiral models, not one")
+        if model not in ports or inner[0][1].lower() != ports[model][0]:
+            raise TranError(f"the spiral model in {model} does not start at the subcircuit's first port")
+        paths[role] = f"l.{path}.{name}.{inner[0][0].lower()}.{SERIES_INDUCTOR}"
+    return paths
+
+
+def coupling_lines(netlist, couplings, path="xdut", cell="classf_driver"):
+    """K elements at the deck's top level between the spirals' series inductors.
+
+    ngspice reaches an inductor inside an instance only from the top level,
+    so the benches write these beside their instance of the cell.
+    """
+    paths = series_inductor_paths(netlist, path, cell)
+    lines = []
+    for key, k in couplings.items():
+        first, _, second = key.partition("_")
+        if first not in paths or second not in paths or not (math.isfinite(k) and abs(k) < 1.0):
+            raise TranError(f"cannot couple {key} with k = {k!r}")
+        lines.append(f"K{key} {paths[first]} {paths[second]} {k:.9e}")
+    return lines
+
+
+def with_couplings(netlist, couplings, path="xdut", cell="classf_driver"):
+    """The netlist with the K elements appended at its top level, for a deck that includes it."""
+    if not couplings:
+        return netlist
+    lines = coupling_lines(netlist, couplings, path, cell)
+    return (netlist.rstrip("\n") + f"\n* Couplings between the spirals' series inductors, at the deck's top level\n"
+            + "\n".join(lines) + "\n")
+
+
 def drain_side(words, drain, model):
     """Terminal ('d' or 's') of a model instance that sits on the drain net, or None."""
     if len(words) < 6 or words[5].lower() != model.lower():

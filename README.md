@@ -15,21 +15,21 @@ gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. I
 
 ## How the block stands
 
-The worst figure of each row of the specification over the 13 locked corners after extraction, from `signoff run signoff/classf_driver.toml` on the tree of the change that closed the drive on the extracted driver:
+The worst figure of each row of the specification over the 13 locked corners after extraction, from `signoff run signoff/classf_driver.toml` on the tree of the change that coupled the spirals, with the closed drive:
 
 | Row | Specification | Worst after extraction | At |
 |---|---|---|---|
-| output power into 50 ohm | at least -12 dBm | -9.76 dBm | ss_wcs_hot |
-| total DC power | at most 750 uW | 581 uW | ff_bcs_cold |
-| drain efficiency | at least 45 % | 48.1 % | ss_wcs_hot |
-| second harmonic | at most -25 dBc | -37.4 dBc | ss_bcs_hot |
-| third harmonic | at most -15 dBc | -58.4 dBc | ff_bcs_cold |
-| peak drain voltage | at most 1.32 V | 0.913 V | ff_wcs_cold |
-| overall efficiency (stretch) | at least 12 % | 16.6 % | tt_wcs_hot |
-| power gain (stretch) | at least 10 dB | -0.92 dB, missed | tt_wcs_hot |
+| output power into 50 ohm | at least -12 dBm | -9.80 dBm | ss_wcs_hot |
+| total DC power | at most 750 uW | 582 uW | ff_bcs_cold |
+| drain efficiency | at least 45 % | 47.7 % | ss_wcs_hot |
+| second harmonic | at most -25 dBc | -38.1 dBc | ss_bcs_hot |
+| third harmonic | at most -15 dBc | -60.7 dBc | ss_wcs_hot |
+| peak drain voltage | at most 1.32 V | 0.910 V | ff_wcs_cold |
+| overall efficiency (stretch) | at least 12 % | 16.5 % | tt_wcs_hot |
+| power gain (stretch) | at least 10 dB | -0.91 dB, missed | tt_wcs_hot |
 | area (stretch) | at most 0.5 mm2 | 0.525 mm2, missed | |
 
-Every binding row is met. The block needs 0.5623 V peak behind 50 ohm at RF_IN (-1.02 dBm available). What is not met or not built yet, the coupling between spirals, the views and two stretch rows among it, stands in `signoff/pending` with its figure.
+Every binding row is met, with the magnetic coupling between the four spirals in the sizing and in every bench. The block needs 0.5610 V peak behind 50 ohm at RF_IN (-1.04 dBm available). What is not met or not built yet, the views and two stretch rows among it, stands in `signoff/pending` with its figure.
 
 ## Set-up
 
