@@ -100,11 +100,9 @@ def main():
     bare = terminations(netlist, {}, record, header, folder / "uncoupled")
 
     # Judge each by how far the couplings move the three terminations, R_load the floor
-    def moved(found):
-        return max(ac.distance(impedance(bare, n), impedance(found, n), r_load) for n in (1, 2, 3))
-
-    table = [(moved(found), index, codes, pairs, found) for index, (codes, pairs, found) in enumerate(results)]
-    best = min(table, key=lambda entry: (entry[0], entry[1]))
+    table = [(movement(bare, found, r_load), index, codes, pairs, found)
+             for index, (codes, pairs, found) in enumerate(results)]
+    best = table[least_moved([entry[0] for entry in table])]
     lines = [f"# Written by benches/floorplan.py: spiral couplings and terminations at {CORNER} for every orientation",
              f"# net bench on the annotated schematic of {build}, k against the series inductors",
              f"{'orientation':<34} " + " ".join(f"{key:>8}" for key in coupling.PAIR_KEYS)
@@ -118,6 +116,23 @@ def main():
     print("\n".join(lines))
     say(f"floorplan: least movement with {orientation_text(best[2])}; wrote {folder / 'table.txt'}")
     return 0
+
+
+def movement(bare, found, r_load):
+    """Largest distance of Z(f0), Z(2f0) and Z(3f0) from the uncoupled ones, R_load the floor."""
+    return max(ac.distance(impedance(bare, order), impedance(found, order), r_load) for order in (1, 2, 3))
+
+
+def least_moved(scores, tie=1e-3):
+    """Index of the least movement; a tie keeps the earlier entry, the drawn orientation being first.
+
+    Mirror twins give the same k and differ only in the last digits of the
+    segment sums, so scores within `tie` of the least count as tied.
+    """
+    if not scores or not all(math.isfinite(score) for score in scores):
+        raise ValueError(f"cannot pick the least of {scores!r}")
+    least = min(scores)
+    return next(index for index, score in enumerate(scores) if score <= least + tie)
 
 
 def impedance(found, order):

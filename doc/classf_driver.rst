@@ -410,9 +410,10 @@ all 16 orientations, estimates the couplings of each and runs the ``net``
 bench at tt on the schematic with the back-annotated capacitance and those
 couplings, with nothing re-sized. It keeps the orientation that moves Z(f0),
 Z(2f0) and Z(3f0) least (the largest of the three distances, R_load the
-floor), and a tie keeps the drawn one. Mirroring every cell leaves every k
+floor), and a tie within 0.001 keeps the drawn one. Mirroring every cell leaves every k
 as it was, so the 16 orientations give eight sign patterns. On the sizing
-before the couplings (the run of this change, ``build/floorplan/table.txt``),
+before the couplings (``make floorplan`` of this change, run before the
+sizing took the couplings in),
 the uncoupled network reads Z(f0) = 230.6 ohm at 7.9 degrees, Z(2f0) at
 0.018 R_load in magnitude and Z(3f0) = 795.6 ohm at 8.6 degrees:
 
@@ -436,7 +437,9 @@ mirrored against another, as the plan's first estimate had. L1 with LM and L2 wi
 pattern at +-0.0020 and +-0.0024. L1 with L3 sets Z(3f0): at -0.0198 it
 turns the phase by about +12 degrees and at +0.0198 by about -14 degrees,
 and the other pairs add at most 5 degrees. The drawn orientation ties with
-its mirror twin for the least movement, so the layout keeps it. The spacing
+its mirror twin for the least movement, so the layout keeps it, and
+``make floorplan`` on the sizing that took the couplings in keeps it again
+(0.088 against 0.094 to 0.130 for the other sign patterns). The spacing
 stays at what the routing needs (the 12 um row gap and the 120 um channel),
 because no sign pattern cancels L1 with L3, and the sizing re-solves L3 and
 C_pad with the couplings in place (see "Rows with the couplings").
@@ -883,11 +886,13 @@ Planted faults
 =====================  ==============================  ===========================
 Fault                  Entry                           Outcome after extraction
 =====================  ==============================  ===========================
-``c2_shift``           H3 row                          listed miss: -53.2 dBc at
+``c2_shift``           H3 row                          listed miss: -52.4 dBc at
                                                        ss_wcs_hot against -15
-``c2_shift``           3f0 phase row at tt             caught: -35.7 degrees
-``l1_drawn``           2f0 termination row at tt       caught: 0.128 R_load
-``l1_drawn``           H2 row                          listed miss: -27.8 dBc at
+``c2_shift``           3f0 phase row at tt             caught: -34.1 degrees
+``c2_shift``           element plan against the        caught: the plan's C2 is
+                       record                          30 % over the record's
+``l1_drawn``           2f0 termination row at tt       caught: 0.126 R_load
+``l1_drawn``           H2 row                          listed miss: -28.4 dBc at
                                                        ss_wcs_hot against -25
 ``l1_missized``        the sizing's own refusal        caught
 ``l1_missized``        H2 row                          listed miss: the sizing
@@ -898,17 +903,21 @@ Fault                  Entry                           Outcome after extraction
 record's C2 into the MIM's side, so L2 and C3 keep their values, and the
 layout draws the larger MIM from the same plan. Its entries rebuild the
 layout and the extraction (``make extract``) before the benches run. On the
-driver of the change that closed the drive (L3 x 0.95, the closed EMF) Z(3f0)
-at tt moves from 743 ohm at 3.9 degrees to 618 ohm at -35.7 degrees, past
-the 30 degree row, and H3 from -62.8 dBc to -53.2 dBc at ss_wcs_hot
-(``signoff run`` of that change; on the back-annotated driver before it,
--38.2 degrees and -49.8 dBc). ``l1_drawn`` draws L1 with its inner diameter 30 %
+driver of the change that coupled the spirals (L3 x 0.95, the closed EMF)
+Z(3f0) at tt moves from 713 ohm at 4.2 degrees to 605 ohm at -34.1 degrees,
+past the 30 degree row, and H3 from -60.7 dBc to -52.4 dBc at ss_wcs_hot
+(``signoff run`` of that change; before the couplings -35.7 degrees and
+-53.2 dBc, and on the back-annotated driver before the drive was closed
+-38.2 degrees and -49.8 dBc). Because the 3f0 catch now lies within 5
+degrees of its row, ``c2_shift_plan`` catches the same patch a second time:
+``make netlist`` writes the shifted plan and
+``tests/test_driver.py`` ``test_driver_ports_and_elements`` fails on C2. ``l1_drawn`` draws L1 with its inner diameter 30 %
 larger in ``gorharmonic.drawn``, where the record's spiral geometry becomes
 the PCell's parameters for the netlist generators and the layout scripts
 alike, so LVS still matches and the cell grows by about 60 um, which the
-layout's placement by drawn extent absorbs. The magnitude of Z(2f0) at tt rises from
-0.020 to 0.128 R_load, and H2 from -41.9 dBc to -27.8 dBc at ss_wcs_hot,
-still inside the row (the same run). Before the back-annotation the
+layout's placement by drawn extent absorbs. The magnitude of Z(2f0) at tt
+rises from 0.020 to 0.126 R_load, and H2 from -42.4 dBc to -28.4 dBc at
+ss_wcs_hot, still inside the row (the same run). Before the back-annotation the
 tank still blocked most of 3f0 and the L-section filtered the rest, so on
 the extracted driver H3 moved only from -58.9 dBc to -50.0 dBc at
 ss_wcs_hot, the worst corner with the fault, and Z(3f0) at tt from 444 ohm

@@ -772,4 +772,8 @@ and the part stands in ``signoff/pending`` under the key given.
      - ``benches/fault_margins.py`` in ``make choose`` of the change that
        closed the drive, with L3 x 0.95 kept: ``c2_shift_3f0`` reads
        35.7 degrees against 30 (clean 3.9), ``l1_drawn_2f0`` 0.128 R_load
-       against 0.05 (clean 0.020); the faults' entries in ``signoff run``.
+       against 0.05 (clean 0.020). With the spirals coupled (``make choose``
+       of that change) ``c2_shift_3f0`` reads 34.1 degrees (clean 4.2),
+       within 5 degrees, so ``c2_shift_plan`` catches the fault a second
+       time in the element plan; ``l1_drawn_2f0`` reads 0.126 R_load. The
+       faults' entries in ``signoff run``.
