@@ -436,10 +436,11 @@ The first row is the drawn orientation, and its mirror twin
 mirrored against another, as the plan's first estimate had. L1 with LM and L2 with L3, which the table leaves out, follow the same
 pattern at +-0.0020 and +-0.0024. L1 with L3 sets Z(3f0): at -0.0198 it
 turns the phase by about +12 degrees and at +0.0198 by about -14 degrees,
-and the other pairs add at most 5 degrees. The drawn orientation ties with
-its mirror twin for the least movement, so the layout keeps it, and
-``make floorplan`` on the sizing that took the couplings in keeps it again
-(0.088 against 0.094 to 0.130 for the other sign patterns). The spacing
+and the other pairs add at most 5 degrees. The drawn orientation ties for
+the least movement with its mirror twin and with LM alone mirrored, whose
+couplings are small, so the layout keeps it, and ``make floorplan`` on the
+sizing that took the couplings in keeps it again (0.088, against 0.094 to
+0.130 for the patterns that turn L1 with L3 or L1 with L2). The spacing
 stays at what the routing needs (the 12 um row gap and the 120 um channel),
 because no sign pattern cancels L1 with L3, and the sizing re-solves L3 and
 C_pad with the couplings in place (see "Rows with the couplings").
