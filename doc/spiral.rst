@@ -181,8 +181,10 @@ A k written against ``lind`` would carry 5 % to 8 % less M. At a TopMetal
 corner the ladder moves with the sheet resistance, so the series inductor and
 with it the M that a fixed k carries move by under 0.5 %.
 
-``make extract`` prints M and k for every pair as drawn. The driver as
-drawn gives (the extraction of this change, in ``build/extracted/classf_driver/extract.txt``):
+``make extract`` prints M and k for every pair as drawn. The committed
+back-annotation holds the values below (``make extract`` of the change that
+coupled the spirals, before the sizing took them in; the re-sized driver's
+extraction differs from them by under 3 %):
 
 ========  ========  ========  ===========
 Pair      M (pH)    k         k on lind
