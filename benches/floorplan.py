@@ -7,6 +7,7 @@ import itertools
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -17,10 +18,10 @@ sys.path.insert(0, str(ROOT / "src"))
 
 from gorharmonic import ac, backannotate, coupling, device, drive, network, sizing, spice, tran  # noqa: E402
 
-# Each column's two orientations that keep the leads facing the channel, the layout's own first,
-# so a tie keeps the drawn floorplan
-CHOICES = {"L1": ("m135", "r90"), "L2": ("r270", "m45"), "L3": ("m135", "r90"), "LM": ("r270", "m45")}
+# Each column's two orientations that keep the leads facing the channel
+CHOICES = {"L1": ("r90", "m135"), "L2": ("r270", "m45"), "L3": ("r90", "m135"), "LM": ("r270", "m45")}
 CORNER = "tt"
+LAYOUT = ROOT / "layout" / "classf_driver.py"
 
 
 def say(text):
@@ -32,6 +33,20 @@ def run(command, what):
     if result.returncode != 0:
         raise SystemExit(f"floorplan: {what} failed:\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
     return result.stdout
+
+
+def drawn_first(script):
+    """The choices of every spiral with the layout script's default orientation first, so a tie keeps it."""
+    match = re.search(r'globals\(\)\.get\("orient", "([^"]*)"\)', script)
+    if not match:
+        raise ValueError("the layout script gives no default orientation")
+    drawn = dict(part.split("=", 1) for part in match.group(1).split(",") if "=" in part)
+    ordered = {}
+    for role, codes in CHOICES.items():
+        if drawn.get(role) not in codes:
+            raise ValueError(f"the layout draws {role} as {drawn.get(role)!r}, which is none of {', '.join(codes)}")
+        ordered[role] = (drawn[role], *(code for code in codes if code != drawn[role]))
+    return ordered
 
 
 def orientation_text(codes):
@@ -62,8 +77,7 @@ def terminations(netlist, couplings, record, header, folder):
     coupled.write_text(tran.with_couplings(netlist.read_text(), couplings))
     output = run([sys.executable, "benches/net.py", "--header", header, "--netlist", coupled, "--dir", folder,
                   "--record", record, "--corner", CORNER, "--as-given"], f"the net bench in {folder}")
-    figures = device.parse_printed(output)
-    return figures
+    return device.parse_printed(output)
 
 
 def main():
@@ -86,7 +100,7 @@ def main():
     header = drive.header_file(CORNER, folder)
 
     # Every orientation: its couplings as drawn, then the net bench with them
-    options_list = list(itertools.product(*CHOICES.values()))
+    options_list = list(itertools.product(*drawn_first(LAYOUT.read_text()).values()))
     say(f"floorplan: {len(options_list)} orientations, {options.jobs} at a time")
 
     def one(codes):

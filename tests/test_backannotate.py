@@ -169,3 +169,12 @@ xmain DRAIN gate VSS VSS sg13_lv_nmos w='1u'
     assert "Cba_drain_block1" not in found
     with pytest.raises(ba.BackannotationError, match="no subcircuit classf_driver"):
         ba.annotated(text.replace("classf_driver", "other"), wiring)
+
+
+@pytest.mark.parametrize("spirals", [None, [0.01], {"L1_L2": 0.0026}])
+def test_a_node_table_without_readable_couplings_fails(tmp_path, spirals):
+    nodes = {"ground_f": {name: 1e-15 for name in ba.GROUND}, "pairs_f": {pair: 0.0 for pair in ba.PAIRS}}
+    if spirals is not None:
+        nodes["spirals"] = spirals
+    with pytest.raises(ba.BackannotationError, match="no readable spiral couplings"):
+        ba.annotation(nodes, tmp_path, {}, {})

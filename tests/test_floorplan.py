@@ -57,3 +57,21 @@ def test_the_3f0_turn_sets_the_movement():
 def test_a_missing_figure_fails():
     with pytest.raises(KeyError):
         bench.movement(BARE, {"z1_ohm": 230.6}, 300.0)
+
+
+def test_the_drawn_orientation_comes_first():
+    script = 'ORIENT = globals().get("orient", "L1=m135,L2=r270,L3=r90,LM=m45")'
+    assert bench.drawn_first(script) == {"L1": ("m135", "r90"), "L2": ("r270", "m45"), "L3": ("r90", "m135"),
+                                         "LM": ("m45", "r270")}
+    committed = bench.drawn_first(bench.LAYOUT.read_text())
+    assert [codes[0] for codes in committed.values()] == ["m135", "r270", "m135", "r270"]
+
+
+@pytest.mark.parametrize("script, message", [
+    ('ORIENT = "L1=m135"', "no default orientation"),
+    ('ORIENT = globals().get("orient", "L1=m135,L2=r270,L3=m135,LM=r90")', "LM as 'r90'"),
+    ('ORIENT = globals().get("orient", "L1=m135,L2=r270,L3=m135")', "LM as None"),
+])
+def test_a_drawn_orientation_off_the_choices_fails(script, message):
+    with pytest.raises(ValueError, match=message):
+        bench.drawn_first(script)

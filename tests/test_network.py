@@ -467,7 +467,7 @@ def test_resolve_holds_the_open_and_the_resonance_with_couplings():
     couplings = {("L1", "L3"): -0.02, ("L2", "LM"): -0.012, ("L1", "L2"): 0.003}
     plain = network.resolve(F0, C_DS, 150e-15, 300.0, C_DEV, NODES, 15.0)
     held = network.resolve(F0, C_DS, 150e-15, 300.0, C_DEV, NODES, 15.0, couplings=couplings)
-    moved = network.with_couplings_of(plain, couplings)
+    moved = network.recoupled(plain, couplings)
     print(f"3f0 phase: {network.phase(network.impedance(plain.elements, 3 * F0)):.2f} deg uncoupled, "
           f"{network.phase(network.impedance(moved.elements, 3 * F0)):.2f} deg coupled as sized, "
           f"{network.phase(network.impedance(held.elements, 3 * F0)):.2f} deg re-solved")

@@ -92,11 +92,11 @@ def annotation(nodes, extracted, record, plan):
         pairs = {key: finite_farads(nodes["pairs_f"][pair], f"pairs_f.{pair}") for pair, key in PAIRS.items()}
     except (KeyError, TypeError):
         raise BackannotationError("the node table lacks a node or a pair; run make extract") from None
-    if "spirals" not in nodes:
-        raise BackannotationError("the node table gives no spiral couplings; run make extract")
-    spirals = spiral_couplings({key: entry.get("k") if isinstance(entry, dict) else entry
-                                for key, entry in nodes["spirals"].items()}, "the node table")
-    mutual = {key: nodes["spirals"][key].get("mutual_h") for key in PAIR_KEYS}
+    entries = nodes.get("spirals")
+    if not isinstance(entries, dict) or not all(isinstance(entry, dict) for entry in entries.values()):
+        raise BackannotationError("the node table gives no readable spiral couplings; run make extract")
+    spirals = spiral_couplings({key: entry.get("k") for key, entry in entries.items()}, "the node table")
+    mutual = {key: entries[key].get("mutual_h") for key in PAIR_KEYS}
     extra, parts = spiral_ends(extracted, record, plan)
     total = {name: ground[name] + extra[name] for name in GROUND}
     for name, value in total.items():

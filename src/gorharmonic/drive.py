@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import device, sizing, spice
-from .choice import read_choice
+from .choice import choice_path, read_choice
 from .device import is_number
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -66,8 +66,7 @@ def drive_path(design_path):
 
 def input_paths(design_path):
     design_path = Path(design_path)
-    return {"design": design_path, "choice": design_path.with_name(design_path.stem + ".choice.toml"),
-            "wiring": design_path.with_name(design_path.stem + ".wiring.toml")}
+    return {"design": design_path, "choice": choice_path(design_path), "wiring": sizing.wiring_path(design_path)}
 
 
 def digest(path):

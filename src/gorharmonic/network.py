@@ -731,7 +731,7 @@ def with_coils(sized, coils):
                                sized.couplings)
 
 
-def with_couplings_of(sized, couplings):
+def recoupled(sized, couplings):
     """A sized network with other couplings between its coils, nothing re-solved."""
     moved = replace(sized, couplings=coupling_table(couplings))
     return replace(moved, elements=with_coils(moved, moved.coils))

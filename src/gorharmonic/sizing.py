@@ -318,8 +318,7 @@ def load_design(path=None, overrides=None):
 
 def wiring_path(design_path):
     """The back-annotation file that make backannotate writes beside a design file."""
-    design_path = Path(design_path)
-    return design_path.with_name(design_path.stem + ".wiring.toml")
+    return backannotate.beside(design_path)
 
 
 def read_wiring(design_path):
@@ -1375,7 +1374,7 @@ def make_record(design, process, corners, readings, chosen, passes, sized, mim, 
         "couplings": {"k": {f"{first}_{second_coil}": k for first, second_coil, k in sized.couplings},
                       "against": "the series inductors, each lind less its ladder",
                       "uncoupled": terminations_table(network.terminations(
-                          network.with_couplings_of(sized, ()).elements, sized.f0))},
+                          network.recoupled(sized, ()).elements, sized.f0))},
         "delivered": network.delivered(sized.elements, sized.f0),
         "mim_corners": at_mim,
         "locked_corners": by_corner,
