@@ -461,7 +461,9 @@ along its longer side with a node wherever another box, a via array or a
 terminal meets it, at the sheet resistance of the kit's process description
 (0.011, 0.018 and 0.088 ohm per square), and each via array is one resistor
 of a via's resistance (1.1 ohm for TopVia2, 2.2 ohm for TopVia1) over its
-count. The spirals are the extracted spiral cells, the kit's inductor with
+count. The top level's VSS is one node. The Metal1 shield frames, their
+bridges and the strip to the core's VSS pin carry the ground returns of C1,
+CL and the VDD_PA bypass, and their resistance is not extracted. The spirals are the extracted spiral cells, the kit's inductor with
 Magic's capacitance to the shield, and the MIMs are written from the drawn
 cells. The plan's first choice, klayout-pex, is not used, because its probe
 stopped on the spiral cells in the same way and Magic is already on the

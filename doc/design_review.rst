@@ -777,3 +777,10 @@ and the part stands in ``signoff/pending`` under the key given.
        within 5 degrees, so ``c2_shift_plan`` catches the fault a second
        time in the element plan; ``l1_drawn_2f0`` reads 0.126 R_load. The
        faults' entries in ``signoff run``.
+   * - 49
+     - From the layout script: the top-level VSS is one extracted node, and
+       the Metal1 ground returns of C1, CL and the VDD_PA bypass are
+       unextracted and were undocumented.
+     - low
+     - Stated in the guide and README.
+     - No run measured it.

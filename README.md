@@ -15,7 +15,7 @@ gorharmonic-sizer sizes harmonic-tuned class-F PA driver stages on IHP SG13G2. I
 
 ## How the block stands
 
-The worst figure of each row of the specification over the 13 locked corners after extraction, from `signoff run signoff/classf_driver.toml` on the tree of the change that coupled the spirals, with the closed drive:
+The worst figure of each row of the specification over the 13 locked corners after extraction, from `signoff run signoff/classf_driver.toml` on the tree of the change that coupled the spirals, with the closed drive. The driver's extraction takes the top level's VSS as one node (see the user guide).
 
 | Row | Specification | Worst after extraction | At |
 |---|---|---|---|
