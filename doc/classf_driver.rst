@@ -463,13 +463,14 @@ terminal meets it, at the sheet resistance of the kit's process description
 of a via's resistance (1.1 ohm for TopVia2, 2.2 ohm for TopVia1) over its
 count. The top level's VSS is one node. The Metal1 shield frames, their
 bridges and the strip to the core's VSS pin carry the ground returns of C1,
-CL and the VDD_PA bypass, and their resistance is not extracted. The spirals are the extracted spiral cells, the kit's inductor with
-Magic's capacitance to the shield, and the MIMs are written from the drawn
-cells. The plan's first choice, klayout-pex, is not used, because its probe
-stopped on the spiral cells in the same way and Magic is already on the
-machine. The extraction fails on a missing layout, a garbled line of Magic's
-netlists, a wire that shorts two nets or reaches no terminal, a MIM that the
-plan lacks, and an inductor count other than the layout's
+CL and the VDD_PA bypass, and their resistance is not extracted. The spirals
+are the extracted spiral cells, the kit's inductor with Magic's capacitance
+to the shield, and the MIMs are written from the drawn cells. The plan's
+first choice, klayout-pex, is not used, because its probe stopped on the
+spiral cells in the same way and Magic is already on the machine. The
+extraction fails on a missing layout, a garbled line of Magic's netlists, a
+wire that shorts two nets or reaches no terminal, a MIM that the plan lacks,
+and an inductor count other than the layout's
 (``tests/test_driver_extraction.py``, which also holds a 400 um wire against
 its hand-calculated resistance and a lone TopMetal2 wire's capacitance
 against Sakurai and Tamaru's closed form).
